@@ -1,0 +1,107 @@
+bias_dac current against code, npn13G2 mirror loads
+.include corner.spice
+.include bias_dac.spice
+.options method=gear reltol=1e-4
+.param step=100n
+
+* supplies, the DAC on its own source
+vsupply vdd 0 {vdd}
+vdac vdd_dac 0 {vdd}
+
+* code inputs, 100 ps edges through 100 ohm
+vd0 g0 0 pulse(0 {vdd} {step} 100p 100p {step-100p} {2*step})
+vd1 g1 0 pulse(0 {vdd} {2*step} 100p 100p {2*step-100p} {4*step})
+vd2 g2 0 pulse(0 {vdd} {4*step} 100p 100p {4*step-100p} {8*step})
+vd3 g3 0 pulse(0 {vdd} {8*step} 100p 100p {8*step-100p} {16*step})
+vd4 g4 0 pulse(0 {vdd} {16*step} 100p 100p {16*step-100p} {32*step})
+vce gce 0 pulse({vdd} 0 {32*step} 100p 100p {32*step} {128*step})
+rd0 g0 d0 100
+rd1 g1 d1 100
+rd2 g2 d2 100
+rd3 g3 d3 100
+rd4 g4 d4 100
+rce gce ce 100
+
+xdac d0 d1 d2 d3 d4 ce x1 x2 vdd_dac 0 bias_dac
+
+* ammeters
+vmeter1 x1 m1 0
+vmeter2 x2 m2 0
+
+* mirror 1 reference, two Nx=1 through 300 ohm, stage 1 bases behind 50 ohm ballast
+xq1a m1 b1a 0 0 npn13G2 Nx=1
+xq1b m1 b1b 0 0 npn13G2 Nx=1
+xrb1a m1 b1a 0 rppd w=2u l=2.1u
+xrb1b m1 b1b 0 rppd w=2u l=2.1u
+xballast1 m1 ct1 0 rppd w=4u l=0.6u
+xstage1a vdd ct1 0 0 npn13G2 Nx=4
+xstage1b vdd ct1 0 0 npn13G2 Nx=4
+
+* mirror 2 reference, stage 2 bases behind 100 ohm, replica base through 1.6 kohm
+xq2a m2 b2a 0 0 npn13G2 Nx=1
+xq2b m2 b2b 0 0 npn13G2 Nx=1
+xrb2a m2 b2a 0 rppd w=2u l=2.1u
+xrb2b m2 b2b 0 rppd w=2u l=2.1u
+xballast2 m2 ct2 0 rppd w=2u l=0.6u
+xstage2a vdd ct2 0 0 npn13G2 Nx=8
+xstage2b vdd ct2 0 0 npn13G2 Nx=8
+xrbrep m2 brep 0 rppd w=1u l=6u
+xreplica sense brep 0 0 npn13G2 Nx=1
+xrrep vdd sense 0 rppd w=2u l=2.9u
+
+.control
+save i(vmeter1) i(vmeter2) i(vdac) v(x1) v(x2)
+tran 0.5n 6.4u
+
+* sample each code at the end of its step and at 50 ns
+let t_step = 100e-9
+let ix1_all = vector(64)
+let ix2_all = vector(64)
+let code = 0
+while code < 64
+  let t_early = code * t_step + 50e-9
+  let t_late = code * t_step + 98e-9
+  meas tran i1 find i(vmeter1) at=$&t_late
+  meas tran i2 find i(vmeter2) at=$&t_late
+  meas tran i2_early find i(vmeter2) at=$&t_early
+  meas tran vx2 find v(x2) at=$&t_late
+  meas tran idac find i(vdac) at=$&t_late
+  let ix1_all[code] = i1
+  let ix2_all[code] = i2
+  let settle = i2_early - i2
+  let overhead = -idac - i1 - i2
+  echo "row code=$&code ix1=$&i1 ix2=$&i2 settle_50ns=$&settle vx2=$&vx2 dac_overhead=$&overhead"
+  let code = code + 1
+end
+
+* step, half unit, worst DNL and x1 to x2 match
+let unit = (ix2_all[31] - ix2_all[0]) / 31
+let half = (ix2_all[63] - ix2_all[31] + ix2_all[32] - ix2_all[0]) / 2 / unit
+let dnl_worst = 0
+let mismatch_worst = 0
+let code = 0
+while code < 31
+  let dnl = abs((ix2_all[code + 1] - ix2_all[code]) / unit - 1)
+  if dnl > dnl_worst
+    let dnl_worst = dnl
+  end
+  let code = code + 1
+end
+let code = 0
+while code < 64
+  let mismatch = abs(ix1_all[code] / ix2_all[code] - 1)
+  if mismatch > mismatch_worst
+    let mismatch_worst = mismatch
+  end
+  let code = code + 1
+end
+let i_min = ix2_all[0]
+let i_max = ix2_all[31]
+echo "figure unit_current = $&unit"
+echo "figure half_unit_lsb = $&half"
+echo "figure dnl_worst_lsb = $&dnl_worst"
+echo "figure x1_x2_mismatch_worst = $&mismatch_worst"
+echo "figure current_code0 = $&i_min"
+echo "figure current_code31 = $&i_max"
+.endc
+.end

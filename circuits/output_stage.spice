@@ -1,0 +1,82 @@
+* Stage 2, neutralized pair, mirror, replica and sense resistors
+
+.subckt output_stage bp bn cp cn ct x2 sense ref vdd vss
+
+* active halves
+XQ2a1 cp bp vss vss npn13G2 Nx=1  ; 16 emitters at 0.25 mA, 4 mA a half
+XQ2a2 cp bp vss vss npn13G2 Nx=1
+XQ2a3 cp bp vss vss npn13G2 Nx=1
+XQ2a4 cp bp vss vss npn13G2 Nx=1
+XQ2a5 cp bp vss vss npn13G2 Nx=1
+XQ2a6 cp bp vss vss npn13G2 Nx=1
+XQ2a7 cp bp vss vss npn13G2 Nx=1
+XQ2a8 cp bp vss vss npn13G2 Nx=1
+XQ2a9 cp bp vss vss npn13G2 Nx=1
+XQ2a10 cp bp vss vss npn13G2 Nx=1
+XQ2a11 cp bp vss vss npn13G2 Nx=1
+XQ2a12 cp bp vss vss npn13G2 Nx=1
+XQ2a13 cp bp vss vss npn13G2 Nx=1
+XQ2a14 cp bp vss vss npn13G2 Nx=1
+XQ2a15 cp bp vss vss npn13G2 Nx=1
+XQ2a16 cp bp vss vss npn13G2 Nx=1
+
+XQ2b1 cn bn vss vss npn13G2 Nx=1  ; 16 emitters at 0.25 mA, 4 mA a half
+XQ2b2 cn bn vss vss npn13G2 Nx=1
+XQ2b3 cn bn vss vss npn13G2 Nx=1
+XQ2b4 cn bn vss vss npn13G2 Nx=1
+XQ2b5 cn bn vss vss npn13G2 Nx=1
+XQ2b6 cn bn vss vss npn13G2 Nx=1
+XQ2b7 cn bn vss vss npn13G2 Nx=1
+XQ2b8 cn bn vss vss npn13G2 Nx=1
+XQ2b9 cn bn vss vss npn13G2 Nx=1
+XQ2b10 cn bn vss vss npn13G2 Nx=1
+XQ2b11 cn bn vss vss npn13G2 Nx=1
+XQ2b12 cn bn vss vss npn13G2 Nx=1
+XQ2b13 cn bn vss vss npn13G2 Nx=1
+XQ2b14 cn bn vss vss npn13G2 Nx=1
+XQ2b15 cn bn vss vss npn13G2 Nx=1
+XQ2b16 cn bn vss vss npn13G2 Nx=1
+
+* neutralization, emitter tied to base
+XN2a1 cn bp bp vss npn13G2 Nx=6  ; Nx 13 of 16, Cbc 81% of the active half
+XN2a2 cn bp bp vss npn13G2 Nx=7
+XN2b1 cp bn bn vss npn13G2 Nx=6  ; Nx 13 of 16, Cbc 81% of the active half
+XN2b2 cp bn bn vss npn13G2 Nx=7
+
+* desensitization
+XRd bp bn vss rppd w=4u l=1.27u  ; shunt sets the gain, not rb or Cpi
+
+* bias mirror
+XX21 x2 x2b vss vss npn13G2 Nx=1  ; 2 emitters against 32 in the stage
+XX22 x2 x2b vss vss npn13G2 Nx=1
+XRbx x2 x2b vss rppd w=1u l=5.88u  ; 16 ballasts, equal base drop
+XRbl x2 ct vss rppd w=1u l=5.88u m=16  ; ballast, 16 units in parallel
+
+* centre-tap damping
+XCct ct ctd cap_cmim w=31.6u l=31.6u  ; short above 5 GHz
+XRct ctd vss vss rppd w=20u l=0.88u  ; damps base common mode
+
+* replica, one eighth of a half
+XQ31 rc rb vss vss npn13G2 Nx=1  ; one eighth of a half
+XQ32 rc rb vss vss npn13G2 Nx=1
+XRrb x2 rb vss rppd w=1u l=5.88u  ; as XRbx, equal base drop
+
+* sense and reference resistors
+XRrep vdd rc vss rppd w=2u l=2.81u  ; Rrep, 400 ohm
+XRs1 rc s1 vss rppd w=2u l=2.81u  ; equal 2 kohm at both comparator inputs
+XRs2 s1 s2 vss rppd w=2u l=2.81u
+XRs3 s2 s3 vss rppd w=2u l=2.81u
+XRs4 s3 sense vss rppd w=2u l=2.81u
+XRr1 vdd r1 vss rppd w=2u l=2.81u  ; Rref, five units
+XRr2 r1 r2 vss rppd w=2u l=2.81u
+XRr3 r2 r3 vss rppd w=2u l=2.81u
+XRr4 r3 r4 vss rppd w=2u l=2.81u
+XRr5 r4 ref vss rppd w=2u l=2.81u
+
+* wire loads
+cw_bp bp vss 3f
+cw_bn bn vss 3f
+cw_cp cp vss 3f
+cw_cn cn vss 3f
+
+.ends output_stage

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first design work. Reviewers worked
+concrete cases by hand from the kit's model files and the plan. Every finding below was
+shown with a failing case, and the fix went into the plan or the circuit. No limit of the
+specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - serious
+     - The loop holds gm, but with gm held fT falls to about 0.82 of typical at slow_hot and
+       rises to 1.24 at fast_cold, while rb and re move too. Two bare stages would move by
+       2 to 5 dB against the 1.5 dB gain hold.
+     - Each stage spends spare gain on an rppd shunt across its base pair, and the stage
+       halves run at a lower current density (0.25 mA an emitter), which shrinks the
+       gm re spread term.
+     - Stage gain at fixed gm over the five corners (benches/blocks); rows gain_* and the
+       gain_hold goal.
+   * - R2
+     - serious
+     - With the R1 spread, an S21 budget set at typical leaves slow_hot between 8.8 and
+       12.3 dB, against 11 dB at every corner.
+     - S21 is budgeted at slow_hot, so typical carries the simulated slow_hot drop plus 1 dB.
+     - Row s21 at all five corners.
+   * - R3
+     - serious
+     - Cross-coupled neutralization cancels Cbc for differential signals but adds to it in
+       common mode (1.75 Cbc). Into lossless inductive centre taps this is a common-mode
+       oscillator that differential K cannot see.
+     - A 25 to 50 ohm rppd in series with every centre-tap cap_cmim, and a bond wire on vdd
+       in every bench.
+     - Own rows stability_cm (common-mode K at the outer ports) and stability_cm_inner
+       (kick at the stage nodes, see S3), at neut 0.8, 1.0 and 1.2.
+   * - R4
+     - serious
+     - StrongARM kickback into unequal sources (400 ohm and 2 kohm) leaves an error near
+       0.1 V against an LSB of a few mV, so the code runs several LSB high.
+     - The sense side is fed through 4 more Rrep units, so both inputs see 2 kohm and an
+       equal 2 pF cap_cmim. The kick stays common mode.
+     - Row calibration at every corner, and the comparator block bench at half an LSB of
+       each sign.
+   * - R5
+     - moderate
+     - The DAC range was off centre: slow_hot needed more units than code 31 gives.
+     - Iu and the fixed part of the DAC were re-sized so that every corner lands inside
+       codes 2 to 29.
+     - Own row code_margin at every corner.
+   * - R6
+     - moderate
+     - Comparator offset against the LSB. Small input devices give a 3 sigma offset above
+       half an LSB, and a truncating SAR then misses by 2 LSB.
+     - Input devices near 60 um2 each, and a half-unit cell that makes the SAR round (see
+       S1 for its polarity).
+     - Row calibration_mismatch (8 seeds), and the comparator block bench over seeds.
+   * - R7
+     - moderate
+     - CPU time. A 28 GHz tone over a 2 us transient at a 1.8 ps step is about a million
+       points and some 6 minutes a run.
+     - The function transient is under 1 us and the tone lasts the last 3 ns only.
+     - The function bench prints its own run time (bench_seconds).
+   * - R8
+     - moderate
+     - The kit draws one area factor (sigma 10%) for every npn13G2 instance, whatever its
+       Nx. Single-instance replica, references and stage halves leave about 1.3 dB of gain
+       sigma.
+     - The replica, both mirror references and every stage half are built from separate
+       Nx=1 instances.
+     - Rows function_mismatch and calibration_mismatch (8 seeds).
+   * - S1
+     - serious
+     - A half-unit cell that adds half an LSB during the search shifts the threshold the
+       wrong way. A bit is cleared when the replica is high, so with a balance at 28.2 units
+       the search returns 11 where 12 is closest, and the code always ends one low. With a
+       0.3 LSB comparator offset the error reaches 2 LSB.
+     - The half-unit cell is on only while compare_enable is low (after the search and in
+       the code sweep), and both arrays have one.
+     - Row calibration at every corner, with the code sweep run in the state after the
+       search.
+   * - S2
+     - serious
+     - One-emitter replica and mirror references cannot average the per-instance area
+       factor, so the replica-to-reference ratio has a sigma of 14%. At slow_hot about one
+       die in five would run out of DAC range at code 31, and the nominal code_margin row
+       cannot see it.
+     - Two or more Nx=1 instances in the replica and in each mirror reference, output halves
+       of 16 instances, and a DAC range sized for the remaining mismatch.
+     - Own row code_margin_mismatch: 8 seeds at slow_hot and fast_cold.
+   * - S3
+     - serious
+     - Common-mode K at the outer ports cannot show an oscillation inside a stage, because
+       the transformers pass common mode only through their 10 fF class capacitors. AC
+       analysis also gives finite S-parameters with right-half-plane poles.
+     - A transient kick of common-mode charge into every stage base and collector at the
+       calibrated operating point, with the transformers and centre-tap networks in place,
+       at neut 0.8, 1.0 and 1.2 and every corner. A growing mode gives a late-to-early
+       ratio above 1.
+     - Own row stability_cm_inner.

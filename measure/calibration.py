@@ -1,0 +1,50 @@
+"""Calibration figures from a code sweep of the replica current."""
+
+import numpy as np
+
+from measure import MeasureError
+from measure.checks import finite_array, finite_number
+
+CODE_BITS = 5
+FULL_SCALE = 2**CODE_BITS - 1
+
+
+def _code(value, name):
+    if isinstance(value, (bool, np.bool_)):
+        raise MeasureError(f"{name} is not a code: {value!r}")
+    number = finite_number(value, name)
+    if number != round(number) or not 0 <= number <= FULL_SCALE:
+        raise MeasureError(f"{name} must be a whole number from 0 to {FULL_SCALE}, got {value!r}")
+    return int(round(number))
+
+
+def closest_code(codes, currents, target):
+    """The swept code whose replica current is closest to the target current.
+
+    A tie goes to the lower code.
+    """
+    codes = finite_array(codes, "codes", minimum_length=2)
+    currents = finite_array(currents, "replica currents", minimum_length=2)
+    if codes.ndim != 1 or codes.shape != currents.shape:
+        raise MeasureError(f"codes {codes.shape} and replica currents {currents.shape} do not pair up")
+    codes = np.array([_code(code, "swept code") for code in codes])
+    if len(set(codes.tolist())) != len(codes):
+        raise MeasureError("the sweep repeats a code")
+    if np.any(currents <= 0):
+        raise MeasureError("replica currents must be positive")
+    target = finite_number(target, "reference target", positive=True)
+
+    distance = np.abs(currents - target)
+    nearest = np.flatnonzero(distance == distance.min())
+    return int(codes[nearest].min())
+
+
+def calibration_error_lsb(calibrated_code, best_code):
+    """Distance in LSB between the code the loop chose and the closest swept code."""
+    return abs(_code(calibrated_code, "calibrated code") - _code(best_code, "closest code"))
+
+
+def code_margin(best_code):
+    """Distance of the closest code from the nearer end of the range (0 or 31)."""
+    code = _code(best_code, "closest code")
+    return min(code, FULL_SCALE - code)
