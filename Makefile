@@ -21,5 +21,13 @@ signoff: rtl
 calibrate: rtl
 	signoff sim signoff/driver28.toml function --corner tt
 
+# block benches that carry the design; recorded in doc/block_benches.rst, not run in CI
+blocks: rtl
+	sh benches/blocks/stage_corners.sh stage_gain.sp
+	sh benches/blocks/stage_corners.sh core_sparams.sp
+	sh benches/blocks/stage_corners.sh rppd_noise.sp tt
+	sh benches/blocks/run_bias_blocks.sh all
+	$(MAKE) rtl-cosim
+
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""compression bench: calibrate, then a 28 GHz input power sweep in transient at the calibrated code."""
+"""compression bench: calibrate, then a stepped 28 GHz input power sweep in one transient at the calibrated code."""
 
 import math
 
@@ -11,21 +11,31 @@ from measure import MeasureError, compression, waves
 POWERS_DBM = [-30 + 2 * step for step in range(18)]
 SOURCE_OHM = 100.0
 LOAD_OHM = 100.0
-WINDOW = (1.0e-9, 1.5e-9)
+TONE_START = 60e-9
+LEVEL = 1e-9
+EDGE = 20e-12
 
 
 def run(bench):
     code = harness.calibrate(bench)
-    # the balanced source gives 2 x the p-side amplitude across the input
-    emfs = [math.sqrt(8.0 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10)) for dbm in POWERS_DBM]
-    amplitudes = " ".join(f"{emf / 2:.6g}" for emf in emfs)
-    bench.deck("compression.sp", "compression", CODE=harness.code_sources(code, bench.vdd), AMPLITUDES=amplitudes)
 
+    # envelope of the source EMF, one level a nanosecond after the bias has settled
+    points = ["0 0", f"{TONE_START:.6g} 0"]
+    for step, dbm in enumerate(POWERS_DBM):
+        emf = math.sqrt(8.0 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
+        start = TONE_START + step * LEVEL
+        points += [f"{start + EDGE:.6g} {emf:.6g}", f"{start + LEVEL:.6g} {emf:.6g}"]
+    stop = TONE_START + len(POWERS_DBM) * LEVEL
+    bench.deck("compression.sp", "compression", CODE=harness.code_sources(code, bench.vdd),
+               ENVELOPE=" ".join(points), TSTOP=f"{stop:.6g}", TMAX="2p")
+
+    # output power over the second half of each level
     out_dbm = []
     try:
+        time, wave = bench.data("output.txt")
         for step in range(len(POWERS_DBM)):
-            time, wave = bench.data(f"power_{step}.txt")
-            amplitude, _ = waves.tone(time, wave["output"], 28e9, *WINDOW)
+            end = TONE_START + (step + 1) * LEVEL
+            amplitude, _ = waves.tone(time, wave["output"], 28e9, end - LEVEL / 2, end)
             out_dbm.append(10 * math.log10(amplitude ** 2 / (2 * LOAD_OHM) / 1e-3))
         point = compression.output_compression_point(POWERS_DBM, out_dbm)
     except MeasureError as failure:

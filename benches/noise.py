@@ -12,8 +12,8 @@ SOURCE_OHM = 100.0
 def run(bench):
     code = harness.calibrate(bench)
     bench.deck("noise.sp", "noise", CODE=harness.code_sources(code, bench.vdd))
-    # rppd makes thermal noise in this ngspice (checked with a .noise run on one resistor),
-    # so the resistors' noise is in this estimate
+    # rppd makes thermal noise in this ngspice: one Rrep unit gives 2.568 nV/rtHz at 27 C
+    # against 2.569 from 4kTR (benches/blocks/rppd_noise.sp), so resistor noise is in this estimate
     try:
         value = noise.noise_figure_db_at(bench.dir / "noise.txt", 28e9, SOURCE_OHM, bench.temp)
     except MeasureError as failure:

@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first design work. Reviewers worked
-concrete cases by hand from the kit's model files and the plan. Every finding below was
-shown with a failing case, and the fix went into the plan or the circuit. No limit of the
-specification was eased.
+The plan was reviewed twice, once before design work (R1 to R8) and once more while the
+first circuit was built (S1 to S3). Every finding below came with a failing case, and its
+fix went into the plan or the circuit. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +35,9 @@ specification was eased.
      - Cross-coupled neutralization cancels Cbc for differential signals but adds to it in
        common mode (1.75 Cbc). Into lossless inductive centre taps this is a common-mode
        oscillator that differential K cannot see.
-     - A 25 to 50 ohm rppd in series with every centre-tap cap_cmim, and a bond wire on vdd
-       in every bench.
+     - An rppd in series with every centre-tap cap_cmim (15 ohm at ct1 and ct2, 5 ohm at
+       the supply tap, lower than the 25 to 50 ohm first planned, see the design notes),
+       and a bond wire on vdd in every bench.
      - Own rows stability_cm (common-mode K at the outer ports) and stability_cm_inner
        (kick at the stage nodes, see S3), at neut 0.8, 1.0 and 1.2.
    * - R4

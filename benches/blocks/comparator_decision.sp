@@ -2,7 +2,8 @@ strongarm decisions at half an LSB of each sign
 .include corner.spice
 .include strongarm.spice
 .options method=gear reltol=1e-4
-.param lsb=8.8m
+* smallest LSB at the sense input: 8.04 mV at slow_cold, from the code sweep of the function bench
+.param lsb=8.0m
 .param half={lsb/2}
 .param common={vdd-0.2}
 
