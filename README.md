@@ -48,10 +48,10 @@ holds the code and drops compare_enable.
 ## Results
 
 Every figure below is on the schematic (all analog blocks as transistors, the transformers as
-lumped models, estimated wire loads), from `signoff run signoff/driver28.toml` at the commit that
-holds this README, except OP1dB, which comes from `signoff sim signoff/driver28.toml compression
---corner tt` after its bench was mended. The core has not been drawn yet, so no figure is on an
-extracted layout. Worst values are taken over neut 0.8, 1.0 and 1.2 where a row runs at all three.
+lumped models, estimated wire loads), from `signoff run signoff/driver28.toml` as CI runs it on a
+clean clone of the commit that holds this README. The core has not been drawn yet, so no figure
+is on an extracted layout. Worst values are taken over neut 0.8, 1.0 and 1.2 where a row runs at
+all three.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -102,7 +102,9 @@ make calibrate
 `make test` runs the tests of the project's own measurements. `make signoff` runs
 `signoff run` on every configuration in `signoff/`, and CI (`.ci/run`) does that after building
 the logic and running the tests. Only a run whose last line is SIGNOFF PASS is signed off. While
-anything in `signoff/pending` is open, the run ends SIGNOFF OPEN.
+anything in `signoff/pending` is open, the run ends SIGNOFF OPEN. A whole CI run took 823 s on a
+clean clone with 8 cores. Each whole-circuit bench first calibrates in a 720 ns transient, which
+takes 140 to 175 s on one core (calibrate_seconds of the function bench).
 
 `make blocks` runs the block benches that carry the design (stage gain at fixed gm over the
 corners, DAC current against code, comparator decisions and offset, the SAR under d_cosim). CI does
