@@ -102,8 +102,8 @@ make calibrate
 `make test` runs the tests of the project's own measurements. `make signoff` runs
 `signoff run` on every configuration in `signoff/`, and CI (`.ci/run`) does that after building
 the logic and running the tests. Only a run whose last line is SIGNOFF PASS is signed off. While
-anything in `signoff/pending` is open, the run ends SIGNOFF OPEN. A whole CI run took 823 s on a
-clean clone with 8 cores. Each whole-circuit bench first calibrates in a 720 ns transient, which
+anything in `signoff/pending` is open, the run ends SIGNOFF OPEN. A whole CI run took 717 s and
+823 s in two runs on clean clones with 8 cores. Each whole-circuit bench first calibrates in a 720 ns transient, which
 takes 140 to 175 s on one core (calibrate_seconds of the function bench).
 
 `make blocks` runs the block benches that carry the design (stage gain at fixed gm over the
