@@ -4,7 +4,7 @@ Block benches
 These benches carry the design of each block. They run with ``make blocks`` and are not part
 of CI. The figures below come from one ``make blocks`` run on the schematic at the commit that
 holds this file (the comparator decisions from a rerun after the test level was set to the
-smallest LSB). Run folders are under ``build/blocks`` and ``build/work_bias``.
+smallest LSB, and the DAC figures from a rerun after its load became the core). Run folders are under ``build/blocks`` and ``build/work_bias``.
 
 Stage gain at fixed gm
 ----------------------
@@ -62,8 +62,9 @@ Bias DAC
 --------
 
 ``benches/blocks/dac_code.sp`` steps the code through 0 to 31 with the half-unit cell off and
-then on (printed as codes 32 to 63), into the mirror references. ``dac_headroom.sp`` moves the
-output node from 0.80 to 0.95 V.
+then on (printed as codes 32 to 63), every 100 ns. The load is the core itself with its three
+transformers, so each array drives its real mirror reference and ballast. ``dac_headroom.sp``
+moves the output node from 0.80 to 0.95 V.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +77,7 @@ output node from 0.80 to 0.95 V.
      - worst DNL (LSB)
      - current at 0.95 V over 0.80 V
    * - tt
-     - 25.8
+     - 25.7
      - 157
      - 955
      - 0.502
@@ -87,14 +88,14 @@ output node from 0.80 to 0.95 V.
      - 118
      - 715
      - 0.503
-     - 0.012
+     - 0.013
      - 0.945
    * - slow_hot
      - 21.1
      - 129
      - 784
      - 0.502
-     - 0.009
+     - 0.010
      - 0.947
    * - fast_cold
      - 32.0
@@ -106,13 +107,16 @@ output node from 0.80 to 0.95 V.
    * - fast_hot
      - 33.9
      - 206
-     - 1257
+     - 1256
      - 0.502
-     - 0.006
+     - 0.007
      - 0.972
 
-The two arrays agree within 0.014% at every code. The output current falls by 3 to 6% as the
-mirror node rises by 150 mV, which the loop absorbs because it trims the current that flows.
+The two arrays agree within 0.031% at every code. 50 ns after a code change the current is
+within 1.2% of an LSB of its final value (slow_hot is the worst). The mirror node sits between
+0.72 and 0.88 V over all codes and corners, below the 0.95 V of the headroom sweep, where the
+current is 3 to 6% lower than at 0.80 V. The loop absorbs that because it trims the current
+that flows.
 
 Comparator
 ----------
@@ -125,7 +129,8 @@ holds once the clock is gated. Every corner made no wrong decision. The decision
 
 ``benches/blocks/comparator_offset.sp`` finds the input offset at tt under mismatch for seeds 1
 to 8: 1.62, 1.61, 0.16, 0.03, 0.67, 2.35, -0.26 and 1.23 mV. The mean is 0.93 mV and the
-sample sigma 0.87 mV, so the worst seed is 0.29 of an LSB at tt. The mean suggests a
+sample sigma 0.92 mV. The worst seed is 0.23 of the 10.0 mV LSB at tt and 0.29 of the
+smallest LSB. The mean suggests a
 systematic offset near 1 mV, which eight seeds cannot separate from chance.
 
 Calibration logic

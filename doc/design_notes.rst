@@ -16,7 +16,8 @@ Input match at -3 dB
 Differential K below 1 at neut = 0.8
   With the neutralization 20% low, K fell to -6 between 19 and 25 GHz. The stage-2 base
   shunt was 120 ohm or more, which left the under-neutralized stage with a high-impedance
-  base termination. A 100 ohm shunt fixed it (K at least 7.6 at tt, rf bench).
+  base termination. A 100 ohm shunt fixed it (K at least 7.8 at tt over neut 0.8 to 1.2,
+  signoff run).
 
 Stage-1 gain at fixed gm moved 1.46 dB over the corners
   With only the base shunt, the T2 load followed the devices. A 150 ohm rppd shunt across
@@ -50,7 +51,7 @@ Comparator offset sigma of 4.6 mV
 DAC off by a third of an LSB 50 ns after a full-scale step
   About 12 pF of unit gates on the bias line behind a one-unit diode gave a 36 ns time
   constant, kicked by the switched drains. Units of L = 0.5 um and a two-unit diode bring
-  the error to 5% of an LSB at 50 ns (benches/blocks/dac_code.sp).
+  the error to 1.2% of an LSB at 50 ns at worst (benches/blocks/dac_code.sp, slow_hot).
 
 DAC range off centre
   With N0 = 12 and Iu near 22 uA, fast_cold calibrated to code 3 and slow_hot to 23
@@ -70,6 +71,12 @@ Common-mode kick read as a growing mode
   The first kick bench took the pre-kick level at 55 ps, while the current pulse starts
   at 50 ps, so a level already moved by the kick made a decaying response read 1.04.
   The level is taken before 50 ps, and the same run then reads below 0.002 at tt.
+
+DAC bench loaded by a stale copy of the mirrors
+  The DAC block bench carried its own copy of the mirror references and stage bases, which
+  still had the sizes of an earlier plan (Nx=4 and Nx=8 halves, other ballasts). It now
+  loads the DAC with the core and its transformers, so it cannot drift from the circuit.
+  The currents moved by less than 0.1%.
 
 Compression sweep gave gains 80 dB apart
   The first compression deck ran one transient for each input level, each from its own

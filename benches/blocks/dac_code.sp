@@ -1,6 +1,10 @@
-bias_dac current against code, npn13G2 mirror loads
+bias_dac current against code, loaded by the core's mirrors
 .include corner.spice
 .include bias_dac.spice
+.include transformer.spice
+.include input_stage.spice
+.include output_stage.spice
+.include driver28_core.spice
 .options method=gear reltol=1e-4
 .param step=100n
 
@@ -28,26 +32,14 @@ xdac d0 d1 d2 d3 d4 ce x1 x2 vdd_dac 0 bias_dac
 vmeter1 x1 m1 0
 vmeter2 x2 m2 0
 
-* mirror 1 reference, two Nx=1 through 300 ohm, stage 1 bases behind 50 ohm ballast
-xq1a m1 b1a 0 0 npn13G2 Nx=1
-xq1b m1 b1b 0 0 npn13G2 Nx=1
-xrb1a m1 b1a 0 rppd w=2u l=2.1u
-xrb1b m1 b1b 0 rppd w=2u l=2.1u
-xballast1 m1 ct1 0 rppd w=4u l=0.6u
-xstage1a vdd ct1 0 0 npn13G2 Nx=4
-xstage1b vdd ct1 0 0 npn13G2 Nx=4
-
-* mirror 2 reference, stage 2 bases behind 100 ohm, replica base through 1.6 kohm
-xq2a m2 b2a 0 0 npn13G2 Nx=1
-xq2b m2 b2b 0 0 npn13G2 Nx=1
-xrb2a m2 b2a 0 rppd w=2u l=2.1u
-xrb2b m2 b2b 0 rppd w=2u l=2.1u
-xballast2 m2 ct2 0 rppd w=2u l=0.6u
-xstage2a vdd ct2 0 0 npn13G2 Nx=8
-xstage2b vdd ct2 0 0 npn13G2 Nx=8
-xrbrep m2 brep 0 rppd w=1u l=6u
-xreplica sense brep 0 0 npn13G2 Nx=1
-xrrep vdd sense 0 rppd w=2u l=2.9u
+* the core with its transformers as the load, 100 ohm ports, reference sink on ref
+xt1 in_p in_n 0 b1p b1n ct1 transformer lp=500p ls=480p k=0.8
+xt2 c1p c1n vdd b2p b2n ct2 transformer lp=400p ls=400p k=0.7
+xt3 c2p c2n vdd out_p out_n 0 transformer lp=400p ls=300p k=0.7
+xcore b1p b1n ct1 c1p c1n b2p b2n ct2 c2p c2n m1 m2 sense ref vdd 0 driver28_core
+rin in_p in_n 100
+rout out_p out_n 100
+iref ref 0 {iref}
 
 .control
 save i(vmeter1) i(vmeter2) i(vdac) v(x1) v(x2)

@@ -16,7 +16,7 @@ run() {
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/"
     echo "set num_threads=1" >>"$dir/.spiceinit"
     python3 "$root/benches/corner.py" "$corner" ${seed:+--seed "$seed"} >"$dir/corner.spice"
-    cp "$root/circuits/bias_dac.spice" "$root/circuits/strongarm.spice" "$root/benches/blocks/$deck" "$dir/"
+    cp "$root"/circuits/*.spice "$root/benches/blocks/$deck" "$dir/"
     (cd "$dir" && PDK=ihp-sg13g2 ngspice -b "$deck" >run.log 2>&1) || {
         echo "$name: ngspice failed, see $dir/run.log" >&2
         return 1
