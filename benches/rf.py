@@ -32,6 +32,8 @@ def run(bench):
             "s11_db": sparams.worst_db_over_band(frequency, differential[:, 0, 0], 26e9, 30e9),
             "s12_db": sparams.db_at(frequency, differential[:, 0, 1], 28e9),
             "s22_db": sparams.db_at(frequency, differential[:, 1, 1], 28e9),
+            "s22_band_db": sparams.worst_db_over_band(frequency, differential[:, 1, 1], 26e9, 30e9),
+            "s21_ripple_db": sparams.ripple_db_over_band(frequency, differential[:, 1, 0], 26e9, 30e9),
             "k_min": sparams.minimum_over_band(frequency, k_differential, 1e9, 60e9),
             "k_cm_min": sparams.minimum_over_band(frequency, k_common, 1e9, 100e9),
         }

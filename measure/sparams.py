@@ -154,6 +154,12 @@ def worst_db_over_band(frequency, values, low, high):
     return float(np.max(band(frequency, db(values), low, high)))
 
 
+def ripple_db_over_band(frequency, values, low, high):
+    """Highest minus lowest magnitude in dB over a band, for example the S21 ripple."""
+    inside = band(frequency, db(values), low, high)
+    return float(np.max(inside) - np.min(inside))
+
+
 def minimum_over_band(frequency, values, low, high):
     """Lowest value of a real figure over a band, for example K."""
     return float(np.min(band(frequency, values, low, high)))

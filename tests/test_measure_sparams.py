@@ -10,6 +10,7 @@ from measure.sparams import (
     minimum_over_band,
     mixed_mode,
     read_sweep,
+    ripple_db_over_band,
     rollett,
     worst_db_over_band,
 )
@@ -165,3 +166,38 @@ def test_band_with_nan_raises():
 def test_reversed_band_raises():
     with pytest.raises(MeasureError):
         minimum_over_band(FREQUENCY, np.ones(7), 30e9, 26e9)
+
+
+# passband ripple
+def tilt(order):
+    """|S21| rising linearly in dB from 10 dB at 26 GHz to 12 dB at 30 GHz, swept up or down."""
+    frequency = np.linspace(20e9, 36e9, 33)
+    gain_db = 10 + 2 * (frequency - 26e9) / 4e9
+    values = 10 ** (gain_db / 20) * np.exp(1j * frequency / 1e10)
+    if order == "falling":
+        values = values[::-1]
+    return frequency, values
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_ripple_of_a_tilt_in_both_orders(order):
+    frequency, values = tilt(order)
+    assert ripple_db_over_band(frequency, values, 26e9, 30e9) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_ripple_takes_interpolated_edges():
+    frequency, values = tilt("rising")
+    assert ripple_db_over_band(frequency, values, 26.25e9, 29.75e9) == pytest.approx(1.75, abs=1e-9)
+
+
+def test_ripple_of_a_peak_counts_both_sides():
+    frequency = np.linspace(20e9, 36e9, 33)
+    gain_db = 15 - np.abs(frequency - 28e9) / 1e9
+    assert ripple_db_over_band(frequency, 10 ** (gain_db / 20), 26e9, 30e9) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_ripple_with_nan_raises():
+    frequency, values = tilt("rising")
+    values[14] = np.nan
+    with pytest.raises(MeasureError):
+        ripple_db_over_band(frequency, values, 26e9, 30e9)
