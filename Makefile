@@ -2,9 +2,11 @@
 PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl test signoff calibrate blocks clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-all: rtl test
+.PHONY: all setup rtl test layout figures signoff calibrate blocks clean
+
+all: rtl layout test
 
 setup:
 	bash tools/setup.sh
@@ -14,7 +16,17 @@ include rtl/rtl.mk
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+# the drawn core; the GDS stays in build/
+layout:
+	@mkdir -p build/layout
+	$(KLAYOUT) -r layout/driver28_core.py
+
+# layout picture for the documentation
+figures: layout
+	@mkdir -p doc/figures
+	$(KLAYOUT) -r layout/driver28_core_png.py
+
+signoff: rtl layout
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 # the main job: calibrate and amplify at the typical corner

@@ -73,10 +73,4 @@ XRr3 r2 r3 vss rppd w=2u l=2.81u
 XRr4 r3 r4 vss rppd w=2u l=2.81u
 XRr5 r4 ref vss rppd w=2u l=2.81u
 
-* wire loads
-cw_bp bp vss 3f
-cw_bn bn vss 3f
-cw_cp cp vss 3f
-cw_cn cn vss 3f
-
 .ends output_stage
