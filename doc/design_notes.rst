@@ -89,3 +89,196 @@ Compression sweep gave gains 80 dB apart
 Neutralization parameter clash in a test deck
   A `.param z0` clashed with the z0 keyword of the port sources and broke the `.sp`
   analysis. The parameter was removed.
+
+Layout
+------
+
+``layout/driver28_core.py`` draws driver28_core with the kit's PCells (npn13G2, rppd, cmim,
+ptap1) and writes ``build/layout/driver28_core.gds`` (``make layout``). Each stage is one row
+of Nx=1 devices in ABBA order, so both halves of a stage share one centroid. The right half is
+the left half mirrored about the centre line with p and n swapped, and the neutralization
+devices sit at the centre. Collectors run up and bases run down to Metal2 tracks. The p and n
+tracks of a pair change places once, in a 4 um gap at the centre (one on Metal2, the other on
+a Metal3 bridge), so every RF net sees the same wiring on both sides. The mirror X1 sits
+inside the stage-1 row, and X2 and the replica inside the stage-2 row, one device in each
+half. The emitters are strapped on Metal3 and Metal4 over the whole row and meet vss spines on
+Metal4 at both sides, with ptap1 ties under the spines and rails.
+
+Under each row lie the base shunt (flat, p on the left and n on the right), the ballast units
+(one drawn unit for each of the ``m=8`` and ``m=16`` copies, half on each side), the mirror
+and replica base resistors, and the centre-tap RC. The bottom band holds Rrep among the five
+Rref units in one row with a shorted dummy at each end, the four sense units, and Cdd with
+Rdd. Device counts and sizes are named constants at the top of the script (for example
+``Q2_HALF``, ``N2_NX``, ``BALLAST2``, ``STRING``), so a change of the stages is a change of
+those lines. ``make figures`` writes the picture ``doc/figures/driver28_core.png`` from the
+GDS.
+
+How signoff reads the core
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core's schematic instantiates input_stage and output_stage. With only driver28_core
+listed, LVS stops with "the schematic of driver28_core has no .subckt input_stage", and a
+``[spice] include`` of the stage files does not help, because LVS reads only the cells and the
+kit. Two forms were tried, and both give an LVS match:
+
+* ``.include`` lines for the stage files in ``circuits/driver28_core.spice``. Signoff follows
+  them for LVS and inlines them for ``--schematic`` runs. The block benches that include all
+  three files then define each stage twice, which ngspice accepts with a warning.
+* The stages stay listed as cells with no layout. LVS takes their subcircuits from the other
+  cells, the extracted core replaces the whole hierarchy in simulation, and the configuration
+  prints a note that the stages are not laid out.
+
+We use the second form in both configurations, so no circuit file changes and every block is
+still one file. Signoff simulates the extracted core in every whole-circuit bench through the
+``layout`` key of driver28_core in ``signoff/driver28.toml``. The estimated wire loads of the
+stages were removed, because the extraction now gives them. The transformers stay lumped
+models outside the core. In ``signoff/driver28_core.toml`` they come in through
+``[spice] include``, because a listed cell without a layout fails that configuration's row
+("transformer has no layout yet").
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``layout/core_gain.sp`` puts the core between its three transformers (the values of the top
+level) and holds the replica at five times iref with an ideal loop, as the calibration does to
+within one LSB. The extracted figures come from ``signoff run signoff/driver28_core.toml``, the
+schematic figures from ``signoff sim signoff/driver28_core.toml core --schematic`` at each
+corner (no wire loads in the schematic). S21 is in dB at 28 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 extracted
+     - S21 schematic
+     - difference
+   * - tt
+     - 18.29
+     - 16.22
+     - +2.07
+   * - slow_cold
+     - 17.15
+     - 16.34
+     - +0.81
+   * - slow_hot
+     - 16.42
+     - 15.92
+     - +0.50
+   * - fast_cold
+     - 19.43
+     - 15.75
+     - +3.68
+   * - fast_hot
+     - 18.88
+     - 15.53
+     - +3.35
+
+The row of the core (at least 11 dB) is met at every corner. The wiring capacitance per RF
+node of the extracted core is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - total (fF)
+     - to vss (fF)
+     - to its partner (fF)
+   * - b1p, b1n
+     - 35
+     - 26
+     - 5.8
+   * - c1p, c1n
+     - 29
+     - 23
+     - 4.6
+   * - b2p, b2n
+     - 60
+     - 45
+     - 8.7
+   * - c2p, c2n
+     - 53
+     - 43
+     - 8.0
+
+The p and n values agree to within 0.3 fF. The whole circuit with the extracted core, from
+``signoff sim signoff/driver28.toml rf --corner CORNER --at neut=1.0`` (neut 0.8 and 1.2 were
+not run), gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 (dB)
+     - S11 (dB)
+     - S12 (dB)
+     - K
+     - common-mode K
+     - code
+   * - tt
+     - 18.31
+     - -11.9
+     - -68.1
+     - 115
+     - 4.05
+     - 13
+   * - slow_cold
+     - 17.31
+     - -10.1
+     - -66.2
+     - 99.6
+     - 4.63
+     - 16
+   * - slow_hot
+     - 16.37
+     - -9.6
+     - -66.5
+     - 114
+     - 5.33
+     - 23
+   * - fast_cold
+     - 20.04
+     - -14.6
+     - -70.6
+     - 117
+     - 2.87
+     - 7
+   * - fast_hot
+     - 18.96
+     - -14.0
+     - -70.5
+     - 137
+     - 3.46
+     - 11
+
+Failures met
+~~~~~~~~~~~~
+
+Gain hold lost on the extracted core
+  The stages were designed with 3 fF of estimated wiring a node, and the drawn core has 29 to
+  60 fF. With about 50 fF more at the stage-2 collectors, the output network resonates close
+  to 28 GHz, so the gain rises by about 2 dB and follows the devices. The gain moves from tt
+  by up to 1.94 dB (slow_hot) in the whole circuit, against the 1.5 dB of the gain-hold row,
+  and the core alone spreads over 3 dB. Narrow Metal2 tracks (0.8 um) at 3 um spacing and
+  0.8 um columns took the stage-2 nodes from 80 and 89 fF down to 53 and 60 fF, but not far
+  enough. This is open: the stages must be retuned for the extracted loads (the table above),
+  or the rows shortened.
+
+Vias off the 5 nm grid
+  The first GDS had 1,944 Via2 and 1,944 Via3 errors (via2_drw_Offgrid), because each via
+  array is centred on a box and lands between grid points. The script now snaps every
+  coordinate to 5 nm.
+
+rppd units too close
+  rppd units at 0.6 um spacing broke pSD.b, EXTB.b, EXTB.c and Sal.b. The units now sit
+  1 um apart.
+
+Ideal elements in the drawn schematic
+  LVS refused the cw_* capacitors of the stages as ideal elements. They were removed once
+  the core had its layout.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/core_neutralization_short.patch`` draws the stage-2 neutralization devices as
+Nx=6 twice a side instead of Nx=6 and Nx=7. ``signoff run signoff/driver28_core.toml`` reports
+it caught by LVS (13 emitters a side in the schematic, 12 in the layout).

@@ -1,6 +1,5 @@
 # driver28_core layout, drawn with the kit's PCells under klayout -zz
 import os
-import sys
 
 import klayout.db as db
 
@@ -39,7 +38,8 @@ RDD = ("40u", "0.5u")
 
 # wiring
 TRACK = 0.8
-TRACK_SPACE = 1.2
+TRACK_SPACE = 3.0
+COLUMN = 0.8
 GAP = 4.0                 # centre gap where p and n tracks cross
 SPINE = 6.0               # vss spines on Metal4 at both sides
 
@@ -123,10 +123,6 @@ def stack(x1, y1, x2, y2, lower, upper, metal=True):
             via_array(METALS[index], x1, y1, x2, y2)
 
 
-def width_of(cell):
-    return cell.dbbox().width()
-
-
 # pseudo-differential rows
 
 def half_pattern(half):
@@ -144,8 +140,8 @@ def stage_row(half, neut, aux):
     return left, right
 
 
-def draw_stage(y, stage, half, neut, aux, aux_nets, base_tracks, collector_tracks):
-    """Draws one row with its tracks; returns the tracks and the row's x extent."""
+def draw_stage(y, half, neut, aux, aux_nets, base_tracks, collector_tracks):
+    """Draws one row with its tracks; returns the track positions and the row's x extent."""
     left, right = stage_row(half, neut, aux)
     nets = {
         "a": ("cp", "bp", "vss"), "b": ("cn", "bn", "vss"),
@@ -189,14 +185,16 @@ def draw_stage(y, stage, half, neut, aux, aux_nets, base_tracks, collector_track
 
         side, index = track_of(base_net, half_name)
         low, high = track_y(side, index)
-        rect(M1, base.left, low, base.right, base.top)
-        via_array(M1, base.left, low, base.right, high)
+        middle = base.center().x
+        rect(M1, middle - COLUMN / 2, low, middle + COLUMN / 2, base.top)
+        via_array(M1, middle - COLUMN / 2, low, middle + COLUMN / 2, high)
 
         side, index = track_of(collector_net, half_name)
         low, high = track_y(side, index)
         if side == "c":
-            rect(M1, collector.left, collector.bottom, collector.right, high)
-            via_array(M1, collector.left, low, collector.right, high)
+            middle = collector.center().x
+            rect(M1, middle - COLUMN / 2, collector.bottom, middle + COLUMN / 2, high)
+            via_array(M1, middle - COLUMN / 2, low, middle + COLUMN / 2, high)
         else:
             # aux collectors drop beside their own base to the lower tracks
             outward = 1 if half_name == "left" else -1
@@ -248,7 +246,6 @@ def draw_stage(y, stage, half, neut, aux, aux_nets, base_tracks, collector_track
         via_array(M2, 1.1, outer_low, 2.0, outer_high)
 
     return track_y, row_left, row_right
-
 
 
 # passives
@@ -356,17 +353,21 @@ def bias_band(track_y, y_top, ballasts, x_track, rd, shunts, ct_name):
     rect(M5, plate.left, top_pad.bottom, plate.right, plate.bottom)
     stack(top_pad.left, top_pad.bottom, top_pad.right, top_pad.top, M1, M5)
 
-    # vss rail
-    rail_high = bottom.bottom - 1.0
-    rail_low = rail_high - 4.0
-    rect(M1, bottom.left, rail_high - 1.0, bottom.right, bottom.top)
-    stack(bottom.left, rail_low + 0.5, bottom.right, rail_high - 0.5, M1, M4, metal=True)
-    ptap(bottom.left, rail_low + 0.5, bottom.right, rail_high - 0.5)
-    rect(M4, -SPINE_X, rail_low, SPINE_X, rail_high)
-    return rail_low
+    return vss_rail(bottom)
 
 
-def string(units, x, y, start, end, side):
+def vss_rail(pad):
+    """A Metal4 rail across the core under a pad, tied to the substrate; returns its bottom."""
+    high = pad.bottom - 1.0
+    low = high - 4.0
+    rect(M1, pad.left, high - 1.0, pad.right, pad.bottom)
+    stack(pad.left, low + 0.5, pad.right, high - 0.5, M1, M4)
+    ptap(pad.left, low + 0.5, pad.right, high - 0.5)
+    rect(M4, -SPINE_X, low, SPINE_X, high)
+    return low
+
+
+def string(units, x, y, side):
     """A series string of rppd units joined on Metal1; returns the pads of its two ends."""
     pitch = microns(STRING[0]) + 1.0
     pads = [resistor(STRING, x + unit * pitch, y) for unit in range(units)]
@@ -410,7 +411,7 @@ def stage_ports(track_y, reach, names):
 
 # stage 1
 y1 = 0.0
-track1, left1, right1 = draw_stage(y1, 1, Q1_HALF, N1_NX, STAGE1_AUX, MIRROR_NETS, STAGE1_BASES, COLLECTORS)
+track1, left1, right1 = draw_stage(y1, Q1_HALF, N1_NX, STAGE1_AUX, MIRROR_NETS, STAGE1_BASES, COLLECTORS)
 rect(M4, -SPINE_X, y1 - 2.8, SPINE_X, y1 + 2.8)
 stage_ports(track1, right1, {"bp": "b1p", "bn": "b1n", "cp": "c1p", "cn": "c1n", "x": "x1"})
 
@@ -423,7 +424,7 @@ for pad in resistor(RC1, -microns(RC1[1]) / 2, high + 1.5, 90):
 low, high = track1("b", 1)
 mim, plate = capacitor(CCB1, 0, (low + high) / 2)
 top_plate(mim, plate.left - 3.6, (low + high) / 2 - 0.9, plate.left - 0.8, (low + high) / 2 + 0.9)
-stack(plate.left - 3.6, low, plate.left - 0.8, high, M2, M5, metal=True)
+stack(plate.left - 3.6, low, plate.left - 0.8, high, M2, M5)
 rect(M5, plate.right - 0.5, low, plate.right + 2.6, high)
 stack(plate.right + 0.8, low, plate.right + 2.6, high, M2, M5)
 
@@ -431,7 +432,7 @@ rail1 = bias_band(track1, track1("b", 3)[0] - 1.0, BALLAST1, 3, RD1, [(2, -1)], 
 
 # stage 2
 y2 = rail1 - 12.0
-track2, left2, right2 = draw_stage(y2, 2, Q2_HALF, N2_NX, STAGE2_AUX, MIRROR_NETS, STAGE2_BASES, COLLECTORS)
+track2, left2, right2 = draw_stage(y2, Q2_HALF, N2_NX, STAGE2_AUX, MIRROR_NETS, STAGE2_BASES, COLLECTORS)
 rect(M4, -SPINE_X, y2 - 2.8, SPINE_X, y2 + 2.8)
 stage_ports(track2, right2, {"bp": "b2p", "bn": "b2n", "cp": "c2p", "cn": "c2n", "x": "x2"})
 rail2 = bias_band(track2, track2("b", 5)[0] - 1.0, BALLAST2, 3, RD2, [(2, -1), (4, 1)], "ct2")
@@ -444,9 +445,9 @@ body = band_top - 4.0 - length
 x = left2 + 4.0
 dummies = [resistor(STRING, x, body), resistor(STRING, x + (REFERENCE_UNITS + 2) * pitch, body)]
 before = REFERENCE_UNITS // 2
-vdd_a, r_mid = string(before, x + pitch, body, "vdd", "mid", "bottom")
+vdd_a, r_mid = string(before, x + pitch, body, "bottom")
 rep_bottom, rep_top = resistor(STRING, x + (before + 1) * pitch, body)
-r_mid_b, ref_pad = string(REFERENCE_UNITS - before, x + (before + 2) * pitch, body, "mid", "ref", "bottom")
+r_mid_b, ref_pad = string(REFERENCE_UNITS - before, x + (before + 2) * pitch, body, "bottom")
 
 # joins under the row: the string's break across Rrep, then vdd
 low_a = rep_bottom.bottom - 1.0 - TRACK
@@ -460,7 +461,7 @@ for pad in (vdd_a, rep_bottom):
 
 # sense string from rc
 sense_x = x + (REFERENCE_UNITS + 4) * pitch
-rc_pad, sense_pad = string(SENSE_UNITS, sense_x, body, "rc", "sense", "top")
+rc_pad, sense_pad = string(SENSE_UNITS, sense_x, body, "top")
 rc_low = rep_top.top + 1.0
 rc_high = rc_low + TRACK
 for pad in (rep_top, rc_pad):
@@ -498,12 +499,7 @@ rdd_top = plate.bottom - 2.0
 bottom, top_pad = resistor(RDD, cdd_x - microns(RDD[0]) / 2, rdd_top - microns(RDD[1]))
 rect(M5, plate.left, top_pad.bottom, plate.right, plate.bottom)
 stack(top_pad.left, top_pad.bottom, top_pad.right, top_pad.top, M1, M5)
-rail_high = bottom.bottom - 1.0
-rail_low = rail_high - 4.0
-rect(M1, bottom.left, rail_high - 1.0, bottom.right, bottom.top)
-stack(bottom.left, rail_low + 0.5, bottom.right, rail_high - 0.5, M1, M4)
-ptap(bottom.left, rail_low + 0.5, bottom.right, rail_high - 0.5)
-rect(M4, -SPINE_X, rail_low, SPINE_X, rail_high)
+rail_low = vss_rail(bottom)
 
 # vss spines with substrate ties
 spine_top = track1("c", 1)[1] + 7.0
@@ -511,10 +507,9 @@ spine_bottom = min(rail_low, vdd_low - 2.0)
 for side in (-1, 1):
     x1, x2 = side * SPINE_X - SPINE / 2, side * SPINE_X + SPINE / 2
     rect(M4, x1, spine_bottom, x2, spine_top)
-    y = spine_top - 6.0
-    while y > spine_bottom + 2.0:
+    for number in range(int((spine_top - spine_bottom - 8.0) // 20.0) + 1):
+        y = spine_top - 6.0 - number * 20.0
         ptap(x1 + 1.0, y, x2 - 1.0, y + 4.0)
-        y -= 20.0
 label(M4, "vss", -SPINE_X, y1)
 
 layout.write(OUTPUT)
