@@ -37,10 +37,17 @@ CDD = ("51.6u", "51.6u")
 RDD = ("40u", "0.5u")
 
 # wiring
-TRACK = 0.8
-TRACK_SPACE = 3.0
+TRACK = 0.5               # RF tracks
+BAND_TRACK = 0.8
+TRACK_SPACE = 2.0
 COLUMN = 0.8
-GAP = 4.0                 # centre gap where p and n tracks cross
+GAP = 7.0                 # centre gap for the base crossing and base shunt
+ROW_OFFSET = 3.6          # device row from the base-track centre line
+BASE_TRACK = 1.3          # base track from that line
+COLLECTOR_TRACK = 2.0     # collector track from its row
+STRAP = 1.2               # half width of the Metal4 emitter straps
+RISER_START = 1.5
+RISER_PITCH = 2.0
 SPINE = 6.0               # vss spines on Metal4 at both sides
 
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
@@ -123,129 +130,199 @@ def stack(x1, y1, x2, y2, lower, upper, metal=True):
             via_array(METALS[index], x1, y1, x2, y2)
 
 
-# pseudo-differential rows
+# folded stages
+#
+# A stage is two rows of devices with the base tracks shared between them. The upper row holds
+# the p half on the left and the n half on the right, the lower row the reverse, so both halves
+# have their centroid at the middle of the stage. Collectors run to one track outside each row,
+# and the collector tracks of the two rows are joined by Metal4 links that cross once at the centre.
 
-def half_pattern(half):
-    # ABBA order, so each half has the same centroid as its partner
-    return ["a" if i % 4 in (0, 3) else "b" for i in range(half)]
-
-
-def stage_row(half, neut, aux):
-    left = half_pattern(half)
-    left = left[: half // 2] + aux + left[half // 2:]
-    swap = {"a": "b", "b": "a"}
-    right = [swap.get(role, role) for role in reversed(left)]
-    left = [(role, 1) for role in left] + [("na", neut[0]), ("nb", neut[1])]
-    right = [("na", neut[1]), ("nb", neut[0])] + [(role, 1) for role in right]
-    return left, right
+NETS = {
+    "a": ("cp", "bp", "vss"), "b": ("cn", "bn", "vss"),
+    "na": ("cn", "bp", "bp"), "nb": ("cp", "bn", "bn"),
+    "x": ("x", "xb", "vss"), "r": ("rc", "rb", "vss"),
+}
 
 
-def draw_stage(y, half, neut, aux, aux_nets, base_tracks, collector_tracks):
-    """Draws one row with its tracks; returns the track positions and the row's x extent."""
-    left, right = stage_row(half, neut, aux)
-    nets = {
-        "a": ("cp", "bp", "vss"), "b": ("cn", "bn", "vss"),
-        "na": ("cn", "bp", "bp"), "nb": ("cp", "bn", "bn"),
-    }
-    nets.update(aux_nets)
+def row_roles(half, neut, aux_left, aux_right, upper):
+    inner, outer = ("a", "b") if upper else ("b", "a")
+    centre = [("nb", neut), ("na", neut)] if upper else [("na", neut), ("nb", neut)]
+    return [(role, 1) for role in aux_left] + [(inner, 1)] * half + centre + [(outer, 1)] * half + [(role, 1) for role in aux_right]
 
-    # device placement, the right half mirrored about x = 0
+
+def place_row(y, roles, upper):
+    split = next(i for i, (role, _) in enumerate(roles) if role.startswith("n")) + 1
     placed = []
     x = -GAP / 2
-    for role, nx in reversed(left):
+    for role, nx in reversed(roles[:split]):
         cell = pcell("npn13G2", Nx=nx)
         box = cell.dbbox()
         x -= box.width()
-        placed.append((role, cell, place(cell, x - box.left, y), "left"))
-    row_left = x
+        trans = place(cell, x - box.left, y, 0, not upper)
+        placed.append((role, cell, trans, -1))
     x = GAP / 2
-    for role, nx in right:
+    for role, nx in roles[split:]:
         cell = pcell("npn13G2", Nx=nx)
         box = cell.dbbox()
-        placed.append((role, cell, place(cell, x + box.right, y, 180, True), "right"))
+        placed.append((role, cell, place(cell, x + box.right, y, 180, upper), 1))
         x += box.width()
-    row_right = x
+    return placed
 
-    def track_y(side, index):
-        pitch = TRACK + TRACK_SPACE
-        if side == "c":
-            return y + 4.6 + index * pitch, y + 4.6 + index * pitch + TRACK
-        return y - 4.6 - index * pitch - TRACK, y - 4.6 - index * pitch
 
-    def track_of(net, half_name):
-        if net in collector_tracks[half_name]:
-            return "c", collector_tracks[half_name][net]
-        return "b", base_tracks[half_name][net]
+def column(x, y1, y2, via_low, via_high):
+    rect(M1, x - COLUMN / 2, min(y1, y2), x + COLUMN / 2, max(y1, y2))
+    via_array(M1, x - COLUMN / 2, via_low, x + COLUMN / 2, via_high)
 
-    # terminals to tracks
-    for role, cell, trans, half_name in placed:
-        collector, base = sorted(pins(cell, M1, trans), key=lambda box: -box.center().y)
-        emitter = pins(cell, M2, trans)[0]
-        collector_net, base_net, emitter_net = nets[role]
 
-        side, index = track_of(base_net, half_name)
-        low, high = track_y(side, index)
-        middle = base.center().x
-        rect(M1, middle - COLUMN / 2, low, middle + COLUMN / 2, base.top)
-        via_array(M1, middle - COLUMN / 2, low, middle + COLUMN / 2, high)
+def riser_pad(x, y):
+    rect(M1, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    stack(x - 0.4, y - 0.4, x + 0.4, y + 0.4, M1, M3)
 
-        side, index = track_of(collector_net, half_name)
-        low, high = track_y(side, index)
-        if side == "c":
-            middle = collector.center().x
-            rect(M1, middle - COLUMN / 2, collector.bottom, middle + COLUMN / 2, high)
-            via_array(M1, middle - COLUMN / 2, low, middle + COLUMN / 2, high)
-        else:
-            # aux collectors drop beside their own base to the lower tracks
-            outward = 1 if half_name == "left" else -1
-            inner = collector.center().x + outward * 1.6
-            outer = collector.center().x + outward * 2.4
-            rect(M1, collector.center().x, collector.bottom, outer, collector.top)
-            rect(M1, inner, collector.top, outer, low)
-            via_array(M1, inner, low, outer, high)
 
-        if emitter_net == "vss":
-            via_array(M2, emitter.left, emitter.bottom, emitter.right, emitter.top)
-            via_array(M3, emitter.left, emitter.bottom, emitter.right, emitter.top)
-        else:
-            # neutralization devices: emitter tied to base on Metal1, finger by finger
-            for finger in range(int(round(emitter.width() / 1.85))):
-                centre = emitter.left + 0.745 + finger * 1.85
-                rect(M1, centre - 0.35, base.top - 0.05, centre + 0.35, emitter.bottom + 0.05)
+def draw_stage(ym, half, neut, aux, centre_reach=0.0):
+    """Draws both rows of a stage about the base-track centre line ym; returns its geometry."""
+    y_rows = {"upper": ym + ROW_OFFSET, "lower": ym - ROW_OFFSET}
+    base_tracks = {"upper": (ym + BASE_TRACK, ym + BASE_TRACK + TRACK),
+                   "lower": (ym - BASE_TRACK - TRACK, ym - BASE_TRACK)}
+    # p on the upper track at the left and on the lower track at the right
+    base_track_of = {(-1, "bp"): "upper", (-1, "bn"): "lower", (1, "bn"): "upper", (1, "bp"): "lower"}
+    neut_width = pcell("npn13G2", Nx=neut[0]).dbbox().width()
+    link = GAP / 2 + neut_width - 2.2
 
-    # emitter strap and vss straps
-    rect(M3, row_left, y - 0.785, row_right, y + 0.77)
-    rect(M4, row_left, y - 2.8, row_right, y + 2.8)
+    geometry = {"collector": {}, "risers": [], "base_reach": {}, "rows": y_rows, "link": link}
+    base_columns = {key: [] for key in base_track_of}
+    edges = []
 
-    # tracks, with p and n crossing once at the centre
-    for side, tracks in (("c", collector_tracks), ("b", base_tracks)):
-        for net, index in tracks["left"].items():
-            low, high = track_y(side, index)
-            if index > 1:
-                rect(M2, row_left, low, row_right, high)
-            elif index == 1:
-                rect(M2, row_left, low, 0.5, high)
+    for row_name, upper, nx in (("upper", True, neut[0]), ("lower", False, neut[1])):
+        y = y_rows[row_name]
+        s = 1 if upper else -1
+        roles = row_roles(half, nx, aux[row_name][0], aux[row_name][1], upper)
+        placed = place_row(y, roles, upper)
+        c_low, c_high = sorted((y + s * COLLECTOR_TRACK, y + s * (COLLECTOR_TRACK + TRACK)))
+        collector_columns = {-1: [], 1: []}
+        strap = {-1: [], 1: []}
+        risers = {-1: 0 if upper else 2, 1: 0 if upper else 2}
+
+        for role, cell, trans, side in placed:
+            box = cell.dbbox().transformed(trans)
+            edges += [box.left, box.right]
+            collector, base = sorted(pins(cell, M1, trans), key=lambda pin: -s * pin.center().y)
+            emitter = pins(cell, M2, trans)[0]
+            collector_net, base_net, emitter_net = NETS[role]
+
+            if role in ("x", "r"):
+                # mirror and replica devices at the row ends: stubs out to Metal3 risers
+                for pin, net in ((collector, collector_net), (base, base_net)):
+                    edge = ARRAY_REACH + RISER_START + risers[side] * RISER_PITCH
+                    x = side * edge
+                    rect(M1, min(x, pin.center().x), pin.bottom, max(x, pin.center().x), pin.top)
+                    riser_pad(x, pin.center().y)
+                    geometry["risers"].append((net, x, pin.center().y))
+                    risers[side] += 1
+                strap[side].append(box)
+            elif role in ("a", "b"):
+                middle = collector.center().x
+                column(middle, collector.top if not upper else collector.bottom, c_high if upper else c_low, c_low, c_high)
+                collector_columns[side].append(middle)
+                middle = base.center().x
+                low, high = base_tracks[base_track_of[(side, base_net)]]
+                column(middle, base.bottom if upper else base.top, low if upper else high, low, high)
+                base_columns[(side, base_net)].append(middle)
+                strap[side].append(box)
             else:
-                rect(M2, row_left, low, -1.0, high)
-        for net, index in tracks["right"].items():
-            low, high = track_y(side, index)
-            if index == 1:
-                rect(M2, 1.0, low, row_right, high)
-            elif index == 0:
-                rect(M2, -0.5, low, row_right, high)
-        outer_low, outer_high = track_y(side, 1)
-        inner_low, inner_high = track_y(side, 0)
-        rect(M2, -0.5, min(outer_low, inner_low), 0.5, max(outer_high, inner_high))
-        middle = (max(inner_low, outer_low) + min(inner_high, outer_high)) / 2
-        rect(M3, -2.0, inner_low, -1.1, inner_high)
-        via_array(M2, -2.0, inner_low, -1.1, inner_high)
-        rect(M3, -2.0, min(middle, (inner_low + inner_high) / 2), -1.1, max(middle, (inner_low + inner_high) / 2))
-        rect(M3, -2.0, middle - 0.3, 2.0, middle + 0.3)
-        rect(M3, 1.1, min(middle, (outer_low + outer_high) / 2), 2.0, max(middle, (outer_low + outer_high) / 2))
-        rect(M3, 1.1, outer_low, 2.0, outer_high)
-        via_array(M2, 1.1, outer_low, 2.0, outer_high)
+                # neutralization: collector and base taken at the outer end, emitter tied to base
+                outer = base.left + 0.6 if side < 0 else base.right - 0.6
+                inner = base.right - 0.6 if side < 0 else base.left + 0.6
+                middle = collector.left + 0.6 if side < 0 else collector.right - 0.6
+                column(middle, collector.top if not upper else collector.bottom, c_high if upper else c_low, c_low, c_high)
+                collector_columns[side].append(middle)
+                # the upper row takes its base at the outer end and the lower row at the inner
+                # end, so the two columns that cross the base tracks never meet
+                middle = outer if upper else inner
+                low, high = base_tracks[base_track_of[(side, base_net)]]
+                column(middle, base.bottom if upper else base.top, low if upper else high, low, high)
+                base_columns[(side, base_net)].append(middle)
+                tie_low, tie_high = (base.top, emitter.bottom) if upper else (emitter.top, base.bottom)
+                for finger in range(int(round(emitter.width() / 1.85))):
+                    centre = emitter.left + 0.745 + finger * 1.85
+                    rect(M1, centre - 0.35, tie_low - 0.05, centre + 0.35, tie_high + 0.05)
 
-    return track_y, row_left, row_right
+            if emitter_net == "vss":
+                via_array(M2, emitter.left, emitter.bottom, emitter.right, emitter.top)
+                via_array(M3, emitter.left, emitter.bottom, emitter.right, emitter.top)
+
+        # emitter straps, Metal3 over the devices and Metal4 out to the spines
+        for side in (-1, 1):
+            boxes = strap[side]
+            left = min(box.left for box in boxes)
+            right = max(box.right for box in boxes)
+            rect(M3, left, y - 0.785, right, y + 0.77)
+            inner_edge = GAP / 2 + pcell("npn13G2", Nx=nx).dbbox().width()
+            rect(M4, side * inner_edge, y - STRAP, side * SPINE_X, y + STRAP)
+
+        # collector tracks, p on the left in the upper row and on the right in the lower row
+        for side in (-1, 1):
+            xs = collector_columns[side] + [side * link] + ([side * centre_reach] if centre_reach else [])
+            rect(M2, min(xs) - 0.4, c_low, max(xs) + 0.4, c_high)
+            net = ("cp" if side < 0 else "cn") if upper else ("cn" if side < 0 else "cp")
+            geometry["collector"][(row_name, side)] = (net, min(xs) - 0.4, max(xs) + 0.4, c_low, c_high)
+
+    # base tracks with one crossing at the centre
+    for (side, net), xs in base_columns.items():
+        low, high = base_tracks[base_track_of[(side, net)]]
+        if side < 0:
+            end = 0.5 if net == "bp" else -1.0
+            rect(M2, min(xs) - 0.4, low, end, high)
+        else:
+            end = -0.5 if net == "bp" else 1.0
+            rect(M2, end, low, max(xs) + 0.4, high)
+        geometry["base_reach"][(side, net)] = (min(xs) - 0.4, max(xs) + 0.4, low, high)
+    upper_low, upper_high = base_tracks["upper"]
+    lower_low, lower_high = base_tracks["lower"]
+    rect(M2, -0.5, lower_low, 0.5, upper_high)
+    rect(M3, -2.0, lower_low, -1.1, ym + 0.3)
+    via_array(M2, -2.0, lower_low, -1.1, lower_high)
+    rect(M3, -2.0, ym - 0.3, 2.0, ym + 0.3)
+    rect(M3, 1.1, ym - 0.3, 2.0, upper_high)
+    via_array(M2, 1.1, upper_low, 2.0, upper_high)
+
+    # collector links: cp on Metal4 all the way, cn with a Metal5 bridge over the crossing
+    y_upper, y_lower = y_rows["upper"], y_rows["lower"]
+    top_low, top_high = geometry["collector"][("upper", -1)][3:]
+    bottom_low, bottom_high = geometry["collector"][("lower", 1)][3:]
+    for x, low, high in ((-link, top_low, top_high), (link, bottom_low, bottom_high),
+                         (link, top_low, top_high), (-link, bottom_low, bottom_high)):
+        stack(x - 0.4, low, x + 0.4, high, M2, M4)
+    rect(M4, -link - 0.4, y_upper - 0.4, -link + 0.4, top_high)
+    rect(M4, -link - 0.4, y_upper - 0.4, link + 0.4, y_upper + 0.4)
+    rect(M4, link - 0.4, bottom_low, link + 0.4, y_upper + 0.4)
+    rect(M4, link - 0.4, y_upper + 0.9, link + 0.4, top_high)
+    stack(link - 0.4, y_upper + 0.9, link + 0.4, y_upper + 1.7, M4, M5)
+    rect(M5, -link + 0.8, y_upper + 0.9, link + 0.4, y_upper + 1.7)
+    rect(M5, -link + 0.8, y_upper - 1.7, -link + 1.6, y_upper + 1.7)
+    stack(-link + 0.8, y_upper - 1.7, -link + 1.6, y_upper - 0.9, M4, M5)
+    rect(M4, -link - 0.4, y_upper - 1.7, -link + 1.6, y_upper - 0.9)
+    rect(M4, -link - 0.4, bottom_low, -link + 0.4, y_upper - 0.9)
+
+    geometry["left"], geometry["right"] = min(edges), max(edges)
+    return geometry
+
+
+def stage_ports(geometry, names):
+    for (side, net), (left, right, low, high) in geometry["base_reach"].items():
+        if side < 0:
+            label(M2, names[net], left + 0.5, (low + high) / 2)
+    for (row_name, side), (net, left, right, low, high) in geometry["collector"].items():
+        if row_name == "upper":
+            label(M2, names[net], left + 0.5 if side < 0 else right - 0.5, (low + high) / 2)
+
+
+def base_shunt(geometry, size):
+    """An rppd lying across the centre gap, each end tied to the upper base track on its side."""
+    ym = sum(geometry["rows"].values()) / 2
+    low, high = ym + BASE_TRACK, ym + BASE_TRACK + TRACK
+    for pad in resistor(size, -microns(size[1]) / 2, ym - microns(size[0]) / 2, 90):
+        via_array(M1, pad.left, low, pad.right, high)
 
 
 # passives
@@ -308,17 +385,26 @@ def tie(pad, low, high):
     via_array(M1, pad.left, low, pad.right, high)
 
 
-def bias_band(track_y, y_top, ballasts, x_track, rd, shunts, ct_name):
-    """Base shunt, ballasts and the centre-tap RC under one row; returns the bottom of its vss rail."""
-    pitch = microns(BALLAST[0]) + 1.0
-    body_top = y_top - 1.0
-    body_bottom = body_top - microns(BALLAST[1])
-    x_low, x_high = track_y("b", x_track)
-    bp_low, bp_high = track_y("b", 1)
+def bias_band(geometry, y_top, ballasts, nets, shunts, ct_name):
+    """Band tracks for the mirror and replica, ballasts and the centre-tap RC under a stage.
 
-    # base shunt across the outer p and n tracks
-    for pad in resistor(rd, -microns(rd[1]) / 2, body_top - microns(rd[0]), 90):
-        tie(pad, bp_low, bp_high)
+    Returns the band tracks and the bottom of its vss rail."""
+    tracks = {}
+    for index, net in enumerate(nets):
+        high = y_top - index * (BAND_TRACK + TRACK_SPACE)
+        tracks[net] = (high - BAND_TRACK, high)
+        rect(M2, -ARRAY_REACH - RISER_START - 4 * RISER_PITCH, high - BAND_TRACK, ARRAY_REACH + RISER_START + 4 * RISER_PITCH, high)
+
+    # risers land on their own band track
+    for net, x, y in geometry["risers"]:
+        low, high = tracks[net]
+        rect(M3, x - 0.4, low, x + 0.4, y + 0.4)
+        via_array(M2, x - 0.4, low, x + 0.4, high)
+
+    x_low, x_high = tracks["x"]
+    pitch = microns(BALLAST[0]) + 1.0
+    body_top = x_low - 2.0
+    body_bottom = body_top - microns(BALLAST[1])
 
     # ballasts, half on each side
     ct_high = body_bottom - 1.4
@@ -336,13 +422,13 @@ def bias_band(track_y, y_top, ballasts, x_track, rd, shunts, ct_name):
     label(M2, ct_name, -reach + 0.5, (ct_low + ct_high) / 2)
 
     # mirror and replica base resistors lie flat at the ends of the band
-    for net_track, side in shunts:
+    for net, side in shunts:
         length = microns(BALLAST[1])
         x = reach + 2.0 if side > 0 else -reach - 2.0 - length
         pads = resistor(BALLAST, x, body_top - microns(BALLAST[0]), 90)
         near, far = (pads[1], pads[0]) if side < 0 else (pads[0], pads[1])
         tie(near, x_low, x_high)
-        tie(far, *track_y("b", net_track))
+        tie(far, *tracks[net])
 
     # centre-tap RC, top plate up to the ct track
     mim, plate = capacitor(CCT, 0, ct_low - 3.0 - microns(CCT[1]) / 2)
@@ -353,7 +439,7 @@ def bias_band(track_y, y_top, ballasts, x_track, rd, shunts, ct_name):
     rect(M5, plate.left, top_pad.bottom, plate.right, plate.bottom)
     stack(top_pad.left, top_pad.bottom, top_pad.right, top_pad.top, M1, M5)
 
-    return vss_rail(bottom)
+    return tracks, vss_rail(bottom)
 
 
 def vss_rail(pad):
@@ -380,62 +466,56 @@ def string(units, x, y, side):
     return pads[0][first], pads[-1][last]
 
 
-# rows
 
-def row_reach(half, neut, aux):
-    left, _ = stage_row(half, neut, aux)
-    return GAP / 2 + sum(pcell("npn13G2", Nx=nx).dbbox().width() for _, nx in left)
+# array size, for the risers and spines
 
-
-STAGE1_BASES = {"left": {"bn": 0, "bp": 1, "xb": 2, "x": 3}, "right": {"bp": 0, "bn": 1, "xb": 2, "x": 3}}
-STAGE2_BASES = {"left": {"bn": 0, "bp": 1, "xb": 2, "x": 3, "rb": 4, "rc": 5},
-                "right": {"bp": 0, "bn": 1, "xb": 2, "x": 3, "rb": 4, "rc": 5}}
-COLLECTORS = {"left": {"cn": 0, "cp": 1}, "right": {"cp": 0, "cn": 1}}
-MIRROR_NETS = {"x": ("x", "xb", "vss"), "r": ("rc", "rb", "vss")}
-STAGE1_AUX = ["x"] * (MIRROR1 // 2)
-STAGE2_AUX = ["x"] * (MIRROR2 // 2) + ["r"] * (REPLICA // 2)
-
-SPINE_X = max(row_reach(Q1_HALF, N1_NX, STAGE1_AUX), row_reach(Q2_HALF, N2_NX, STAGE2_AUX)) + 3.0 + SPINE / 2
+def half_width(half, neut, aux):
+    device = pcell("npn13G2", Nx=1).dbbox().width()
+    return GAP / 2 + pcell("npn13G2", Nx=max(neut)).dbbox().width() + (half + aux) * device
 
 
-def stage_ports(track_y, reach, names):
-    low, high = track_y("b", 1)
-    label(M2, names["bp"], -reach + 0.5, (low + high) / 2)
-    label(M2, names["bn"], reach - 0.5, (low + high) / 2)
-    low, high = track_y("c", 1)
-    label(M2, names["cp"], -reach + 0.5, (low + high) / 2)
-    label(M2, names["cn"], reach - 0.5, (low + high) / 2)
-    low, high = track_y("b", 3)
-    label(M2, names["x"], -reach + 0.5, (low + high) / 2)
-
+STAGE1_AUX = {"upper": (["x"] * (MIRROR1 // 2), []), "lower": ([], ["x"] * (MIRROR1 // 2))}
+STAGE2_AUX = {"upper": (["x"] * (MIRROR2 // 2), ["r"] * (REPLICA // 2)),
+              "lower": (["r"] * (REPLICA // 2), ["x"] * (MIRROR2 // 2))}
+ARRAY_REACH = max(half_width(Q1_HALF // 2, N1_NX, MIRROR1 // 2), half_width(Q2_HALF // 2, N2_NX, MIRROR2 // 2))
+SPINE_X = ARRAY_REACH + RISER_START + 4 * RISER_PITCH + 2.0 + SPINE / 2
 
 # stage 1
-y1 = 0.0
-track1, left1, right1 = draw_stage(y1, Q1_HALF, N1_NX, STAGE1_AUX, MIRROR_NETS, STAGE1_BASES, COLLECTORS)
-rect(M4, -SPINE_X, y1 - 2.8, SPINE_X, y1 + 2.8)
-stage_ports(track1, right1, {"bp": "b1p", "bn": "b1n", "cp": "c1p", "cn": "c1n", "x": "x1"})
+ym1 = 0.0
+rc1_reach = microns(RC1[1]) / 2 - 0.2
+stage1 = draw_stage(ym1, Q1_HALF // 2, N1_NX, STAGE1_AUX, rc1_reach)
+stage_ports(stage1, {"bp": "b1p", "bn": "b1n", "cp": "c1p", "cn": "c1n"})
+base_shunt(stage1, RD1)
 
-# collector shunt above the outer collector tracks
-low, high = track1("c", 1)
+# collector shunt above the upper collector track
+net, left, right, low, high = stage1["collector"][("upper", -1)]
 for pad in resistor(RC1, -microns(RC1[1]) / 2, high + 1.5, 90):
     tie(pad, low, high)
+spine_top = high + 1.5 + microns(RC1[0]) + 3.0
 
-# base capacitor over the base tracks, top plate to bp on the left
-low, high = track1("b", 1)
-mim, plate = capacitor(CCB1, 0, (low + high) / 2)
-top_plate(mim, plate.left - 3.6, (low + high) / 2 - 0.9, plate.left - 0.8, (low + high) / 2 + 0.9)
-stack(plate.left - 3.6, low, plate.left - 0.8, high, M2, M5)
-rect(M5, plate.right - 0.5, low, plate.right + 2.6, high)
-stack(plate.right + 0.8, low, plate.right + 2.6, high, M2, M5)
+# base capacitor over the crossing, top plate to bp on the left, bottom plate to bn on the right
+upper_low, upper_high = ym1 + BASE_TRACK, ym1 + BASE_TRACK + TRACK
+mim, plate = capacitor(CCB1, 0, ym1)
+top_plate(mim, plate.left - 3.6, ym1 + 0.6, plate.left - 0.8, ym1 + 2.4)
+stack(plate.left - 3.6, upper_low, plate.left - 0.8, upper_high, M2, M5)
+rect(M5, plate.right - 0.5, upper_low, plate.right + 2.6, upper_high)
+stack(plate.right + 0.8, upper_low, plate.right + 2.6, upper_high, M2, M5)
 
-rail1 = bias_band(track1, track1("b", 3)[0] - 1.0, BALLAST1, 3, RD1, [(2, -1)], "ct1")
+band1_top = stage1["collector"][("lower", -1)][3] - 3.0
+band1, rail1 = bias_band(stage1, band1_top, BALLAST1, ["xb", "x"], [("xb", -1)], "ct1")
+label(M2, "x1", -ARRAY_REACH, sum(band1["x"]) / 2)
 
 # stage 2
-y2 = rail1 - 12.0
-track2, left2, right2 = draw_stage(y2, Q2_HALF, N2_NX, STAGE2_AUX, MIRROR_NETS, STAGE2_BASES, COLLECTORS)
-rect(M4, -SPINE_X, y2 - 2.8, SPINE_X, y2 + 2.8)
-stage_ports(track2, right2, {"bp": "b2p", "bn": "b2n", "cp": "c2p", "cn": "c2n", "x": "x2"})
-rail2 = bias_band(track2, track2("b", 5)[0] - 1.0, BALLAST2, 3, RD2, [(2, -1), (4, 1)], "ct2")
+ym2 = rail1 - 6.0 - ROW_OFFSET - COLLECTOR_TRACK - TRACK - 3.0
+stage2 = draw_stage(ym2, Q2_HALF // 2, N2_NX, STAGE2_AUX)
+stage_ports(stage2, {"bp": "b2p", "bn": "b2n", "cp": "c2p", "cn": "c2n"})
+base_shunt(stage2, RD2)
+
+band2_top = stage2["collector"][("lower", -1)][3] - 3.0
+band2, rail2 = bias_band(stage2, band2_top, BALLAST2, ["xb", "rb", "rc", "x"], [("xb", -1), ("rb", 1)], "ct2")
+label(M2, "x2", -ARRAY_REACH, sum(band2["x"]) / 2)
+left2 = stage2["left"]
+rc_riser = min((x for net, x, y in stage2["risers"] if net == "rc"))
 
 # Rrep among the Rref units, a dummy at each end
 pitch = microns(STRING[0]) + 1.0
@@ -466,16 +546,13 @@ rc_low = rep_top.top + 1.0
 rc_high = rc_low + TRACK
 for pad in (rep_top, rc_pad):
     tie(pad, rc_low, rc_high)
-rect(M2, left2 - 2.5, rc_low, rc_pad.right, rc_high)
+rect(M2, rc_riser - 0.4, rc_low, rc_pad.right, rc_high)
 label(M1, "sense", sense_pad.center().x, sense_pad.center().y)
 label(M1, "ref", ref_pad.center().x, ref_pad.center().y)
 
-# rc comes down from stage 2 on Metal3 beside the row
-low, high = track2("b", 5)
-rect(M2, left2 - 2.5, low, left2, high)
-rect(M3, left2 - 2.5, rc_low, left2 - 1.0, high)
-via_array(M2, left2 - 2.5, low, left2 - 1.0, high)
-via_array(M2, left2 - 2.5, rc_low, left2 - 1.0, rc_high)
+# rc riser goes on down to the sense string
+rect(M3, rc_riser - 0.4, rc_low, rc_riser + 0.4, band2["rc"][1])
+via_array(M2, rc_riser - 0.4, rc_low, rc_riser + 0.4, rc_high)
 
 # dummies shorted on Metal1 and tied to the substrate beside them
 for (bottom, top_pad), side in zip(dummies, (-1, 1)):
@@ -486,7 +563,8 @@ for (bottom, top_pad), side in zip(dummies, (-1, 1)):
 
 # supply decoupling: Cdd from vdd, damped by Rdd to vss
 cdd_side = microns(CDD[0])
-cdd_x = sense_x + SENSE_UNITS * pitch + 6.0 + cdd_side / 2
+# beside the stage-2 centre-tap cap, which reaches down over the string band
+cdd_x = max(sense_x + SENSE_UNITS * pitch + 6.0, microns(CCT[0]) / 2 + 8.0) + cdd_side / 2
 vdd_middle = (vdd_low + vdd_high) / 2
 mim, plate = capacitor(CDD, cdd_x, vdd_middle)
 landing = plate.left - 4.4, vdd_middle - 1.2, plate.left - 0.8, vdd_middle + 1.2
@@ -502,7 +580,6 @@ stack(top_pad.left, top_pad.bottom, top_pad.right, top_pad.top, M1, M5)
 rail_low = vss_rail(bottom)
 
 # vss spines with substrate ties
-spine_top = track1("c", 1)[1] + 7.0
 spine_bottom = min(rail_low, vdd_low - 2.0)
 for side in (-1, 1):
     x1, x2 = side * SPINE_X - SPINE / 2, side * SPINE_X + SPINE / 2
@@ -510,6 +587,6 @@ for side in (-1, 1):
     for number in range(int((spine_top - spine_bottom - 8.0) // 20.0) + 1):
         y = spine_top - 6.0 - number * 20.0
         ptap(x1 + 1.0, y, x2 - 1.0, y + 4.0)
-label(M4, "vss", -SPINE_X, y1)
+label(M4, "vss", -SPINE_X, ym1)
 
 layout.write(OUTPUT)
