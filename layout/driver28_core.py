@@ -37,15 +37,15 @@ CDD = ("51.6u", "51.6u")
 RDD = ("40u", "0.5u")
 
 # wiring
-TRACK = 0.5               # RF tracks
+TRACK = 0.4               # RF tracks
 BAND_TRACK = 0.8
 TRACK_SPACE = 2.0
-COLUMN = 0.8
+COLUMN = 0.6
 GAP = 7.0                 # centre gap for the base crossing and base shunt
 ROW_OFFSET = 3.6          # device row from the base-track centre line
 BASE_TRACK = 1.3          # base track from that line
-COLLECTOR_TRACK = 2.0     # collector track from its row
-STRAP = 1.2               # half width of the Metal4 emitter straps
+COLLECTOR_TRACK = 2.4     # collector track from its row
+STRAP = 1.0               # half width of the Metal4 emitter straps
 RISER_START = 1.5
 RISER_PITCH = 2.0
 SPINE = 6.0               # vss spines on Metal4 at both sides
