@@ -94,24 +94,41 @@ Layout
 ------
 
 ``layout/driver28_core.py`` draws driver28_core with the kit's PCells (npn13G2, rppd, cmim,
-ptap1) and writes ``build/layout/driver28_core.gds`` (``make layout``). Each stage is one row
-of Nx=1 devices in ABBA order, so both halves of a stage share one centroid. The right half is
-the left half mirrored about the centre line with p and n swapped, and the neutralization
-devices sit at the centre. Collectors run up and bases run down to Metal2 tracks. The p and n
-tracks of a pair change places once, in a 4 um gap at the centre (one on Metal2, the other on
-a Metal3 bridge), so every RF net sees the same wiring on both sides. The mirror X1 sits
-inside the stage-1 row, and X2 and the replica inside the stage-2 row, one device in each
-half. The emitters are strapped on Metal3 and Metal4 over the whole row and meet vss spines on
-Metal4 at both sides, with ptap1 ties under the spines and rails.
+ptap1) and writes ``build/layout/driver28_core.gds`` (``make layout``). Each stage is folded
+into two rows of Nx=1 devices. The upper row holds the p half on the left and the n half on the
+right, and the lower row holds them the other way round, so the two halves of a stage share
+one centroid at its middle. In each row the two neutralization devices sit at the centre with
+a 7 um gap between them. Nx=1 devices are 6.7 um wide, so a stage-2 row is about 165 um long
+instead of the 270 um of a single row.
 
-Under each row lie the base shunt (flat, p on the left and n on the right), the ballast units
-(one drawn unit for each of the ``m=8`` and ``m=16`` copies, half on each side), the mirror
-and replica base resistors, and the centre-tap RC. The bottom band holds Rrep among the five
-Rref units in one row with a shorted dummy at each end, the four sense units, and Cdd with
-Rdd. Device counts and sizes are named constants at the top of the script (for example
-``Q2_HALF``, ``N2_NX``, ``BALLAST2``, ``STRING``), so a change of the stages is a change of
-those lines. ``make figures`` writes the picture ``doc/figures/driver28_core.png`` from the
-GDS.
+The rows face each other with their bases. Both base nets run on two shared Metal2 tracks
+between the rows, bp on the upper track at the left and on the lower track at the right, and
+the two change places once in the centre gap (one on Metal2, the other on a Metal3 bridge).
+Every active device reaches the track next to it with a short Metal1 column. The
+neutralization devices reach the far track, the upper row at their outer end and the lower
+row at their inner end, so their columns never meet. Each row has one collector track on its
+outer side, split at the centre (cp on the left of the upper row and on the right of the lower
+row). Two Metal4 links join the collector tracks of the two rows over the neutralization
+devices and cross once above the upper row, cn with a short Metal5 bridge.
+
+The mirror devices and the replica sit at the ends of the rows, placed point-symmetric about
+the middle of the stage (X1 at the left of the upper row and the right of the lower row; X2
+the same way and the replica at the other two ends). Their collectors and bases run out on
+Metal1 to Metal3 risers beside the array, which land on the mirror tracks of the band below.
+The emitters are strapped on Metal3 over the devices of each half-row and on Metal4 out to
+the vss spines at both sides. The straps stop short of the neutralization devices, whose
+emitters carry the base.
+
+The base shunt Rd lies across the centre gap with one end on each upper base track. In stage 1
+the collector shunt Rc sits above the upper collector track across its split, and Ccb over the
+base crossing. Under each stage the band holds the mirror tracks (xb, rb, rc, x), the ballast
+units (one drawn unit for each of the ``m=8`` and ``m=16`` copies, half on each side), the
+mirror and replica base resistors, and the centre-tap RC with its vss rail. The bottom band
+holds Rrep among the five Rref units in one row with a shorted dummy at each end, the four
+sense units, and Cdd with Rdd, which sits to the right of the stage-2 centre-tap cap. Device
+counts and sizes are named constants at the top of the script (for example ``Q2_HALF``,
+``N2_NX``, ``BALLAST2``, ``STRING``), so a change of the stages is a change of those lines.
+``make figures`` writes the picture ``doc/figures/driver28_core.png`` from the GDS.
 
 How signoff reads the core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -153,56 +170,80 @@ corner (no wire loads in the schematic). S21 is in dB at 28 GHz.
      - S21 schematic
      - difference
    * - tt
-     - 18.29
+     - 17.90
      - 16.22
-     - +2.07
+     - +1.68
    * - slow_cold
-     - 17.15
+     - 17.52
      - 16.34
-     - +0.81
+     - +1.18
    * - slow_hot
-     - 16.42
+     - 16.92
      - 15.92
-     - +0.50
+     - +1.00
    * - fast_cold
-     - 19.43
+     - 18.01
      - 15.75
-     - +3.68
+     - +2.26
    * - fast_hot
-     - 18.88
+     - 17.66
      - 15.53
-     - +3.35
+     - +2.13
 
-The row of the core (at least 11 dB) is met at every corner. The wiring capacitance per RF
-node of the extracted core is:
+The row of the core (at least 11 dB) is met at every corner. The extracted S21 spans 1.09 dB
+over the corners (16.92 to 18.01 dB), against 3.01 dB on the single-row layout. The wiring
+capacitance of the RF nets in the extracted netlist of the same run
+(``build/signoff/driver28_core/netlists/driver28_core.spice``, stage circuits without emitter
+resistors) is listed below. Its pex figure driver28_core.wiring_fF is 499 fF for the whole core.
 
 .. list-table::
    :header-rows: 1
 
-   * - node
+   * - net
      - total (fF)
      - to vss (fF)
      - to its partner (fF)
-   * - b1p, b1n
-     - 35
-     - 26
+   * - b1p
+     - 18.5
+     - 10.8
+     - 4.5
+   * - b1n
+     - 18.6
+     - 10.5
+     - 4.5
+   * - c1p
+     - 17.2
+     - 11.7
+     - 1.4
+   * - c1n
+     - 16.5
+     - 11.6
+     - 1.4
+   * - b2p
+     - 28.6
+     - 18.2
      - 5.8
-   * - c1p, c1n
-     - 29
-     - 23
-     - 4.6
-   * - b2p, b2n
-     - 60
-     - 45
-     - 8.7
-   * - c2p, c2n
-     - 53
-     - 43
-     - 8.0
+   * - b2n
+     - 28.6
+     - 18.4
+     - 5.8
+   * - c2p
+     - 25.2
+     - 18.5
+     - 1.5
+   * - c2n
+     - 24.8
+     - 18.6
+     - 1.5
 
-The p and n values agree to within 0.3 fF. The whole circuit with the extracted core, from
+These are the wire loads to use for the stages of today. The p and n values agree to within
+0.7 fF. The rest of each total couples to the collector or base of the same stage (about 3 fF
+a net in stage 2). On the single-row layout the same nets had 29 to 60 fF. The target of 15 fF
+a net is not met yet, in stage 1 by 2 to 4 fF and in stage 2 by 10 to 14 fF.
+
+The whole circuit has not been run on the folded core yet. On the single-row layout,
 ``signoff sim signoff/driver28.toml rf --corner CORNER --at neut=1.0`` (neut 0.8 and 1.2 were
-not run), gives:
+not run) gave:
 
 .. list-table::
    :header-rows: 1
@@ -260,8 +301,30 @@ Gain hold lost on the extracted core
   by up to 1.94 dB (slow_hot) in the whole circuit, against the 1.5 dB of the gain-hold row,
   and the core alone spreads over 3 dB. Narrow Metal2 tracks (0.8 um) at 3 um spacing and
   0.8 um columns took the stage-2 nodes from 80 and 89 fF down to 53 and 60 fF, but not far
-  enough. This is open: the stages must be retuned for the extracted loads (the table above),
-  or the rows shortened.
+  enough. Folding each stage into two rows (see the first part of this section) brought the
+  nodes down to 17 to 29 fF and the spread of the core alone to 1.09 dB. The whole circuit has
+  not been rerun on the folded core, so the gain-hold row stays open until the stages are
+  retuned for the loads in the table above.
+
+Base shunt over the device rings
+  The first folded core put Rd upright between the base tracks. The rows are only 0.54 um
+  apart there, so the rppd body lay under the outer Activ ring of the npn13G2 cells, and DRC
+  read it as a gate (Act.c, Gat.c, pSD.i, CntB.j). LVS then found b1p shorted to b1n. Rd now
+  lies across the centre gap, which was widened from 4 to 7 um for it.
+
+Collector tracks joined at the centre
+  The split collector tracks took their inner end from a centre reach that was zero in
+  stage 2, so both halves ran to the middle and overlapped (c2p shorted to c2n). A track now
+  reaches the centre only where a shunt needs it (Rc in stage 1).
+
+Collector track short of the Rc vias
+  The stage-1 collector tracks first stopped at the inner edge of the Rc pads, so the Via1 of
+  each pad sat at a track end (M2.c1). The tracks now run under the whole pad.
+
+Cdd over the stage-2 centre-tap cap
+  With the narrower core the bottom band moved right, and Cdd landed on top of the stage-2
+  Cct, which reaches down over that band. Their top plates met on TopMetal1 and shorted ct2 to
+  vdd. Cdd now sits to the right of Cct.
 
 Vias off the 5 nm grid
   The first GDS had 1,944 Via2 and 1,944 Via3 errors (via2_drw_Offgrid), because each via
@@ -280,5 +343,5 @@ Planted fault
 ~~~~~~~~~~~~~
 
 ``tests/faults/core_neutralization_short.patch`` draws the stage-2 neutralization devices as
-Nx=6 twice a side instead of Nx=6 and Nx=7. ``signoff run signoff/driver28_core.toml`` reports
+Nx=6 twice a side instead of Nx=6 and Nx=7 (the Nx=7 pair is in the lower row). ``signoff run signoff/driver28_core.toml`` reports
 it caught by LVS (13 emitters a side in the schematic, 12 in the layout).
