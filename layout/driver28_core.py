@@ -135,7 +135,7 @@ def stack(x1, y1, x2, y2, lower, upper, metal=True):
 # A stage is two rows of devices with the base tracks shared between them. The upper row holds
 # the p half on the left and the n half on the right, the lower row the reverse, so both halves
 # have their centroid at the middle of the stage. Collectors run to one track outside each row,
-# and the collector tracks of the two rows are joined by Metal4 links that cross once at the centre.
+# and the collector tracks of the two rows are joined by Metal4 links that cross once over the upper row.
 
 NETS = {
     "a": ("cp", "bp", "vss"), "b": ("cn", "bn", "vss"),
@@ -189,7 +189,7 @@ def draw_stage(ym, half, neut, aux, centre_reach=0.0):
     neut_width = pcell("npn13G2", Nx=neut[0]).dbbox().width()
     link = GAP / 2 + neut_width - 2.2
 
-    geometry = {"collector": {}, "risers": [], "base_reach": {}, "rows": y_rows, "link": link}
+    geometry = {"collector": {}, "risers": [], "base_reach": {}, "rows": y_rows}
     base_columns = {key: [] for key in base_track_of}
     edges = []
 
