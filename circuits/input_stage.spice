@@ -3,24 +3,43 @@
 .subckt input_stage bp bn cp cn ct x1 vdd vss
 
 * active halves
-XQ1a1 cp bp vss vss npn13G2 Nx=1  ; 8 emitters at 0.25 mA, 2 mA a half
-XQ1a2 cp bp vss vss npn13G2 Nx=1
-XQ1a3 cp bp vss vss npn13G2 Nx=1
-XQ1a4 cp bp vss vss npn13G2 Nx=1
-XQ1a5 cp bp vss vss npn13G2 Nx=1
-XQ1a6 cp bp vss vss npn13G2 Nx=1
-XQ1a7 cp bp vss vss npn13G2 Nx=1
-XQ1a8 cp bp vss vss npn13G2 Nx=1
+XQ1a1 cp bp e1p vss npn13G2 Nx=1  ; 8 emitters at 0.25 mA, 2 mA a half
+XQ1a2 cp bp e1p vss npn13G2 Nx=1
+XQ1a3 cp bp e1p vss npn13G2 Nx=1
+XQ1a4 cp bp e1p vss npn13G2 Nx=1
+XQ1a5 cp bp e1p vss npn13G2 Nx=1
+XQ1a6 cp bp e1p vss npn13G2 Nx=1
+XQ1a7 cp bp e1p vss npn13G2 Nx=1
+XQ1a8 cp bp e1p vss npn13G2 Nx=1
 
-XQ1b1 cn bn vss vss npn13G2 Nx=1  ; 8 emitters at 0.25 mA, 2 mA a half
-XQ1b2 cn bn vss vss npn13G2 Nx=1
-XQ1b3 cn bn vss vss npn13G2 Nx=1
-XQ1b4 cn bn vss vss npn13G2 Nx=1
-XQ1b5 cn bn vss vss npn13G2 Nx=1
-XQ1b6 cn bn vss vss npn13G2 Nx=1
-XQ1b7 cn bn vss vss npn13G2 Nx=1
-XQ1b8 cn bn vss vss npn13G2 Nx=1
+XQ1b1 cn bn e1n vss npn13G2 Nx=1  ; 8 emitters at 0.25 mA, 2 mA a half
+XQ1b2 cn bn e1n vss npn13G2 Nx=1
+XQ1b3 cn bn e1n vss npn13G2 Nx=1
+XQ1b4 cn bn e1n vss npn13G2 Nx=1
+XQ1b5 cn bn e1n vss npn13G2 Nx=1
+XQ1b6 cn bn e1n vss npn13G2 Nx=1
+XQ1b7 cn bn e1n vss npn13G2 Nx=1
+XQ1b8 cn bn e1n vss npn13G2 Nx=1
 
+* emitter degeneration, one unit a device
+XRe1a1 e1p vss vss rppd w=2u l=1.58u  ; 240 ohm, 60 mV at 0.25 mA, as in the mirror
+XRe1a2 e1p vss vss rppd w=2u l=1.58u
+XRe1a3 e1p vss vss rppd w=2u l=1.58u
+XRe1a4 e1p vss vss rppd w=2u l=1.58u
+XRe1a5 e1p vss vss rppd w=2u l=1.58u
+XRe1a6 e1p vss vss rppd w=2u l=1.58u
+XRe1a7 e1p vss vss rppd w=2u l=1.58u
+XRe1a8 e1p vss vss rppd w=2u l=1.58u
+XRe1b1 e1n vss vss rppd w=2u l=1.58u
+XRe1b2 e1n vss vss rppd w=2u l=1.58u
+XRe1b3 e1n vss vss rppd w=2u l=1.58u
+XRe1b4 e1n vss vss rppd w=2u l=1.58u
+XRe1b5 e1n vss vss rppd w=2u l=1.58u
+XRe1b6 e1n vss vss rppd w=2u l=1.58u
+XRe1b7 e1n vss vss rppd w=2u l=1.58u
+XRe1b8 e1n vss vss rppd w=2u l=1.58u
+
+XCe1 e1p e1n cap_cmim w=50u l=50u
 * neutralization, emitter tied to base
 XN1a1 cn bp bp vss npn13G2 Nx=3  ; Nx 6 of 8, Cbc 75% of the active half
 XN1a2 cn bp bp vss npn13G2 Nx=3
@@ -33,8 +52,10 @@ XRc cp cn vss rppd w=4u l=2.04u  ; resistive load, gain tracks rppd
 XCcb bp bn cap_cmim w=5.2u l=5.2u  ; tunes T1 for the input match
 
 * bias mirror
-XX11 x1 x1b vss vss npn13G2 Nx=1  ; 2 emitters against 16 in the stage
-XX12 x1 x1b vss vss npn13G2 Nx=1
+XX11 x1 x1b x1e vss npn13G2 Nx=1  ; 2 emitters against 16 in the stage
+XX12 x1 x1b x1e vss npn13G2 Nx=1
+XRx11 x1e vss vss rppd w=2u l=1.58u  ; equal emitter drop
+XRx12 x1e vss vss rppd w=2u l=1.58u
 XRbx x1 x1b vss rppd w=1u l=5.88u  ; 8 ballasts, equal base drop
 XRbl x1 ct vss rppd w=1u l=5.88u m=8  ; ballast, 8 units in parallel
 

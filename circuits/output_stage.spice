@@ -3,39 +3,74 @@
 .subckt output_stage bp bn cp cn ct x2 sense ref vdd vss
 
 * active halves
-XQ2a1 cp bp vss vss npn13G2 Nx=1  ; 16 emitters at 0.25 mA, 4 mA a half
-XQ2a2 cp bp vss vss npn13G2 Nx=1
-XQ2a3 cp bp vss vss npn13G2 Nx=1
-XQ2a4 cp bp vss vss npn13G2 Nx=1
-XQ2a5 cp bp vss vss npn13G2 Nx=1
-XQ2a6 cp bp vss vss npn13G2 Nx=1
-XQ2a7 cp bp vss vss npn13G2 Nx=1
-XQ2a8 cp bp vss vss npn13G2 Nx=1
-XQ2a9 cp bp vss vss npn13G2 Nx=1
-XQ2a10 cp bp vss vss npn13G2 Nx=1
-XQ2a11 cp bp vss vss npn13G2 Nx=1
-XQ2a12 cp bp vss vss npn13G2 Nx=1
-XQ2a13 cp bp vss vss npn13G2 Nx=1
-XQ2a14 cp bp vss vss npn13G2 Nx=1
-XQ2a15 cp bp vss vss npn13G2 Nx=1
-XQ2a16 cp bp vss vss npn13G2 Nx=1
+XQ2a1 cp bp e2p vss npn13G2 Nx=1  ; 16 emitters at 0.25 mA, 4 mA a half
+XQ2a2 cp bp e2p vss npn13G2 Nx=1
+XQ2a3 cp bp e2p vss npn13G2 Nx=1
+XQ2a4 cp bp e2p vss npn13G2 Nx=1
+XQ2a5 cp bp e2p vss npn13G2 Nx=1
+XQ2a6 cp bp e2p vss npn13G2 Nx=1
+XQ2a7 cp bp e2p vss npn13G2 Nx=1
+XQ2a8 cp bp e2p vss npn13G2 Nx=1
+XQ2a9 cp bp e2p vss npn13G2 Nx=1
+XQ2a10 cp bp e2p vss npn13G2 Nx=1
+XQ2a11 cp bp e2p vss npn13G2 Nx=1
+XQ2a12 cp bp e2p vss npn13G2 Nx=1
+XQ2a13 cp bp e2p vss npn13G2 Nx=1
+XQ2a14 cp bp e2p vss npn13G2 Nx=1
+XQ2a15 cp bp e2p vss npn13G2 Nx=1
+XQ2a16 cp bp e2p vss npn13G2 Nx=1
 
-XQ2b1 cn bn vss vss npn13G2 Nx=1  ; 16 emitters at 0.25 mA, 4 mA a half
-XQ2b2 cn bn vss vss npn13G2 Nx=1
-XQ2b3 cn bn vss vss npn13G2 Nx=1
-XQ2b4 cn bn vss vss npn13G2 Nx=1
-XQ2b5 cn bn vss vss npn13G2 Nx=1
-XQ2b6 cn bn vss vss npn13G2 Nx=1
-XQ2b7 cn bn vss vss npn13G2 Nx=1
-XQ2b8 cn bn vss vss npn13G2 Nx=1
-XQ2b9 cn bn vss vss npn13G2 Nx=1
-XQ2b10 cn bn vss vss npn13G2 Nx=1
-XQ2b11 cn bn vss vss npn13G2 Nx=1
-XQ2b12 cn bn vss vss npn13G2 Nx=1
-XQ2b13 cn bn vss vss npn13G2 Nx=1
-XQ2b14 cn bn vss vss npn13G2 Nx=1
-XQ2b15 cn bn vss vss npn13G2 Nx=1
-XQ2b16 cn bn vss vss npn13G2 Nx=1
+XQ2b1 cn bn e2n vss npn13G2 Nx=1  ; 16 emitters at 0.25 mA, 4 mA a half
+XQ2b2 cn bn e2n vss npn13G2 Nx=1
+XQ2b3 cn bn e2n vss npn13G2 Nx=1
+XQ2b4 cn bn e2n vss npn13G2 Nx=1
+XQ2b5 cn bn e2n vss npn13G2 Nx=1
+XQ2b6 cn bn e2n vss npn13G2 Nx=1
+XQ2b7 cn bn e2n vss npn13G2 Nx=1
+XQ2b8 cn bn e2n vss npn13G2 Nx=1
+XQ2b9 cn bn e2n vss npn13G2 Nx=1
+XQ2b10 cn bn e2n vss npn13G2 Nx=1
+XQ2b11 cn bn e2n vss npn13G2 Nx=1
+XQ2b12 cn bn e2n vss npn13G2 Nx=1
+XQ2b13 cn bn e2n vss npn13G2 Nx=1
+XQ2b14 cn bn e2n vss npn13G2 Nx=1
+XQ2b15 cn bn e2n vss npn13G2 Nx=1
+XQ2b16 cn bn e2n vss npn13G2 Nx=1
+
+* emitter degeneration, one unit a device, shorted differentially
+XRe2a1 e2p vss vss rppd w=2u l=1.58u  ; 240 ohm, 60 mV at 0.25 mA
+XRe2a2 e2p vss vss rppd w=2u l=1.58u
+XRe2a3 e2p vss vss rppd w=2u l=1.58u
+XRe2a4 e2p vss vss rppd w=2u l=1.58u
+XRe2a5 e2p vss vss rppd w=2u l=1.58u
+XRe2a6 e2p vss vss rppd w=2u l=1.58u
+XRe2a7 e2p vss vss rppd w=2u l=1.58u
+XRe2a8 e2p vss vss rppd w=2u l=1.58u
+XRe2a9 e2p vss vss rppd w=2u l=1.58u
+XRe2a10 e2p vss vss rppd w=2u l=1.58u
+XRe2a11 e2p vss vss rppd w=2u l=1.58u
+XRe2a12 e2p vss vss rppd w=2u l=1.58u
+XRe2a13 e2p vss vss rppd w=2u l=1.58u
+XRe2a14 e2p vss vss rppd w=2u l=1.58u
+XRe2a15 e2p vss vss rppd w=2u l=1.58u
+XRe2a16 e2p vss vss rppd w=2u l=1.58u
+XRe2b1 e2n vss vss rppd w=2u l=1.58u
+XRe2b2 e2n vss vss rppd w=2u l=1.58u
+XRe2b3 e2n vss vss rppd w=2u l=1.58u
+XRe2b4 e2n vss vss rppd w=2u l=1.58u
+XRe2b5 e2n vss vss rppd w=2u l=1.58u
+XRe2b6 e2n vss vss rppd w=2u l=1.58u
+XRe2b7 e2n vss vss rppd w=2u l=1.58u
+XRe2b8 e2n vss vss rppd w=2u l=1.58u
+XRe2b9 e2n vss vss rppd w=2u l=1.58u
+XRe2b10 e2n vss vss rppd w=2u l=1.58u
+XRe2b11 e2n vss vss rppd w=2u l=1.58u
+XRe2b12 e2n vss vss rppd w=2u l=1.58u
+XRe2b13 e2n vss vss rppd w=2u l=1.58u
+XRe2b14 e2n vss vss rppd w=2u l=1.58u
+XRe2b15 e2n vss vss rppd w=2u l=1.58u
+XRe2b16 e2n vss vss rppd w=2u l=1.58u
+XCe2 e2p e2n cap_cmim w=60u l=60u  ; bypass
 
 * neutralization, emitter tied to base
 XN2a1 cn bp bp vss npn13G2 Nx=6  ; Nx 13 of 16, Cbc 81% of the active half
@@ -47,8 +82,10 @@ XN2b2 cp bn bn vss npn13G2 Nx=7
 XRd bp bn vss rppd w=4u l=1.27u  ; shunt sets the gain, not rb or Cpi
 
 * bias mirror
-XX21 x2 x2b vss vss npn13G2 Nx=1  ; 2 emitters against 32 in the stage
-XX22 x2 x2b vss vss npn13G2 Nx=1
+XX21 x2 x2b x2e vss npn13G2 Nx=1  ; 2 emitters against 32 in the stage
+XX22 x2 x2b x2e vss npn13G2 Nx=1
+XRx21 x2e vss vss rppd w=2u l=1.58u  ; equal emitter drop
+XRx22 x2e vss vss rppd w=2u l=1.58u
 XRbx x2 x2b vss rppd w=1u l=5.88u  ; 16 ballasts, equal base drop
 XRbl x2 ct vss rppd w=1u l=5.88u m=16  ; ballast, 16 units in parallel
 
@@ -57,8 +94,10 @@ XCct ct ctd cap_cmim w=31.6u l=31.6u  ; short above 5 GHz
 XRct ctd vss vss rppd w=20u l=0.88u  ; damps base common mode
 
 * replica, one eighth of a half
-XQ31 rc rb vss vss npn13G2 Nx=1  ; one eighth of a half
-XQ32 rc rb vss vss npn13G2 Nx=1
+XQ31 rc rb re vss npn13G2 Nx=1  ; one eighth of a half
+XQ32 rc rb re vss npn13G2 Nx=1
+XRe31 re vss vss rppd w=2u l=1.58u  ; equal emitter drop
+XRe32 re vss vss rppd w=2u l=1.58u
 XRrb x2 rb vss rppd w=1u l=5.88u  ; as XRbx, equal base drop
 
 * sense and reference resistors
