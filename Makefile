@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl test signoff calibrate blocks clean
+.PHONY: all setup rtl test signoff calibrate blocks gain-mismatch clean
 
 all: rtl test
 
@@ -28,6 +28,12 @@ blocks: rtl
 	sh benches/blocks/stage_corners.sh rppd_noise.sp tt
 	sh benches/blocks/run_bias_blocks.sh all
 	$(MAKE) rtl-cosim
+
+# gain at the closest code over 8 seeds, one group of devices mismatched at a time
+gain-mismatch:
+	sh benches/blocks/gain_mismatch.sh tt
+	sh benches/blocks/gain_mismatch.sh slow_hot all
+	sh benches/blocks/gain_mismatch.sh fast_cold all
 
 clean:
 	rm -rf build

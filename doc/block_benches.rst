@@ -148,3 +148,161 @@ rppd noise
 ``benches/blocks/rppd_noise.sp`` checks that rppd makes thermal noise in this ngspice. One Rrep
 unit (398 ohm at tt) gives 2.568 nV/rtHz at 28 GHz against 2.569 nV/rtHz from 4kTR, so the
 noise bench includes resistor noise.
+
+Gain under mismatch
+-------------------
+
+``benches/blocks/gain_mismatch.sp`` stands in for the 720 ns calibration transient. It sweeps the
+DAC code at DC as the code sweep of the function bench does, takes the code whose replica drop is
+closest to the reference drop, and then runs an AC analysis of the whole circuit at that code
+for S21 at 28 GHz. One run takes about 5 s. ``benches/blocks/gain_mismatch.sh CORNER [GROUP ...]``
+(``make gain-mismatch``) runs seeds 1 to 8 with mismatch on in one group of devices at a time and
+``mm_ok=0`` on every other npn13G2, MOS, rppd and cap_cmim instance, which gives them their
+nominal values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - instances
+   * - replica
+     - XQ31, XQ32 and their emitter resistors
+   * - mirror
+     - XX11, XX12, XX21, XX22 and their emitter resistors
+   * - stage1, stage2
+     - the active halves and their emitter resistors
+   * - neut
+     - the neutralization devices
+   * - dac
+     - every MOS of bias_dac and its reference resistor
+   * - sense
+     - Rrep, the sense string and Rref
+   * - passives
+     - every other rppd and cap_cmim of the core
+   * - all
+     - everything, the comparator included
+
+Three things of the kit and ngspice must be kept in mind when reading the tables. An instance
+with ``mm_ok=0`` draws no random number, so the instances that stay on take different draws
+from the same seed than in the run with every group on. The groups are therefore independent
+samples, not a split of the seeds of the ``all`` run. The kit's rppd with ``mm_ok=0`` sits about
+0.5% above its value in the nominal library (398.1 against 400.3 ohm for one Rrep unit at tt),
+because its mismatch factors are centred on one standard deviation. That offset is common to
+every unit of one size, so it moves the nominal code and gain slightly and no ratio. Finally, the
+gain is read at the closest code, so a group that moves the replica current by less than half
+an LSB moves no gain at all (the sense group below).
+
+For the first whole circuit (emitters on vss, two-instance replica and mirror references) the
+``all`` row reproduces the function bench's spread of 15.07 to 18.32 dB at tt. The replica and
+the mirror references carry almost all of it.
+
+.. list-table:: First whole circuit, tt, seeds 1 to 8 (gain_mismatch.sh tt)
+   :header-rows: 1
+
+   * - group
+     - gain min (dB)
+     - gain max (dB)
+     - sigma (dB)
+     - closest codes
+   * - all
+     - 15.08
+     - 18.39
+     - 1.24
+     - 10 to 16
+   * - replica
+     - 15.09
+     - 18.40
+     - 1.20
+     - 11 to 16
+   * - mirror
+     - 15.93
+     - 17.84
+     - 0.79
+     - 12 to 15
+   * - stage1
+     - 16.44
+     - 16.79
+     - 0.13
+     - 13
+   * - stage2
+     - 16.18
+     - 16.92
+     - 0.29
+     - 13
+   * - neut
+     - 16.34
+     - 16.95
+     - 0.21
+     - 13
+   * - dac
+     - 16.43
+     - 16.68
+     - 0.10
+     - 13
+   * - sense
+     - 16.55
+     - 16.55
+     - 0.00
+     - 13
+   * - passives
+     - 16.51
+     - 16.58
+     - 0.03
+     - 13
+
+The loop fixes the replica's current, while each stage's current follows the DAC through its
+mirror. A replica area error therefore moves the code and both stage currents together, and a
+mirror-reference error moves stage 1 alone. Each stage's gain follows its current through gm,
+so both errors reach the gain almost in full.
+
+With 60 mV of rppd emitter degeneration in every stage device, mirror reference and replica
+device (bypassed differentially at 28 GHz) the same bench gives:
+
+.. list-table:: Degenerated circuit, seeds 1 to 8 (gain_mismatch.sh)
+   :header-rows: 1
+
+   * - corner, group
+     - gain min (dB)
+     - gain max (dB)
+     - sigma (dB)
+     - closest codes
+   * - tt, all
+     - 16.50
+     - 18.38
+     - 0.60
+     - 13 to 15
+   * - tt, replica
+     - 16.48
+     - 17.79
+     - 0.54
+     - 13 to 15
+   * - tt, mirror
+     - 16.61
+     - 17.38
+     - 0.29
+     - 13 to 14
+   * - tt, stage1
+     - 17.11
+     - 17.29
+     - 0.07
+     - 14
+   * - tt, stage2
+     - 16.84
+     - 17.48
+     - 0.25
+     - 14
+   * - slow_hot, all
+     - 16.02
+     - 17.55
+     - 0.48
+     - 23 to 26
+   * - fast_cold, all
+     - 15.55
+     - 18.36
+     - 0.86
+     - 6 to 8
+
+The replica row now takes three values only, one for each closest code. At a given code the
+stage currents no longer depend on the replica, so what is left of that row is the DAC step.
+One LSB moves the gain by 0.65 dB at tt and by more at fast_cold, where an LSB is 7% of the
+current, because both stages still have a gain proportional to gm at 28 GHz.

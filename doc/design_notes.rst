@@ -34,6 +34,31 @@ A block bench simulated a stale netlist
   folder, so a run picked up an old copy. The block benches now run in
   build/blocks/DECK/CORNER, where that path does not exist.
 
+Stage bias under mismatch
+-------------------------
+
+Gain spread of 15.1 to 18.4 dB over eight seeds at tt
+  The loop fixed the replica's current only, and each stage's current followed the area
+  factors of the two-instance replica and mirror references, with emitters on vss. Mismatch
+  on one group at a time (benches/blocks/gain_mismatch.sp, tt) gave 1.20 dB of sigma from
+  the replica and 0.79 dB from the mirror references. Every stage device, mirror reference
+  and replica device now has its own 240 ohm rppd emitter resistor (60 mV at 0.25 mA), so the
+  currents follow resistor ratios and an area error is divided by about 3.3. The sigma is
+  now 0.60 dB at tt. What remains is mostly the DAC step, because both stages still have a
+  gain proportional to gm at 28 GHz.
+
+Differential K of -0.65 with an emitter bypass of 2.3 pF
+  The emitter resistors are bypassed differentially at 28 GHz, from e2p to e2n. With a
+  40 um cap_cmim on stage 2, the capacitive emitter load gave the under-neutralized stage a
+  negative input resistance, and K fell to -0.65 at fast_cold with neut 0.8
+  (benches/blocks/core_sparams.sp). A 60 um cap (5.3 pF) brings it to 3.9, and stage 1 uses
+  50 um (3.7 pF).
+
+Ngspice abort after the code sweep
+  The gain-under-mismatch deck altered the code source right after the DC sweep. For some
+  seeds, and for the nominal run too, ngspice then read freed memory and aborted. A `reset`
+  between the sweep and the AC run avoids it.
+
 Bias and calibration
 --------------------
 
