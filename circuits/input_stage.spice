@@ -21,7 +21,7 @@ XQ1b6 cn bn e1n vss npn13G2 Nx=1
 XQ1b7 cn bn e1n vss npn13G2 Nx=1
 XQ1b8 cn bn e1n vss npn13G2 Nx=1
 
-* emitter degeneration, one unit a device
+* emitter degeneration, one unit a device, shorted differentially
 XRe1a1 e1p vss vss rppd w=2u l=1.58u  ; 240 ohm, 60 mV at 0.25 mA, as in the mirror
 XRe1a2 e1p vss vss rppd w=2u l=1.58u
 XRe1a3 e1p vss vss rppd w=2u l=1.58u
@@ -39,7 +39,7 @@ XRe1b6 e1n vss vss rppd w=2u l=1.58u
 XRe1b7 e1n vss vss rppd w=2u l=1.58u
 XRe1b8 e1n vss vss rppd w=2u l=1.58u
 
-XCe1 e1p e1n cap_cmim w=50u l=50u
+XCe1 e1p e1n cap_cmim w=50u l=50u  ; 3.7 pF, shorts the emitters differentially at 28 GHz
 * neutralization, emitter tied to base
 XN1a1 cn bp bp vss npn13G2 Nx=3  ; Nx 6 of 8, Cbc 75% of the active half
 XN1a2 cn bp bp vss npn13G2 Nx=3
