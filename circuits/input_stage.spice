@@ -40,6 +40,7 @@ XRe1b7 e1n vss vss rppd w=2u l=1.58u
 XRe1b8 e1n vss vss rppd w=2u l=1.58u
 
 XCe1 e1p e1n cap_cmim w=50u l=50u  ; 3.7 pF, shorts the emitters differentially at 28 GHz
+
 * neutralization, emitter tied to base
 XN1a1 cn bp bp vss npn13G2 Nx=3  ; Nx 6 of 8, Cbc 75% of the active half
 XN1a2 cn bp bp vss npn13G2 Nx=3
