@@ -291,6 +291,26 @@ device (bypassed differentially at 28 GHz) the same bench gives:
      - 17.48
      - 0.25
      - 14
+   * - tt, neut
+     - 16.91
+     - 17.63
+     - 0.24
+     - 14
+   * - tt, dac
+     - 16.62
+     - 17.27
+     - 0.19
+     - 13 to 14
+   * - tt, sense
+     - 16.48
+     - 17.16
+     - 0.24
+     - 13 to 14
+   * - tt, passives
+     - 17.08
+     - 17.24
+     - 0.06
+     - 14
    * - slow_hot, all
      - 16.02
      - 17.55
@@ -305,4 +325,13 @@ device (bypassed differentially at 28 GHz) the same bench gives:
 The replica row now takes three values only, one for each closest code. At a given code the
 stage currents no longer depend on the replica, so what is left of that row is the DAC step.
 One LSB moves the gain by 0.65 dB at tt and by more at fast_cold, where an LSB is 7% of the
-current, because both stages still have a gain proportional to gm at 28 GHz.
+current, because both stages still have a gain proportional to gm at 28 GHz (a 5% step of
+iref in ``stage_gain.sp`` at tt raises stage 1 by 0.35 dB and stage 2 by 0.33 dB). The nominal
+operating point now sits near a code boundary, so even the sense resistors move one seed by a
+code. A 90 mV emitter drop instead of 60 mV brought the tt sigma only from 0.60 to 0.59 dB
+(replica 0.45, mirror 0.18) and leaves 0.19 V for the DAC at slow_cold, so we kept 60 mV.
+
+``signoff sim signoff/driver28.toml function --corner tt --samples 3`` on the degenerated
+circuit gives 16.84, 16.36 and 18.17 dB at codes 13, 13 and 15 for seeds 1 to 3, against
+17.02, 16.50 and 18.38 dB at the same codes from this bench. The transient gain sits 0.15 to
+0.2 dB below the AC figure, as it does without mismatch (16.92 against 17.08 dB at tt).

@@ -54,6 +54,21 @@ Differential K of -0.65 with an emitter bypass of 2.3 pF
   (benches/blocks/core_sparams.sp). A 60 um cap (5.3 pF) brings it to 3.9, and stage 1 uses
   50 um (3.7 pF).
 
+K below 1 with stage 1 degenerated at 28 GHz
+  We first left the stage-1 emitter resistors unbypassed, so that the degeneration would also
+  be the stage's desensitization. That cost about 8 dB of stage-1 gain, and without the
+  collector shunt K fell to -3.5 at tt with neut 0.8. With a 250 ohm collector shunt, a
+  250 ohm base shunt and a 40 mV drop, K was 1.7 at tt but -3.3 at fast_cold, and S21 was
+  13.0 to 13.6 dB. Stage 1 is now bypassed like stage 2 (benches/blocks/core_sparams.sp).
+
+Passband moves with the npn13G2 corner
+  Sdd21 at neut 1.0 peaks near 26 GHz at slow_hot and near 30 GHz at fast_cold, whatever the
+  transformer values, collector shunt and tuning capacitors (two grids of 81 and 72 points on
+  benches/blocks/core_sparams.sp at tt, slow_hot and fast_cold). With the hbt corner alone set
+  to wcs the tt peak moves from 32.0 to 30.5 GHz, and with the cap corner alone it stays, so the
+  shift comes from the device capacitances. The best worst-case ripple over 26 to 30 GHz was
+  1.22 dB. This is still open.
+
 Ngspice abort after the code sweep
   The gain-under-mismatch deck altered the code source right after the DC sweep. For some
   seeds, and for the nominal run too, ngspice then read freed memory and aborted. A `reset`
