@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all setup rtl test layout figures signoff calibrate blocks clean
+.PHONY: all setup rtl test layout figures signoff calibrate blocks gain-mismatch clean
 
 all: rtl layout test
 
@@ -40,6 +40,12 @@ blocks: rtl
 	sh benches/blocks/stage_corners.sh rppd_noise.sp tt
 	sh benches/blocks/run_bias_blocks.sh all
 	$(MAKE) rtl-cosim
+
+# gain at the closest code over 8 seeds, one group of devices mismatched at a time
+gain-mismatch:
+	sh benches/blocks/gain_mismatch.sh tt
+	sh benches/blocks/gain_mismatch.sh slow_hot all
+	sh benches/blocks/gain_mismatch.sh fast_cold all
 
 clean:
 	rm -rf build
