@@ -154,20 +154,41 @@ devices and cross once above the upper row, cn with a short Metal5 bridge.
 The mirror devices and the replica sit at the ends of the rows, placed point-symmetric about
 the middle of the stage (X1 at the left of the upper row and the right of the lower row; X2
 the same way and the replica at the other two ends). Their collectors and bases run out on
-Metal1 to Metal3 risers beside the array, which land on the mirror tracks of the band below.
-The emitters are strapped on Metal3 over the devices of each half-row and on Metal4 out to
-the vss spines at both sides. The straps stop short of the neutralization devices, whose
-emitters carry the base.
+Metal1, and their emitters on Metal2, to Metal3 risers beside the array, which land on the
+tracks of the band below (x1e, x2e and re join there, because the two devices of each pair
+sit at opposite corners of the stage).
+
+Every stage, mirror and replica device has its own emitter rppd (w=2u l=1.58u), placed in a
+row just outside the collector track of its device row, 1.6 um outwards of the device centre
+so that its Metal3 riser clears the collector column. The active emitters of each half-row
+are strapped on Metal3 and Metal4 over the devices, and each strap is one piece of e1p, e1n,
+e2p or e2n. The straps stop short of the neutralization devices, whose emitters carry the
+base. A mirror or replica device has a short Metal3 strap of its own. The far ends of the
+emitter units sit on a Metal4 vss rail along each resistor row, which runs out to the vss
+spines.
+
+The bypass cap of each stage (Ce1, Ce2) sits just above the upper resistor row, centred on
+the stage. Its top plate is p and its bottom plate n, because the kit's cap_cmim takes the
+top plate first. The two plates are fed from a bus of TopMetal1 (p) stacked over Metal5 (n)
+that runs along the whole stage under the cap. Each half-row strap rises to that bus once,
+near the outer end of its active devices: p on a TopMetal1 feed and n on a Metal5 feed. The
+upper row rises at the array ends and the lower row 4 um further in, so a feed of one net
+passes the other row's strap without meeting a feed of the other net on its layer. Both
+sides of the stage carry one p feed and one n feed, mirror images of each other, and the p
+and n currents run in opposite directions through the stacked bus, which keeps the loop
+inductance low.
 
 The base shunt Rd lies across the centre gap with one end on each upper base track. In stage 1
 the collector shunt Rc sits above the upper collector track across its split, and Ccb over the
-base crossing. Under each stage the band holds the mirror tracks (xb, rb, rc, x), the ballast
-units (one drawn unit for each of the ``m=8`` and ``m=16`` copies, half on each side), the
-mirror and replica base resistors, and the centre-tap RC with its vss rail. The bottom band
-holds Rrep among the five Rref units in one row with a shorted dummy at each end, the four
-sense units, and Cdd with Rdd, which sits to the right of the stage-2 centre-tap cap. Device
-counts and sizes are named constants at the top of the script (for example ``Q2_HALF``,
-``N2_NX``, ``BALLAST2``, ``STRING``), so a change of the stages is a change of those lines.
+base crossing. Below the lower resistor row of each stage, the band holds the mirror tracks
+(xe, re, xb, rb, rc, x), the ballast units (one drawn unit for each of the ``m=8`` and
+``m=16`` copies, half on each side), the mirror and replica base resistors, and the
+centre-tap RC with its vss rail. The bottom band holds Rrep among the five Rref units in one
+row with a shorted dummy at each end, the four sense units, and Cdd with Rdd, which sits to
+the right of the stage-2 centre-tap cap. Device counts and sizes are named constants at the
+top of the script (for example ``Q2_HALF``, ``N2_NX``, ``BALLAST2``, ``EMITTER``, ``CE1``,
+``CE2``), so a change of the stages is a change of those lines. Stage 2 is placed from the
+size of Ce2, so a larger bypass cap moves the lower part of the core down.
 ``make figures`` writes the picture ``doc/figures/driver28_core.png`` from the GDS.
 
 How signoff reads the core
@@ -210,31 +231,37 @@ corner (no wire loads in the schematic). S21 is in dB at 28 GHz.
      - S21 schematic
      - difference
    * - tt
-     - 17.90
-     - 16.22
-     - +1.68
+     - 18.30
+     - 16.47
+     - +1.83
    * - slow_cold
-     - 17.52
-     - 16.34
-     - +1.18
+     - 17.85
+     - 16.62
+     - +1.23
    * - slow_hot
-     - 16.92
-     - 15.92
-     - +1.00
+     - 17.21
+     - 16.20
+     - +1.01
    * - fast_cold
-     - 18.01
-     - 15.75
-     - +2.26
+     - 18.44
+     - 15.91
+     - +2.53
    * - fast_hot
-     - 17.66
-     - 15.53
-     - +2.13
+     - 18.07
+     - 15.71
+     - +2.36
 
-The row of the core (at least 11 dB) is met at every corner. The extracted S21 spans 1.09 dB
-over the corners (16.92 to 18.01 dB), against 3.01 dB on the single-row layout. The wiring
-capacitance of the RF nets in the extracted netlist of the same run
-(``build/signoff/driver28_core/netlists/driver28_core.spice``, stage circuits without emitter
-resistors) is listed below. Its pex figure driver28_core.wiring_fF is 499 fF for the whole core.
+The row of the core (at least 11 dB) is met at every corner. These figures come from the run
+of the degenerated stages (``signoff run signoff/driver28_core.toml``, which passed whole:
+DRC, LVS, pex, the S21 row and the planted fault). The extracted S21 spans 1.23 dB over the
+corners (17.21 to 18.44 dB). Stage 1 gives 2.0 to 3.6 dB and stage 2 14.3 to 14.7 dB of it
+(``stage1_db`` and ``stage2_db`` in the deck's output), against 3.5 to 4.0 dB and 11.4 to
+11.8 dB on the schematic, so the wiring load still lifts stage 2 and costs stage 1.
+
+The wiring capacitance of the RF nets in the extracted netlist of the same run
+(``build/signoff/driver28_core/netlists/driver28_core.spice``) is listed below. Its pex
+figure driver28_core.wiring_fF is 877 fF for the whole core (499 fF before the emitter
+resistors and bypass caps were drawn).
 
 .. list-table::
    :header-rows: 1
@@ -243,93 +270,109 @@ resistors) is listed below. Its pex figure driver28_core.wiring_fF is 499 fF for
      - total (fF)
      - to vss (fF)
      - to its partner (fF)
+     - to the emitter of its half (fF)
    * - b1p
-     - 18.5
-     - 10.8
+     - 18.7
+     - 8.1
      - 4.5
+     - 2.6
    * - b1n
-     - 18.6
-     - 10.5
+     - 18.8
+     - 7.8
      - 4.5
+     - 2.6
    * - c1p
-     - 17.2
-     - 11.7
-     - 1.4
-   * - c1n
-     - 16.5
-     - 11.6
-     - 1.4
-   * - b2p
-     - 28.6
      - 18.2
+     - 9.8
+     - 1.3
+     - 3.4
+   * - c1n
+     - 17.6
+     - 9.8
+     - 1.3
+     - 3.3
+   * - b2p
+     - 28.8
+     - 12.9
      - 5.8
+     - 5.3
    * - b2n
-     - 28.6
-     - 18.4
+     - 28.9
+     - 13.0
      - 5.8
+     - 5.3
    * - c2p
-     - 25.2
-     - 18.5
+     - 27.2
+     - 14.3
      - 1.5
+     - 6.9
    * - c2n
-     - 24.8
-     - 18.6
+     - 26.9
+     - 14.6
      - 1.5
+     - 6.8
+   * - e1p
+     - 57.7
+     - 25.5
+     - 24.6
+     - 
+   * - e1n
+     - 78.0
+     - 46.0
+     - 24.6
+     - 
+   * - e2p
+     - 96.2
+     - 43.4
+     - 37.9
+     - 
+   * - e2n
+     - 125.7
+     - 72.8
+     - 37.9
+     - 
 
-These are the wire loads to use for the stages of today. The p and n values agree to within
-0.7 fF. The rest of each total couples to the collector or base of the same stage (about 3 fF
-a net in stage 2). On the single-row layout the same nets had 29 to 60 fF. The target of 15 fF
-a net is not met yet, in stage 1 by 2 to 4 fF and in stage 2 by 10 to 14 fF.
+The p and n values of the base and collector nets agree to within 0.6 fF, and the emitter
+coupling of each half is the same on both sides. Each base and collector net now also sees
+its own emitter node (2.6 to 6.9 fF), where the emitters used to be vss. Because the emitter
+is not an AC ground for the common mode, this part no longer counts as a plain load. The
+emitter nodes are not symmetric to vss (n is 20 to 30 fF higher). The n side is the Metal5
+bus and bottom plate of the bypass cap, which lies closer to the substrate than the
+TopMetal1 of p. Against 3.7 pF (Ce1) and 5.3 pF (Ce2) that difference is below 1%. The
+partner column of the emitter nodes is wiring alone, the bypass cap is not included. The
+target of 15 fF for the base and collector nets is still not met (by 3 to 4 fF in stage 1
+and 12 to 14 fF in stage 2).
 
-The whole circuit has not been run on the folded core yet. On the single-row layout,
-``signoff sim signoff/driver28.toml rf --corner CORNER --at neut=1.0`` (neut 0.8 and 1.2 were
-not run) gave:
+The whole circuit was run once on this extracted core, with the rf bench at tt
+(``signoff sim signoff/driver28.toml rf --corner tt --at neut=1.0``). Other corners and neut
+0.8 and 1.2 were not run.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - S21 (dB)
-     - S11 (dB)
-     - S12 (dB)
-     - K
-     - common-mode K
-     - code
-   * - tt
-     - 18.31
-     - -11.9
-     - -68.1
-     - 115
-     - 4.05
-     - 13
-   * - slow_cold
-     - 17.31
-     - -10.1
-     - -66.2
-     - 99.6
-     - 4.63
-     - 16
-   * - slow_hot
-     - 16.37
-     - -9.6
-     - -66.5
-     - 114
-     - 5.33
-     - 23
-   * - fast_cold
-     - 20.04
-     - -14.6
-     - -70.6
-     - 117
-     - 2.87
-     - 7
-   * - fast_hot
-     - 18.96
-     - -14.0
-     - -70.5
-     - 137
-     - 3.46
-     - 11
+   * - figure
+     - value
+     - row of the specification
+   * - s21_db
+     - 18.66 dB
+     - met (at least 11)
+   * - s21_ripple_db
+     - 1.23 dB
+     - missed (at most 1)
+   * - s11_db
+     - -15.3 dB
+     - met (at most -6)
+   * - s22_band_db
+     - -2.06 dB
+     - missed (at most -6)
+   * - k_min
+     - 61.5
+     - met (at least 1)
+
+S12 was -65.7 dB, common-mode K at least 5.87 and the calibration code 14. The ripple is the
+open passband item of the stages (1.22 dB at best on the block bench). The output match over
+26 to 30 GHz has not been traced yet. It comes from the stage-2 collector network with
+T3, which this layout does not change apart from its wiring load.
 
 Failures met
 ~~~~~~~~~~~~
@@ -343,8 +386,8 @@ Gain hold lost on the extracted core
   0.8 um columns took the stage-2 nodes from 80 and 89 fF down to 53 and 60 fF, but not far
   enough. Folding each stage into two rows (see the first part of this section) brought the
   nodes down to 17 to 29 fF and the spread of the core alone to 1.09 dB. The whole circuit has
-  not been rerun on the folded core, so the gain-hold row stays open until the stages are
-  retuned for the loads in the table above.
+  been run on the folded core only with the rf bench at tt, so the gain-hold row stays open
+  until the stages are retuned for the loads in the table above.
 
 Base shunt over the device rings
   The first folded core put Rd upright between the base tracks. The rows are only 0.54 um
@@ -378,6 +421,17 @@ rppd units too close
 Ideal elements in the drawn schematic
   LVS refused the cw_* capacitors of the stages as ideal elements. They were removed once
   the core had its layout.
+
+Failures met drawing the emitter resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bypass cap on top of its TopMetal1 bus
+  The first drawing placed each bypass cap with its Metal5 plate overlapping the emitter bus,
+  so the MIM started 0.1 um above the TopMetal1 bus. DRC gave 4 MIM.e errors (TopMetal1 at
+  least 0.6 um from MIM) and 2 TM1.b errors (a 1.64 um notch between the bus and the cap's own
+  top plate). Narrowing the TopMetal1 feed into the plate did not help, because the bus edge
+  was the cause. The MIM now sits 2 um above the bus, a Metal5 patch joins the bus to the
+  bottom plate, and the TopMetal1 feed crosses the MIM edge 2 um in from its corners.
 
 Planted fault
 ~~~~~~~~~~~~~

@@ -13,6 +13,7 @@ BALLAST1 = 8
 RD1 = ("4u", "2.19u")
 RC1 = ("4u", "2.04u")
 CCB1 = ("5.2u", "5.2u")
+CE1 = ("50u", "50u")
 
 # stage 2
 Q2_HALF = 16
@@ -21,9 +22,11 @@ MIRROR2 = 2
 REPLICA = 2
 BALLAST2 = 16
 RD2 = ("4u", "1.27u")
+CE2 = ("60u", "60u")
 
 # both stages
 BALLAST = ("1u", "5.88u")  # also Rbx and Rrb
+EMITTER = ("2u", "1.58u")  # every stage, mirror and replica device
 CCT = ("31.6u", "31.6u")
 RCT = ("20u", "0.88u")
 
@@ -48,6 +51,12 @@ COLLECTOR_TRACK = 2.4     # collector track from its row
 STRAP = 1.0               # half width of the Metal4 emitter straps
 RISER_START = 1.5
 RISER_PITCH = 2.0
+RISERS = 6                # collector, base and emitter of the end devices, two rows
+EMITTER_ROW = 6.0         # emitter resistor body from its device row
+EMITTER_SHIFT = 1.6       # emitter resistor centre from its device, outwards
+RESISTOR_HEAD = 0.83      # rppd terminal pad beyond the body
+FEED = 3.0                # emitter feeds up to the bus
+BUS = 4.0                 # emitter bus under the bypass cap
 SPINE = 6.0               # vss spines on Metal4 at both sides
 
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
@@ -140,7 +149,7 @@ def stack(x1, y1, x2, y2, lower, upper, metal=True):
 NETS = {
     "a": ("cp", "bp", "vss"), "b": ("cn", "bn", "vss"),
     "na": ("cn", "bp", "bp"), "nb": ("cp", "bn", "bn"),
-    "x": ("x", "xb", "vss"), "r": ("rc", "rb", "vss"),
+    "x": ("x", "xb", "xe"), "r": ("rc", "rb", "re"),
 }
 
 
@@ -179,7 +188,7 @@ def riser_pad(x, y):
     stack(x - 0.4, y - 0.4, x + 0.4, y + 0.4, M1, M3)
 
 
-def draw_stage(ym, half, neut, aux, centre_reach=0.0):
+def draw_stage(ym, half, neut, aux, bypass, centre_reach=0.0):
     """Draws both rows of a stage about the base-track centre line ym; returns its geometry."""
     y_rows = {"upper": ym + ROW_OFFSET, "lower": ym - ROW_OFFSET}
     base_tracks = {"upper": (ym + BASE_TRACK, ym + BASE_TRACK + TRACK),
@@ -189,7 +198,7 @@ def draw_stage(ym, half, neut, aux, centre_reach=0.0):
     neut_width = pcell("npn13G2", Nx=neut[0]).dbbox().width()
     link = GAP / 2 + neut_width - 2.2
 
-    geometry = {"collector": {}, "risers": [], "base_reach": {}, "rows": y_rows}
+    geometry = {"collector": {}, "risers": [], "base_reach": {}, "rows": y_rows, "straps": {}, "rails": {}}
     base_columns = {key: [] for key in base_track_of}
     edges = []
 
@@ -201,7 +210,8 @@ def draw_stage(ym, half, neut, aux, centre_reach=0.0):
         c_low, c_high = sorted((y + s * COLLECTOR_TRACK, y + s * (COLLECTOR_TRACK + TRACK)))
         collector_columns = {-1: [], 1: []}
         strap = {-1: [], 1: []}
-        risers = {-1: 0 if upper else 2, 1: 0 if upper else 2}
+        units = []
+        risers = {-1: 0 if upper else RISERS // 2, 1: 0 if upper else RISERS // 2}
 
         for role, cell, trans, side in placed:
             box = cell.dbbox().transformed(trans)
@@ -212,14 +222,23 @@ def draw_stage(ym, half, neut, aux, centre_reach=0.0):
 
             if role in ("x", "r"):
                 # mirror and replica devices at the row ends: stubs out to Metal3 risers
-                for pin, net in ((collector, collector_net), (base, base_net)):
+                for pin, net in ((collector, collector_net), (base, base_net), (emitter, emitter_net)):
                     edge = ARRAY_REACH + RISER_START + risers[side] * RISER_PITCH
                     x = side * edge
-                    rect(M1, min(x, pin.center().x), pin.bottom, max(x, pin.center().x), pin.top)
+                    if pin is emitter:
+                        rect(M2, min(x, pin.center().x), pin.center().y - 0.2, max(x, pin.center().x), pin.center().y + 0.2)
+                    else:
+                        rect(M1, min(x, pin.center().x), pin.bottom, max(x, pin.center().x), pin.top)
                     riser_pad(x, pin.center().y)
                     geometry["risers"].append((net, x, pin.center().y))
                     risers[side] += 1
-                strap[side].append(box)
+
+                # own emitter strap, wide enough to take the riser to its resistor
+                middle = emitter.center().x
+                end = middle + side * (EMITTER_SHIFT + 0.4)
+                rect(M3, min(middle - side * 0.925, end), y - 0.785, max(middle - side * 0.925, end), y + 0.77)
+                via_array(M2, emitter.left, emitter.bottom, emitter.right, emitter.top)
+                units.append(middle + side * EMITTER_SHIFT)
             elif role in ("a", "b"):
                 middle = collector.center().x
                 column(middle, collector.top if not upper else collector.bottom, c_high if upper else c_low, c_low, c_high)
@@ -229,6 +248,9 @@ def draw_stage(ym, half, neut, aux, centre_reach=0.0):
                 column(middle, base.bottom if upper else base.top, low if upper else high, low, high)
                 base_columns[(side, base_net)].append(middle)
                 strap[side].append(box)
+                units.append(emitter.center().x + side * EMITTER_SHIFT)
+                via_array(M2, emitter.left, emitter.bottom, emitter.right, emitter.top)
+                via_array(M3, emitter.left, emitter.bottom, emitter.right, emitter.top)
             else:
                 # neutralization: collector and base taken at the outer end, emitter tied to base
                 outer = base.left + 0.6 if side < 0 else base.right - 0.6
@@ -247,18 +269,21 @@ def draw_stage(ym, half, neut, aux, centre_reach=0.0):
                     centre = emitter.left + 0.745 + finger * 1.85
                     rect(M1, centre - 0.35, tie_low - 0.05, centre + 0.35, tie_high + 0.05)
 
-            if emitter_net == "vss":
-                via_array(M2, emitter.left, emitter.bottom, emitter.right, emitter.top)
-                via_array(M3, emitter.left, emitter.bottom, emitter.right, emitter.top)
-
-        # emitter straps, Metal3 over the devices and Metal4 out to the spines
+        # emitter straps on Metal3 and Metal4 over each half-row
         for side in (-1, 1):
             boxes = strap[side]
             left = min(box.left for box in boxes)
             right = max(box.right for box in boxes)
             rect(M3, left, y - 0.785, right, y + 0.77)
-            inner_edge = GAP / 2 + pcell("npn13G2", Nx=nx).dbbox().width()
-            rect(M4, side * inner_edge, y - STRAP, side * SPINE_X, y + STRAP)
+            rect(M4, left, y - STRAP, right, y + STRAP)
+            geometry["straps"][(row_name, side)] = (left, right)
+
+        # emitter resistors in a row outside the collector track, vss rail beyond them
+        outer_pads = [emitter_resistor(x, y, s) for x in units]
+        low = min(pad.bottom for pad in outer_pads) - (0 if upper else 1.0)
+        high = max(pad.top for pad in outer_pads) + (1.0 if upper else 0)
+        rect(M4, -SPINE_X, low, SPINE_X, high)
+        geometry["rails"][row_name] = (low, high)
 
         # collector tracks, p on the left in the upper row and on the right in the lower row
         for side in (-1, 1):
@@ -304,8 +329,53 @@ def draw_stage(ym, half, neut, aux, centre_reach=0.0):
     rect(M4, -link - 0.4, y_upper - 1.7, -link + 1.6, y_upper - 0.9)
     rect(M4, -link - 0.4, bottom_low, -link + 0.4, y_upper - 0.9)
 
+    # emitter feeds, p on TopMetal1 and n on Metal5, the upper row near the array ends
+    # and the lower row further in, so that the two never share a layer where they pass
+    reach = min(min(abs(left), abs(right)) for left, right in
+                [(geometry["straps"][(row, -1)][0], geometry["straps"][(row, 1)][1]) for row in y_rows])
+    near, far = reach - FEED / 2 - 0.5, reach - 3 * FEED / 2 - 1.5
+    bus_low = geometry["rails"]["upper"][1] + 1.5
+    bus_high = bus_low + BUS
+    for row_name, offset in (("upper", near), ("lower", far)):
+        y = y_rows[row_name]
+        for side in (-1, 1):
+            p_side = (side < 0) == (row_name == "upper")
+            layer = TM1 if p_side else M5
+            x = side * offset
+            stack(x - FEED / 2, y - STRAP, x + FEED / 2, y + STRAP, M4, layer)
+            rect(layer, x - FEED / 2, y - STRAP, x + FEED / 2, bus_high)
+    rect(TM1, -near - FEED / 2, bus_low, near + FEED / 2, bus_high)
+    rect(M5, -near - FEED / 2, bus_low, near + FEED / 2, bus_high)
+
+    # bypass cap just above the bus, bottom plate on the n bus and top plate on the p bus
+    # The MIM stays 2 um clear of the TopMetal1 bus (MIM.e, and TM1.b against its own plate).
+    size = microns(bypass[1])
+    mim, plate = capacitor(bypass, 0, bus_high + 2.0 + size / 2)
+    rect(M5, plate.left, bus_high - 0.5, plate.right, plate.bottom + 0.5)
+    rect(TM1, mim.left + 2.0, bus_low, mim.right - 2.0, mim.bottom + 3.0)
+
     geometry["left"], geometry["right"] = min(edges), max(edges)
+    geometry["top"] = plate.top
+    geometry["bottom"] = geometry["rails"]["lower"][0]
     return geometry
+
+
+def height_above(bypass):
+    """Extent of a stage above its base-track centre line, to the top of its bypass cap."""
+    return (ROW_OFFSET + EMITTER_ROW + microns(EMITTER[1]) + RESISTOR_HEAD + 1.0 + 1.5 + BUS
+            + 2.0 + microns(bypass[1]) + 0.6)
+
+
+def emitter_resistor(x, y, s):
+    """One emitter unit centred at x beside the row at y (s = 1 above it); returns its vss pad."""
+    width, length = microns(EMITTER[0]), microns(EMITTER[1])
+    body = y + EMITTER_ROW if s > 0 else y - EMITTER_ROW - length
+    bottom, top_pad = resistor(EMITTER, x - width / 2, body)
+    inner, outer = (bottom, top_pad) if s > 0 else (top_pad, bottom)
+    stack(inner.left, inner.bottom, inner.right, inner.top, M1, M3)
+    rect(M3, x - 0.4, min(y, inner.center().y), x + 0.4, max(y, inner.center().y))
+    stack(outer.left, outer.bottom, outer.right, outer.top, M1, M4)
+    return outer
 
 
 def stage_ports(geometry, names):
@@ -393,7 +463,7 @@ def bias_band(geometry, y_top, ballasts, nets, shunts, ct_name):
     for index, net in enumerate(nets):
         high = y_top - index * (BAND_TRACK + TRACK_SPACE)
         tracks[net] = (high - BAND_TRACK, high)
-        rect(M2, -ARRAY_REACH - RISER_START - 4 * RISER_PITCH, high - BAND_TRACK, ARRAY_REACH + RISER_START + 4 * RISER_PITCH, high)
+        rect(M2, -ARRAY_REACH - RISER_START - RISERS * RISER_PITCH, high - BAND_TRACK, ARRAY_REACH + RISER_START + RISERS * RISER_PITCH, high)
 
     # risers land on their own band track
     for net, x, y in geometry["risers"]:
@@ -478,12 +548,12 @@ STAGE1_AUX = {"upper": (["x"] * (MIRROR1 // 2), []), "lower": ([], ["x"] * (MIRR
 STAGE2_AUX = {"upper": (["x"] * (MIRROR2 // 2), ["r"] * (REPLICA // 2)),
               "lower": (["r"] * (REPLICA // 2), ["x"] * (MIRROR2 // 2))}
 ARRAY_REACH = max(half_width(Q1_HALF // 2, N1_NX, MIRROR1 // 2), half_width(Q2_HALF // 2, N2_NX, MIRROR2 // 2))
-SPINE_X = ARRAY_REACH + RISER_START + 4 * RISER_PITCH + 2.0 + SPINE / 2
+SPINE_X = ARRAY_REACH + RISER_START + RISERS * RISER_PITCH + 2.0 + SPINE / 2
 
 # stage 1
 ym1 = 0.0
 rc1_reach = microns(RC1[1]) / 2 - 0.2
-stage1 = draw_stage(ym1, Q1_HALF // 2, N1_NX, STAGE1_AUX, rc1_reach)
+stage1 = draw_stage(ym1, Q1_HALF // 2, N1_NX, STAGE1_AUX, CE1, rc1_reach)
 stage_ports(stage1, {"bp": "b1p", "bn": "b1n", "cp": "c1p", "cn": "c1n"})
 base_shunt(stage1, RD1)
 
@@ -491,7 +561,7 @@ base_shunt(stage1, RD1)
 net, left, right, low, high = stage1["collector"][("upper", -1)]
 for pad in resistor(RC1, -microns(RC1[1]) / 2, high + 1.5, 90):
     tie(pad, low, high)
-spine_top = high + 1.5 + microns(RC1[0]) + 3.0
+spine_top = stage1["top"] + 3.0
 
 # base capacitor over the crossing, top plate to bp on the left, bottom plate to bn on the right
 upper_low, upper_high = ym1 + BASE_TRACK, ym1 + BASE_TRACK + TRACK
@@ -501,18 +571,19 @@ stack(plate.left - 3.6, upper_low, plate.left - 0.8, upper_high, M2, M5)
 rect(M5, plate.right - 0.5, upper_low, plate.right + 2.6, upper_high)
 stack(plate.right + 0.8, upper_low, plate.right + 2.6, upper_high, M2, M5)
 
-band1_top = stage1["collector"][("lower", -1)][3] - 3.0
-band1, rail1 = bias_band(stage1, band1_top, BALLAST1, ["xb", "x"], [("xb", -1)], "ct1")
+band1_top = stage1["bottom"] - 3.0
+band1, rail1 = bias_band(stage1, band1_top, BALLAST1, ["xe", "xb", "x"], [("xb", -1)], "ct1")
 label(M2, "x1", -ARRAY_REACH, sum(band1["x"]) / 2)
 
 # stage 2
-ym2 = rail1 - 6.0 - ROW_OFFSET - COLLECTOR_TRACK - TRACK - 3.0
-stage2 = draw_stage(ym2, Q2_HALF // 2, N2_NX, STAGE2_AUX)
+ym2 = rail1 - 4.0 - height_above(CE2)
+stage2 = draw_stage(ym2, Q2_HALF // 2, N2_NX, STAGE2_AUX, CE2)
+assert stage2["top"] < rail1, "Ce2 reaches into the stage-1 band"
 stage_ports(stage2, {"bp": "b2p", "bn": "b2n", "cp": "c2p", "cn": "c2n"})
 base_shunt(stage2, RD2)
 
-band2_top = stage2["collector"][("lower", -1)][3] - 3.0
-band2, rail2 = bias_band(stage2, band2_top, BALLAST2, ["xb", "rb", "rc", "x"], [("xb", -1), ("rb", 1)], "ct2")
+band2_top = stage2["bottom"] - 3.0
+band2, rail2 = bias_band(stage2, band2_top, BALLAST2, ["xe", "re", "xb", "rb", "rc", "x"], [("xb", -1), ("rb", 1)], "ct2")
 label(M2, "x2", -ARRAY_REACH, sum(band2["x"]) / 2)
 left2 = stage2["left"]
 rc_riser = min((x for net, x, y in stage2["risers"] if net == "rc"))
