@@ -167,16 +167,47 @@ base. A mirror or replica device has a short Metal3 strap of its own. The far en
 emitter units sit on a Metal4 vss rail along each resistor row, which runs out to the vss
 spines.
 
-The bypass cap of each stage (Ce1, Ce2) sits just above the upper resistor row, centred on
-the stage. Its top plate is p and its bottom plate n, because the kit's cap_cmim takes the
-top plate first. The two plates are fed from a bus of TopMetal1 (p) stacked over Metal5 (n)
-that runs along the whole stage under the cap. Each half-row strap rises to that bus once,
-near the outer end of its active devices: p on a TopMetal1 feed and n on a Metal5 feed. The
-upper row rises at the array ends and the lower row 4 um further in, so a feed of one net
-passes the other row's strap without meeting a feed of the other net on its layer. Both
-sides of the stage carry one p feed and one n feed, mirror images of each other, and the p
-and n currents run in opposite directions through the stacked bus, which keeps the loop
-inductance low.
+The bypass caps (Ce1, Ce2) lie over the device rows of their stage, so the loop from the p
+emitters through the cap to the n emitters stays a few um long. On the left of a stage the p
+strap is in the upper row and the n strap in the lower row, and on the right the other way
+round. Each side carries two cap_cmim units of the same width, a long one over both rows and a
+short one beyond the p strap, with a 3.4 um slot between their MIM edges along the p strap.
+The top plate is p and the bottom plate n, because the kit's cap_cmim takes the top plate
+first. Every n device takes a Via4 block from its strap straight up into the bottom plate. In
+the slot, every p device has a Metal5 landing above its emitter with Via4 from the strap and
+TopVia1 up to a TopMetal1 sheet that covers both units of the side. Between the landings the
+Metal5 of the two bottom plates is joined across the slot. Every device of either half has
+its own contact above its emitter, and the right side is the point image of the left. The two sides of each plate
+are joined across the centre at both ends of the units (TopMetal1 for p, Metal5 for n), clear
+of the Metal5 bridge of the cn link. These joins carry only the DC difference between the
+halves, because the bypass current closes within each side.
+
+The four units of a stage add up to the schematic's area (2500 um2 for Ce1 and 3600 um2 for
+Ce2). Signoff's LVS merges parallel cap_cmim by area, so the split units match the single
+XCe1 and XCe2. A unit runs from 1.8 um outside the Metal5 bridge of the cn link to the outer
+end of the row, and the height follows from the area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cap
+     - unit width (um)
+     - long unit (um)
+     - short unit (um)
+     - MIM from the centre line (um)
+     - total area (um2)
+   * - Ce1
+     - 33.5
+     - 22.26
+     - 15.06
+     - 20.36
+     - 2500.4
+   * - Ce2
+     - 62.15
+     - 18.08
+     - 10.88
+     - 16.18
+     - 3599.7
 
 The base shunt Rd lies across the centre gap with one end on each upper base track. In stage 1
 the collector shunt Rc sits above the upper collector track across its split, and Ccb over the
@@ -187,9 +218,55 @@ centre-tap RC with its vss rail. The bottom band holds Rrep among the five Rref 
 row with a shorted dummy at each end, the four sense units, and Cdd with Rdd, which sits to
 the right of the stage-2 centre-tap cap. Device counts and sizes are named constants at the
 top of the script (for example ``Q2_HALF``, ``N2_NX``, ``BALLAST2``, ``EMITTER``, ``CE1``,
-``CE2``), so a change of the stages is a change of those lines. Stage 2 is placed from the
-size of Ce2, so a larger bypass cap moves the lower part of the core down.
+``CE2``, ``SLOT``, ``CONTACT``), so a change of the stages is a change of those lines. The
+bypass units take their size from ``CE1`` and ``CE2``, and stage 2 is placed from the height of
+its units, so a larger bypass cap moves the lower part of the core down. A bypass split into
+several schematic caps only needs the total area in those constants.
 ``make figures`` writes the picture ``doc/figures/driver28_core.png`` from the GDS.
+
+Emitter loop inductance
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain depends on the inductance of the loop from the p emitters through the bypass cap to
+the n emitters, and signoff extracts capacitance only. The figures below are hand estimates,
+and no inductance was extracted or simulated. Each loop was split into straight segments,
+and each pair of segments that carry opposite currents was taken as two parallel bars with
+Grover's partial self and mutual inductance (for a bar of length l, width w and thickness t,
+L = 0.2 l (ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l) pH with l in um). The two sides of a stage
+are in parallel and the loop has two plate leads, so the figure per plate lead is a quarter
+of the loop of one side. Layer heights are those of the kit's 2.5D stack (Metal4 at 4.06 um,
+Metal5 at 5.09 um, TopMetal1 at 6.43 to 8.43 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - segments of one side (loop)
+     - stage 1 per lead (pH)
+     - stage 2 per lead (pH)
+   * - vss straps of the circuit before the emitter resistors
+     - M4 straps of the two rows (2 um wide, 7.2 um apart, 0.92 pH/um of loop) from the
+       centroid of the devices out to the spine, 70 um (stage 1) and 51 um (stage 2)
+     - 16
+     - 11.5
+   * - bus to one cap above the stage
+     - strap run to the feed (a third of the half-row, 9 and 18 um), feed pair (3 um wide,
+       15 and 22 um long, 4.5 um apart, 11 pH), stacked TopMetal1 over Metal5 bus (4 um wide,
+       2.1 um apart, 22 and 41 um long, 5 and 9 pH), entry to the plates (0.4 pH)
+     - 6
+     - 9.5
+   * - units over the rows
+     - per device column a loop of 7.2 um (p landing to n block) by 4.2 um (emitter pin on
+       Metal2 up to the plates), 7.6 pH, four (stage 1) or eight (stage 2) columns in
+       parallel, doubled for the spread of current into the plates
+     - 0.7
+     - 0.35
+
+A stage bench can carry the units over the rows as about 1 pH in series with each plate of
+XCe1 and 0.5 pH with each plate of XCe2, where the bus drawing gave 6 and 9.5 pH. The estimate
+may be off by a factor of two, so a second run at twice those values covers it. No bench has
+run with these inductances yet. The vss straps of the circuit before the emitter resistors
+come out at 11 to 16 pH a lead by the same estimate, and that loop was never simulated either.
 
 How signoff reads the core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -231,37 +308,40 @@ corner (no wire loads in the schematic). S21 is in dB at 28 GHz.
      - S21 schematic
      - difference
    * - tt
-     - 18.30
-     - 16.47
-     - +1.83
-   * - slow_cold
-     - 17.85
-     - 16.62
-     - +1.23
-   * - slow_hot
-     - 17.21
-     - 16.20
-     - +1.01
-   * - fast_cold
      - 18.44
+     - 16.47
+     - +1.97
+   * - slow_cold
+     - 17.92
+     - 16.62
+     - +1.30
+   * - slow_hot
+     - 17.25
+     - 16.20
+     - +1.05
+   * - fast_cold
+     - 18.66
      - 15.91
-     - +2.53
+     - +2.75
    * - fast_hot
-     - 18.07
+     - 18.28
      - 15.71
-     - +2.36
+     - +2.57
 
 The row of the core (at least 11 dB) is met at every corner. These figures come from the run
-of the degenerated stages (``signoff run signoff/driver28_core.toml``, which passed whole:
-DRC, LVS, pex, the S21 row and the planted fault). The extracted S21 spans 1.23 dB over the
-corners (17.21 to 18.44 dB). Stage 1 gives 2.0 to 3.6 dB and stage 2 14.3 to 14.7 dB of it
-(``stage1_db`` and ``stage2_db`` in the deck's output), against 3.5 to 4.0 dB and 11.4 to
-11.8 dB on the schematic, so the wiring load still lifts stage 2 and costs stage 1.
+with the bypass units over the rows (``signoff run signoff/driver28_core.toml``, which passed
+whole: DRC, LVS, pex, the S21 row and the planted fault). The extracted S21 spans 1.41 dB over
+the corners (17.25 to 18.66 dB), against 17.21 to 18.44 dB with the bus drawing. Stage 1 gives
+1.8 to 3.6 dB and stage 2 14.5 to 14.9 dB of it (``stage1_db`` and ``stage2_db`` in the deck's
+output), against 3.5 to 4.0 dB and 11.4 to 11.8 dB on the schematic, so the wiring load still
+lifts stage 2 and costs stage 1. Neither run has any loop inductance in it, so the gain that
+the shorter loop saves does not show here (see the estimate above).
 
 The wiring capacitance of the RF nets in the extracted netlist of the same run
 (``build/signoff/driver28_core/netlists/driver28_core.spice``) is listed below. Its pex
-figure driver28_core.wiring_fF is 877 fF for the whole core (499 fF before the emitter
-resistors and bypass caps were drawn).
+figure driver28_core.wiring_fF is 1014 fF for the whole core (877 fF with the bus drawing and
+499 fF before the emitter resistors and bypass caps were drawn). The last column lists the
+coupling to the emitter node of the other half.
 
 .. list-table::
    :header-rows: 1
@@ -271,81 +351,95 @@ resistors and bypass caps were drawn).
      - to vss (fF)
      - to its partner (fF)
      - to the emitter of its half (fF)
+     - to the other emitter (fF)
    * - b1p
-     - 18.7
-     - 8.1
+     - 19.7
+     - 8.0
      - 4.5
-     - 2.6
+     - 2.7
+     - 1.3
    * - b1n
-     - 18.8
+     - 19.8
      - 7.8
      - 4.5
-     - 2.6
+     - 3.6
+     - 0.2
    * - c1p
-     - 18.2
+     - 19.7
      - 9.8
      - 1.3
-     - 3.4
+     - 3.5
+     - 1.5
    * - c1n
-     - 17.6
+     - 19.1
      - 9.8
      - 1.3
-     - 3.3
+     - 4.8
+     - 0.1
    * - b2p
-     - 28.8
+     - 31.0
      - 12.9
      - 5.8
-     - 5.3
+     - 5.4
+     - 2.6
    * - b2n
-     - 28.9
+     - 31.0
      - 13.0
      - 5.8
-     - 5.3
+     - 7.5
+     - 0.4
    * - c2p
-     - 27.2
+     - 30.0
      - 14.3
      - 1.5
-     - 6.9
+     - 7.0
+     - 2.8
    * - c2n
-     - 26.9
-     - 14.6
+     - 29.6
+     - 14.5
      - 1.5
-     - 6.8
+     - 9.6
+     - 0.1
    * - e1p
-     - 57.7
-     - 25.5
-     - 24.6
-     - 
+     - 74.4
+     - 26.0
+     - 40.3
+     -
+     -
    * - e1n
-     - 78.0
-     - 46.0
-     - 24.6
-     - 
+     - 123.4
+     - 68.0
+     - 40.3
+     -
+     -
    * - e2p
-     - 96.2
-     - 43.4
-     - 37.9
-     - 
+     - 129.8
+     - 42.4
+     - 71.3
+     -
+     -
    * - e2n
-     - 125.7
-     - 72.8
-     - 37.9
-     - 
+     - 213.1
+     - 110.3
+     - 71.3
+     -
+     -
 
-The p and n values of the base and collector nets agree to within 0.6 fF, and the emitter
-coupling of each half is the same on both sides. Each base and collector net now also sees
-its own emitter node (2.6 to 6.9 fF), where the emitters used to be vss. Because the emitter
-is not an AC ground for the common mode, this part no longer counts as a plain load. The
-emitter nodes are not symmetric to vss (n is 20 to 30 fF higher). The n side is the Metal5
-bus and bottom plate of the bypass cap, which lies closer to the substrate than the
-TopMetal1 of p. Against 3.7 pF (Ce1) and 5.3 pF (Ce2) that difference is below 1%. The
-partner column of the emitter nodes is wiring alone, the bypass cap is not included. The
-target of 15 fF for the base and collector nets is still not met (by 3 to 4 fF in stage 1
-and 12 to 14 fF in stage 2).
+The p and n totals of the base and collector nets agree to within 0.6 fF. The p nets couple
+to both emitter nodes and the n nets almost only to their own, because the bottom plate (n)
+spans both halves of a stage and shields the top plate (p) from the tracks below. The sum of
+the two emitter columns is the same on both sides to within 0.2 fF. The emitter nodes are
+not symmetric to vss (n is 42 to 68 fF higher), because the bottom plate lies over the vss
+rails of the resistor rows. Against 3.7 pF (Ce1) and 5.3 pF (Ce2) that difference is about 1%. The
+partner column of the emitter nodes is wiring alone (the slot, the joins and the landings),
+the bypass units are not included. The units over the rows added 1 to 3 fF to every base and
+collector net (2.1 to 2.2 fF on b2p and b2n, 2.7 to 2.8 fF on c2p and c2n), because the
+bottom plate now covers their tracks. The target of 15 fF for these nets is still not met (by
+4 to 5 fF in stage 1 and 15 to 16 fF in stage 2).
 
-The whole circuit was run once on this extracted core, with the rf bench at tt
-(``signoff sim signoff/driver28.toml rf --corner tt --at neut=1.0``). Other corners and neut
-0.8 and 1.2 were not run.
+The whole circuit was run once on the extracted core of the bus drawing, with the rf bench at
+tt (``signoff sim signoff/driver28.toml rf --corner tt --at neut=1.0``). It has not been rerun
+with the units over the rows. Other corners and neut 0.8 and 1.2 were not run.
 
 .. list-table::
    :header-rows: 1
@@ -432,6 +526,16 @@ Bypass cap on top of its TopMetal1 bus
   top plate). Narrowing the TopMetal1 feed into the plate did not help, because the bus edge
   was the cause. The MIM now sits 2 um above the bus, a Metal5 patch joins the bus to the
   bottom plate, and the TopMetal1 feed crosses the MIM edge 2 um in from its corners.
+
+Failures met drawing the bypass over the rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Emitter halves split in two
+  The first drawing with the units over the rows gave an LVS mismatch (8 cap_cmim against 6,
+  34 nets against 30). The p half of each stage sits in two diagonal quadrants, and the two
+  pieces had been joined only through the old bus, so each emitter node fell apart into its
+  left and right side. The plates of the two sides are now joined across the centre at both
+  ends of the units.
 
 Planted fault
 ~~~~~~~~~~~~~

@@ -55,8 +55,10 @@ RISERS = 6                # collector, base and emitter of the end devices, two 
 EMITTER_ROW = 6.0         # emitter resistor body from its device row
 EMITTER_SHIFT = 1.6       # emitter resistor centre from its device, outwards
 RESISTOR_HEAD = 0.83      # rppd terminal pad beyond the body
-FEED = 3.0                # emitter feeds up to the bus
-BUS = 4.0                 # emitter bus under the bypass cap
+SLOT = 1.7                # MIM edge from the centre of a p strap, room for its contacts
+CONTACT = (2.2, 1.0)      # p landing on Metal5 at every p device, Via4 block at every n device
+BYPASS_CLEAR = 1.2        # bypass plates from the Metal5 collector bridge
+JOIN = 2.0                # plate joins across the centre
 SPINE = 6.0               # vss spines on Metal4 at both sides
 
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
@@ -195,10 +197,10 @@ def draw_stage(ym, half, neut, aux, bypass, centre_reach=0.0):
                    "lower": (ym - BASE_TRACK - TRACK, ym - BASE_TRACK)}
     # p on the upper track at the left and on the lower track at the right
     base_track_of = {(-1, "bp"): "upper", (-1, "bn"): "lower", (1, "bn"): "upper", (1, "bp"): "lower"}
-    neut_width = pcell("npn13G2", Nx=neut[0]).dbbox().width()
-    link = GAP / 2 + neut_width - 2.2
+    link = link_of(neut)
 
-    geometry = {"collector": {}, "risers": [], "base_reach": {}, "rows": y_rows, "straps": {}, "rails": {}}
+    geometry = {"collector": {}, "risers": [], "base_reach": {}, "rows": y_rows, "straps": {}, "rails": {},
+                "emitters": {}}
     base_columns = {key: [] for key in base_track_of}
     edges = []
 
@@ -248,6 +250,7 @@ def draw_stage(ym, half, neut, aux, bypass, centre_reach=0.0):
                 column(middle, base.bottom if upper else base.top, low if upper else high, low, high)
                 base_columns[(side, base_net)].append(middle)
                 strap[side].append(box)
+                geometry["emitters"].setdefault((row_name, side), []).append(emitter.center().x)
                 units.append(emitter.center().x + side * EMITTER_SHIFT)
                 via_array(M2, emitter.left, emitter.bottom, emitter.right, emitter.top)
                 via_array(M3, emitter.left, emitter.bottom, emitter.right, emitter.top)
@@ -329,41 +332,99 @@ def draw_stage(ym, half, neut, aux, bypass, centre_reach=0.0):
     rect(M4, -link - 0.4, y_upper - 1.7, -link + 1.6, y_upper - 0.9)
     rect(M4, -link - 0.4, bottom_low, -link + 0.4, y_upper - 0.9)
 
-    # emitter feeds, p on TopMetal1 and n on Metal5, the upper row near the array ends
-    # and the lower row further in, so that the two never share a layer where they pass
-    reach = min(min(abs(left), abs(right)) for left, right in
-                [(geometry["straps"][(row, -1)][0], geometry["straps"][(row, 1)][1]) for row in y_rows])
-    near, far = reach - FEED / 2 - 0.5, reach - 3 * FEED / 2 - 1.5
-    bus_low = geometry["rails"]["upper"][1] + 1.5
-    bus_high = bus_low + BUS
-    for row_name, offset in (("upper", near), ("lower", far)):
-        y = y_rows[row_name]
-        for side in (-1, 1):
-            p_side = (side < 0) == (row_name == "upper")
-            layer = TM1 if p_side else M5
-            x = side * offset
-            stack(x - FEED / 2, y - STRAP, x + FEED / 2, y + STRAP, M4, layer)
-            rect(layer, x - FEED / 2, y - STRAP, x + FEED / 2, bus_high)
-    rect(TM1, -near - FEED / 2, bus_low, near + FEED / 2, bus_high)
-    rect(M5, -near - FEED / 2, bus_low, near + FEED / 2, bus_high)
-
-    # bypass cap just above the bus, bottom plate on the n bus and top plate on the p bus
-    # The MIM stays 2 um clear of the TopMetal1 bus (MIM.e, and TM1.b against its own plate).
-    size = microns(bypass[1])
-    mim, plate = capacitor(bypass, 0, bus_high + 2.0 + size / 2)
-    rect(M5, plate.left, bus_high - 0.5, plate.right, plate.bottom + 0.5)
-    rect(TM1, mim.left + 2.0, bus_low, mim.right - 2.0, mim.bottom + 3.0)
+    aux_count = max(len(ends) for row in aux.values() for ends in row)
+    plate_top, plate_bottom = bypass_units(geometry, ym, neut, half, aux_count, bypass)
 
     geometry["left"], geometry["right"] = min(edges), max(edges)
-    geometry["top"] = plate.top
-    geometry["bottom"] = geometry["rails"]["lower"][0]
+    geometry["top"] = max(plate_top, geometry["rails"]["upper"][1])
+    geometry["bottom"] = min(plate_bottom, geometry["rails"]["lower"][0])
     return geometry
 
 
-def height_above(bypass):
-    """Extent of a stage above its base-track centre line, to the top of its bypass cap."""
-    return (ROW_OFFSET + EMITTER_ROW + microns(EMITTER[1]) + RESISTOR_HEAD + 1.0 + 1.5 + BUS
-            + 2.0 + microns(bypass[1]) + 0.6)
+def link_of(neut):
+    return GAP / 2 + pcell("npn13G2", Nx=neut[0]).dbbox().width() - 2.2
+
+
+def bypass_frame(neut, half, aux, bypass):
+    """Inner and outer MIM edge of the bypass units on one side, and the height of the short unit.
+
+    Each side carries two units, one across the rows and a short one beyond the p strap, and
+    the four add up to the schematic's area."""
+    inner = link_of(neut) + 0.4 + BYPASS_CLEAR + 0.6
+    outer = half_width(half, neut, aux)
+    width = round(outer - inner, 2)
+    area = microns(bypass[0]) * microns(bypass[1])
+    short = round(area / (4 * width) - ROW_OFFSET, 2)
+    assert short > 1.14, "bypass cap too small for the short units"
+    return inner, inner + width, short
+
+
+def height_above(neut, half, aux, bypass):
+    """Extent of a stage above its base-track centre line."""
+    short = bypass_frame(neut, half, aux, bypass)[2]
+    rail = ROW_OFFSET + EMITTER_ROW + microns(EMITTER[1]) + RESISTOR_HEAD + 1.0
+    return max(rail, ROW_OFFSET + SLOT + short + 0.6)
+
+
+def bypass_units(geometry, ym, neut, half, aux, bypass):
+    """Bypass units over the rows of a stage; returns the top and bottom of their plates.
+
+    On the left the p strap is in the upper row and the n strap in the lower row, on the
+    right the other way round. A side has a long unit over both rows and a short unit beyond
+    the p strap, with a slot between them along the p strap. The bottom plates (n) take Via4
+    blocks from the n strap at every n device and join across the slot between the p
+    landings. A TopMetal1 sheet over both units lands on Metal5 islands in the slot at every
+    p device, so the p and n leads are a few um long."""
+    inner, outer, short = bypass_frame(neut, half, aux, bypass)
+    width = outer - inner
+    long = short + 2 * ROW_OFFSET
+    p_rows = {-1: "upper", 1: "lower"}
+    n_rows = {-1: "lower", 1: "upper"}
+    for side in (-1, 1):
+        s = 1 if p_rows[side] == "upper" else -1
+        y_p = geometry["rows"][p_rows[side]]
+        x_middle = side * (inner + width / 2)
+
+        # long unit across both rows, short unit beyond the p strap
+        size_long = (f"{width:.2f}u", f"{long:.2f}u")
+        size_short = (f"{width:.2f}u", f"{short:.2f}u")
+        mim_long, plate_long = capacitor(size_long, x_middle, y_p - s * (SLOT + long / 2))
+        mim_short, _ = capacitor(size_short, x_middle, y_p + s * (SLOT + short / 2))
+        rect(TM1, mim_long.left - 0.04, min(mim_long.bottom, mim_short.bottom) - 0.04,
+             mim_long.right + 0.04, max(mim_long.top, mim_short.top) + 0.04)
+
+        # p landings in the slot, bottom plates joined between them
+        width_contact, height_contact = CONTACT
+        landings = sorted(geometry["emitters"][(p_rows[side], side)])
+        for x in landings:
+            box = (x - width_contact / 2, y_p - height_contact / 2,
+                   x + width_contact / 2, y_p + height_contact / 2)
+            rect(M5, *box)
+            via_array(M4, *box)
+            via_array(M5, *box)
+        edges = [plate_long.left]
+        for x in landings:
+            edges += [x - width_contact / 2 - 0.6, x + width_contact / 2 + 0.6]
+        edges.append(plate_long.right)
+        for left, right in zip(edges[::2], edges[1::2]):
+            if right - left > 0.6:
+                rect(M5, left, y_p - SLOT + 0.6, right, y_p + SLOT - 0.6)
+
+        # n blocks under the long unit
+        y_n = geometry["rows"][n_rows[side]]
+        for x in geometry["emitters"][(n_rows[side], side)]:
+            via_array(M4, x - width_contact / 2, y_n - STRAP, x + width_contact / 2, y_n + STRAP)
+
+    # The two halves of each plate meet only here. The joins carry the DC difference of the
+    # halves, while the bypass current stays within each side.
+    mim_top = ym + ROW_OFFSET + SLOT + short
+    for sign in (-1, 1):
+        edge = ym + sign * (mim_top - ym)
+        rect(TM1, -inner, edge + sign * 0.04, inner, edge - sign * (JOIN - 0.04))
+        rect(M5, -inner + 0.6, edge + sign * 0.6, inner - 0.6, edge - sign * (JOIN - 0.6))
+
+    plate_top = mim_top + 0.6
+    return plate_top, 2 * ym - plate_top
 
 
 def emitter_resistor(x, y, s):
@@ -576,7 +637,7 @@ band1, rail1 = bias_band(stage1, band1_top, BALLAST1, ["xe", "xb", "x"], [("xb",
 label(M2, "x1", -ARRAY_REACH, sum(band1["x"]) / 2)
 
 # stage 2
-ym2 = rail1 - 4.0 - height_above(CE2)
+ym2 = rail1 - 4.0 - height_above(N2_NX, Q2_HALF // 2, MIRROR2 // 2, CE2)
 stage2 = draw_stage(ym2, Q2_HALF // 2, N2_NX, STAGE2_AUX, CE2)
 assert stage2["top"] < rail1, "Ce2 reaches into the stage-1 band"
 stage_ports(stage2, {"bp": "b2p", "bn": "b2n", "cp": "c2p", "cn": "c2n"})
