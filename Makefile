@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl test signoff calibrate blocks clean
+.PHONY: all setup rtl test signoff calibrate blocks comparator-offset crossings clean
 
 all: rtl test
 
@@ -28,6 +28,21 @@ blocks: rtl
 	sh benches/blocks/stage_corners.sh rppd_noise.sp tt
 	sh benches/blocks/run_bias_blocks.sh all
 	$(MAKE) rtl-cosim
+
+# comparator offset at tt over 32 fixed seeds, mean and sample sigma; not run in CI
+comparator-offset:
+	sh benches/blocks/run_bias_blocks.sh offset 32
+
+# Each block's shortest bench and the whole-circuit benches at the crossings of the ranges, not
+# run in CI. A failing step must not stop the others, so every step runs and keeps its log.
+CROSSINGS_JOBS ?= 2
+CROSSINGS := slow_cold fast_hot_low_supply slow_devices_fast_passives fast_devices_slow_passives
+
+crossings: rtl
+	@mkdir -p build/crossings
+	-sh benches/blocks/stage_corners.sh stage_gain.sp $(CROSSINGS) 2>&1 | tee build/crossings/stage_gain.log
+	-sh benches/blocks/run_bias_blocks.sh dac_code $(CROSSINGS) 2>&1 | tee build/crossings/dac_code.log
+	-signoff run benches/crossings.toml --only spec -j $(CROSSINGS_JOBS) 2>&1 | tee build/crossings/signoff.log
 
 clean:
 	rm -rf build

@@ -1,37 +1,89 @@
-strongarm decisions at half an LSB of each sign
-.include corner.spice
-.include strongarm.spice
+* strongarm decisions through the core's sense and reference strings at half an LSB of each sign
+.include $ROOT/circuits/transformer.spice
+.include $ROOT/circuits/input_stage.spice
+.include $ROOT/circuits/output_stage.spice
+.include $ROOT/circuits/bias_dac.spice
+.include $ROOT/circuits/strongarm.spice
+.include $ROOT/circuits/driver28_core.spice
+.include $ROOT/circuits/driver28.spice
 .options method=gear reltol=1e-4
+
 * smallest LSB at the sense input: 8.04 mV at slow_cold, from the code sweep of the function bench
-.param lsb=8.0m
-.param half={lsb/2}
-.param common={vdd-0.2}
+.param half=4.0m
+.csparam half={half}
 
 vsupply vdd 0 {vdd}
-vcomparator vdd_cmp 0 {vdd}
+rsp rf_in_p 0 50
+rsn rf_in_n 0 50
+rlp rf_out_p 0 50
+rln rf_out_n 0 50
+
+* code pins held at the code closest to balance, found by the sweep below
+vcode code 0 0
+bcode4 code4 0 v={vdd * (floor(v(code) / 16) - 2 * floor(v(code) / 32))}
+bcode3 code3 0 v={vdd * (floor(v(code) / 8) - 2 * floor(v(code) / 16))}
+bcode2 code2 0 v={vdd * (floor(v(code) / 4) - 2 * floor(v(code) / 8))}
+bcode1 code1 0 v={vdd * (floor(v(code) / 2) - 2 * floor(v(code) / 4))}
+bcode0 code0 0 v={vdd * (floor(v(code)) - 2 * floor(v(code) / 2))}
 
 * clock 10 MHz through 50 ohm, first rising edge at 100 ns
 vclock clock_source 0 pulse(0 {vdd} 100n 100p 100p {50n-100p} 100n)
 rclock clock_source clk 50
 
-* enable drops after the sixth decision, the latch must hold
+* compare_enable drops after the sixth decision, the latch must hold
 venable enable_source 0 pwl(0 {vdd} 660n {vdd} 660.1n 0)
-renable enable_source enable 100
+renable enable_source compare_enable 100
 
-* sense minus ref changes on each falling edge: + - - + + - then + + with enable low
-vref ref_source 0 {common}
-vsense sense_source 0 pwl(0 {common+half} 150n {common+half} 150.1n {common-half}
-+ 350n {common-half} 350.1n {common+half} 550n {common+half} 550.1n {common-half}
-+ 650n {common-half} 650.1n {common+half})
-xrsense sense_source inp 0 rppd w=2u l=15.2u
-xrref ref_source inn 0 rppd w=2u l=15.2u
+* The reference sink sets sense minus ref. Its balance and step currents are set from the
+* operating point below, so the difference at the comparator is +-half at every corner.
+* Sign changes on each falling edge: + - - + + - then + + with compare_enable low.
+vbalance balance 0 {iref}
+vstep step 0 0
+vpattern pattern 0 pwl(0 1 150n 1 150.1n -1 350n -1 350.1n 1 550n 1 550.1n -1 650n -1 650.1n 1)
+biref iref 0 i=v(balance)+v(step)*v(pattern)
 
-xcomparator inp inn clk enable out vdd_cmp 0 strongarm
-cbridge out 0 5f
+xdut rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 iref clk code0 code1 code2 code3 code4 compare_enable replica_high driver28
+cbridge replica_high 0 5f
 
 .control
-save v(out) v(inp) v(inn) v(clk) v(vdd) i(vcomparator)
-tran 0.1n 900n
+save v(vdd) v(replica_high) v(xdut.sense) v(iref) v(clk) v(balance)
+
+* code closest to balance with the PTAT reference
+dc vcode 0 31 1
+let replica_drop = v(vdd) - v(xdut.sense)
+let reference_drop = v(vdd) - v(iref)
+let gap = abs(replica_drop - reference_drop)
+let best = 0
+let index = 1
+while index < 32
+  if gap[index] < gap[best]
+    let best = index
+  end
+  let index = index + 1
+end
+let lower = best - 1
+let upper = best + 1
+if lower < 0
+  let lower = 0
+end
+if upper > 31
+  let upper = 31
+end
+let lsb = (replica_drop[upper] - replica_drop[lower]) / (upper - lower)
+echo "balance_code = $&best"
+echo "lsb_sense = $&lsb"
+
+* reference currents for sense minus ref of exactly +-half
+alter vcode dc=$&best
+op
+let drop = v(vdd) - v(xdut.sense)
+let string = (v(vdd) - v(iref)) / v(balance)
+let balance_current = drop / string
+let step_current = half / string
+alter vbalance dc=$&balance_current
+alter vstep dc=$&step_current
+
+tran 1n 900n
 let supply = v(vdd)[0]
 let threshold = supply / 2
 
@@ -48,16 +100,17 @@ let expected[7] = 1
 let wrong = 0
 let level_low = 0
 let level_high = supply
+let difference_low = 1
 let cycle = 0
 while cycle < 8
   let t_decide = 145e-9 + cycle * 100e-9
   let t_hold = 199e-9 + cycle * 100e-9
   let t_input = 99.8e-9 + cycle * 100e-9
-  meas tran v_decide find v(out) at=$&t_decide
-  meas tran v_hold find v(out) at=$&t_hold
-  meas tran v_diff find v(inp) at=$&t_input
-  meas tran v_ref find v(inn) at=$&t_input
-  let difference = v_diff - v_ref
+  meas tran v_decide find v(replica_high) at=$&t_decide
+  meas tran v_hold find v(replica_high) at=$&t_hold
+  meas tran v_sense find v(xdut.sense) at=$&t_input
+  meas tran v_ref find v(iref) at=$&t_input
+  let difference = v_sense - v_ref
   let wanted = expected[cycle]
   let decided = v_decide > threshold
   let held = v_hold > threshold
@@ -66,6 +119,11 @@ while cycle < 8
   end
   if abs(held - wanted) > 0.5
     let wrong = wrong + 1
+  end
+  if cycle < 6
+    if abs(difference) < difference_low
+      let difference_low = abs(difference)
+    end
   end
   if v_decide < threshold
     if v_decide > level_low
@@ -80,14 +138,14 @@ while cycle < 8
   let cycle = cycle + 1
 end
 
-* delay of the rising decision, clock edge to out at half supply
-meas tran delay trig v(clk) val=$&threshold rise=2 targ v(out) val=$&threshold rise=1
-meas tran supply_current avg i(vcomparator) from=100n to=700n
-let current = -supply_current
-echo "figure wrong_decisions = $&wrong"
-echo "figure out_low_worst = $&level_low"
-echo "figure out_high_worst = $&level_high"
-echo "figure decision_delay = $&delay"
-echo "figure supply_current = $&current"
+* Delay of the rising decision, clock edge to replica_high at half supply. A failed
+* measure keeps the old value, so -1 stands for a decision that never rose.
+let delay = -1
+meas tran delay trig v(clk) val=$&threshold rise=2 targ v(replica_high) val=$&threshold rise=1
+echo "wrong_decisions = $&wrong"
+echo "smallest_difference = $&difference_low"
+echo "out_low_worst = $&level_low"
+echo "out_high_worst = $&level_high"
+echo "decision_delay = $&delay"
 .endc
 .end
