@@ -3,8 +3,10 @@ Block benches
 
 These benches carry the design of each block. They run with ``make blocks`` and are not part
 of CI. The figures below come from one ``make blocks`` run on the schematic at the commit that
-holds this file (the comparator decisions from a rerun after the test level was set to the
-smallest LSB, and the DAC figures from a rerun after its load became the core). Run folders are under ``build/blocks`` and ``build/work_bias``.
+holds this file, except the DAC figures, which come from a rerun after its load became the core,
+and the comparator figures, which come from ``run_bias_blocks.sh comparator`` and
+``make comparator-offset`` after its benches moved onto the core's strings. Run folders are under
+``build/blocks`` and ``build/work_bias``.
 
 Stage gain at fixed gm
 ----------------------
@@ -121,17 +123,98 @@ that flows.
 Comparator
 ----------
 
-``benches/blocks/comparator_decision.sp`` drives the StrongARM through the two 2 kohm rppd
-networks with a difference of plus and minus 4 mV, half of the smallest LSB at the sense input
-(8.04 mV at slow_cold, from the code sweep of the function bench), and checks that the latch
-holds once the clock is gated. Every corner made no wrong decision. The decision delay is 2.3 to
-4.7 ns against a 50 ns clock phase, and the supply current is 11 to 17 uA.
+Both comparator benches instantiate the whole ``driver28`` top, so the StrongARM sees the core's
+own networks: Rrep and the four series units on the sense side, the five-unit Rref string on the
+reference side, the replica's collector and both 2 pF hold capacitors. The code pins are held at
+the code whose replica drop is closest to the reference drop (a DC sweep of the 32 codes with the
+PTAT iref), and the bench's reference sink then sets sense minus ref. Its current is computed from
+the operating point at that code, so the difference at the comparator inputs is exact at every
+corner and under mismatch. Each bench also prints the difference it measured at the inputs just
+before the clock edge.
 
-``benches/blocks/comparator_offset.sp`` finds the input offset at tt under mismatch for seeds 1
-to 8: 1.62, 1.61, 0.16, 0.03, 0.67, 2.35, -0.26 and 1.23 mV. The mean is 0.93 mV and the
-sample sigma 0.92 mV. The worst seed is 0.23 of the 10.0 mV LSB at tt and 0.29 of the
-smallest LSB. The mean suggests a
-systematic offset near 1 mV, which eight seeds cannot separate from chance.
+``benches/blocks/comparator_decision.sp`` decides at plus and minus 4 mV, half of the smallest LSB
+at the sense input (8.04 mV at slow_cold, from the code sweep of the function bench), in the
+pattern + - - + + -, and then checks that replica_high holds for two more cycles once
+compare_enable is low. The same deck is the ``comparator`` bench of the sign-off configuration,
+whose own row ``comparator_decisions`` allows no wrong decision. A run takes about 15 s.
+
+.. list-table:: ``run_bias_blocks.sh comparator``, five corners
+   :header-rows: 1
+
+   * - corner
+     - code held
+     - LSB at sense (mV)
+     - wrong decisions
+     - smallest difference (mV)
+     - rising decision delay (ns)
+   * - tt
+     - 13
+     - 10.06
+     - 0
+     - 3.991
+     - 3.22
+   * - slow_cold
+     - 16
+     - 8.06
+     - 0
+     - 3.991
+     - 3.65
+   * - slow_hot
+     - 24
+     - 8.51
+     - 0
+     - 3.989
+     - 4.07
+   * - fast_cold
+     - 7
+     - 11.75
+     - 0
+     - 3.992
+     - 2.51
+   * - fast_hot
+     - 11
+     - 12.30
+     - 0
+     - 3.990
+     - 3.17
+
+``signoff sim signoff/driver28.toml comparator`` gave the same figures at each of the five
+corners. The LSB column is the local slope of the replica drop at the held code, from the bench's
+own sweep.
+
+``benches/blocks/comparator_offset.sp`` finds the input offset under mismatch in two staircases
+of 16 decisions, each one transient. The first steps sense minus ref from -15 to +15 mV in 2 mV
+steps, and the second steps through the 2 mV interval that holds the crossing in 0.133 mV steps.
+The offset is the midpoint of the two measured differences around the last change of decision.
+``make comparator-offset`` runs it at tt for seeds 1 to 32 in about 30 minutes on one core.
+
+.. list-table:: ``make comparator-offset``, tt, seeds 1 to 32 (mV)
+   :header-rows: 1
+
+   * - seeds
+     - offsets
+   * - 1 to 8
+     - -0.810, -0.410, 0.257, 0.258, -0.010, 1.456, -2.010, 0.656
+   * - 9 to 16
+     - 2.123, -0.544, -0.543, 0.390, 1.589, -0.144, 0.255, 0.656
+   * - 17 to 24
+     - 0.923, 0.389, -2.277, -1.210, -2.144, -1.877, -0.810, 0.522
+   * - 25 to 32
+     - -0.409, 0.123, -3.477, 0.789, -0.011, -1.744, -1.478, 0.657
+
+The mean is -0.277 mV, the sample sigma 1.253 mV and the standard error of the mean 0.221 mV.
+The mean lies 1.3 standard errors from zero, so these runs show no systematic offset, and
+``circuits/strongarm.spice`` is unchanged. The 0.93 mV mean of the earlier bench (one 2 kohm
+rppd a side, seeds 1 to 8) is not reproduced. Its seeds drew other values, because the whole top
+holds many more devices. The worst seed (27, -3.48 mV) is 0.35 of the 10.06 mV LSB at tt and
+0.43 of the smallest LSB, and 3 sigma (3.76 mV) is just below the 4 mV of half the smallest LSB.
+
+The ``comparator_decisions`` row guards the planted fault
+``tests/faults/comparator_ref_hold_cap.patch``, which drops the 2 pF hold capacitor from the
+reference input. The kickback then no longer stays common mode, and replica_high never rose.
+The faulted copy made 10 wrong decisions at each of the five corners (the ``faults`` check of
+``signoff run signoff/driver28.toml --only faults``, stopped once it had run the faulted row,
+because it then reruns every row on a clean copy).
 
 Calibration logic
 -----------------

@@ -89,3 +89,48 @@ Compression sweep gave gains 80 dB apart
 Neutralization parameter clash in a test deck
   A `.param z0` clashed with the z0 keyword of the port sources and broke the `.sp`
   analysis. The parameter was removed.
+
+Comparator benches and crossings
+--------------------------------
+
+Offset search aborted after a few trials
+  The first offset deck on the whole top bisected with one transient a trial. A transient that
+  stopped while the latch was deciding left the next operating point unable to converge (gmin
+  and source stepping failed, then the transient operating point), and ngspice then garbled its
+  shell variables and aborted with a heap error. The bench now runs two staircases of 16
+  decisions, 2 mV and then 0.133 mV a step, each one transient that ends with the clock low.
+  Values that one analysis hands to the next are read from the operating-point plot
+  (``op1.drop``) instead of shell variables. A seed takes about 57 s at tt.
+
+Comparator figures not read by signoff
+  The decision deck printed ``figure name = value``, which signoff does not take as a figure.
+  It now prints ``name = value``, and ``run_bias_blocks.sh`` reads both forms.
+
+Block run flagged as failed at fast_hot
+  ``run_bias_blocks.sh`` treated "Dynamic gmin stepping failed" in the code sweep as a failed
+  run, although true gmin stepping then converged. It now flags only failed source stepping, a
+  transient operating point, a too small timestep or an error line.
+
+Mean comparator offset of 0.93 mV over 8 seeds
+  Over 32 seeds through the core's strings the mean is -0.277 mV with a standard error of
+  0.221 mV (``make comparator-offset``, tt), so no systematic offset was found and the
+  StrongARM was not changed. The sample sigma is 1.253 mV, and the worst seed is -3.48 mV.
+
+Fault check reruns the long benches
+  ``signoff run signoff/driver28.toml --only faults`` first runs the faulted row and then every
+  row on a clean copy, including the whole-circuit benches at every corner and seed. We stopped
+  it after the faulted row (10 wrong decisions at each corner) and took the clean row from
+  ``signoff sim signoff/driver28.toml comparator`` at the five corners (no wrong decision).
+
+Gain hold missed at two crossings
+  With slow transistors and fast passives S21 is 14.39 dB, and with fast transistors and slow
+  passives 18.66 dB (``make crossings``, rf bench), 2.09 and 2.18 dB from the 16.48 dB at tt.
+  Stage 1 and the input network carry the loss at the first crossing, because stage 1's gain
+  at fixed gm follows its rppd shunts while the loop holds gm. Not fixed yet, and listed in
+  "Crossings of the ranges", under Open items.
+
+Stage-gain bench without an operating point at fast_devices_slow_passives
+  ``benches/blocks/stage_gain.sp`` stops with "timestep too small" at a stage-1 npn13G2 in its
+  operating point at ff MOS, bcs hbt, wcs passives, 1.26 V and 85 C, also with gear, more
+  iterations and nodesets. The whole circuit calibrates there, so the bench's ideal loop is the
+  suspect. Not fixed yet.
