@@ -36,7 +36,7 @@ renable enable_source compare_enable 100
 
 * The reference sink sets sense minus ref. Its balance and step currents are set from the
 * operating point below, so the difference at the comparator is +-half at every corner.
-* Sign changes on each falling edge: + - - + + - then + + with compare_enable low.
+* Sign at the six decisions: + - - + + -, then + + with compare_enable low.
 vbalance balance 0 {iref}
 vstep step 0 0
 vpattern pattern 0 pwl(0 1 150n 1 150.1n -1 350n -1 350.1n 1 550n 1 550.1n -1 650n -1 650.1n 1)

@@ -20,8 +20,8 @@ run() {
     python3 "$root/benches/corner.py" "$corner" ${seed:+--seed "$seed"} >"$dir/corner.spice"
     cp "$root"/circuits/*.spice "$dir/"
 
-    # The comparator decks also serve signoff, which gives the corner itself and reads
-    # $ROOT, so here the header goes in under the title line.
+    # Decks without a corner include are written for signoff, which supplies the corner and
+    # expands $ROOT. Here the header goes in under the title line.
     if grep -q '^\.include corner\.spice' "$root/benches/blocks/$deck"; then
         cp "$root/benches/blocks/$deck" "$dir/"
     else
