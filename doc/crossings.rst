@@ -55,7 +55,8 @@ at neut 1.0 only, so the stability rows below do not cover the neutralization at
 
 Every figure below comes from one ``make crossings CROSSINGS_JOBS=1`` run on the schematic at the
 commit that holds this file, which took 21 minutes. Run folders are ``build/blocks/stage_gain``,
-``build/work_bias`` and ``build/signoff/driver28_crossings``.
+``build/work_bias`` and ``build/signoff/driver28_crossings``. A second run in a fresh clone, with
+the block benches at slow_cold only, built the logic itself and gave the same figures.
 
 Whole circuit
 -------------
