@@ -57,7 +57,7 @@ comparator-offset:
 CROSSINGS_JOBS ?= 2
 CROSSINGS := slow_cold fast_hot_low_supply slow_devices_fast_passives fast_devices_slow_passives
 
-crossings: rtl
+crossings: rtl layout
 	@mkdir -p build/crossings
 	-sh benches/blocks/stage_corners.sh stage_gain.sp $(CROSSINGS) 2>&1 | tee build/crossings/stage_gain.log
 	-sh benches/blocks/run_bias_blocks.sh dac_code $(CROSSINGS) 2>&1 | tee build/crossings/dac_code.log
