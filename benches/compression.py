@@ -8,7 +8,7 @@ from harness import BenchError, figure
 
 from measure import MeasureError, compression, waves
 
-POWERS_DBM = [-30 + 2 * step for step in range(18)]
+POWERS_DBM = [-40 + 2 * step for step in range(23)]
 SOURCE_OHM = 100.0
 LOAD_OHM = 100.0
 TONE_START = 60e-9
