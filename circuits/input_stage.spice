@@ -64,10 +64,4 @@ XRbl x1 ct vss rppd w=1u l=5.88u m=8  ; ballast, 8 units in parallel
 XCct ct ctd cap_cmim w=31.6u l=31.6u  ; short above 5 GHz
 XRct ctd vss vss rppd w=20u l=0.88u  ; damps base common mode
 
-* wire loads
-cw_bp bp vss 3f
-cw_bn bn vss 3f
-cw_cp cp vss 3f
-cw_cn cn vss 3f
-
 .ends input_stage

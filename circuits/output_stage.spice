@@ -80,6 +80,7 @@ XN2b2 cp bn bn vss npn13G2 Nx=7
 
 * desensitization
 XRd bp bn vss rppd w=4u l=1.27u  ; shunt sets the gain, not rb or Cpi
+XRc cp cn vss rppd w=4u l=2.81u  ; 200 ohm, sets the output match and flattens the passband
 
 * bias mirror
 XX21 x2 x2b x2e vss npn13G2 Nx=1  ; 2 emitters against 32 in the stage
@@ -111,11 +112,5 @@ XRr2 r1 r2 vss rppd w=2u l=2.81u
 XRr3 r2 r3 vss rppd w=2u l=2.81u
 XRr4 r3 r4 vss rppd w=2u l=2.81u
 XRr5 r4 ref vss rppd w=2u l=2.81u
-
-* wire loads
-cw_bp bp vss 3f
-cw_bn bn vss 3f
-cw_cp cp vss 3f
-cw_cn cn vss 3f
 
 .ends output_stage

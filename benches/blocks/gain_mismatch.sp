@@ -36,6 +36,21 @@ vce compare_enable 0 0
 
 xdut rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 iref clk code0 code1 code2 code3 code4 compare_enable replica_high driver28
 
+* extracted wiring of the drawn core, lumped a side
+* The emitter nets are reached by their flattened names, because they are no core ports.
+Cwb1p xdut.b1p 0 18.5f
+Cwb1n xdut.b1n 0 18.5f
+Cwc1p xdut.c1p 0 17f
+Cwc1n xdut.c1n 0 17f
+Cwb2p xdut.b2p 0 28.6f
+Cwb2n xdut.b2n 0 28.6f
+Cwc2p xdut.c2p 0 25f
+Cwc2n xdut.c2n 0 25f
+Cwe1p xdut.xcore.xstage1.e1p 0 20f
+Cwe1n xdut.xcore.xstage1.e1n 0 20f
+Cwe2p xdut.xcore.xstage2.e2p 0 20f
+Cwe2n xdut.xcore.xstage2.e2n 0 20f
+
 .options method=gear reltol=1e-4
 .control
 set noaskquit

@@ -7,8 +7,8 @@
 
 * transformer choice
 .param lp1=500p ls1=480p k1=0.8
-.param lp2=400p ls2=400p k2=0.7
-.param lp3=400p ls3=300p k3=0.7
+.param lp2=500p ls2=200p k2=0.75
+.param lp3=500p ls3=400p k3=0.8
 
 * differential drive
 .param inp=0.5 inn=-0.5 outp=0 outn=0
@@ -32,6 +32,21 @@ XT1 rf_in_p rf_in_n t1ct b1p b1n ct1 transformer lp={lp1} ls={ls1} k={k1}
 Xcore b1p b1n ct1 c1p c1n b2p b2n ct2 c2p c2n x1 x2 sense ref vdd 0 driver28_core
 XT2 c1p c1n vdd b2p b2n ct2 transformer lp={lp2} ls={ls2} k={k2}
 XT3 c2p c2n vdd rf_out_p rf_out_n 0 transformer lp={lp3} ls={ls3} k={k3}
+
+* extracted wiring of the drawn core, lumped a side
+* The emitter nets are reached by their flattened names, because they are no core ports.
+Cwb1p b1p 0 18.5f
+Cwb1n b1n 0 18.5f
+Cwc1p c1p 0 17f
+Cwc1n c1n 0 17f
+Cwb2p b2p 0 28.6f
+Cwb2n b2n 0 28.6f
+Cwc2p c2p 0 25f
+Cwc2n c2n 0 25f
+Cwe1p xcore.xstage1.e1p 0 20f
+Cwe1n xcore.xstage1.e1n 0 20f
+Cwe2p xcore.xstage2.e2p 0 20f
+Cwe2n xcore.xstage2.e2n 0 20f
 
 * calibrated bias, an ideal loop standing in for the DAC and the SAR
 Iref ref 0 {iref}

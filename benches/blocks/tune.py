@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+"""Passband runs of the core on estimated wire loads, for tuning the transformers and loads."""
+
+import argparse
+import itertools
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+
+# process, res, cap, hbt, vdd, temp, iref
+CORNERS = {
+    "tt": ("tt", "typ", "typ", "typ", 1.20, 27, 100e-6),
+    "slow_cold": ("ss", "wcs", "wcs", "wcs", 1.14, -20, 84.34e-6),
+    "slow_hot": ("ss", "wcs", "wcs", "wcs", 1.14, 85, 119.32e-6),
+    "fast_cold": ("ff", "bcs", "bcs", "bcs", 1.26, -20, 84.34e-6),
+    "fast_hot": ("ff", "bcs", "bcs", "bcs", 1.26, 85, 119.32e-6),
+    "fast_hot_low_supply": ("ff", "bcs", "bcs", "bcs", 1.14, 85, 119.32e-6),
+    "slow_devices_fast_passives": ("ss", "bcs", "bcs", "wcs", 1.14, -20, 84.34e-6),
+    "fast_devices_slow_passives": ("ff", "wcs", "wcs", "bcs", 1.26, 85, 119.32e-6),
+}
+
+CELLS = ["transformer", "input_stage", "output_stage", "driver28_core", "bias_dac", "strongarm", "driver28"]
+
+
+def header(corner, seed=None):
+    process, res, cap, hbt, vdd, temp, iref = CORNERS[corner]
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+    tail = "_mismatch" if seed else ""
+    return "\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_{process}{tail}",
+        f".lib {models}/cornerRES.lib res_{res}{tail}",
+        f".lib {models}/cornerCAP.lib cap_{cap}{tail}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}{tail}",
+        f".option seed={seed or 1}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".param iref={iref}",
+    ]) + "\n"
+
+
+def copy_circuits(folder, lbyp, circuits):
+    """Copy the circuits, with lbyp in series with each plate of every emitter bypass unit."""
+    target = folder / "circuits"
+    target.mkdir(parents=True, exist_ok=True)
+    for cell in CELLS:
+        text = (circuits / f"{cell}.spice").read_text()
+        if lbyp:
+            lines = []
+            for line in text.splitlines():
+                match = re.match(r"^(XCe\w*) (\S+) (\S+) (cap_cmim.*)$", line)
+                if match:
+                    name, plus, minus, rest = match.groups()
+                    lines.append(f"L{name}p {plus} {plus}_{name} {lbyp}")
+                    lines.append(f"L{name}n {minus} {minus}_{name} {lbyp}")
+                    line = f"{name} {plus}_{name} {minus}_{name} {rest}"
+                lines.append(line)
+            text = "\n".join(lines) + "\n"
+        (target / f"{cell}.spice").write_text(text)
+
+
+def run(job):
+    folder = Path(job["folder"])
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck = job.get("deck", "passband.sp")
+    copy_circuits(folder, job.get("lbyp"), Path(job.get("circuits", ROOT / "circuits")))
+    (folder / "corner.spice").write_text(header(job["corner"], job.get("seed")))
+    tuning = [f".param {name}={value}" for name, value in job.get("params", {}).items()]
+    tuning += job.get("extra", [])
+    (folder / "tuning.spice").write_text("\n".join(tuning) + "\n")
+    text = (HERE / deck).read_text()
+    if deck == "gain_mismatch.sp":
+        text = text.replace(".include driver28.spice\n", ".include driver28.spice\n.include tuning.spice\n")
+        for cell in CELLS:
+            text = text.replace(f".include {cell}.spice", f".include circuits/{cell}.spice")
+    (folder / deck).write_text(text)
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "set num_threads=1\n")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(folder / "log.txt", "w") as log:
+        subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
+    return summary(folder, job)
+
+
+def band(folder, scale):
+    rows = []
+    for line in (folder / f"passband_{scale}.txt").read_text().splitlines():
+        values = [float(v) for v in line.split()]
+        rows.append((values[0], values[1], values[3], values[5], values[7], values[9], values[11]))
+    return rows
+
+
+def summary(folder, job):
+    log = (folder / "log.txt").read_text()
+    result = {"corner": job["corner"], "name": job["name"]}
+    if re.search(r"^error|fatal|singular|timestep too small", log, re.M | re.I):
+        result["failed"] = True
+        return result
+    if job.get("deck", "passband.sp") == "gain_mismatch.sp":
+        for name, value in re.findall(r"^figure (\w+) = (\S+)", log, re.M):
+            result[name] = float(value) if re.match(r"^-?[\d.]", value) else value
+        return result
+    for scale in ("0.8", "1.0", "1.2"):
+        path = folder / f"passband_{scale}.txt"
+        if not path.exists():
+            result["failed"] = True
+            return result
+        rows = band(folder, scale)
+        inband = [r for r in rows if 25.99e9 <= r[0] <= 30.01e9]
+        s21 = [r[1] for r in inband]
+        at28 = min(rows, key=lambda r: abs(r[0] - 28e9))
+        peak = max(rows, key=lambda r: r[1])
+        result[scale] = {
+            "s21": round(at28[1], 2),
+            "ripple": round(max(s21) - min(s21), 2),
+            "peak_ghz": round(peak[0] / 1e9, 2),
+            "s11": round(max(r[2] for r in inband), 2),
+            "s22": round(max(r[3] for r in inband), 2),
+            "s12": round(at28[4], 1),
+            "k": round(min(r[5] for r in rows if 1e9 <= r[0] <= 60e9), 2),
+            "g1": round(at28[6], 2),
+        }
+    match = re.search(r"^figure supply_mw (\S+)", log, re.M)
+    if match:
+        result["supply_mw"] = round(float(match.group(1)), 2)
+    return result
+
+
+def worst(results):
+    """Worst figures over corners and neutralization scales."""
+    keys = [r for r in results if not r.get("failed")]
+    if len(keys) < len(results):
+        return {"failed": True}
+    scales = ("0.8", "1.0", "1.2")
+    return {
+        "s21_min": min(r["1.0"]["s21"] for r in keys),
+        "s21_max": max(r["1.0"]["s21"] for r in keys),
+        "ripple": max(r["1.0"]["ripple"] for r in keys),
+        "ripple_all": max(r[s]["ripple"] for r in keys for s in scales),
+        "s11": max(r[s]["s11"] for r in keys for s in scales),
+        "s22": max(r[s]["s22"] for r in keys for s in scales),
+        "s22_nominal": max(r["1.0"]["s22"] for r in keys),
+        "k": min(r[s]["k"] for r in keys for s in scales),
+    }
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("plan", help="JSON: list of points, each {name, params, extra, lbyp, loads}")
+    parser.add_argument("--corners", default="tt slow_hot fast_cold")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--limit", type=int, default=200, help="most points to run")
+    parser.add_argument("--deck", default="passband.sp")
+    parser.add_argument("--seeds", default="")
+    args = parser.parse_args(argv)
+    points = json.loads(Path(args.plan).read_text())[: args.limit]
+    seeds = [int(s) for s in args.seeds.split()] or [None]
+    jobs = []
+    for point, corner, seed in itertools.product(points, args.corners.split(), seeds):
+        tag = corner + (f"_seed{seed}" if seed else "")
+        jobs.append({**point, "corner": corner, "seed": seed, "deck": args.deck,
+                     "folder": str(ROOT / "build/blocks/tune" / point["name"] / tag)})
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(run, jobs))
+    for point in points:
+        mine = [r for r in results if r["name"] == point["name"]]
+        for r in mine:
+            print(json.dumps(r))
+        if args.deck == "passband.sp":
+            print("WORST", point["name"], json.dumps(worst(mine)), flush=True)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
