@@ -48,7 +48,12 @@ XN1b1 cp bn bn vss npn13G2 Nx=3  ; Nx 6 of 8, Cbc 75% of the active half
 XN1b2 cp bn bn vss npn13G2 Nx=3
 
 * desensitization
-XRd bp bn vss rppd w=4u l=2.19u  ; shunt sets the gain, not rb or Cpi
+* Collector-to-base feedback replaces the 160 ohm base shunt, which gave a fifth of the
+* output noise. The feedback resistor sets the same input resistance with far less noise.
+XRfp cp fp vss rppd w=2u l=3.2u  ; 450 ohm, input match and gain
+XCfp fp bp cap_cmim w=20u l=20u  ; DC block, 0.6 pF
+XRfn cn fn vss rppd w=2u l=3.2u  ; 450 ohm, input match and gain
+XCfn fn bn cap_cmim w=20u l=20u  ; DC block, 0.6 pF
 XRc cp cn vss rppd w=4u l=2.04u  ; resistive load, gain tracks rppd
 XCcb bp bn cap_cmim w=5.2u l=5.2u  ; tunes T1 for the input match
 

@@ -46,7 +46,7 @@ def header(corner, seed=None):
     ]) + "\n"
 
 
-def copy_circuits(folder, lbyp, circuits):
+def copy_circuits(folder, lbyp, circuits, only=""):
     """Copy the circuits, with lbyp in series with each plate of every emitter bypass unit."""
     target = folder / "circuits"
     target.mkdir(parents=True, exist_ok=True)
@@ -56,7 +56,7 @@ def copy_circuits(folder, lbyp, circuits):
             lines = []
             for line in text.splitlines():
                 match = re.match(r"^(XCe\w*) (\S+) (\S+) (cap_cmim.*)$", line)
-                if match:
+                if match and match.group(1).startswith(only or "XCe"):
                     name, plus, minus, rest = match.groups()
                     lines.append(f"L{name}p {plus} {plus}_{name} {lbyp}")
                     lines.append(f"L{name}n {minus} {minus}_{name} {lbyp}")
@@ -72,7 +72,7 @@ def run(job):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     deck = job.get("deck", "passband.sp")
-    copy_circuits(folder, job.get("lbyp"), Path(job.get("circuits", ROOT / "circuits")))
+    copy_circuits(folder, job.get("lbyp"), Path(job.get("circuits", ROOT / "circuits")), job.get("lbyp_only", ""))
     (folder / "corner.spice").write_text(header(job["corner"], job.get("seed")))
     tuning = [f".param {name}={value}" for name, value in job.get("params", {}).items()]
     tuning += job.get("extra", [])
@@ -105,7 +105,7 @@ def summary(folder, job):
     if re.search(r"^error|fatal|singular|timestep too small", log, re.M | re.I):
         result["failed"] = True
         return result
-    if job.get("deck", "passband.sp") == "gain_mismatch.sp":
+    if job.get("deck", "passband.sp") != "passband.sp":
         for name, value in re.findall(r"^figure (\w+) = (\S+)", log, re.M):
             result[name] = float(value) if re.match(r"^-?[\d.]", value) else value
         return result

@@ -1,0 +1,77 @@
+* driver28 core noise at 28 GHz on estimated wire loads, with a breakdown by device
+.include corner.spice
+.include circuits/transformer.spice
+.include circuits/input_stage.spice
+.include circuits/output_stage.spice
+.include circuits/driver28_core.spice
+
+* transformer choice, tuning and loading
+.param lp1=500p ls1=480p k1=0.8
+.param lp2=500p ls2=200p k2=0.75
+.param lp3=500p ls3=400p k3=0.8
+.include tuning.spice
+
+* neutralization scaling
+* cbcn1 and cbcn2 are the Cbc of one side's neutralization devices at the tt operating point.
+.param neut=1.0 cbcn1=10.7f cbcn2=23.2f
+.param cn1={(neut-1)*cbcn1} cn2={(neut-1)*cbcn2}
+
+* supply through the bond wire
+Vsup vsup 0 {vdd}
+Rbond vsup vbond 0.1
+Lbond vbond vdd 0.5n
+
+* floating differential source; the 1 Mohm pair only gives it a DC level
+Vsource sip sin dc 0 ac 1
+Rfloatp sip 0 1meg
+Rfloatn sin 0 1meg
+Rinp sip rf_in_p 50
+Rinn sin rf_in_n 50
+Routp rf_out_p 0 50
+Routn rf_out_n 0 50
+
+XT1 rf_in_p rf_in_n t1ct b1p b1n ct1 transformer lp={lp1} ls={ls1} k={k1}
+Xcore b1p b1n ct1 c1p c1n b2p b2n ct2 c2p c2n x1 x2 sense ref vdd 0 driver28_core
+XT2 c1p c1n vdd b2p b2n ct2 transformer lp={lp2} ls={ls2} k={k2}
+XT3 c2p c2n vdd rf_out_p rf_out_n 0 transformer lp={lp3} ls={ls3} k={k3}
+
+* extracted wiring of the drawn core, lumped a side
+* The emitter nets are reached by their flattened names, because they are no core ports.
+Cwb1p b1p 0 18.5f
+Cwb1n b1n 0 18.5f
+Cwc1p c1p 0 17f
+Cwc1n c1n 0 17f
+Cwb2p b2p 0 28.6f
+Cwb2n b2n 0 28.6f
+Cwc2p c2p 0 25f
+Cwc2n c2n 0 25f
+Cwe1p xcore.xstage1.e1p 0 20f
+Cwe1n xcore.xstage1.e1n 0 20f
+Cwe2p xcore.xstage2.e2p 0 20f
+Cwe2n xcore.xstage2.e2n 0 20f
+
+* simulation temperature, read for the source noise
+Btemp celsius 0 v=temper
+Rtemp celsius 0 1meg
+
+* calibrated bias, an ideal loop standing in for the DAC and the SAR
+Iref ref 0 {iref}
+Eerr err 0 sense ref 1000
+Rlpf err lpf 1meg
+Clpf lpf 0 1u
+Gdac 0 dac lpf 0 1m
+Vdac2 dac x2 0
+Fdac1 0 x1 Vdac2 1
+
+.control
+set noaskquit
+op
+let kelvin = v(celsius)+273.15
+noise v(rf_out_p, rf_out_n) vsource lin 1 28g 28g 1
+setplot noise1
+let source = sqrt(4*1.380649e-23*op1.kelvin*100)
+let nf = db(inoise_spectrum/source)
+echo "figure nf_db = $&nf"
+print all
+.endc
+.end
