@@ -2,7 +2,7 @@
 PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl test signoff calibrate blocks gain-mismatch clean
+.PHONY: all setup rtl test signoff calibrate blocks gain-mismatch passband core-noise clean
 
 all: rtl test
 
@@ -34,6 +34,14 @@ gain-mismatch:
 	sh benches/blocks/gain_mismatch.sh tt
 	sh benches/blocks/gain_mismatch.sh slow_hot all
 	sh benches/blocks/gain_mismatch.sh fast_cold all
+
+# passband on the extracted wiring, with 5 and 10 pH in each bypass plate lead
+passband:
+	$(PYTHON) benches/blocks/tune.py --corners "tt slow_cold slow_hot fast_cold fast_hot"
+	$(PYTHON) benches/blocks/tune.py benches/blocks/bypass_loop.json --corners "tt slow_cold slow_hot fast_cold fast_hot"
+
+core-noise:
+	$(PYTHON) benches/blocks/tune.py --deck core_noise.sp --corners tt
 
 clean:
 	rm -rf build

@@ -2,7 +2,8 @@ Block benches
 =============
 
 These benches carry the design of each block. They run with ``make blocks`` and are not part
-of CI. The figures below come from one ``make blocks`` run on the schematic at the commit that
+of CI. The stage files carry no wire loads, so the decks of the core add the extracted wiring of
+the drawn core as lumped capacitors. The figures below come from one ``make blocks`` run on the schematic at the commit that
 holds this file (the comparator decisions from a rerun after the test level was set to the
 smallest LSB, and the DAC figures from a rerun after its load became the core). Run folders are under ``build/blocks`` and ``build/work_bias``.
 
@@ -23,40 +24,41 @@ Review finding R1 asks that each stage move by no more than 0.6 dB over the five
      - S21 (dB)
    * - tt
      - 0.499
-     - 3.78
-     - 11.91
-     - 16.44
+     - 1.73
+     - 10.39
+     - 14.69
    * - slow_cold
      - 0.421
-     - 3.69
-     - 11.92
-     - 16.50
+     - 1.88
+     - 10.23
+     - 14.50
    * - slow_hot
      - 0.595
-     - 3.22
-     - 12.10
-     - 16.05
+     - 1.87
+     - 10.20
+     - 14.23
    * - fast_cold
      - 0.421
-     - 3.71
-     - 11.78
-     - 16.04
+     - 1.42
+     - 10.48
+     - 14.69
    * - fast_hot
      - 0.595
-     - 3.49
-     - 11.81
-     - 15.81
+     - 1.35
+     - 10.38
+     - 14.45
 
-Stage 1 spreads by 0.56 dB and stage 2 by 0.33 dB. The replica-to-reference ratio is 0.997 at
-every corner.
+Stage 1 spreads by 0.53 dB and stage 2 by 0.28 dB. The replica-to-reference ratio is 0.997 at
+every corner. These figures and those of the next section are from the retuned circuit with the
+extracted wiring in the decks (``stage_corners.sh``, five corners).
 
 Core S-parameters
 -----------------
 
 ``benches/blocks/core_sparams.sp`` runs the same bias with the neutralization scaled by 0.8,
-1.0 and 1.2. The worst differential K from 1 to 60 GHz is 8.0 (fast_cold, neut 0.8), and the
-worst common-mode K is 1.50 (fast_cold, near 50 GHz). S11 is at most -11.6 dB from 26 to
-30 GHz. The whole-circuit rf bench gives the signed-off values of these figures.
+1.0 and 1.2. The worst differential K from 1 to 60 GHz is 18.8 (slow_cold), and the worst
+common-mode K from 1 to 100 GHz is 7.6 (fast_cold, near 51 GHz). S11 is at most -10.2 dB from 26
+to 30 GHz (slow_hot). The whole-circuit rf bench gives the signed-off values of these figures.
 
 Bias DAC
 --------
@@ -335,3 +337,247 @@ code. A 90 mV emitter drop instead of 60 mV brought the tt sigma only from 0.60 
 circuit gives 16.84, 16.36 and 18.17 dB at codes 13, 13 and 15 for seeds 1 to 3, against
 17.02, 16.50 and 18.38 dB at the same codes from this bench. The transient gain sits 0.15 to
 0.2 dB below the AC figure, as it does without mismatch (16.92 against 17.08 dB at tt).
+
+With the retuned passband (stage-2 collector shunt, stage-1 feedback, T2 and T3 of the RF path
+notes) and the extracted wiring in the deck, the nominal calibrated gain is 15.02 dB at tt and
+the hold over the five corners is 0.75 dB (slow_hot). Every seed stays within 1.5 dB of the
+nominal typical gain, the farthest being slow_hot seed 6 at 1.20 dB below it.
+
+.. list-table:: Retuned circuit on the extracted wiring, seeds 1 to 8, all groups (gain_mismatch.sh)
+   :header-rows: 1
+
+   * - corner
+     - gain min (dB)
+     - gain max (dB)
+     - sigma (dB)
+     - closest codes
+   * - tt
+     - 14.33
+     - 15.49
+     - 0.43
+     - 13 to 14
+   * - slow_hot
+     - 13.82
+     - 14.67
+     - 0.27
+     - 23 to 24
+   * - fast_cold
+     - 14.18
+     - 15.51
+     - 0.38
+     - 6 to 7
+
+The nominal runs (no seed) at the corners and at the crossings of the ranges come from the same
+deck through ``benches/blocks/tune.py --deck gain_mismatch.sp``, which writes its own corner
+header so that the res, cap and hbt corners can differ.
+
+.. list-table:: Retuned circuit, no mismatch, real DAC at the closest code
+   :header-rows: 1
+
+   * - corner
+     - code
+     - S21 (dB)
+     - stage 1 (dB)
+     - stage 2 (dB)
+     - supply (mW)
+     - vdd minus x1 (V)
+   * - tt
+     - 14
+     - 15.02
+     - 1.92
+     - 10.57
+     - 18.06
+     - 0.315
+   * - slow_cold
+     - 17
+     - 14.83
+     - 2.07
+     - 10.41
+     - 14.29
+     - 0.216
+   * - slow_hot
+     - 24
+     - 14.27
+     - 1.89
+     - 10.23
+     - 19.27
+     - 0.269
+   * - fast_cold
+     - 7
+     - 14.97
+     - 1.59
+     - 10.63
+     - 16.95
+     - 0.363
+   * - fast_hot
+     - 12
+     - 14.88
+     - 1.61
+     - 10.62
+     - 23.08
+     - 0.425
+   * - slow transistors, fast passives, 1.14 V, -20 C
+     - 13
+     - 12.74
+     - 0.56
+     - 9.63
+     - 14.57
+     - 0.225
+   * - fast transistors, slow passives, 1.26 V, 85 C
+     - 15
+     - 16.64
+     - 2.92
+     - 11.17
+     - 21.96
+     - 0.416
+   * - fast_hot at 1.14 V
+     - 15
+     - 14.73
+     - 1.53
+     - 10.55
+     - 20.32
+     - 0.306
+
+The two crossings of transistors against passives miss the 1.5 dB window (2.28 dB below and
+1.62 dB above tt). The design notes (Gain at the crossings of the ranges) give the cause and
+what was tried.
+
+Passband on the extracted wiring
+--------------------------------
+
+``benches/blocks/passband.sp`` is ``core_sparams.sp`` without the common-mode part, with a finer
+frequency step (0.25 GHz) and the band figures of the rf bench: S21 at 28 GHz, its ripple from 26
+to 30 GHz, the worst S11 and S22 over that band, S12 at 28 GHz and the lowest K from 1 to 60 GHz.
+Bias comes from the ideal loop. ``benches/blocks/tune.py`` runs it over corners and tuning points
+(``make passband``). A point can set the transformer parameters, add devices, take another copy
+of the circuits or put an inductance ``lbyp`` in series with each plate of every emitter bypass
+cap. Every block deck now carries the extracted wiring of the drawn core as lumped capacitors
+(b1 18.5, c1 17, b2 28.6, c2 25 fF a side and 20 fF on each emitter net), because the stage files
+no longer have wire loads.
+
+.. list-table:: passband.sp at neut 1.0 (tune.py, five corners)
+   :header-rows: 1
+
+   * - corner
+     - S21 (dB)
+     - ripple (dB)
+     - peak (GHz)
+     - S11 worst (dB)
+     - S22 worst (dB)
+     - K min, neut 0.8 to 1.2
+   * - tt
+     - 14.69
+     - 0.28
+     - 28.25
+     - -12.4
+     - -9.6
+     - 19.2
+   * - slow_cold
+     - 14.50
+     - 0.44
+     - 27.25
+     - -10.5
+     - -10.9
+     - 18.8
+   * - slow_hot
+     - 14.23
+     - 0.64
+     - 26.75
+     - -10.3
+     - -11.7
+     - 20.2
+   * - fast_cold
+     - 14.69
+     - 0.68
+     - 29.75
+     - -13.2
+     - -8.2
+     - 19.0
+   * - fast_hot
+     - 14.45
+     - 0.56
+     - 29.50
+     - -13.8
+     - -8.5
+     - 20.2
+
+S12 is -52.4 dB or better. At neut 0.8 and 1.2 the ripple reaches 0.81 dB. With the larger
+wiring of the core drawn with bypass units over the rows (b1 19.7, c1 19.4, b2 31, c2 30 fF and
+about 100 fF on stage-1 and 130 fF on stage-2 emitter nets, added as the difference to the deck's
+loads) the worst ripple is 0.89 dB (slow_hot), S22 at most -9.0 dB, S11 at most -9.7 dB and
+S21 14.14 to 14.77 dB.
+
+Emitter bypass loop
+~~~~~~~~~~~~~~~~~~~
+
+S21 at 28 GHz and neut 1.0 with ``lbyp`` in each plate lead of XCe1 and XCe2 (passband.sp
+through tune.py). The inductance sits in the leads of the whole cap, the pessimistic reading of
+the layout, where the drawn units are in parallel.
+
+.. list-table:: S21 (dB) against the lead inductance
+   :header-rows: 1
+
+   * - corner
+     - 0 pH
+     - 5 pH
+     - 10 pH
+   * - tt
+     - 14.69
+     - 14.38
+     - 13.86
+   * - slow_cold
+     - 14.50
+     - 14.16
+     - 13.66
+   * - slow_hot
+     - 14.23
+     - 13.85
+     - 13.32
+   * - fast_cold
+     - 14.69
+     - 14.44
+     - 13.95
+   * - fast_hot
+     - 14.45
+     - 14.17
+     - 13.66
+   * - worst ripple
+     - 0.68
+     - 0.70
+     - 0.77
+
+On the larger wiring the worst ripple is 0.90, 0.91, 0.95 and 1.04 dB at 1, 2, 5 and 10 pH, and
+S21 stays at 13.24 dB or more. The layout estimate for the units over the rows is about 1 pH a
+plate lead for XCe1 and 0.5 pH for XCe2.
+
+Noise
+-----
+
+``benches/blocks/core_noise.sp`` runs ``.noise`` at 28 GHz from a floating 100 ohm source with
+the ideal loop and the extracted wiring, and prints the noise figure and every device's output
+noise (``tune.py --deck core_noise.sp``). At tt the noise figure is 5.08 dB (5.10 dB on the larger
+wiring). The shares of the output noise power are:
+
+.. list-table:: core_noise.sp, tt
+   :header-rows: 1
+
+   * - source of noise
+     - share (%)
+   * - 100 ohm source
+     - 31.0
+   * - stage-1 devices
+     - 23.0
+   * - stage-2 devices
+     - 15.6
+   * - stage-1 feedback resistors
+     - 11.0
+   * - transformer loss (T1 to T3)
+     - 9.4
+   * - stage-2 base shunt
+     - 4.1
+   * - stage-1 collector shunt
+     - 3.8
+   * - 100 ohm load
+     - 1.2
+   * - stage-2 collector shunt
+     - 0.8

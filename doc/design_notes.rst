@@ -67,12 +67,118 @@ Passband moves with the npn13G2 corner
   benches/blocks/core_sparams.sp at tt, slow_hot and fast_cold). With the hbt corner alone set
   to wcs the tt peak moves from 32.0 to 30.5 GHz, and with the cap corner alone it stays, so the
   shift comes from the device capacitances. The best worst-case ripple over 26 to 30 GHz was
-  1.22 dB. This is still open.
+  1.22 dB. The peak still moves by about 1.5 GHz either way, and the passband is now flat
+  enough to hold 28 GHz anyway (see Passband, output match and noise below).
 
 Ngspice abort after the code sweep
   The gain-under-mismatch deck altered the code source right after the DC sweep. For some
   seeds, and for the nominal run too, ngspice then read freed memory and aborted. A `reset`
   between the sweep and the AC run avoids it.
+
+Passband, output match and noise
+--------------------------------
+
+The RF path is now tuned on the extracted wiring of the drawn core, carried as lumped
+capacitors in the block decks (b1 18.5, c1 17, b2 28.6 and c2 25 fF a side, 20 fF on each
+emitter net). Stage 2 is loaded by a 200 ohm rppd across its collectors (XRc), which sets the
+output match through T3 (500 and 400 pH, k = 0.8) and lowers the Q of the output tank. Stage 1
+takes its input resistance from 450 ohm collector-to-base rppd feedback on each side (XRfp,
+XRfn, with 0.6 pF cap_cmim DC blocks), which replaced the 160 ohm base shunt. T2 (450 and
+180 pH, k = 0.75) puts the stage-1 response near 29 GHz, above the stage-2 response, so the two
+stagger-tuned stages give a flat top that still covers 26 to 30 GHz when the npn corner moves
+the peak between 26.5 and 29.75 GHz. The figures are in the block bench document (Passband on
+the extracted wiring).
+
+Ripple of 1.36 dB and output match of -1.9 dB on the extracted wiring
+  With the extracted capacitances in place, every tank moved down and Sdd21 at neut 1.0 had
+  1.36 dB of ripple at tt, while Sdd22 stayed near -2 dB because nothing but the transformer
+  loss loaded the stage-2 collectors (benches/blocks/tune.py with passband.sp, tt). A grid over
+  the T3 windings, k3 and a stage-2 collector shunt showed that a 500 pH T3 primary was needed
+  for an output match of -6 dB at every corner, and that it put stage 2 near 27 GHz. A second
+  grid over T2 then staggered stage 1 above it. With the 200 ohm shunt the ripple is at most
+  0.68 dB and Sdd22 at most -8.2 dB over tt, slow_hot and fast_cold and the two other corners.
+  The retuning costs about 3.5 dB of S21 at tt, which the specification's 11 dB leaves room for.
+
+Ripple of 1.04 dB at slow_hot with the latest extracted wiring
+  The core drawn with bypass units over the rows has more wiring (b1 19.7, c1 19.4, b2 31,
+  c2 30 fF, 75 to 130 fF on the emitter nets), and with T2 at 500 and 200 pH the slow_hot peak
+  fell to 26 GHz and the ripple rose to 1.04 dB. T2 at 450 and 180 pH centres the passband
+  between the two sets of loads (0.68 and 0.89 dB of ripple at worst). Both sets are lumped
+  estimates until the extracted core of this circuit is simulated.
+
+Noise figure of 7.4 dB from the stage-1 base shunt
+  The .noise breakdown at 28 GHz (benches/blocks/core_noise.sp, tt) gave the 160 ohm stage-1
+  base shunt 22% of the output noise, the stage-1 devices 33% and the source only 18%
+  (NF 7.40 dB). A shunt that sets the input resistance adds its full current noise at the
+  input, while a feedback resistor of the same input resistance is several times larger and
+  adds far less. Three attempts were run, each on the same wiring and tuning:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - change
+       - NF at tt (dB)
+       - S21, worst of tt, slow_hot, fast_cold (dB)
+       - ripple, worst (dB)
+       - S11, worst (dB)
+       - K, worst
+     * - base shunt 240, 320 and 480 ohm
+       - 6.25, 5.61, 4.91
+       - 15.05, 15.65, 16.33
+       - 1.06, 1.21, 1.43
+       - -10.6, -9.5, -8.1
+       - 41, 35, 28
+     * - base shunt removed
+       - 3.28
+       - 17.93
+       - 1.96
+       - -1.8
+       - 6.6
+     * - collector-to-base feedback 300, 450 and 600 ohm, no base shunt
+       - 5.90, 5.05, 4.61
+       - 12.92, 14.41, 15.21
+       - 0.67, 0.77, 0.97
+       - -12.5, -10.5, -9.2
+       - 18.9, 18.8, 18.8
+
+  A larger shunt raises the stage-1 Q, so the ripple and the input match fail before the noise
+  figure reaches 6 dB. The feedback keeps the input damped, and 450 ohm gives 5.05 dB with the
+  T2 of that run and 5.08 dB with the final T2. The source now takes 31% of the output noise.
+
+Gain lost to the emitter bypass loop
+  Capacitance-only extraction cannot show the inductance of the loop from the p emitters
+  through XCe1 or XCe2 to the n emitters, and the gain falls with it. With the earlier tuning,
+  10 pH in each plate lead of a single bypass cap cost 1.4 dB at tt. The lower-Q tuning loses
+  0.83 dB at tt and 0.91 dB at slow_hot for 10 pH in each plate lead of the whole cap, and
+  S21 stays at 13.3 dB or more at every corner. The following runs were made on the tuning
+  before the stage-1 feedback, which lost 0.93 dB at tt. Stage 2 takes most of the loss
+  (0.70 dB when only XCe2 has the inductance). The same 10 pH in each lead of 8 and 16
+  parallel units, one for each device column, costs only 0.04 dB, because the units divide
+  the loop inductance. A 120 ohm emitter resistor instead of 240 ohm moved the gain by 0.01 dB
+  and the loss by 0.07 dB, because the resistors are far above the loop reactance (1.8 ohm at
+  10 pH), so a smaller emitter drop does not help. The schematic keeps one XCe1 and one XCe2, because LVS merges
+  parallel cap_cmim by area and the drawn units add up to the same area.
+
+Gain at the crossings of the ranges
+  The calibrated gain at 28 GHz (benches/blocks/gain_mismatch.sp through tune.py, real DAC at
+  the closest code) is 12.74 dB with slow transistors and fast passives at 1.14 V and -20 C,
+  2.28 dB below the 15.02 dB at tt, and 16.64 dB with fast transistors and slow passives at
+  1.26 V and 85 C, 1.62 dB above it. At the five corners the rppd corner follows the npn13G2
+  corner and the two errors cancel, while at these crossings they add. The circuit before this
+  retuning gave -2.15 and +1.54 dB on the same wiring. The stage-2 collector shunt makes stage 2
+  follow rppd as well, which took the crossings to -2.71 and +2.02 dB, and the stage-1 feedback
+  brought them back to -2.28 and +1.62 dB. Both are outside 1.5 dB.
+  We tried one change of stage 1, RF degeneration with a 10 or 20 ohm rppd in series with each
+  plate of XCe1 and the collector shunt raised to 250 or 400 ohm. With the ideal bias loop
+  (passband.sp) it moved the crossings from -2.65 and +2.31 dB to -2.42 and +2.05 dB at best,
+  and the fast_cold ripple rose to 1.43 dB, so it was not kept. Removing the stage-1 collector
+  shunt with the feedback in place left stage 1 alone at -1.34 and +1.10 dB, so its error
+  follows the device corner at fixed gm and the feedback resistor, not the shunt. The
+  crossings stay a listed miss.
+
+Noise deck could not read the temperature
+  The variable `temper` is not available to a `.control` script, so the first noise deck could
+  not compute the source noise. The deck now reads it from a B-source node after an `op`.
 
 Bias and calibration
 --------------------

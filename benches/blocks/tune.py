@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Passband runs of the core on estimated wire loads, for tuning the transformers and loads."""
+"""Block decks of the core over corners and tuning points, on the estimated wiring."""
 
 import argparse
 import itertools
@@ -15,7 +15,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 
-# process, res, cap, hbt, vdd, temp, iref
+# process, res, cap, hbt, vdd, temp, iref; the last three are crossings of the ranges
 CORNERS = {
     "tt": ("tt", "typ", "typ", "typ", 1.20, 27, 100e-6),
     "slow_cold": ("ss", "wcs", "wcs", "wcs", 1.14, -20, 84.34e-6),
@@ -153,16 +153,31 @@ def worst(results):
     }
 
 
+def show(result):
+    if result.get("failed"):
+        return f"{result['name']} {result['corner']}: ngspice failed"
+    if "1.0" not in result:
+        figures = " ".join(f"{k} {v}" for k, v in result.items() if k not in ("name", "corner"))
+        return f"{result['name']} {result['corner']}: {figures}"
+    nominal = result["1.0"]
+    k = min(result[s]["k"] for s in ("0.8", "1.0", "1.2"))
+    return (f"{result['name']} {result['corner']}: s21 {nominal['s21']} ripple {nominal['ripple']} "
+            f"peak {nominal['peak_ghz']} GHz s11 {nominal['s11']} s22 {nominal['s22']} s12 {nominal['s12']} "
+            f"stage1 {nominal['g1']} k {k} supply {result.get('supply_mw')} mW")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plan", help="JSON: list of points, each {name, params, extra, lbyp, loads}")
+    parser.add_argument("plan", nargs="?", help="JSON list of points, each {name, params, extra, lbyp, circuits}")
     parser.add_argument("--corners", default="tt slow_hot fast_cold")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--limit", type=int, default=200, help="most points to run")
     parser.add_argument("--deck", default="passband.sp")
     parser.add_argument("--seeds", default="")
+    parser.add_argument("--json", action="store_true", help="print each result as JSON")
     args = parser.parse_args(argv)
-    points = json.loads(Path(args.plan).read_text())[: args.limit]
+    points = json.loads(Path(args.plan).read_text()) if args.plan else [{"name": "nominal"}]
+    points = points[: args.limit]
     seeds = [int(s) for s in args.seeds.split()] or [None]
     jobs = []
     for point, corner, seed in itertools.product(points, args.corners.split(), seeds):
@@ -171,13 +186,16 @@ def main(argv):
                      "folder": str(ROOT / "build/blocks/tune" / point["name"] / tag)})
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(run, jobs))
+    status = 0
     for point in points:
         mine = [r for r in results if r["name"] == point["name"]]
-        for r in mine:
-            print(json.dumps(r))
+        for result in mine:
+            print(json.dumps(result) if args.json else show(result))
+            status |= bool(result.get("failed"))
         if args.deck == "passband.sp":
             print("WORST", point["name"], json.dumps(worst(mine)), flush=True)
+    return status
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    sys.exit(main(sys.argv[1:]))
