@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 
-.PHONY: all setup rtl test layout figures signoff calibrate blocks gain-mismatch comparator-offset crossings clean
+.PHONY: all setup rtl test layout figures signoff calibrate blocks gain-mismatch comparator-offset crossings passband core-noise clean
 
 all: rtl layout test
 
@@ -62,6 +62,14 @@ crossings: rtl layout
 	-sh benches/blocks/stage_corners.sh stage_gain.sp $(CROSSINGS) 2>&1 | tee build/crossings/stage_gain.log
 	-sh benches/blocks/run_bias_blocks.sh dac_code $(CROSSINGS) 2>&1 | tee build/crossings/dac_code.log
 	-signoff run benches/crossings.toml --only spec -j $(CROSSINGS_JOBS) 2>&1 | tee build/crossings/signoff.log
+
+# passband on the extracted wiring, with 5 and 10 pH in each bypass plate lead
+passband:
+	$(PYTHON) benches/blocks/tune.py --corners "tt slow_cold slow_hot fast_cold fast_hot"
+	$(PYTHON) benches/blocks/tune.py benches/blocks/bypass_loop.json --corners "tt slow_cold slow_hot fast_cold fast_hot"
+
+core-noise:
+	$(PYTHON) benches/blocks/tune.py --deck core_noise.sp --corners tt
 
 clean:
 	rm -rf build
