@@ -315,19 +315,34 @@ end of the row, and the height follows from the area.
      - 16.18
      - 3599.7
 
-The base shunt Rd lies across the centre gap with one end on each upper base track. In stage 1
-the collector shunt Rc sits above the upper collector track across its split, and Ccb over the
-base crossing. Below the lower resistor row of each stage, the band holds the mirror tracks
-(xe, re, xb, rb, rc, x), the ballast units (one drawn unit for each of the ``m=8`` and
-``m=16`` copies, half on each side), the mirror and replica base resistors, and the
-centre-tap RC with its vss rail. The bottom band holds Rrep among the five Rref units in one
-row with a shorted dummy at each end, the four sense units, and Cdd with Rdd, which sits to
-the right of the stage-2 centre-tap cap. Device counts and sizes are named constants at the
-top of the script (for example ``Q2_HALF``, ``N2_NX``, ``BALLAST2``, ``EMITTER``, ``CE1``,
-``CE2``, ``SLOT``, ``CONTACT``), so a change of the stages is a change of those lines. The
-bypass units take their size from ``CE1`` and ``CE2``, and stage 2 is placed from the height of
-its units, so a larger bypass cap moves the lower part of the core down. A bypass split into
-several schematic caps only needs the total area in those constants.
+In both stages the collector shunt Rc sits above the upper collector track across its split.
+Only the upper row's collector tracks reach the centre for it, the lower ones stop at the
+links. The stage-2 base shunt Rd lies across the centre gap with one end on each upper base
+track, and in stage 1 Ccb lies over the base crossing. Stage 1 has no base shunt.
+
+The collector-to-base feedback of stage 1 (Rf and Cf of each half) sits beside the ends of the
+upper row, because that row ends in the p collector and base tracks on the left and the n tracks
+on the right. The p path is drawn on the left and the n path is its mirror image on the right.
+Rf lies along the collector track 2.5 um beyond the end of the array, and the track runs out to
+its inner pad. Its outer pad goes up to a TopMetal1 landing that feeds the top plate of Cf (fp
+or fn), which is placed 0.8 um beyond the landing and centred on the stage. A Metal5 tab takes
+the bottom plate back down to the upper base track, which runs out to it. Each collector track
+grows by 12 um and each base track by 17 um. Both ends of the upper row reach 47.4 um from the
+centre, because the left end holds the stage-1 mirror device X1, so the n side keeps the same
+lengths although its last device stops 6.7 um sooner. The stubs of a mirror device run under Cf
+on Metal1 and Metal2 (X1 of the upper row on the left, of the lower row on the right).
+
+Below the lower resistor row of each stage, the band holds the mirror tracks (xe, re, xb, rb,
+rc, x), the ballast units (one drawn unit for each of the ``m=8`` and ``m=16`` copies, half on
+each side), the mirror and replica base resistors, and the centre-tap RC with its vss rail. The
+bottom band holds Rrep among the five Rref units in one row with a shorted dummy at each end,
+the four sense units, and Cdd with Rdd, which sits to the right of the stage-2 centre-tap cap.
+Device counts and sizes are named constants at the top of the script (for example ``Q2_HALF``,
+``N2_NX``, ``BALLAST2``, ``EMITTER``, ``CE1``, ``CE2``, ``RF1``, ``CF1``, ``RC2``, ``SLOT``,
+``CONTACT``), so a change of the stages is a change of those lines. The bypass units take their
+size from ``CE1`` and ``CE2``, and stage 2 is placed from the height of its units, so a larger
+bypass cap moves the lower part of the core down. A bypass split into several schematic caps
+only needs the total area in those constants.
 ``make figures`` writes the picture ``doc/figures/driver28_core.png`` from the GDS.
 
 Emitter loop inductance
@@ -401,10 +416,12 @@ Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``layout/core_gain.sp`` puts the core between its three transformers (the values of the top
-level) and holds the replica at five times iref with an ideal loop, as the calibration does to
-within one LSB. The extracted figures come from ``signoff run signoff/driver28_core.toml``, the
-schematic figures from ``signoff sim signoff/driver28_core.toml core --schematic`` at each
-corner (no wire loads in the schematic). S21 is in dB at 28 GHz.
+level, T2 at 450 pH, 180 pH and k 0.75, T3 at 500 pH, 400 pH and k 0.8) and holds the replica
+at five times iref with an ideal loop, as the calibration does to within one LSB. The
+extracted figures come from ``signoff run signoff/driver28_core.toml``, the schematic figures
+from ``signoff sim signoff/driver28_core.toml core --schematic`` at each corner (no wire loads
+in the schematic). Both are of the retuned stages, with the feedback of stage 1 and Rc in
+stage 2 drawn. S21 is in dB at 28 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -414,40 +431,40 @@ corner (no wire loads in the schematic). S21 is in dB at 28 GHz.
      - S21 schematic
      - difference
    * - tt
-     - 18.44
-     - 16.47
-     - +1.97
+     - 14.43
+     - 14.20
+     - +0.23
    * - slow_cold
-     - 17.92
-     - 16.62
-     - +1.30
+     - 14.09
+     - 14.20
+     - -0.11
    * - slow_hot
-     - 17.25
-     - 16.20
-     - +1.05
+     - 13.77
+     - 14.04
+     - -0.26
    * - fast_cold
-     - 18.66
-     - 15.91
-     - +2.75
+     - 14.61
+     - 13.96
+     - +0.65
    * - fast_hot
-     - 18.28
-     - 15.71
-     - +2.57
+     - 14.34
+     - 13.78
+     - +0.55
 
-The row of the core (at least 11 dB) is met at every corner. These figures come from the run
-with the bypass units over the rows (``signoff run signoff/driver28_core.toml``, which passed
-whole: DRC, LVS, pex, the S21 row and the planted fault). The extracted S21 spans 1.41 dB over
-the corners (17.25 to 18.66 dB), against 17.21 to 18.44 dB with the bus drawing. Stage 1 gives
-1.8 to 3.6 dB and stage 2 14.5 to 14.9 dB of it (``stage1_db`` and ``stage2_db`` in the deck's
-output), against 3.5 to 4.0 dB and 11.4 to 11.8 dB on the schematic, so the wiring load still
-lifts stage 2 and costs stage 1. Neither run has any loop inductance in it, so the gain that
-the shorter loop saves does not show here (see the estimate above).
+The row of the core (at least 11 dB) is met at every corner, with 2.77 dB to spare at
+slow_hot. The run passed whole (DRC, LVS, pex, the S21 row at the five corners and the planted
+fault). The extracted S21 spans 0.84 dB over the corners (13.77 to 14.61 dB) and the schematic
+0.42 dB (13.78 to 14.20 dB). Stage 1 gives 1.36 to 1.87 dB and stage 2 10.23 to 10.70 dB of it
+(``stage1_db`` and ``stage2_db`` in the deck's output), against 0.75 to 1.49 dB and 9.87 to
+9.97 dB on the schematic. The figures before the retune (17.25 to 18.66 dB extracted) are not
+comparable, because the stages, the transformers and the deck all changed. No run has any loop
+inductance in it (see the estimate above).
 
 The wiring capacitance of the RF nets in the extracted netlist of the same run
 (``build/signoff/driver28_core/netlists/driver28_core.spice``) is listed below. Its pex
-figure driver28_core.wiring_fF is 1014 fF for the whole core (877 fF with the bus drawing and
-499 fF before the emitter resistors and bypass caps were drawn). The last column lists the
-coupling to the emitter node of the other half.
+figure driver28_core.wiring_fF is 1049 fF for the whole core (1014 fF before the retune, 877 fF
+with the bus drawing and 499 fF before the emitter resistors and bypass caps were drawn). The
+last column lists the coupling to the emitter node of the other half.
 
 .. list-table::
    :header-rows: 1
@@ -459,67 +476,79 @@ coupling to the emitter node of the other half.
      - to the emitter of its half (fF)
      - to the other emitter (fF)
    * - b1p
-     - 19.7
-     - 8.0
-     - 4.5
-     - 2.7
-     - 1.3
+     - 29.8
+     - 15.5
+     - 4.1
+     - 2.8
+     - 1.6
    * - b1n
-     - 19.8
-     - 7.8
-     - 4.5
-     - 3.6
-     - 0.2
+     - 29.7
+     - 15.3
+     - 4.1
+     - 4.1
+     - 0.3
    * - c1p
-     - 19.7
-     - 9.8
+     - 20.8
+     - 10.2
      - 1.3
-     - 3.5
-     - 1.5
+     - 3.6
+     - 1.7
    * - c1n
-     - 19.1
-     - 9.8
+     - 20.0
+     - 10.3
      - 1.3
-     - 4.8
+     - 5.2
      - 0.1
    * - b2p
      - 31.0
-     - 12.9
+     - 12.5
      - 5.8
      - 5.4
      - 2.6
    * - b2n
      - 31.0
-     - 13.0
+     - 12.7
      - 5.8
      - 7.5
      - 0.4
    * - c2p
-     - 30.0
-     - 14.3
-     - 1.5
+     - 32.2
+     - 15.8
+     - 1.7
      - 7.0
      - 2.8
    * - c2n
-     - 29.6
-     - 14.5
-     - 1.5
+     - 31.9
+     - 16.1
+     - 1.7
      - 9.6
      - 0.1
+   * - fp
+     - 5.7
+     - 3.8
+     - 0.0
+     - 0.1
+     - 0.0
+   * - fn
+     - 5.7
+     - 3.9
+     - 0.0
+     - 0.0
+     - 0.1
    * - e1p
-     - 74.4
-     - 26.0
-     - 40.3
+     - 74.5
+     - 25.8
+     - 40.2
      -
      -
    * - e1n
-     - 123.4
-     - 68.0
-     - 40.3
+     - 124.0
+     - 67.2
+     - 40.2
      -
      -
    * - e2p
-     - 129.8
+     - 129.9
      - 42.4
      - 71.3
      -
@@ -531,21 +560,30 @@ coupling to the emitter node of the other half.
      -
      -
 
-The p and n totals of the base and collector nets agree to within 0.6 fF. The p nets couple
-to both emitter nodes and the n nets almost only to their own, because the bottom plate (n)
-spans both halves of a stage and shields the top plate (p) from the tracks below. The sum of
-the two emitter columns is the same on both sides to within 0.2 fF. The emitter nodes are
-not symmetric to vss (n is 42 to 68 fF higher), because the bottom plate lies over the vss
-rails of the resistor rows. Against 3.7 pF (Ce1) and 5.3 pF (Ce2) that difference is about 1%. The
-partner column of the emitter nodes is wiring alone (the slot, the joins and the landings),
-the bypass units are not included. The units over the rows added 1 to 3 fF to every base and
-collector net (2.1 to 2.2 fF on b2p and b2n, 2.7 to 2.8 fF on c2p and c2n), because the
-bottom plate now covers their tracks. The target of 15 fF for these nets is still not met (by
-4 to 5 fF in stage 1 and 15 to 16 fF in stage 2).
+The p and n totals agree to within 0.8 fF (c1p against c1n) and to within 0.3 fF on the other
+nets. The p nets couple to both emitter nodes and the n nets almost only to their own, because
+the bottom plate (n) spans both halves of a stage and shields the top plate (p) from the tracks
+below. The sum of the two emitter columns is the same on both sides to within 0.1 fF. The
+emitter nodes are not symmetric to vss (n is 42 to 68 fF higher), because the bottom
+plate lies over the vss rails of the resistor rows. Against 3.7 pF (Ce1) and 5.3 pF (Ce2) that
+difference is about 1%. The partner column of the emitter nodes is wiring alone (the slot, the
+joins and the landings), the bypass units are not included.
+
+Against the drawing before the retune, b1p and b1n gained 10 fF, 7.5 fF of it to vss. Most of
+that is the bottom plate of Cf (a 21.2 um square of Metal5 over the substrate), because the
+schematic puts the base on the bottom plate (``XCfp fp bp``, and cap_cmim takes the top plate
+first). With the two terminals of XCfp and XCfn swapped in the stage-1 schematic, that load
+would sit on fp and fn behind the 450 ohm of Rf. This is a circuit change and has not been
+made. fp and fn also couple 1.4 fF to their own base, in parallel with the 0.6 pF of Cf. The
+collector nets of stage 1 gained about 1 fF (the track out to Rf, less the lower tracks that
+no longer reach the centre), and those of stage 2 gained 2.2 fF for Rc and the upper tracks
+that now reach the centre. The target of 15 fF for these nets is not met (by 5 to 15 fF in
+stage 1 and 16 to 17 fF in stage 2).
 
 The whole circuit was run once on the extracted core of the bus drawing, with the rf bench at
 tt (``signoff sim signoff/driver28.toml rf --corner tt --at neut=1.0``). It has not been rerun
-with the units over the rows. Other corners and neut 0.8 and 1.2 were not run.
+with the units over the rows or with the retuned stages, so the table below belongs to the
+circuit before the retune. Other corners and neut 0.8 and 1.2 were not run.
 
 .. list-table::
    :header-rows: 1
@@ -598,7 +636,7 @@ Base shunt over the device rings
 Collector tracks joined at the centre
   The split collector tracks took their inner end from a centre reach that was zero in
   stage 2, so both halves ran to the middle and overlapped (c2p shorted to c2n). A track now
-  reaches the centre only where a shunt needs it (Rc in stage 1).
+  reaches the centre only where a shunt needs it (Rc, upper row only).
 
 Collector track short of the Rc vias
   The stage-1 collector tracks first stopped at the inner edge of the Rc pads, so the Via1 of
@@ -642,6 +680,15 @@ Emitter halves split in two
   pieces had been joined only through the old bus, so each emitter node fell apart into its
   left and right side. The plates of the two sides are now joined across the centre at both
   ends of the units.
+
+Failures met drawing the retuned stages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Core bench on the transformers before the retune
+  ``layout/core_gain.sp`` still held T2 at 400 pH, 400 pH and k 0.7 and T3 at 400 pH, 300 pH
+  and k 0.7 after the top level had moved to the retuned values, so the S21 row would have
+  judged the core in a network that no longer exists. The deck now takes the values of the top
+  level. No run was made with the old values.
 
 Planted fault
 ~~~~~~~~~~~~~

@@ -2,8 +2,8 @@
 
 * transformers as in the top level
 .param lp1=500p ls1=480p k1=0.8
-.param lp2=400p ls2=400p k2=0.7
-.param lp3=400p ls3=300p k3=0.7
+.param lp2=450p ls2=180p k2=0.75
+.param lp3=500p ls3=400p k3=0.8
 
 * supply through the bond wire
 Vsup vsup 0 {vdd}

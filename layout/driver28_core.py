@@ -10,8 +10,9 @@ Q1_HALF = 8               # Nx=1 devices a half
 N1_NX = (3, 3)            # neutralization devices a side
 MIRROR1 = 2
 BALLAST1 = 8
-RD1 = ("4u", "2.19u")
 RC1 = ("4u", "2.04u")
+RF1 = ("2u", "3.2u")      # collector-to-base feedback of each half
+CF1 = ("20u", "20u")      # its DC block
 CCB1 = ("5.2u", "5.2u")
 CE1 = ("50u", "50u")
 
@@ -22,6 +23,7 @@ MIRROR2 = 2
 REPLICA = 2
 BALLAST2 = 16
 RD2 = ("4u", "1.27u")
+RC2 = ("4u", "2.81u")
 CE2 = ("60u", "60u")
 
 # both stages
@@ -57,6 +59,7 @@ EMITTER_SHIFT = 1.6       # emitter resistor centre from its device, outwards
 RESISTOR_HEAD = 0.83      # rppd terminal pad beyond the body
 SLOT = 1.7                # MIM edge from the centre of a p strap, room for its contacts
 CONTACT = (2.2, 1.0)      # p landing on Metal5 at every p device, Via4 block at every n device
+FEEDBACK_CLEAR = 2.5      # feedback resistor body from the end of the array
 BYPASS_CLEAR = 1.2        # bypass plates from the Metal5 collector bridge
 JOIN = 2.0                # plate joins across the centre
 SPINE = 6.0               # vss spines on Metal4 at both sides
@@ -290,7 +293,7 @@ def draw_stage(ym, half, neut, aux, bypass, centre_reach=0.0):
 
         # collector tracks, p on the left in the upper row and on the right in the lower row
         for side in (-1, 1):
-            xs = collector_columns[side] + [side * link] + ([side * centre_reach] if centre_reach else [])
+            xs = collector_columns[side] + [side * link] + ([side * centre_reach] if centre_reach and upper else [])
             rect(M2, min(xs) - 0.4, c_low, max(xs) + 0.4, c_high)
             net = ("cp" if side < 0 else "cn") if upper else ("cn" if side < 0 else "cp")
             geometry["collector"][(row_name, side)] = (net, min(xs) - 0.4, max(xs) + 0.4, c_low, c_high)
@@ -446,6 +449,58 @@ def stage_ports(geometry, names):
     for (row_name, side), (net, left, right, low, high) in geometry["collector"].items():
         if row_name == "upper":
             label(M2, names[net], left + 0.5 if side < 0 else right - 0.5, (low + high) / 2)
+
+
+def collector_shunt(geometry, size):
+    """An rppd above the upper collector track, each end tied to the piece on its side."""
+    net, left, right, low, high = geometry["collector"][("upper", -1)]
+    for pad in resistor(size, -microns(size[1]) / 2, high + 1.5, 90):
+        tie(pad, low, high)
+
+
+def feedback(geometry, resistor_size, cap_size):
+    """Collector-to-base feedback of each half beside the ends of the upper row.
+
+    The upper row ends in the p collector and base tracks on the left and the n tracks on the
+    right. Each resistor lies along its collector track and feeds the top plate of its DC
+    block, and the bottom plate comes back to the base track. The n side mirrors the p side."""
+    ym = sum(geometry["rows"].values()) / 2
+    edge = max(-geometry["left"], geometry["right"])
+    length = microns(resistor_size[1])
+    cap_width = microns(cap_size[0])
+    for side, base_net in ((-1, "bp"), (1, "bn")):
+        net, left, right, c_low, c_high = geometry["collector"][("upper", side)]
+        b_left, b_right, b_low, b_high = geometry["base_reach"][(side, base_net)]
+        body_x = -edge - FEEDBACK_CLEAR - length if side < 0 else edge + FEEDBACK_CLEAR
+        pads = resistor(resistor_size, body_x, c_low - 0.5, 90)
+        inner, outer = (pads[1], pads[0]) if side < 0 else (pads[0], pads[1])
+
+        # collector track out to the inner pad
+        tie(inner, c_low, c_high)
+        if side < 0:
+            rect(M2, inner.left, c_low, left, c_high)
+        else:
+            rect(M2, right, c_low, inner.right, c_high)
+
+        # outer pad up to a TopMetal1 landing beside the cap
+        stack(outer.left, outer.bottom, outer.right, outer.top, M1, M5)
+        near = outer.right if side < 0 else outer.left
+        far = near + side * max(1.4, outer.width())
+        landing = (min(near, far), outer.bottom, max(near, far), outer.top)
+        plate_edge = far + side * 0.8
+        mim, plate = capacitor(cap_size, plate_edge + side * (0.6 + cap_width / 2), ym)
+        assert max(-plate.left, plate.right) < ARRAY_REACH + RISER_START - 1.0, "feedback cap reaches the risers"
+        top_plate(mim, *landing)
+
+        # The kit's cap_cmim takes the top plate first, so the base gets the bottom plate and
+        # its substrate capacitance.
+        tab_inner = plate_edge - side * 2.6
+        rect(M5, min(tab_inner, plate_edge + side * 0.5), b_low, max(tab_inner, plate_edge + side * 0.5), b_high)
+        stack(min(tab_inner, plate_edge - side * 0.8), b_low, max(tab_inner, plate_edge - side * 0.8), b_high, M2, M5)
+        if side < 0:
+            rect(M2, tab_inner, b_low, b_left, b_high)
+        else:
+            rect(M2, b_right, b_low, tab_inner, b_high)
 
 
 def base_shunt(geometry, size):
@@ -616,12 +671,8 @@ ym1 = 0.0
 rc1_reach = microns(RC1[1]) / 2 - 0.2
 stage1 = draw_stage(ym1, Q1_HALF // 2, N1_NX, STAGE1_AUX, CE1, rc1_reach)
 stage_ports(stage1, {"bp": "b1p", "bn": "b1n", "cp": "c1p", "cn": "c1n"})
-base_shunt(stage1, RD1)
-
-# collector shunt above the upper collector track
-net, left, right, low, high = stage1["collector"][("upper", -1)]
-for pad in resistor(RC1, -microns(RC1[1]) / 2, high + 1.5, 90):
-    tie(pad, low, high)
+collector_shunt(stage1, RC1)
+feedback(stage1, RF1, CF1)
 spine_top = stage1["top"] + 3.0
 
 # base capacitor over the crossing, top plate to bp on the left, bottom plate to bn on the right
@@ -638,10 +689,12 @@ label(M2, "x1", -ARRAY_REACH, sum(band1["x"]) / 2)
 
 # stage 2
 ym2 = rail1 - 4.0 - height_above(N2_NX, Q2_HALF // 2, MIRROR2 // 2, CE2)
-stage2 = draw_stage(ym2, Q2_HALF // 2, N2_NX, STAGE2_AUX, CE2)
+rc2_reach = microns(RC2[1]) / 2 - 0.2
+stage2 = draw_stage(ym2, Q2_HALF // 2, N2_NX, STAGE2_AUX, CE2, rc2_reach)
 assert stage2["top"] < rail1, "Ce2 reaches into the stage-1 band"
 stage_ports(stage2, {"bp": "b2p", "bn": "b2n", "cp": "c2p", "cn": "c2n"})
 base_shunt(stage2, RD2)
+collector_shunt(stage2, RC2)
 
 band2_top = stage2["bottom"] - 3.0
 band2, rail2 = bias_band(stage2, band2_top, BALLAST2, ["xe", "re", "xb", "rb", "rc", "x"], [("xb", -1), ("rb", 1)], "ct2")
