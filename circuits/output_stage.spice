@@ -80,6 +80,7 @@ XN2b2 cp bn bn vss npn13G2 Nx=7
 
 * desensitization
 XRd bp bn vss rppd w=4u l=1.27u  ; shunt sets the gain, not rb or Cpi
+XRc cp cn vss rppd w=4u l=2.81u  ; 200 ohm, sets the output match and flattens the passband
 
 * bias mirror
 XX21 x2 x2b x2e vss npn13G2 Nx=1  ; 2 emitters against 32 in the stage

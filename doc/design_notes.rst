@@ -67,12 +67,118 @@ Passband moves with the npn13G2 corner
   benches/blocks/core_sparams.sp at tt, slow_hot and fast_cold). With the hbt corner alone set
   to wcs the tt peak moves from 32.0 to 30.5 GHz, and with the cap corner alone it stays, so the
   shift comes from the device capacitances. The best worst-case ripple over 26 to 30 GHz was
-  1.22 dB. This is still open.
+  1.22 dB. The peak still moves by about 1.5 GHz either way, and the passband is now flat
+  enough to hold 28 GHz anyway (see Passband, output match and noise below).
 
 Ngspice abort after the code sweep
   The gain-under-mismatch deck altered the code source right after the DC sweep. For some
   seeds, and for the nominal run too, ngspice then read freed memory and aborted. A `reset`
   between the sweep and the AC run avoids it.
+
+Passband, output match and noise
+--------------------------------
+
+The RF path is now tuned on the extracted wiring of the drawn core, carried as lumped
+capacitors in the block decks (b1 18.5, c1 17, b2 28.6 and c2 25 fF a side, 20 fF on each
+emitter net). Stage 2 is loaded by a 200 ohm rppd across its collectors (XRc), which sets the
+output match through T3 (500 and 400 pH, k = 0.8) and lowers the Q of the output tank. Stage 1
+takes its input resistance from 450 ohm collector-to-base rppd feedback on each side (XRfp,
+XRfn, with 0.6 pF cap_cmim DC blocks), which replaced the 160 ohm base shunt. T2 (450 and
+180 pH, k = 0.75) puts the stage-1 response near 29 GHz, above the stage-2 response, so the two
+stagger-tuned stages give a flat top that still covers 26 to 30 GHz when the npn corner moves
+the peak between 26.5 and 29.75 GHz. The figures are in the block bench document (Passband on
+the extracted wiring).
+
+Ripple of 1.36 dB and output match of -1.9 dB on the extracted wiring
+  With the extracted capacitances in place, every tank moved down and Sdd21 at neut 1.0 had
+  1.36 dB of ripple at tt, while Sdd22 stayed near -2 dB because nothing but the transformer
+  loss loaded the stage-2 collectors (benches/blocks/tune.py with passband.sp, tt). A grid over
+  the T3 windings, k3 and a stage-2 collector shunt showed that a 500 pH T3 primary was needed
+  for an output match of -6 dB at every corner, and that it put stage 2 near 27 GHz. A second
+  grid over T2 then staggered stage 1 above it. With the 200 ohm shunt the ripple is at most
+  0.68 dB and Sdd22 at most -8.2 dB over tt, slow_hot and fast_cold and the two other corners.
+  The retuning costs about 3.5 dB of S21 at tt, which the specification's 11 dB leaves room for.
+
+Ripple of 1.04 dB at slow_hot with the latest extracted wiring
+  The core drawn with bypass units over the rows has more wiring (b1 19.7, c1 19.4, b2 31,
+  c2 30 fF, 75 to 130 fF on the emitter nets), and with T2 at 500 and 200 pH the slow_hot peak
+  fell to 26 GHz and the ripple rose to 1.04 dB. T2 at 450 and 180 pH centres the passband
+  between the two sets of loads (0.68 and 0.89 dB of ripple at worst). Both sets are lumped
+  estimates until the extracted core of this circuit is simulated.
+
+Noise figure of 7.4 dB from the stage-1 base shunt
+  The .noise breakdown at 28 GHz (benches/blocks/core_noise.sp, tt) gave the 160 ohm stage-1
+  base shunt 22% of the output noise, the stage-1 devices 33% and the source only 18%
+  (NF 7.40 dB). A shunt that sets the input resistance adds its full current noise at the
+  input, while a feedback resistor of the same input resistance is several times larger and
+  adds far less. Three attempts were run, each on the same wiring and tuning:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - change
+       - NF at tt (dB)
+       - S21, worst of tt, slow_hot, fast_cold (dB)
+       - ripple, worst (dB)
+       - S11, worst (dB)
+       - K, worst
+     * - base shunt 240, 320 and 480 ohm
+       - 6.25, 5.61, 4.91
+       - 15.05, 15.65, 16.33
+       - 1.06, 1.21, 1.43
+       - -10.6, -9.5, -8.1
+       - 41, 35, 28
+     * - base shunt removed
+       - 3.28
+       - 17.93
+       - 1.96
+       - -1.8
+       - 6.6
+     * - collector-to-base feedback 300, 450 and 600 ohm, no base shunt
+       - 5.90, 5.05, 4.61
+       - 12.92, 14.41, 15.21
+       - 0.67, 0.77, 0.97
+       - -12.5, -10.5, -9.2
+       - 18.9, 18.8, 18.8
+
+  A larger shunt raises the stage-1 Q, so the ripple and the input match fail before the noise
+  figure reaches 6 dB. The feedback keeps the input damped, and 450 ohm gives 5.05 dB with the
+  T2 of that run and 5.08 dB with the final T2. The source now takes 31% of the output noise.
+
+Gain lost to the emitter bypass loop
+  Capacitance-only extraction cannot show the inductance of the loop from the p emitters
+  through XCe1 or XCe2 to the n emitters, and the gain falls with it. With the earlier tuning,
+  10 pH in each plate lead of a single bypass cap cost 1.4 dB at tt. The lower-Q tuning loses
+  0.83 dB at tt and 0.91 dB at slow_hot for 10 pH in each plate lead of the whole cap, and
+  S21 stays at 13.3 dB or more at every corner. The following runs were made on the tuning
+  before the stage-1 feedback, which lost 0.93 dB at tt. Stage 2 takes most of the loss
+  (0.70 dB when only XCe2 has the inductance). The same 10 pH in each lead of 8 and 16
+  parallel units, one for each device column, costs only 0.04 dB, because the units divide
+  the loop inductance. A 120 ohm emitter resistor instead of 240 ohm moved the gain by 0.01 dB
+  and the loss by 0.07 dB, because the resistors are far above the loop reactance (1.8 ohm at
+  10 pH), so a smaller emitter drop does not help. The schematic keeps one XCe1 and one XCe2, because LVS merges
+  parallel cap_cmim by area and the drawn units add up to the same area.
+
+Gain at the crossings of the ranges
+  The calibrated gain at 28 GHz (benches/blocks/gain_mismatch.sp through tune.py, real DAC at
+  the closest code) is 12.74 dB with slow transistors and fast passives at 1.14 V and -20 C,
+  2.28 dB below the 15.02 dB at tt, and 16.64 dB with fast transistors and slow passives at
+  1.26 V and 85 C, 1.62 dB above it. At the five corners the rppd corner follows the npn13G2
+  corner and the two errors cancel, while at these crossings they add. The circuit before this
+  retuning gave -2.15 and +1.54 dB on the same wiring. The stage-2 collector shunt makes stage 2
+  follow rppd as well, which took the crossings to -2.71 and +2.02 dB, and the stage-1 feedback
+  brought them back to -2.28 and +1.62 dB. Both are outside 1.5 dB.
+  We tried one change of stage 1, RF degeneration with a 10 or 20 ohm rppd in series with each
+  plate of XCe1 and the collector shunt raised to 250 or 400 ohm. With the ideal bias loop
+  (passband.sp) it moved the crossings from -2.65 and +2.31 dB to -2.42 and +2.05 dB at best,
+  and the fast_cold ripple rose to 1.43 dB, so it was not kept. Removing the stage-1 collector
+  shunt with the feedback in place left stage 1 alone at -1.34 and +1.10 dB, so its error
+  follows the device corner at fixed gm and the feedback resistor, not the shunt. The
+  crossings stay a listed miss.
+
+Noise deck could not read the temperature
+  The variable `temper` is not available to a `.control` script, so the first noise deck could
+  not compute the source noise. The deck now reads it from a B-source node after an `op`.
 
 Bias and calibration
 --------------------
@@ -209,19 +315,34 @@ end of the row, and the height follows from the area.
      - 16.18
      - 3599.7
 
-The base shunt Rd lies across the centre gap with one end on each upper base track. In stage 1
-the collector shunt Rc sits above the upper collector track across its split, and Ccb over the
-base crossing. Below the lower resistor row of each stage, the band holds the mirror tracks
-(xe, re, xb, rb, rc, x), the ballast units (one drawn unit for each of the ``m=8`` and
-``m=16`` copies, half on each side), the mirror and replica base resistors, and the
-centre-tap RC with its vss rail. The bottom band holds Rrep among the five Rref units in one
-row with a shorted dummy at each end, the four sense units, and Cdd with Rdd, which sits to
-the right of the stage-2 centre-tap cap. Device counts and sizes are named constants at the
-top of the script (for example ``Q2_HALF``, ``N2_NX``, ``BALLAST2``, ``EMITTER``, ``CE1``,
-``CE2``, ``SLOT``, ``CONTACT``), so a change of the stages is a change of those lines. The
-bypass units take their size from ``CE1`` and ``CE2``, and stage 2 is placed from the height of
-its units, so a larger bypass cap moves the lower part of the core down. A bypass split into
-several schematic caps only needs the total area in those constants.
+In both stages the collector shunt Rc sits above the upper collector track across its split.
+Only the upper row's collector tracks reach the centre for it, the lower ones stop at the
+links. The stage-2 base shunt Rd lies across the centre gap with one end on each upper base
+track, and in stage 1 Ccb lies over the base crossing. Stage 1 has no base shunt.
+
+The collector-to-base feedback of stage 1 (Rf and Cf of each half) sits beside the ends of the
+upper row, because that row ends in the p collector and base tracks on the left and the n tracks
+on the right. The p path is drawn on the left and the n path is its mirror image on the right.
+Rf lies along the collector track 2.5 um beyond the end of the array, and the track runs out to
+its inner pad. Its outer pad goes up to a TopMetal1 landing that feeds the top plate of Cf (fp
+or fn), which is placed 0.8 um beyond the landing and centred on the stage. A Metal5 tab takes
+the bottom plate back down to the upper base track, which runs out to it. Each collector track
+grows by 12 um and each base track by 17 um. Both ends of the upper row reach 47.4 um from the
+centre, because the left end holds the stage-1 mirror device X1, so the n side keeps the same
+lengths although its last device stops 6.7 um sooner. The stubs of a mirror device run under Cf
+on Metal1 and Metal2 (X1 of the upper row on the left, of the lower row on the right).
+
+Below the lower resistor row of each stage, the band holds the mirror tracks (xe, re, xb, rb,
+rc, x), the ballast units (one drawn unit for each of the ``m=8`` and ``m=16`` copies, half on
+each side), the mirror and replica base resistors, and the centre-tap RC with its vss rail. The
+bottom band holds Rrep among the five Rref units in one row with a shorted dummy at each end,
+the four sense units, and Cdd with Rdd, which sits to the right of the stage-2 centre-tap cap.
+Device counts and sizes are named constants at the top of the script (for example ``Q2_HALF``,
+``N2_NX``, ``BALLAST2``, ``EMITTER``, ``CE1``, ``CE2``, ``RF1``, ``CF1``, ``RC2``, ``SLOT``,
+``CONTACT``), so a change of the stages is a change of those lines. The bypass units take their
+size from ``CE1`` and ``CE2``, and stage 2 is placed from the height of its units, so a larger
+bypass cap moves the lower part of the core down. A bypass split into several schematic caps
+only needs the total area in those constants.
 ``make figures`` writes the picture ``doc/figures/driver28_core.png`` from the GDS.
 
 Emitter loop inductance
@@ -295,10 +416,12 @@ Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``layout/core_gain.sp`` puts the core between its three transformers (the values of the top
-level) and holds the replica at five times iref with an ideal loop, as the calibration does to
-within one LSB. The extracted figures come from ``signoff run signoff/driver28_core.toml``, the
-schematic figures from ``signoff sim signoff/driver28_core.toml core --schematic`` at each
-corner (no wire loads in the schematic). S21 is in dB at 28 GHz.
+level, T2 at 450 pH, 180 pH and k 0.75, T3 at 500 pH, 400 pH and k 0.8) and holds the replica
+at five times iref with an ideal loop, as the calibration does to within one LSB. The
+extracted figures come from ``signoff run signoff/driver28_core.toml``, the schematic figures
+from ``signoff sim signoff/driver28_core.toml core --schematic`` at each corner (no wire loads
+in the schematic). Both are of the retuned stages, with the feedback of stage 1 and Rc in
+stage 2 drawn. S21 is in dB at 28 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -308,40 +431,40 @@ corner (no wire loads in the schematic). S21 is in dB at 28 GHz.
      - S21 schematic
      - difference
    * - tt
-     - 18.44
-     - 16.47
-     - +1.97
+     - 14.43
+     - 14.20
+     - +0.23
    * - slow_cold
-     - 17.92
-     - 16.62
-     - +1.30
+     - 14.09
+     - 14.20
+     - -0.11
    * - slow_hot
-     - 17.25
-     - 16.20
-     - +1.05
+     - 13.77
+     - 14.04
+     - -0.26
    * - fast_cold
-     - 18.66
-     - 15.91
-     - +2.75
+     - 14.61
+     - 13.96
+     - +0.65
    * - fast_hot
-     - 18.28
-     - 15.71
-     - +2.57
+     - 14.34
+     - 13.78
+     - +0.55
 
-The row of the core (at least 11 dB) is met at every corner. These figures come from the run
-with the bypass units over the rows (``signoff run signoff/driver28_core.toml``, which passed
-whole: DRC, LVS, pex, the S21 row and the planted fault). The extracted S21 spans 1.41 dB over
-the corners (17.25 to 18.66 dB), against 17.21 to 18.44 dB with the bus drawing. Stage 1 gives
-1.8 to 3.6 dB and stage 2 14.5 to 14.9 dB of it (``stage1_db`` and ``stage2_db`` in the deck's
-output), against 3.5 to 4.0 dB and 11.4 to 11.8 dB on the schematic, so the wiring load still
-lifts stage 2 and costs stage 1. Neither run has any loop inductance in it, so the gain that
-the shorter loop saves does not show here (see the estimate above).
+The row of the core (at least 11 dB) is met at every corner, with 2.77 dB to spare at
+slow_hot. The run passed whole (DRC, LVS, pex, the S21 row at the five corners and the planted
+fault). The extracted S21 spans 0.84 dB over the corners (13.77 to 14.61 dB) and the schematic
+0.42 dB (13.78 to 14.20 dB). Stage 1 gives 1.36 to 1.87 dB and stage 2 10.23 to 10.70 dB of it
+(``stage1_db`` and ``stage2_db`` in the deck's output), against 0.75 to 1.49 dB and 9.87 to
+9.97 dB on the schematic. The figures before the retune (17.25 to 18.66 dB extracted) are not
+comparable, because the stages, the transformers and the deck all changed. No run has any loop
+inductance in it (see the estimate above).
 
 The wiring capacitance of the RF nets in the extracted netlist of the same run
 (``build/signoff/driver28_core/netlists/driver28_core.spice``) is listed below. Its pex
-figure driver28_core.wiring_fF is 1014 fF for the whole core (877 fF with the bus drawing and
-499 fF before the emitter resistors and bypass caps were drawn). The last column lists the
-coupling to the emitter node of the other half.
+figure driver28_core.wiring_fF is 1049 fF for the whole core (1014 fF before the retune, 877 fF
+with the bus drawing and 499 fF before the emitter resistors and bypass caps were drawn). The
+last column lists the coupling to the emitter node of the other half.
 
 .. list-table::
    :header-rows: 1
@@ -353,67 +476,79 @@ coupling to the emitter node of the other half.
      - to the emitter of its half (fF)
      - to the other emitter (fF)
    * - b1p
-     - 19.7
-     - 8.0
-     - 4.5
-     - 2.7
-     - 1.3
+     - 29.8
+     - 15.5
+     - 4.1
+     - 2.8
+     - 1.6
    * - b1n
-     - 19.8
-     - 7.8
-     - 4.5
-     - 3.6
-     - 0.2
+     - 29.7
+     - 15.3
+     - 4.1
+     - 4.1
+     - 0.3
    * - c1p
-     - 19.7
-     - 9.8
+     - 20.8
+     - 10.2
      - 1.3
-     - 3.5
-     - 1.5
+     - 3.6
+     - 1.7
    * - c1n
-     - 19.1
-     - 9.8
+     - 20.0
+     - 10.3
      - 1.3
-     - 4.8
+     - 5.2
      - 0.1
    * - b2p
      - 31.0
-     - 12.9
+     - 12.5
      - 5.8
      - 5.4
      - 2.6
    * - b2n
      - 31.0
-     - 13.0
+     - 12.7
      - 5.8
      - 7.5
      - 0.4
    * - c2p
-     - 30.0
-     - 14.3
-     - 1.5
+     - 32.2
+     - 15.8
+     - 1.7
      - 7.0
      - 2.8
    * - c2n
-     - 29.6
-     - 14.5
-     - 1.5
+     - 31.9
+     - 16.1
+     - 1.7
      - 9.6
      - 0.1
+   * - fp
+     - 5.7
+     - 3.8
+     - 0.0
+     - 0.1
+     - 0.0
+   * - fn
+     - 5.7
+     - 3.9
+     - 0.0
+     - 0.0
+     - 0.1
    * - e1p
-     - 74.4
-     - 26.0
-     - 40.3
+     - 74.5
+     - 25.8
+     - 40.2
      -
      -
    * - e1n
-     - 123.4
-     - 68.0
-     - 40.3
+     - 124.0
+     - 67.2
+     - 40.2
      -
      -
    * - e2p
-     - 129.8
+     - 129.9
      - 42.4
      - 71.3
      -
@@ -425,21 +560,30 @@ coupling to the emitter node of the other half.
      -
      -
 
-The p and n totals of the base and collector nets agree to within 0.6 fF. The p nets couple
-to both emitter nodes and the n nets almost only to their own, because the bottom plate (n)
-spans both halves of a stage and shields the top plate (p) from the tracks below. The sum of
-the two emitter columns is the same on both sides to within 0.2 fF. The emitter nodes are
-not symmetric to vss (n is 42 to 68 fF higher), because the bottom plate lies over the vss
-rails of the resistor rows. Against 3.7 pF (Ce1) and 5.3 pF (Ce2) that difference is about 1%. The
-partner column of the emitter nodes is wiring alone (the slot, the joins and the landings),
-the bypass units are not included. The units over the rows added 1 to 3 fF to every base and
-collector net (2.1 to 2.2 fF on b2p and b2n, 2.7 to 2.8 fF on c2p and c2n), because the
-bottom plate now covers their tracks. The target of 15 fF for these nets is still not met (by
-4 to 5 fF in stage 1 and 15 to 16 fF in stage 2).
+The p and n totals agree to within 0.8 fF (c1p against c1n) and to within 0.3 fF on the other
+nets. The p nets couple to both emitter nodes and the n nets almost only to their own, because
+the bottom plate (n) spans both halves of a stage and shields the top plate (p) from the tracks
+below. The sum of the two emitter columns is the same on both sides to within 0.1 fF. The
+emitter nodes are not symmetric to vss (n is 42 to 68 fF higher), because the bottom
+plate lies over the vss rails of the resistor rows. Against 3.7 pF (Ce1) and 5.3 pF (Ce2) that
+difference is about 1%. The partner column of the emitter nodes is wiring alone (the slot, the
+joins and the landings), the bypass units are not included.
+
+Against the drawing before the retune, b1p and b1n gained 10 fF, 7.5 fF of it to vss. Most of
+that is the bottom plate of Cf (a 21.2 um square of Metal5 over the substrate), because the
+schematic puts the base on the bottom plate (``XCfp fp bp``, and cap_cmim takes the top plate
+first). With the two terminals of XCfp and XCfn swapped in the stage-1 schematic, that load
+would sit on fp and fn behind the 450 ohm of Rf. This is a circuit change and has not been
+made. fp and fn also couple 1.4 fF to their own base, in parallel with the 0.6 pF of Cf. The
+collector nets of stage 1 gained about 1 fF (the track out to Rf, less the lower tracks that
+no longer reach the centre), and those of stage 2 gained 2.2 fF for Rc and the upper tracks
+that now reach the centre. The target of 15 fF for these nets is not met (by 5 to 15 fF in
+stage 1 and 16 to 17 fF in stage 2).
 
 The whole circuit was run once on the extracted core of the bus drawing, with the rf bench at
 tt (``signoff sim signoff/driver28.toml rf --corner tt --at neut=1.0``). It has not been rerun
-with the units over the rows. Other corners and neut 0.8 and 1.2 were not run.
+with the units over the rows or with the retuned stages, so the table below belongs to the
+circuit before the retune. Other corners and neut 0.8 and 1.2 were not run.
 
 .. list-table::
    :header-rows: 1
@@ -492,7 +636,7 @@ Base shunt over the device rings
 Collector tracks joined at the centre
   The split collector tracks took their inner end from a centre reach that was zero in
   stage 2, so both halves ran to the middle and overlapped (c2p shorted to c2n). A track now
-  reaches the centre only where a shunt needs it (Rc in stage 1).
+  reaches the centre only where a shunt needs it (Rc, upper row only).
 
 Collector track short of the Rc vias
   The stage-1 collector tracks first stopped at the inner edge of the Rc pads, so the Via1 of
@@ -536,6 +680,15 @@ Emitter halves split in two
   pieces had been joined only through the old bus, so each emitter node fell apart into its
   left and right side. The plates of the two sides are now joined across the centre at both
   ends of the units.
+
+Failures met drawing the retuned stages
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Core bench on the transformers before the retune
+  ``layout/core_gain.sp`` still held T2 at 400 pH, 400 pH and k 0.7 and T3 at 400 pH, 300 pH
+  and k 0.7 after the top level had moved to the retuned values, so the S21 row would have
+  judged the core in a network that no longer exists. The deck now takes the values of the top
+  level. No run was made with the old values.
 
 Planted fault
 ~~~~~~~~~~~~~
