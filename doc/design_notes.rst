@@ -176,6 +176,21 @@ Gain at the crossings of the ranges
   follows the device corner at fixed gm and the feedback resistor, not the shunt. The
   crossings stay a listed miss.
 
+Output 1 dB compression near -8 dBm
+  The compression bench stopped at tt with "gain at the lowest powers spreads by 0.143 dB",
+  because the gain is already 0.14 dB down at its first level of -30 dBm. From the bench's own
+  output waveform the output 1 dB point is about -8.2 dBm, against -3 dBm in the
+  specification's stretch row. The block deck benches/blocks/core_compression.sp (tt, ideal
+  loop, a tone stepped by 2 dB every 0.5 ns) gives -7.71 dBm, and -4.03 dBm for the degenerated
+  circuit before this retuning, while the whole-circuit bench gave +1.4 dBm before the emitter
+  resistors. Both stages compress together (stage 2 by 0.45 dB and stage 1 by 0.34 dB at
+  -9 dBm out). We read it as follows: the emitter resistors hold each device's DC current, so
+  the pseudo-differential stages no longer expand as the signal raises their current, and the
+  200 ohm output shunt takes half of the stage-2 signal current. A 300 ohm shunt gives
+  -6.29 dBm with Sdd22 at -7.0 dB, and 400 ohm gives -5.47 dBm with Sdd22 at -5.9 dB, which
+  fails the output match. We kept 200 ohm. Meeting -3 dBm would need more stage-2 current or
+  an output match that wastes less of it. This is still open.
+
 Noise deck could not read the temperature
   The variable `temper` is not available to a `.control` script, so the first noise deck could
   not compute the source noise. The deck now reads it from a B-source node after an `op`.

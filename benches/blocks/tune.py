@@ -105,6 +105,8 @@ def summary(folder, job):
     if re.search(r"^error|fatal|singular|timestep too small", log, re.M | re.I):
         result["failed"] = True
         return result
+    if job.get("deck") == "core_compression.sp":
+        return {**result, **levels(folder / "compression.txt")}
     if job.get("deck", "passband.sp") != "passband.sp":
         for name, value in re.findall(r"^figure (\w+) = (\S+)", log, re.M):
             result[name] = float(value) if re.match(r"^-?[\d.]", value) else value
@@ -133,6 +135,37 @@ def summary(folder, job):
     if match:
         result["supply_mw"] = round(float(match.group(1)), 2)
     return result
+
+
+def levels(path, start=1e-9, level=0.5e-9, steps=16, first_dbm=-36.0):
+    """Output power, stage gains and the output 1 dB point of the stepped tone."""
+    import numpy
+    data = numpy.loadtxt(path)
+    time = data[:, 0]
+    waves = {"base1": data[:, 1], "collector1": data[:, 2], "base2": data[:, 3], "output": data[:, 4]}
+    rows = []
+    for step in range(steps):
+        end = start + (step + 1) * level
+        window = (time >= end - level / 2) & (time <= end)
+        phase = 2 * numpy.pi * 28e9 * time[window]
+        basis = numpy.vstack([numpy.sin(phase), numpy.cos(phase), numpy.ones(window.sum())]).T
+        amplitude = {}
+        for name, wave in waves.items():
+            fit = numpy.linalg.lstsq(basis, wave[window], rcond=None)[0]
+            amplitude[name] = float(numpy.hypot(fit[0], fit[1]))
+        source_dbm = first_dbm + 2 * step
+        output_dbm = 10 * numpy.log10(amplitude["output"] ** 2 / 200 / 1e-3)
+        rows.append((source_dbm, output_dbm, 20 * numpy.log10(amplitude["base2"] / amplitude["base1"]),
+                     20 * numpy.log10(amplitude["output"] / amplitude["base2"]), amplitude["base1"], amplitude["base2"]))
+    small = rows[0][1] - rows[0][0]
+    point = None
+    for low, high in zip(rows, rows[1:]):
+        if low[1] - low[0] > small - 1 >= high[1] - high[0]:
+            share = (low[1] - low[0] - small + 1) / ((low[1] - low[0]) - (high[1] - high[0]))
+            point = round(low[1] + share * (high[1] - low[1]), 2)
+            break
+    return {"op1db_dbm": point, "gain_db": round(small, 2),
+            "levels": [[round(x, 2) if abs(x) > 0.01 else round(x, 4) for x in row] for row in rows]}
 
 
 def worst(results):
