@@ -581,3 +581,78 @@ wiring). The shares of the output noise power are:
      - 1.2
    * - stage-2 collector shunt
      - 0.8
+
+Whole circuit on the schematic
+------------------------------
+
+The whole-circuit benches were run with ``signoff sim signoff/driver28.toml BENCH --corner
+CORNER`` on the retuned schematic. The stage files no longer carry wire loads and the extracted
+core of this circuit is not in the configuration yet, so these runs have no wiring on the stage
+nets. Without it every tank sits higher, and the fast corners miss the passband and output-match
+rows that the block decks meet with the wiring. The rf figures are at neut 1.0, with the worst
+over neut 0.8 to 1.2 in parentheses where it differs.
+
+.. list-table:: rf bench
+   :header-rows: 1
+
+   * - corner
+     - code
+     - S21 (dB)
+     - ripple (dB)
+     - S22 band (dB)
+     - S11 band (dB)
+     - S12 (dB)
+     - K min
+     - common-mode K min
+   * - tt
+     - 14
+     - 14.54
+     - 0.90 (0.99)
+     - -6.57 (-6.52)
+     - -11.99 (-11.88)
+     - -53.8 (-46.2)
+     - 14.0
+     - 5.85
+   * - slow_cold
+     - 17
+     - 14.54
+     - 0.57 (0.71)
+     - -7.20 (-7.17)
+     - -12.48 (-12.08)
+     - -52.7 (-45.0)
+     - 13.3
+     - 6.53
+   * - slow_hot
+     - 24
+     - 14.08
+     - 0.39 (0.52)
+     - -7.67 (-7.63)
+     - -12.35 (-11.99)
+     - -52.6 (-45.0)
+     - 14.7
+     - 7.11
+   * - fast_cold
+     - 7
+     - 14.25
+     - 1.33 (1.34)
+     - -5.87 (-5.79)
+     - -9.95 (-9.87)
+     - -55.3 (-47.9)
+     - 14.5
+     - 4.75
+   * - fast_hot
+     - 12
+     - 14.23
+     - 1.20 (1.23)
+     - -6.07 (-6.02)
+     - -10.62 (-10.58)
+     - -55.1 (-47.7)
+     - 15.2
+     - 5.12
+
+The gain hold against tt is 0.46 dB (slow_hot) and the common-mode ring ratio is 0.013 or less.
+The function bench at tt gives 14.37 dB at code 14, a calibration error of 0 LSB, a code margin
+of 14 and 18.06 mW. Its eight seeds give 13.66 to 14.89 dB, calibration errors of 0 to 1 LSB
+and a code margin of 13 or more. The noise bench gives a noise figure of 5.19 dB at tt. The
+compression bench stopped without a figure (see the design notes, Output 1 dB compression
+near -8 dBm).
