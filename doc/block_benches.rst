@@ -504,7 +504,7 @@ no longer have wire loads.
 S12 is -52.4 dB or better. At neut 0.8 and 1.2 the ripple reaches 0.81 dB. With the larger
 wiring of the core drawn with bypass units over the rows (b1 19.7, c1 19.4, b2 31, c2 30 fF and
 about 100 fF on stage-1 and 130 fF on stage-2 emitter nets, added as the difference to the deck's
-loads) the worst ripple is 0.89 dB (slow_hot), S22 at most -9.0 dB, S11 at most -9.7 dB and
+loads) the worst ripple is 0.89 dB (slow_hot), S22 at most -8.9 dB, S11 at most -9.6 dB and
 S21 14.14 to 14.77 dB.
 
 Emitter bypass loop
