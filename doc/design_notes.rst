@@ -250,3 +250,462 @@ Compression sweep gave gains 80 dB apart
 Neutralization parameter clash in a test deck
   A `.param z0` clashed with the z0 keyword of the port sources and broke the `.sp`
   analysis. The parameter was removed.
+
+Layout
+------
+
+``layout/driver28_core.py`` draws driver28_core with the kit's PCells (npn13G2, rppd, cmim,
+ptap1) and writes ``build/layout/driver28_core.gds`` (``make layout``). Each stage is folded
+into two rows of Nx=1 devices. The upper row holds the p half on the left and the n half on the
+right, and the lower row holds them the other way round, so the two halves of a stage share
+one centroid at its middle. In each row the two neutralization devices sit at the centre with
+a 7 um gap between them. Nx=1 devices are 6.7 um wide, so a stage-2 row is about 165 um long
+instead of the 270 um of a single row.
+
+The rows face each other with their bases. Both base nets run on two shared Metal2 tracks
+between the rows, bp on the upper track at the left and on the lower track at the right, and
+the two change places once in the centre gap (one on Metal2, the other on a Metal3 bridge).
+Every active device reaches the track next to it with a short Metal1 column. The
+neutralization devices reach the far track, the upper row at their outer end and the lower
+row at their inner end, so their columns never meet. Each row has one collector track on its
+outer side, split at the centre (cp on the left of the upper row and on the right of the lower
+row). Two Metal4 links join the collector tracks of the two rows over the neutralization
+devices and cross once above the upper row, cn with a short Metal5 bridge.
+
+The mirror devices and the replica sit at the ends of the rows, placed point-symmetric about
+the middle of the stage (X1 at the left of the upper row and the right of the lower row; X2
+the same way and the replica at the other two ends). Their collectors and bases run out on
+Metal1, and their emitters on Metal2, to Metal3 risers beside the array, which land on the
+tracks of the band below (x1e, x2e and re join there, because the two devices of each pair
+sit at opposite corners of the stage).
+
+Every stage, mirror and replica device has its own emitter rppd (w=2u l=1.58u), placed in a
+row just outside the collector track of its device row, 1.6 um outwards of the device centre
+so that its Metal3 riser clears the collector column. The active emitters of each half-row
+are strapped on Metal3 and Metal4 over the devices, and each strap is one piece of e1p, e1n,
+e2p or e2n. The straps stop short of the neutralization devices, whose emitters carry the
+base. A mirror or replica device has a short Metal3 strap of its own. The far ends of the
+emitter units sit on a Metal4 vss rail along each resistor row, which runs out to the vss
+spines.
+
+The bypass caps (Ce1, Ce2) lie over the device rows of their stage, so the loop from the p
+emitters through the cap to the n emitters stays a few um long. On the left of a stage the p
+strap is in the upper row and the n strap in the lower row, and on the right the other way
+round. Each side carries two cap_cmim units of the same width, a long one over both rows and a
+short one beyond the p strap, with a 3.4 um slot between their MIM edges along the p strap.
+The top plate is p and the bottom plate n, because the kit's cap_cmim takes the top plate
+first. Every n device takes a Via4 block from its strap straight up into the bottom plate. In
+the slot, every p device has a Metal5 landing above its emitter with Via4 from the strap and
+TopVia1 up to a TopMetal1 sheet that covers both units of the side. Between the landings the
+Metal5 of the two bottom plates is joined across the slot. Every device of either half has
+its own contact above its emitter, and the right side is the point image of the left. The two sides of each plate
+are joined across the centre at both ends of the units (TopMetal1 for p, Metal5 for n), clear
+of the Metal5 bridge of the cn link. These joins carry only the DC difference between the
+halves, because the bypass current closes within each side.
+
+The four units of a stage add up to the schematic's area (2500 um2 for Ce1 and 3600 um2 for
+Ce2). Signoff's LVS merges parallel cap_cmim by area, so the split units match the single
+XCe1 and XCe2. A unit runs from 1.8 um outside the Metal5 bridge of the cn link to the outer
+end of the row, and the height follows from the area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cap
+     - unit width (um)
+     - long unit (um)
+     - short unit (um)
+     - MIM from the centre line (um)
+     - total area (um2)
+   * - Ce1
+     - 33.5
+     - 22.26
+     - 15.06
+     - 20.36
+     - 2500.4
+   * - Ce2
+     - 62.15
+     - 18.08
+     - 10.88
+     - 16.18
+     - 3599.7
+
+The base shunt Rd lies across the centre gap with one end on each upper base track. In stage 1
+the collector shunt Rc sits above the upper collector track across its split, and Ccb over the
+base crossing. Below the lower resistor row of each stage, the band holds the mirror tracks
+(xe, re, xb, rb, rc, x), the ballast units (one drawn unit for each of the ``m=8`` and
+``m=16`` copies, half on each side), the mirror and replica base resistors, and the
+centre-tap RC with its vss rail. The bottom band holds Rrep among the five Rref units in one
+row with a shorted dummy at each end, the four sense units, and Cdd with Rdd, which sits to
+the right of the stage-2 centre-tap cap. Device counts and sizes are named constants at the
+top of the script (for example ``Q2_HALF``, ``N2_NX``, ``BALLAST2``, ``EMITTER``, ``CE1``,
+``CE2``, ``SLOT``, ``CONTACT``), so a change of the stages is a change of those lines. The
+bypass units take their size from ``CE1`` and ``CE2``, and stage 2 is placed from the height of
+its units, so a larger bypass cap moves the lower part of the core down. A bypass split into
+several schematic caps only needs the total area in those constants.
+``make figures`` writes the picture ``doc/figures/driver28_core.png`` from the GDS.
+
+Emitter loop inductance
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain depends on the inductance of the loop from the p emitters through the bypass cap to
+the n emitters, and signoff extracts capacitance only. The figures below are hand estimates,
+and no inductance was extracted or simulated. Each loop was split into straight segments,
+and each pair of segments that carry opposite currents was taken as two parallel bars with
+Grover's partial self and mutual inductance (for a bar of length l, width w and thickness t,
+L = 0.2 l (ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l) pH with l in um). The two sides of a stage
+are in parallel and the loop has two plate leads, so the figure per plate lead is a quarter
+of the loop of one side. Layer heights are those of the kit's 2.5D stack (Metal4 at 4.06 um,
+Metal5 at 5.09 um, TopMetal1 at 6.43 to 8.43 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - segments of one side (loop)
+     - stage 1 per lead (pH)
+     - stage 2 per lead (pH)
+   * - vss straps of the circuit before the emitter resistors
+     - M4 straps of the two rows (2 um wide, 7.2 um apart, 0.92 pH/um of loop) from the
+       centroid of the devices out to the spine, 70 um (stage 1) and 51 um (stage 2)
+     - 16
+     - 11.5
+   * - bus to one cap above the stage
+     - strap run to the feed (a third of the half-row, 9 and 18 um), feed pair (3 um wide,
+       15 and 22 um long, 4.5 um apart, 11 pH), stacked TopMetal1 over Metal5 bus (4 um wide,
+       2.1 um apart, 22 and 41 um long, 5 and 9 pH), entry to the plates (0.4 pH)
+     - 6
+     - 9.5
+   * - units over the rows
+     - per device column a loop of 7.2 um (p landing to n block) by 4.2 um (emitter pin on
+       Metal2 up to the plates), 7.6 pH, four (stage 1) or eight (stage 2) columns in
+       parallel, doubled for the spread of current into the plates
+     - 0.7
+     - 0.35
+
+A stage bench can carry the units over the rows as about 1 pH in series with each plate of
+XCe1 and 0.5 pH with each plate of XCe2, where the bus drawing gave 6 and 9.5 pH. The estimate
+may be off by a factor of two, so a second run at twice those values covers it. No bench has
+run with these inductances yet. The vss straps of the circuit before the emitter resistors
+come out at 11 to 16 pH a lead by the same estimate, and that loop was never simulated either.
+
+How signoff reads the core
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core's schematic instantiates input_stage and output_stage. With only driver28_core
+listed, LVS stops with "the schematic of driver28_core has no .subckt input_stage", and a
+``[spice] include`` of the stage files does not help, because LVS reads only the cells and the
+kit. Two forms were tried, and both give an LVS match:
+
+* ``.include`` lines for the stage files in ``circuits/driver28_core.spice``. Signoff follows
+  them for LVS and inlines them for ``--schematic`` runs. The block benches that include all
+  three files then define each stage twice, which ngspice accepts with a warning.
+* The stages stay listed as cells with no layout. LVS takes their subcircuits from the other
+  cells, the extracted core replaces the whole hierarchy in simulation, and the configuration
+  prints a note that the stages are not laid out.
+
+We use the second form in both configurations, so no circuit file changes and every block is
+still one file. Signoff simulates the extracted core in every whole-circuit bench through the
+``layout`` key of driver28_core in ``signoff/driver28.toml``. The estimated wire loads of the
+stages were removed, because the extraction now gives them. The transformers stay lumped
+models outside the core. In ``signoff/driver28_core.toml`` they come in through
+``[spice] include``, because a listed cell without a layout fails that configuration's row
+("transformer has no layout yet").
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``layout/core_gain.sp`` puts the core between its three transformers (the values of the top
+level) and holds the replica at five times iref with an ideal loop, as the calibration does to
+within one LSB. The extracted figures come from ``signoff run signoff/driver28_core.toml``, the
+schematic figures from ``signoff sim signoff/driver28_core.toml core --schematic`` at each
+corner (no wire loads in the schematic). S21 is in dB at 28 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 extracted
+     - S21 schematic
+     - difference
+   * - tt
+     - 18.44
+     - 16.47
+     - +1.97
+   * - slow_cold
+     - 17.92
+     - 16.62
+     - +1.30
+   * - slow_hot
+     - 17.25
+     - 16.20
+     - +1.05
+   * - fast_cold
+     - 18.66
+     - 15.91
+     - +2.75
+   * - fast_hot
+     - 18.28
+     - 15.71
+     - +2.57
+
+The row of the core (at least 11 dB) is met at every corner. These figures come from the run
+with the bypass units over the rows (``signoff run signoff/driver28_core.toml``, which passed
+whole: DRC, LVS, pex, the S21 row and the planted fault). The extracted S21 spans 1.41 dB over
+the corners (17.25 to 18.66 dB), against 17.21 to 18.44 dB with the bus drawing. Stage 1 gives
+1.8 to 3.6 dB and stage 2 14.5 to 14.9 dB of it (``stage1_db`` and ``stage2_db`` in the deck's
+output), against 3.5 to 4.0 dB and 11.4 to 11.8 dB on the schematic, so the wiring load still
+lifts stage 2 and costs stage 1. Neither run has any loop inductance in it, so the gain that
+the shorter loop saves does not show here (see the estimate above).
+
+The wiring capacitance of the RF nets in the extracted netlist of the same run
+(``build/signoff/driver28_core/netlists/driver28_core.spice``) is listed below. Its pex
+figure driver28_core.wiring_fF is 1014 fF for the whole core (877 fF with the bus drawing and
+499 fF before the emitter resistors and bypass caps were drawn). The last column lists the
+coupling to the emitter node of the other half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - total (fF)
+     - to vss (fF)
+     - to its partner (fF)
+     - to the emitter of its half (fF)
+     - to the other emitter (fF)
+   * - b1p
+     - 19.7
+     - 8.0
+     - 4.5
+     - 2.7
+     - 1.3
+   * - b1n
+     - 19.8
+     - 7.8
+     - 4.5
+     - 3.6
+     - 0.2
+   * - c1p
+     - 19.7
+     - 9.8
+     - 1.3
+     - 3.5
+     - 1.5
+   * - c1n
+     - 19.1
+     - 9.8
+     - 1.3
+     - 4.8
+     - 0.1
+   * - b2p
+     - 31.0
+     - 12.9
+     - 5.8
+     - 5.4
+     - 2.6
+   * - b2n
+     - 31.0
+     - 13.0
+     - 5.8
+     - 7.5
+     - 0.4
+   * - c2p
+     - 30.0
+     - 14.3
+     - 1.5
+     - 7.0
+     - 2.8
+   * - c2n
+     - 29.6
+     - 14.5
+     - 1.5
+     - 9.6
+     - 0.1
+   * - e1p
+     - 74.4
+     - 26.0
+     - 40.3
+     -
+     -
+   * - e1n
+     - 123.4
+     - 68.0
+     - 40.3
+     -
+     -
+   * - e2p
+     - 129.8
+     - 42.4
+     - 71.3
+     -
+     -
+   * - e2n
+     - 213.1
+     - 110.3
+     - 71.3
+     -
+     -
+
+The p and n totals of the base and collector nets agree to within 0.6 fF. The p nets couple
+to both emitter nodes and the n nets almost only to their own, because the bottom plate (n)
+spans both halves of a stage and shields the top plate (p) from the tracks below. The sum of
+the two emitter columns is the same on both sides to within 0.2 fF. The emitter nodes are
+not symmetric to vss (n is 42 to 68 fF higher), because the bottom plate lies over the vss
+rails of the resistor rows. Against 3.7 pF (Ce1) and 5.3 pF (Ce2) that difference is about 1%. The
+partner column of the emitter nodes is wiring alone (the slot, the joins and the landings),
+the bypass units are not included. The units over the rows added 1 to 3 fF to every base and
+collector net (2.1 to 2.2 fF on b2p and b2n, 2.7 to 2.8 fF on c2p and c2n), because the
+bottom plate now covers their tracks. The target of 15 fF for these nets is still not met (by
+4 to 5 fF in stage 1 and 15 to 16 fF in stage 2).
+
+The whole circuit was run once on the extracted core of the bus drawing, with the rf bench at
+tt (``signoff sim signoff/driver28.toml rf --corner tt --at neut=1.0``). It has not been rerun
+with the units over the rows. Other corners and neut 0.8 and 1.2 were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - row of the specification
+   * - s21_db
+     - 18.66 dB
+     - met (at least 11)
+   * - s21_ripple_db
+     - 1.23 dB
+     - missed (at most 1)
+   * - s11_db
+     - -15.3 dB
+     - met (at most -6)
+   * - s22_band_db
+     - -2.06 dB
+     - missed (at most -6)
+   * - k_min
+     - 61.5
+     - met (at least 1)
+
+S12 was -65.7 dB, common-mode K at least 5.87 and the calibration code 14. The ripple is the
+open passband item of the stages (1.22 dB at best on the block bench). The output match over
+26 to 30 GHz has not been traced yet. It comes from the stage-2 collector network with
+T3, which this layout does not change apart from its wiring load.
+
+Failures met
+~~~~~~~~~~~~
+
+Gain hold lost on the extracted core
+  The stages were designed with 3 fF of estimated wiring a node, and the drawn core has 29 to
+  60 fF. With about 50 fF more at the stage-2 collectors, the output network resonates close
+  to 28 GHz, so the gain rises by about 2 dB and follows the devices. The gain moves from tt
+  by up to 1.94 dB (slow_hot) in the whole circuit, against the 1.5 dB of the gain-hold row,
+  and the core alone spreads over 3 dB. Narrow Metal2 tracks (0.8 um) at 3 um spacing and
+  0.8 um columns took the stage-2 nodes from 80 and 89 fF down to 53 and 60 fF, but not far
+  enough. Folding each stage into two rows (see the first part of this section) brought the
+  nodes down to 17 to 29 fF and the spread of the core alone to 1.09 dB. The whole circuit has
+  been run on the folded core only with the rf bench at tt, so the gain-hold row stays open
+  until the stages are retuned for the loads in the table above.
+
+Base shunt over the device rings
+  The first folded core put Rd upright between the base tracks. The rows are only 0.54 um
+  apart there, so the rppd body lay under the outer Activ ring of the npn13G2 cells, and DRC
+  read it as a gate (Act.c, Gat.c, pSD.i, CntB.j). LVS then found b1p shorted to b1n. Rd now
+  lies across the centre gap, which was widened from 4 to 7 um for it.
+
+Collector tracks joined at the centre
+  The split collector tracks took their inner end from a centre reach that was zero in
+  stage 2, so both halves ran to the middle and overlapped (c2p shorted to c2n). A track now
+  reaches the centre only where a shunt needs it (Rc in stage 1).
+
+Collector track short of the Rc vias
+  The stage-1 collector tracks first stopped at the inner edge of the Rc pads, so the Via1 of
+  each pad sat at a track end (M2.c1). The tracks now run under the whole pad.
+
+Cdd over the stage-2 centre-tap cap
+  With the narrower core the bottom band moved right, and Cdd landed on top of the stage-2
+  Cct, which reaches down over that band. Their top plates met on TopMetal1 and shorted ct2 to
+  vdd. Cdd now sits to the right of Cct.
+
+Vias off the 5 nm grid
+  The first GDS had 1,944 Via2 and 1,944 Via3 errors (via2_drw_Offgrid), because each via
+  array is centred on a box and lands between grid points. The script now snaps every
+  coordinate to 5 nm.
+
+rppd units too close
+  rppd units at 0.6 um spacing broke pSD.b, EXTB.b, EXTB.c and Sal.b. The units now sit
+  1 um apart.
+
+Ideal elements in the drawn schematic
+  LVS refused the cw_* capacitors of the stages as ideal elements. They were removed once
+  the core had its layout.
+
+Failures met drawing the emitter resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bypass cap on top of its TopMetal1 bus
+  The first drawing placed each bypass cap with its Metal5 plate overlapping the emitter bus,
+  so the MIM started 0.1 um above the TopMetal1 bus. DRC gave 4 MIM.e errors (TopMetal1 at
+  least 0.6 um from MIM) and 2 TM1.b errors (a 1.64 um notch between the bus and the cap's own
+  top plate). Narrowing the TopMetal1 feed into the plate did not help, because the bus edge
+  was the cause. The MIM now sits 2 um above the bus, a Metal5 patch joins the bus to the
+  bottom plate, and the TopMetal1 feed crosses the MIM edge 2 um in from its corners.
+
+Failures met drawing the bypass over the rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Emitter halves split in two
+  The first drawing with the units over the rows gave an LVS mismatch (8 cap_cmim against 6,
+  34 nets against 30). The p half of each stage sits in two diagonal quadrants, and the two
+  pieces had been joined only through the old bus, so each emitter node fell apart into its
+  left and right side. The plates of the two sides are now joined across the centre at both
+  ends of the units.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/core_neutralization_short.patch`` draws the stage-2 neutralization devices as
+Nx=6 twice a side instead of Nx=6 and Nx=7 (the Nx=7 pair is in the lower row). ``signoff run signoff/driver28_core.toml`` reports
+it caught by LVS (13 emitters a side in the schematic, 12 in the layout).
+
+Comparator benches and crossings
+--------------------------------
+
+Offset search aborted after a few trials
+  The first offset deck on the whole top bisected with one transient a trial. A transient that
+  stopped while the latch was deciding left the next operating point unable to converge (gmin
+  and source stepping failed, then the transient operating point), and ngspice then garbled its
+  shell variables and aborted with a heap error. The bench now runs two staircases of 16
+  decisions, 2 mV and then 0.133 mV a step, each one transient that ends with the clock low.
+  Values that one analysis hands to the next are read from the operating-point plot
+  (``op1.drop``) instead of shell variables. A seed takes about 57 s at tt.
+
+Comparator figures not read by signoff
+  The decision deck printed ``figure name = value``, which signoff does not take as a figure.
+  It now prints ``name = value``, and ``run_bias_blocks.sh`` reads both forms.
+
+Block run flagged as failed at fast_hot
+  ``run_bias_blocks.sh`` treated "Dynamic gmin stepping failed" in the code sweep as a failed
+  run, although true gmin stepping then converged. It now flags only failed source stepping, a
+  transient operating point, a too small timestep or an error line.
+
+Mean comparator offset of 0.93 mV over 8 seeds
+  Over 32 seeds through the core's strings the mean is -0.277 mV with a standard error of
+  0.221 mV (``make comparator-offset``, tt), so no systematic offset was found and the
+  StrongARM was not changed. The sample sigma is 1.253 mV, and the worst seed is -3.48 mV.
+
+Fault check reruns the long benches
+  ``signoff run signoff/driver28.toml --only faults`` first runs the faulted row and then every
+  row on a clean copy, including the whole-circuit benches at every corner and seed. We stopped
+  it after the faulted row (10 wrong decisions at each corner) and took the clean row from
+  ``signoff sim signoff/driver28.toml comparator`` at the five corners (no wrong decision).
+
+Gain hold missed at two crossings
+  With slow transistors and fast passives S21 is 14.39 dB, and with fast transistors and slow
+  passives 18.66 dB (``make crossings``, rf bench), 2.09 and 2.18 dB from the 16.48 dB at tt.
+  Stage 1 and the input network carry the loss at the first crossing, because stage 1's gain
+  at fixed gm follows its rppd shunts while the loop holds gm. Not fixed yet, and listed in
+  "Crossings of the ranges", under Open items.
+
+Stage-gain bench without an operating point at fast_devices_slow_passives
+  ``benches/blocks/stage_gain.sp`` stops with "timestep too small" at a stage-1 npn13G2 in its
+  operating point at ff MOS, bcs hbt, wcs passives, 1.26 V and 85 C, also with gear, more
+  iterations and nodesets. The whole circuit calibrates there, so the bench's ideal loop is the
+  suspect. Not fixed yet.

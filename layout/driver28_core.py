@@ -1,0 +1,724 @@
+# driver28_core layout, drawn with the kit's PCells under klayout -zz
+import os
+
+import klayout.db as db
+
+OUTPUT = os.environ.get("CORE_GDS", "build/layout/driver28_core.gds")
+
+# stage 1
+Q1_HALF = 8               # Nx=1 devices a half
+N1_NX = (3, 3)            # neutralization devices a side
+MIRROR1 = 2
+BALLAST1 = 8
+RD1 = ("4u", "2.19u")
+RC1 = ("4u", "2.04u")
+CCB1 = ("5.2u", "5.2u")
+CE1 = ("50u", "50u")
+
+# stage 2
+Q2_HALF = 16
+N2_NX = (6, 7)
+MIRROR2 = 2
+REPLICA = 2
+BALLAST2 = 16
+RD2 = ("4u", "1.27u")
+CE2 = ("60u", "60u")
+
+# both stages
+BALLAST = ("1u", "5.88u")  # also Rbx and Rrb
+EMITTER = ("2u", "1.58u")  # every stage, mirror and replica device
+CCT = ("31.6u", "31.6u")
+RCT = ("20u", "0.88u")
+
+# sense and reference strings
+STRING = ("2u", "2.81u")
+REFERENCE_UNITS = 5
+SENSE_UNITS = 4
+
+# supply decoupling
+CDD = ("51.6u", "51.6u")
+RDD = ("40u", "0.5u")
+
+# wiring
+TRACK = 0.4               # RF tracks
+BAND_TRACK = 0.8
+TRACK_SPACE = 2.0
+COLUMN = 0.6
+GAP = 7.0                 # centre gap for the base crossing and base shunt
+ROW_OFFSET = 3.6          # device row from the base-track centre line
+BASE_TRACK = 1.3          # base track from that line
+COLLECTOR_TRACK = 2.4     # collector track from its row
+STRAP = 1.0               # half width of the Metal4 emitter straps
+RISER_START = 1.5
+RISER_PITCH = 2.0
+RISERS = 6                # collector, base and emitter of the end devices, two rows
+EMITTER_ROW = 6.0         # emitter resistor body from its device row
+EMITTER_SHIFT = 1.6       # emitter resistor centre from its device, outwards
+RESISTOR_HEAD = 0.83      # rppd terminal pad beyond the body
+SLOT = 1.7                # MIM edge from the centre of a p strap, room for its contacts
+CONTACT = (2.2, 1.0)      # p landing on Metal5 at every p device, Via4 block at every n device
+BYPASS_CLEAR = 1.2        # bypass plates from the Metal5 collector bridge
+JOIN = 2.0                # plate joins across the centre
+SPINE = 6.0               # vss spines on Metal4 at both sides
+
+M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+VIA = {M1: (19, 0), M2: (29, 0), M3: (49, 0), M4: (66, 0), M5: (125, 0)}
+METALS = [M1, M2, M3, M4, M5, TM1]
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("driver28_core")
+cells = {}
+
+
+def layer(spec):
+    return layout.layer(*spec)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(spec, x1, y1, x2, y2):
+    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(layer(spec)).insert(box)
+
+
+def label(spec, text, x, y):
+    top.shapes(layout.layer(spec[0], 25)).insert(db.DText(text, x, y))
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in cells:
+        cells[key] = layout.create_cell(name, "SG13_dev", params)
+    return cells[key]
+
+
+def place(cell, x, y, rotation=0, mirror=False):
+    trans = db.DCplxTrans(1, rotation, mirror, x, y)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return trans
+
+
+def shapes_of(cell, spec, trans):
+    found = []
+    it = cell.begin_shapes_rec(layout.layer(*spec))
+    while not it.at_end():
+        if not it.shape().is_text():
+            found.append(it.shape().dbbox().transformed(it.dtrans()).transformed(trans))
+        it.next()
+    return found
+
+
+def pins(cell, spec, trans):
+    return shapes_of(cell, (spec[0], 2), trans)
+
+
+def via_array(lower, x1, y1, x2, y2):
+    # Via1 to Via4 are 0.19 um, TopVia1 0.42 um with 0.42 um of TopMetal1 around it
+    size, space, margin = (0.42, 0.42, 0.45) if lower == M5 else (0.19, 0.29, 0.07)
+    x1, x2 = min(x1, x2) + margin, max(x1, x2) - margin
+    y1, y2 = min(y1, y2) + margin, max(y1, y2) - margin
+    columns = max(1, int((x2 - x1 - size) // (size + space)) + 1)
+    rows = max(1, int((y2 - y1 - size) // (size + space)) + 1)
+    x0 = snap((x1 + x2) / 2 - (columns * size + (columns - 1) * space) / 2)
+    y0 = snap((y1 + y2) / 2 - (rows * size + (rows - 1) * space) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x = x0 + i * (size + space)
+            y = y0 + j * (size + space)
+            rect(VIA[lower], x, y, x + size, y + size)
+
+
+def stack(x1, y1, x2, y2, lower, upper, metal=True):
+    first, last = METALS.index(lower), METALS.index(upper)
+    for index in range(first, last + 1):
+        if metal:
+            rect(METALS[index], x1, y1, x2, y2)
+        if index < last:
+            via_array(METALS[index], x1, y1, x2, y2)
+
+
+# folded stages
+#
+# A stage is two rows of devices with the base tracks shared between them. The upper row holds
+# the p half on the left and the n half on the right, the lower row the reverse, so both halves
+# have their centroid at the middle of the stage. Collectors run to one track outside each row,
+# and the collector tracks of the two rows are joined by Metal4 links that cross once over the upper row.
+
+NETS = {
+    "a": ("cp", "bp", "vss"), "b": ("cn", "bn", "vss"),
+    "na": ("cn", "bp", "bp"), "nb": ("cp", "bn", "bn"),
+    "x": ("x", "xb", "xe"), "r": ("rc", "rb", "re"),
+}
+
+
+def row_roles(half, neut, aux_left, aux_right, upper):
+    inner, outer = ("a", "b") if upper else ("b", "a")
+    centre = [("nb", neut), ("na", neut)] if upper else [("na", neut), ("nb", neut)]
+    return [(role, 1) for role in aux_left] + [(inner, 1)] * half + centre + [(outer, 1)] * half + [(role, 1) for role in aux_right]
+
+
+def place_row(y, roles, upper):
+    split = next(i for i, (role, _) in enumerate(roles) if role.startswith("n")) + 1
+    placed = []
+    x = -GAP / 2
+    for role, nx in reversed(roles[:split]):
+        cell = pcell("npn13G2", Nx=nx)
+        box = cell.dbbox()
+        x -= box.width()
+        trans = place(cell, x - box.left, y, 0, not upper)
+        placed.append((role, cell, trans, -1))
+    x = GAP / 2
+    for role, nx in roles[split:]:
+        cell = pcell("npn13G2", Nx=nx)
+        box = cell.dbbox()
+        placed.append((role, cell, place(cell, x + box.right, y, 180, upper), 1))
+        x += box.width()
+    return placed
+
+
+def column(x, y1, y2, via_low, via_high):
+    rect(M1, x - COLUMN / 2, min(y1, y2), x + COLUMN / 2, max(y1, y2))
+    via_array(M1, x - COLUMN / 2, via_low, x + COLUMN / 2, via_high)
+
+
+def riser_pad(x, y):
+    rect(M1, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    stack(x - 0.4, y - 0.4, x + 0.4, y + 0.4, M1, M3)
+
+
+def draw_stage(ym, half, neut, aux, bypass, centre_reach=0.0):
+    """Draws both rows of a stage about the base-track centre line ym; returns its geometry."""
+    y_rows = {"upper": ym + ROW_OFFSET, "lower": ym - ROW_OFFSET}
+    base_tracks = {"upper": (ym + BASE_TRACK, ym + BASE_TRACK + TRACK),
+                   "lower": (ym - BASE_TRACK - TRACK, ym - BASE_TRACK)}
+    # p on the upper track at the left and on the lower track at the right
+    base_track_of = {(-1, "bp"): "upper", (-1, "bn"): "lower", (1, "bn"): "upper", (1, "bp"): "lower"}
+    link = link_of(neut)
+
+    geometry = {"collector": {}, "risers": [], "base_reach": {}, "rows": y_rows, "straps": {}, "rails": {},
+                "emitters": {}}
+    base_columns = {key: [] for key in base_track_of}
+    edges = []
+
+    for row_name, upper, nx in (("upper", True, neut[0]), ("lower", False, neut[1])):
+        y = y_rows[row_name]
+        s = 1 if upper else -1
+        roles = row_roles(half, nx, aux[row_name][0], aux[row_name][1], upper)
+        placed = place_row(y, roles, upper)
+        c_low, c_high = sorted((y + s * COLLECTOR_TRACK, y + s * (COLLECTOR_TRACK + TRACK)))
+        collector_columns = {-1: [], 1: []}
+        strap = {-1: [], 1: []}
+        units = []
+        risers = {-1: 0 if upper else RISERS // 2, 1: 0 if upper else RISERS // 2}
+
+        for role, cell, trans, side in placed:
+            box = cell.dbbox().transformed(trans)
+            edges += [box.left, box.right]
+            collector, base = sorted(pins(cell, M1, trans), key=lambda pin: -s * pin.center().y)
+            emitter = pins(cell, M2, trans)[0]
+            collector_net, base_net, emitter_net = NETS[role]
+
+            if role in ("x", "r"):
+                # mirror and replica devices at the row ends: stubs out to Metal3 risers
+                for pin, net in ((collector, collector_net), (base, base_net), (emitter, emitter_net)):
+                    edge = ARRAY_REACH + RISER_START + risers[side] * RISER_PITCH
+                    x = side * edge
+                    if pin is emitter:
+                        rect(M2, min(x, pin.center().x), pin.center().y - 0.2, max(x, pin.center().x), pin.center().y + 0.2)
+                    else:
+                        rect(M1, min(x, pin.center().x), pin.bottom, max(x, pin.center().x), pin.top)
+                    riser_pad(x, pin.center().y)
+                    geometry["risers"].append((net, x, pin.center().y))
+                    risers[side] += 1
+
+                # own emitter strap, wide enough to take the riser to its resistor
+                middle = emitter.center().x
+                end = middle + side * (EMITTER_SHIFT + 0.4)
+                rect(M3, min(middle - side * 0.925, end), y - 0.785, max(middle - side * 0.925, end), y + 0.77)
+                via_array(M2, emitter.left, emitter.bottom, emitter.right, emitter.top)
+                units.append(middle + side * EMITTER_SHIFT)
+            elif role in ("a", "b"):
+                middle = collector.center().x
+                column(middle, collector.top if not upper else collector.bottom, c_high if upper else c_low, c_low, c_high)
+                collector_columns[side].append(middle)
+                middle = base.center().x
+                low, high = base_tracks[base_track_of[(side, base_net)]]
+                column(middle, base.bottom if upper else base.top, low if upper else high, low, high)
+                base_columns[(side, base_net)].append(middle)
+                strap[side].append(box)
+                geometry["emitters"].setdefault((row_name, side), []).append(emitter.center().x)
+                units.append(emitter.center().x + side * EMITTER_SHIFT)
+                via_array(M2, emitter.left, emitter.bottom, emitter.right, emitter.top)
+                via_array(M3, emitter.left, emitter.bottom, emitter.right, emitter.top)
+            else:
+                # neutralization: collector and base taken at the outer end, emitter tied to base
+                outer = base.left + 0.6 if side < 0 else base.right - 0.6
+                inner = base.right - 0.6 if side < 0 else base.left + 0.6
+                middle = collector.left + 0.6 if side < 0 else collector.right - 0.6
+                column(middle, collector.top if not upper else collector.bottom, c_high if upper else c_low, c_low, c_high)
+                collector_columns[side].append(middle)
+                # the upper row takes its base at the outer end and the lower row at the inner
+                # end, so the two columns that cross the base tracks never meet
+                middle = outer if upper else inner
+                low, high = base_tracks[base_track_of[(side, base_net)]]
+                column(middle, base.bottom if upper else base.top, low if upper else high, low, high)
+                base_columns[(side, base_net)].append(middle)
+                tie_low, tie_high = (base.top, emitter.bottom) if upper else (emitter.top, base.bottom)
+                for finger in range(int(round(emitter.width() / 1.85))):
+                    centre = emitter.left + 0.745 + finger * 1.85
+                    rect(M1, centre - 0.35, tie_low - 0.05, centre + 0.35, tie_high + 0.05)
+
+        # emitter straps on Metal3 and Metal4 over each half-row
+        for side in (-1, 1):
+            boxes = strap[side]
+            left = min(box.left for box in boxes)
+            right = max(box.right for box in boxes)
+            rect(M3, left, y - 0.785, right, y + 0.77)
+            rect(M4, left, y - STRAP, right, y + STRAP)
+            geometry["straps"][(row_name, side)] = (left, right)
+
+        # emitter resistors in a row outside the collector track, vss rail beyond them
+        outer_pads = [emitter_resistor(x, y, s) for x in units]
+        low = min(pad.bottom for pad in outer_pads) - (0 if upper else 1.0)
+        high = max(pad.top for pad in outer_pads) + (1.0 if upper else 0)
+        rect(M4, -SPINE_X, low, SPINE_X, high)
+        geometry["rails"][row_name] = (low, high)
+
+        # collector tracks, p on the left in the upper row and on the right in the lower row
+        for side in (-1, 1):
+            xs = collector_columns[side] + [side * link] + ([side * centre_reach] if centre_reach else [])
+            rect(M2, min(xs) - 0.4, c_low, max(xs) + 0.4, c_high)
+            net = ("cp" if side < 0 else "cn") if upper else ("cn" if side < 0 else "cp")
+            geometry["collector"][(row_name, side)] = (net, min(xs) - 0.4, max(xs) + 0.4, c_low, c_high)
+
+    # base tracks with one crossing at the centre
+    for (side, net), xs in base_columns.items():
+        low, high = base_tracks[base_track_of[(side, net)]]
+        if side < 0:
+            end = 0.5 if net == "bp" else -1.0
+            rect(M2, min(xs) - 0.4, low, end, high)
+        else:
+            end = -0.5 if net == "bp" else 1.0
+            rect(M2, end, low, max(xs) + 0.4, high)
+        geometry["base_reach"][(side, net)] = (min(xs) - 0.4, max(xs) + 0.4, low, high)
+    upper_low, upper_high = base_tracks["upper"]
+    lower_low, lower_high = base_tracks["lower"]
+    rect(M2, -0.5, lower_low, 0.5, upper_high)
+    rect(M3, -2.0, lower_low, -1.1, ym + 0.3)
+    via_array(M2, -2.0, lower_low, -1.1, lower_high)
+    rect(M3, -2.0, ym - 0.3, 2.0, ym + 0.3)
+    rect(M3, 1.1, ym - 0.3, 2.0, upper_high)
+    via_array(M2, 1.1, upper_low, 2.0, upper_high)
+
+    # collector links: cp on Metal4 all the way, cn with a Metal5 bridge over the crossing
+    y_upper, y_lower = y_rows["upper"], y_rows["lower"]
+    top_low, top_high = geometry["collector"][("upper", -1)][3:]
+    bottom_low, bottom_high = geometry["collector"][("lower", 1)][3:]
+    for x, low, high in ((-link, top_low, top_high), (link, bottom_low, bottom_high),
+                         (link, top_low, top_high), (-link, bottom_low, bottom_high)):
+        stack(x - 0.4, low, x + 0.4, high, M2, M4)
+    rect(M4, -link - 0.4, y_upper - 0.4, -link + 0.4, top_high)
+    rect(M4, -link - 0.4, y_upper - 0.4, link + 0.4, y_upper + 0.4)
+    rect(M4, link - 0.4, bottom_low, link + 0.4, y_upper + 0.4)
+    rect(M4, link - 0.4, y_upper + 0.9, link + 0.4, top_high)
+    stack(link - 0.4, y_upper + 0.9, link + 0.4, y_upper + 1.7, M4, M5)
+    rect(M5, -link + 0.8, y_upper + 0.9, link + 0.4, y_upper + 1.7)
+    rect(M5, -link + 0.8, y_upper - 1.7, -link + 1.6, y_upper + 1.7)
+    stack(-link + 0.8, y_upper - 1.7, -link + 1.6, y_upper - 0.9, M4, M5)
+    rect(M4, -link - 0.4, y_upper - 1.7, -link + 1.6, y_upper - 0.9)
+    rect(M4, -link - 0.4, bottom_low, -link + 0.4, y_upper - 0.9)
+
+    aux_count = max(len(ends) for row in aux.values() for ends in row)
+    plate_top, plate_bottom = bypass_units(geometry, ym, neut, half, aux_count, bypass)
+
+    geometry["left"], geometry["right"] = min(edges), max(edges)
+    geometry["top"] = max(plate_top, geometry["rails"]["upper"][1])
+    geometry["bottom"] = min(plate_bottom, geometry["rails"]["lower"][0])
+    return geometry
+
+
+def link_of(neut):
+    return GAP / 2 + pcell("npn13G2", Nx=neut[0]).dbbox().width() - 2.2
+
+
+def bypass_frame(neut, half, aux, bypass):
+    """Inner and outer MIM edge of the bypass units on one side, and the height of the short unit.
+
+    Each side carries two units, one across the rows and a short one beyond the p strap, and
+    the four add up to the schematic's area."""
+    inner = link_of(neut) + 0.4 + BYPASS_CLEAR + 0.6
+    outer = half_width(half, neut, aux)
+    width = round(outer - inner, 2)
+    area = microns(bypass[0]) * microns(bypass[1])
+    short = round(area / (4 * width) - ROW_OFFSET, 2)
+    assert short > 1.14, "bypass cap too small for the short units"
+    return inner, inner + width, short
+
+
+def height_above(neut, half, aux, bypass):
+    """Extent of a stage above its base-track centre line."""
+    short = bypass_frame(neut, half, aux, bypass)[2]
+    rail = ROW_OFFSET + EMITTER_ROW + microns(EMITTER[1]) + RESISTOR_HEAD + 1.0
+    return max(rail, ROW_OFFSET + SLOT + short + 0.6)
+
+
+def bypass_units(geometry, ym, neut, half, aux, bypass):
+    """Bypass units over the rows of a stage; returns the top and bottom of their plates.
+
+    On the left the p strap is in the upper row and the n strap in the lower row, on the
+    right the other way round. A side has a long unit over both rows and a short unit beyond
+    the p strap, with a slot between them along the p strap. The bottom plates (n) take Via4
+    blocks from the n strap at every n device and join across the slot between the p
+    landings. A TopMetal1 sheet over both units lands on Metal5 islands in the slot at every
+    p device, so the p and n leads are a few um long."""
+    inner, outer, short = bypass_frame(neut, half, aux, bypass)
+    width = outer - inner
+    long = short + 2 * ROW_OFFSET
+    p_rows = {-1: "upper", 1: "lower"}
+    n_rows = {-1: "lower", 1: "upper"}
+    for side in (-1, 1):
+        s = 1 if p_rows[side] == "upper" else -1
+        y_p = geometry["rows"][p_rows[side]]
+        x_middle = side * (inner + width / 2)
+
+        # long unit across both rows, short unit beyond the p strap
+        size_long = (f"{width:.2f}u", f"{long:.2f}u")
+        size_short = (f"{width:.2f}u", f"{short:.2f}u")
+        mim_long, plate_long = capacitor(size_long, x_middle, y_p - s * (SLOT + long / 2))
+        mim_short, _ = capacitor(size_short, x_middle, y_p + s * (SLOT + short / 2))
+        rect(TM1, mim_long.left - 0.04, min(mim_long.bottom, mim_short.bottom) - 0.04,
+             mim_long.right + 0.04, max(mim_long.top, mim_short.top) + 0.04)
+
+        # p landings in the slot, bottom plates joined between them
+        width_contact, height_contact = CONTACT
+        landings = sorted(geometry["emitters"][(p_rows[side], side)])
+        for x in landings:
+            box = (x - width_contact / 2, y_p - height_contact / 2,
+                   x + width_contact / 2, y_p + height_contact / 2)
+            rect(M5, *box)
+            via_array(M4, *box)
+            via_array(M5, *box)
+        edges = [plate_long.left]
+        for x in landings:
+            edges += [x - width_contact / 2 - 0.6, x + width_contact / 2 + 0.6]
+        edges.append(plate_long.right)
+        for left, right in zip(edges[::2], edges[1::2]):
+            if right - left > 0.6:
+                rect(M5, left, y_p - SLOT + 0.6, right, y_p + SLOT - 0.6)
+
+        # n blocks under the long unit
+        y_n = geometry["rows"][n_rows[side]]
+        for x in geometry["emitters"][(n_rows[side], side)]:
+            via_array(M4, x - width_contact / 2, y_n - STRAP, x + width_contact / 2, y_n + STRAP)
+
+    # The two halves of each plate meet only here. The joins carry the DC difference of the
+    # halves, while the bypass current stays within each side.
+    mim_top = ym + ROW_OFFSET + SLOT + short
+    for sign in (-1, 1):
+        edge = ym + sign * (mim_top - ym)
+        rect(TM1, -inner, edge + sign * 0.04, inner, edge - sign * (JOIN - 0.04))
+        rect(M5, -inner + 0.6, edge + sign * 0.6, inner - 0.6, edge - sign * (JOIN - 0.6))
+
+    plate_top = mim_top + 0.6
+    return plate_top, 2 * ym - plate_top
+
+
+def emitter_resistor(x, y, s):
+    """One emitter unit centred at x beside the row at y (s = 1 above it); returns its vss pad."""
+    width, length = microns(EMITTER[0]), microns(EMITTER[1])
+    body = y + EMITTER_ROW if s > 0 else y - EMITTER_ROW - length
+    bottom, top_pad = resistor(EMITTER, x - width / 2, body)
+    inner, outer = (bottom, top_pad) if s > 0 else (top_pad, bottom)
+    stack(inner.left, inner.bottom, inner.right, inner.top, M1, M3)
+    rect(M3, x - 0.4, min(y, inner.center().y), x + 0.4, max(y, inner.center().y))
+    stack(outer.left, outer.bottom, outer.right, outer.top, M1, M4)
+    return outer
+
+
+def stage_ports(geometry, names):
+    for (side, net), (left, right, low, high) in geometry["base_reach"].items():
+        if side < 0:
+            label(M2, names[net], left + 0.5, (low + high) / 2)
+    for (row_name, side), (net, left, right, low, high) in geometry["collector"].items():
+        if row_name == "upper":
+            label(M2, names[net], left + 0.5 if side < 0 else right - 0.5, (low + high) / 2)
+
+
+def base_shunt(geometry, size):
+    """An rppd lying across the centre gap, each end tied to the upper base track on its side."""
+    ym = sum(geometry["rows"].values()) / 2
+    low, high = ym + BASE_TRACK, ym + BASE_TRACK + TRACK
+    for pad in resistor(size, -microns(size[1]) / 2, ym - microns(size[0]) / 2, 90):
+        via_array(M1, pad.left, low, pad.right, high)
+
+
+# passives
+
+def microns(value):
+    return float(value.rstrip("u"))
+
+
+def resistor(size, x, y, rotation=0):
+    """Places an rppd with its body's lower left corner at (x, y); returns its terminals as pads."""
+    w, l = size
+    cell = pcell("rppd", w=w, l=l, b=0)
+    body = shapes_of(cell, (128, 0), db.DCplxTrans(1, rotation, False, 0, 0))[0]
+    trans = place(cell, x - body.left, y - body.bottom, rotation)
+    body = shapes_of(cell, (128, 0), trans)[0]
+    pads = []
+    for terminal in pins(cell, M1, trans):
+        # widen each terminal away from the body so it takes two rows of vias
+        if rotation:
+            step = -0.4 if terminal.center().x < body.center().x else 0.4
+            pad = db.DBox(min(terminal.left, terminal.left + step), terminal.bottom, max(terminal.right, terminal.right + step), terminal.top)
+        else:
+            step = -0.4 if terminal.center().y < body.center().y else 0.4
+            pad = db.DBox(terminal.left, min(terminal.bottom, terminal.bottom + step), terminal.right, max(terminal.top, terminal.top + step))
+        rect(M1, pad.left, pad.bottom, pad.right, pad.top)
+        pads.append(pad)
+    pads.sort(key=lambda pad: pad.center().x if rotation else pad.center().y)
+    return pads
+
+
+def capacitor(size, x, y):
+    """Places a cmim centred at (x, y); returns its MIM box and bottom plate."""
+    w, l = size
+    cell = pcell("cmim", w=w, l=l)
+    mim = shapes_of(cell, (36, 0), db.DCplxTrans())[0]
+    trans = place(cell, x - mim.center().x, y - mim.center().y)
+    return shapes_of(cell, (36, 0), trans)[0], shapes_of(cell, M5, trans)[0]
+
+
+def top_plate(mim, x1, y1, x2, y2):
+    """Takes a MIM top plate out on TopMetal1 to a Metal5 landing at x1..x2, y1..y2."""
+    rect(TM1, x1, y1, x2, y2)
+    if x2 < mim.left or x1 > mim.right:
+        rect(TM1, x1, y1, mim.center().x, y2)
+    else:
+        rect(TM1, x1, y1, x2, mim.center().y)
+    rect(M5, x1, y1, x2, y2)
+    via_array(M5, x1, y1, x2, y2)
+
+
+def ptap(x1, y1, x2, y2, upper=M4):
+    cell = pcell("ptap1", w=f"{x2 - x1:.2f}u", l=f"{y2 - y1:.2f}u")
+    place(cell, x1, y1)
+    stack(x1, y1, x2, y2, M1, upper)
+
+
+def tie(pad, low, high):
+    """Metal1 from a pad to a Metal2 track between low and high, with its Via1."""
+    rect(M1, pad.left, min(pad.bottom, low), pad.right, max(pad.top, high))
+    via_array(M1, pad.left, low, pad.right, high)
+
+
+def bias_band(geometry, y_top, ballasts, nets, shunts, ct_name):
+    """Band tracks for the mirror and replica, ballasts and the centre-tap RC under a stage.
+
+    Returns the band tracks and the bottom of its vss rail."""
+    tracks = {}
+    for index, net in enumerate(nets):
+        high = y_top - index * (BAND_TRACK + TRACK_SPACE)
+        tracks[net] = (high - BAND_TRACK, high)
+        rect(M2, -ARRAY_REACH - RISER_START - RISERS * RISER_PITCH, high - BAND_TRACK, ARRAY_REACH + RISER_START + RISERS * RISER_PITCH, high)
+
+    # risers land on their own band track
+    for net, x, y in geometry["risers"]:
+        low, high = tracks[net]
+        rect(M3, x - 0.4, low, x + 0.4, y + 0.4)
+        via_array(M2, x - 0.4, low, x + 0.4, high)
+
+    x_low, x_high = tracks["x"]
+    pitch = microns(BALLAST[0]) + 1.0
+    body_top = x_low - 2.0
+    body_bottom = body_top - microns(BALLAST[1])
+
+    # ballasts, half on each side
+    ct_high = body_bottom - 1.4
+    ct_low = ct_high - TRACK
+    first = 4.5
+    for unit in range(ballasts):
+        step = unit % (ballasts // 2)
+        x = first + step * pitch
+        x = -x - microns(BALLAST[0]) if unit < ballasts // 2 else x
+        bottom, top_pad = resistor(BALLAST, x, body_bottom)
+        tie(top_pad, x_low, x_high)
+        tie(bottom, ct_low, ct_high)
+    reach = first + (ballasts // 2) * pitch
+    rect(M2, -reach, ct_low, reach, ct_high)
+    label(M2, ct_name, -reach + 0.5, (ct_low + ct_high) / 2)
+
+    # mirror and replica base resistors lie flat at the ends of the band
+    for net, side in shunts:
+        length = microns(BALLAST[1])
+        x = reach + 2.0 if side > 0 else -reach - 2.0 - length
+        pads = resistor(BALLAST, x, body_top - microns(BALLAST[0]), 90)
+        near, far = (pads[1], pads[0]) if side < 0 else (pads[0], pads[1])
+        tie(near, x_low, x_high)
+        tie(far, *tracks[net])
+
+    # centre-tap RC, top plate up to the ct track
+    mim, plate = capacitor(CCT, 0, ct_low - 3.0 - microns(CCT[1]) / 2)
+    top_plate(mim, -2.0, ct_low - 0.6, 2.0, ct_high + 0.6)
+    stack(-2.0, ct_low, 2.0, ct_high, M2, M5)
+    rct_top = plate.bottom - 2.0
+    bottom, top_pad = resistor(RCT, -microns(RCT[0]) / 2, rct_top - microns(RCT[1]))
+    rect(M5, plate.left, top_pad.bottom, plate.right, plate.bottom)
+    stack(top_pad.left, top_pad.bottom, top_pad.right, top_pad.top, M1, M5)
+
+    return tracks, vss_rail(bottom)
+
+
+def vss_rail(pad):
+    """A Metal4 rail across the core under a pad, tied to the substrate; returns its bottom."""
+    high = pad.bottom - 1.0
+    low = high - 4.0
+    rect(M1, pad.left, high - 1.0, pad.right, pad.bottom)
+    stack(pad.left, low + 0.5, pad.right, high - 0.5, M1, M4)
+    ptap(pad.left, low + 0.5, pad.right, high - 0.5)
+    rect(M4, -SPINE_X, low, SPINE_X, high)
+    return low
+
+
+def string(units, x, y, side):
+    """A series string of rppd units joined on Metal1; returns the pads of its two ends."""
+    pitch = microns(STRING[0]) + 1.0
+    pads = [resistor(STRING, x + unit * pitch, y) for unit in range(units)]
+    first = 0 if side == "bottom" else 1
+    for unit in range(units - 1):
+        joined = (first + 1 + unit) % 2
+        a, b = pads[unit][joined], pads[unit + 1][joined]
+        rect(M1, a.left, a.bottom, b.right, a.top)
+    last = (first + units) % 2
+    return pads[0][first], pads[-1][last]
+
+
+
+# array size, for the risers and spines
+
+def half_width(half, neut, aux):
+    device = pcell("npn13G2", Nx=1).dbbox().width()
+    return GAP / 2 + pcell("npn13G2", Nx=max(neut)).dbbox().width() + (half + aux) * device
+
+
+STAGE1_AUX = {"upper": (["x"] * (MIRROR1 // 2), []), "lower": ([], ["x"] * (MIRROR1 // 2))}
+STAGE2_AUX = {"upper": (["x"] * (MIRROR2 // 2), ["r"] * (REPLICA // 2)),
+              "lower": (["r"] * (REPLICA // 2), ["x"] * (MIRROR2 // 2))}
+ARRAY_REACH = max(half_width(Q1_HALF // 2, N1_NX, MIRROR1 // 2), half_width(Q2_HALF // 2, N2_NX, MIRROR2 // 2))
+SPINE_X = ARRAY_REACH + RISER_START + RISERS * RISER_PITCH + 2.0 + SPINE / 2
+
+# stage 1
+ym1 = 0.0
+rc1_reach = microns(RC1[1]) / 2 - 0.2
+stage1 = draw_stage(ym1, Q1_HALF // 2, N1_NX, STAGE1_AUX, CE1, rc1_reach)
+stage_ports(stage1, {"bp": "b1p", "bn": "b1n", "cp": "c1p", "cn": "c1n"})
+base_shunt(stage1, RD1)
+
+# collector shunt above the upper collector track
+net, left, right, low, high = stage1["collector"][("upper", -1)]
+for pad in resistor(RC1, -microns(RC1[1]) / 2, high + 1.5, 90):
+    tie(pad, low, high)
+spine_top = stage1["top"] + 3.0
+
+# base capacitor over the crossing, top plate to bp on the left, bottom plate to bn on the right
+upper_low, upper_high = ym1 + BASE_TRACK, ym1 + BASE_TRACK + TRACK
+mim, plate = capacitor(CCB1, 0, ym1)
+top_plate(mim, plate.left - 3.6, ym1 + 0.6, plate.left - 0.8, ym1 + 2.4)
+stack(plate.left - 3.6, upper_low, plate.left - 0.8, upper_high, M2, M5)
+rect(M5, plate.right - 0.5, upper_low, plate.right + 2.6, upper_high)
+stack(plate.right + 0.8, upper_low, plate.right + 2.6, upper_high, M2, M5)
+
+band1_top = stage1["bottom"] - 3.0
+band1, rail1 = bias_band(stage1, band1_top, BALLAST1, ["xe", "xb", "x"], [("xb", -1)], "ct1")
+label(M2, "x1", -ARRAY_REACH, sum(band1["x"]) / 2)
+
+# stage 2
+ym2 = rail1 - 4.0 - height_above(N2_NX, Q2_HALF // 2, MIRROR2 // 2, CE2)
+stage2 = draw_stage(ym2, Q2_HALF // 2, N2_NX, STAGE2_AUX, CE2)
+assert stage2["top"] < rail1, "Ce2 reaches into the stage-1 band"
+stage_ports(stage2, {"bp": "b2p", "bn": "b2n", "cp": "c2p", "cn": "c2n"})
+base_shunt(stage2, RD2)
+
+band2_top = stage2["bottom"] - 3.0
+band2, rail2 = bias_band(stage2, band2_top, BALLAST2, ["xe", "re", "xb", "rb", "rc", "x"], [("xb", -1), ("rb", 1)], "ct2")
+label(M2, "x2", -ARRAY_REACH, sum(band2["x"]) / 2)
+left2 = stage2["left"]
+rc_riser = min((x for net, x, y in stage2["risers"] if net == "rc"))
+
+# Rrep among the Rref units, a dummy at each end
+pitch = microns(STRING[0]) + 1.0
+length = microns(STRING[1])
+band_top = rail2 - 3.0
+body = band_top - 4.0 - length
+x = left2 + 4.0
+dummies = [resistor(STRING, x, body), resistor(STRING, x + (REFERENCE_UNITS + 2) * pitch, body)]
+before = REFERENCE_UNITS // 2
+vdd_a, r_mid = string(before, x + pitch, body, "bottom")
+rep_bottom, rep_top = resistor(STRING, x + (before + 1) * pitch, body)
+r_mid_b, ref_pad = string(REFERENCE_UNITS - before, x + (before + 2) * pitch, body, "bottom")
+
+# joins under the row: the string's break across Rrep, then vdd
+low_a = rep_bottom.bottom - 1.0 - TRACK
+for pad in (r_mid, r_mid_b):
+    tie(pad, low_a, low_a + TRACK)
+rect(M2, r_mid.left, low_a, r_mid_b.right, low_a + TRACK)
+vdd_high = low_a - TRACK_SPACE
+vdd_low = vdd_high - 2.0
+for pad in (vdd_a, rep_bottom):
+    tie(pad, vdd_low, vdd_high)
+
+# sense string from rc
+sense_x = x + (REFERENCE_UNITS + 4) * pitch
+rc_pad, sense_pad = string(SENSE_UNITS, sense_x, body, "top")
+rc_low = rep_top.top + 1.0
+rc_high = rc_low + TRACK
+for pad in (rep_top, rc_pad):
+    tie(pad, rc_low, rc_high)
+rect(M2, rc_riser - 0.4, rc_low, rc_pad.right, rc_high)
+label(M1, "sense", sense_pad.center().x, sense_pad.center().y)
+label(M1, "ref", ref_pad.center().x, ref_pad.center().y)
+
+# rc riser goes on down to the sense string
+rect(M3, rc_riser - 0.4, rc_low, rc_riser + 0.4, band2["rc"][1])
+via_array(M2, rc_riser - 0.4, rc_low, rc_riser + 0.4, rc_high)
+
+# dummies shorted on Metal1 and tied to the substrate beside them
+for (bottom, top_pad), side in zip(dummies, (-1, 1)):
+    rect(M1, bottom.left, bottom.bottom, bottom.right, top_pad.top)
+    edge = bottom.left - 1.5 if side < 0 else bottom.right + 1.5
+    ptap(min(edge, edge + side * 1.5), bottom.bottom, max(edge, edge + side * 1.5), top_pad.top, upper=M1)
+    rect(M1, min(edge, bottom.left), bottom.bottom, max(edge, bottom.right), bottom.top)
+
+# supply decoupling: Cdd from vdd, damped by Rdd to vss
+cdd_side = microns(CDD[0])
+# beside the stage-2 centre-tap cap, which reaches down over the string band
+cdd_x = max(sense_x + SENSE_UNITS * pitch + 6.0, microns(CCT[0]) / 2 + 8.0) + cdd_side / 2
+vdd_middle = (vdd_low + vdd_high) / 2
+mim, plate = capacitor(CDD, cdd_x, vdd_middle)
+landing = plate.left - 4.4, vdd_middle - 1.2, plate.left - 0.8, vdd_middle + 1.2
+top_plate(mim, *landing)
+stack(landing[0], vdd_low, landing[2], vdd_high, M2, M5)
+rect(M2, vdd_a.left, vdd_low, landing[2], vdd_high)
+label(M2, "vdd", vdd_a.center().x, vdd_middle)
+
+rdd_top = plate.bottom - 2.0
+bottom, top_pad = resistor(RDD, cdd_x - microns(RDD[0]) / 2, rdd_top - microns(RDD[1]))
+rect(M5, plate.left, top_pad.bottom, plate.right, plate.bottom)
+stack(top_pad.left, top_pad.bottom, top_pad.right, top_pad.top, M1, M5)
+rail_low = vss_rail(bottom)
+
+# vss spines with substrate ties
+spine_bottom = min(rail_low, vdd_low - 2.0)
+for side in (-1, 1):
+    x1, x2 = side * SPINE_X - SPINE / 2, side * SPINE_X + SPINE / 2
+    rect(M4, x1, spine_bottom, x2, spine_top)
+    for number in range(int((spine_top - spine_bottom - 8.0) // 20.0) + 1):
+        y = spine_top - 6.0 - number * 20.0
+        ptap(x1 + 1.0, y, x2 - 1.0, y + 4.0)
+label(M4, "vss", -SPINE_X, ym1)
+
+layout.write(OUTPUT)
