@@ -38,38 +38,38 @@ XQ2b15 cn bn e2n vss npn13G2 Nx=1
 XQ2b16 cn bn e2n vss npn13G2 Nx=1
 
 * emitter degeneration, one unit a device, shorted differentially
-XRe2a1 e2p vss vss rppd w=2u l=1.58u  ; 240 ohm, 60 mV at 0.25 mA
-XRe2a2 e2p vss vss rppd w=2u l=1.58u
-XRe2a3 e2p vss vss rppd w=2u l=1.58u
-XRe2a4 e2p vss vss rppd w=2u l=1.58u
-XRe2a5 e2p vss vss rppd w=2u l=1.58u
-XRe2a6 e2p vss vss rppd w=2u l=1.58u
-XRe2a7 e2p vss vss rppd w=2u l=1.58u
-XRe2a8 e2p vss vss rppd w=2u l=1.58u
-XRe2a9 e2p vss vss rppd w=2u l=1.58u
-XRe2a10 e2p vss vss rppd w=2u l=1.58u
-XRe2a11 e2p vss vss rppd w=2u l=1.58u
-XRe2a12 e2p vss vss rppd w=2u l=1.58u
-XRe2a13 e2p vss vss rppd w=2u l=1.58u
-XRe2a14 e2p vss vss rppd w=2u l=1.58u
-XRe2a15 e2p vss vss rppd w=2u l=1.58u
-XRe2a16 e2p vss vss rppd w=2u l=1.58u
-XRe2b1 e2n vss vss rppd w=2u l=1.58u
-XRe2b2 e2n vss vss rppd w=2u l=1.58u
-XRe2b3 e2n vss vss rppd w=2u l=1.58u
-XRe2b4 e2n vss vss rppd w=2u l=1.58u
-XRe2b5 e2n vss vss rppd w=2u l=1.58u
-XRe2b6 e2n vss vss rppd w=2u l=1.58u
-XRe2b7 e2n vss vss rppd w=2u l=1.58u
-XRe2b8 e2n vss vss rppd w=2u l=1.58u
-XRe2b9 e2n vss vss rppd w=2u l=1.58u
-XRe2b10 e2n vss vss rppd w=2u l=1.58u
-XRe2b11 e2n vss vss rppd w=2u l=1.58u
-XRe2b12 e2n vss vss rppd w=2u l=1.58u
-XRe2b13 e2n vss vss rppd w=2u l=1.58u
-XRe2b14 e2n vss vss rppd w=2u l=1.58u
-XRe2b15 e2n vss vss rppd w=2u l=1.58u
-XRe2b16 e2n vss vss rppd w=2u l=1.58u
+XRe2a1 e2p vss vss rppd w=4u l=1.58u  ; 120 ohm, 30 mV at 0.25 mA, holds the average current less
+XRe2a2 e2p vss vss rppd w=4u l=1.58u
+XRe2a3 e2p vss vss rppd w=4u l=1.58u
+XRe2a4 e2p vss vss rppd w=4u l=1.58u
+XRe2a5 e2p vss vss rppd w=4u l=1.58u
+XRe2a6 e2p vss vss rppd w=4u l=1.58u
+XRe2a7 e2p vss vss rppd w=4u l=1.58u
+XRe2a8 e2p vss vss rppd w=4u l=1.58u
+XRe2a9 e2p vss vss rppd w=4u l=1.58u
+XRe2a10 e2p vss vss rppd w=4u l=1.58u
+XRe2a11 e2p vss vss rppd w=4u l=1.58u
+XRe2a12 e2p vss vss rppd w=4u l=1.58u
+XRe2a13 e2p vss vss rppd w=4u l=1.58u
+XRe2a14 e2p vss vss rppd w=4u l=1.58u
+XRe2a15 e2p vss vss rppd w=4u l=1.58u
+XRe2a16 e2p vss vss rppd w=4u l=1.58u
+XRe2b1 e2n vss vss rppd w=4u l=1.58u
+XRe2b2 e2n vss vss rppd w=4u l=1.58u
+XRe2b3 e2n vss vss rppd w=4u l=1.58u
+XRe2b4 e2n vss vss rppd w=4u l=1.58u
+XRe2b5 e2n vss vss rppd w=4u l=1.58u
+XRe2b6 e2n vss vss rppd w=4u l=1.58u
+XRe2b7 e2n vss vss rppd w=4u l=1.58u
+XRe2b8 e2n vss vss rppd w=4u l=1.58u
+XRe2b9 e2n vss vss rppd w=4u l=1.58u
+XRe2b10 e2n vss vss rppd w=4u l=1.58u
+XRe2b11 e2n vss vss rppd w=4u l=1.58u
+XRe2b12 e2n vss vss rppd w=4u l=1.58u
+XRe2b13 e2n vss vss rppd w=4u l=1.58u
+XRe2b14 e2n vss vss rppd w=4u l=1.58u
+XRe2b15 e2n vss vss rppd w=4u l=1.58u
+XRe2b16 e2n vss vss rppd w=4u l=1.58u
 XCe2 e2p e2n cap_cmim w=60u l=60u  ; 5.3 pF, 2.3 pF left K below 1 at neut 0.8
 
 * neutralization, emitter tied to base
@@ -80,13 +80,19 @@ XN2b2 cp bn bn vss npn13G2 Nx=7
 
 * desensitization
 XRd bp bn vss rppd w=4u l=1.27u  ; shunt sets the gain, not rb or Cpi
-XRc cp cn vss rppd w=4u l=2.81u  ; 200 ohm, sets the output match and flattens the passband
+* The output match comes mostly from collector-to-base feedback. A 200 ohm collector shunt
+* alone took half of the signal current and left OP1dB near -8 dBm.
+XRfp cp fp vss rppd w=2u l=4.2u  ; 500 ohm, output match
+XCfp fp bp cap_cmim w=20u l=20u  ; DC block, 0.6 pF
+XRfn cn fn vss rppd w=2u l=4.2u  ; 500 ohm, output match
+XCfn fn bn cap_cmim w=20u l=20u  ; DC block, 0.6 pF
+XRc cp cn vss rppd w=2u l=9.3u  ; 1 kohm, damps the output tank for the ripple
 
 * bias mirror
 XX21 x2 x2b x2e vss npn13G2 Nx=1  ; 2 emitters against 32 in the stage
 XX22 x2 x2b x2e vss npn13G2 Nx=1
-XRx21 x2e vss vss rppd w=2u l=1.58u  ; equal emitter drop
-XRx22 x2e vss vss rppd w=2u l=1.58u
+XRx21 x2e vss vss rppd w=4u l=1.58u  ; equal emitter drop
+XRx22 x2e vss vss rppd w=4u l=1.58u
 XRbx x2 x2b vss rppd w=1u l=5.88u  ; 16 ballasts, equal base drop
 XRbl x2 ct vss rppd w=1u l=5.88u m=16  ; ballast, 16 units in parallel
 
@@ -97,8 +103,8 @@ XRct ctd vss vss rppd w=20u l=0.88u  ; damps base common mode
 * replica, one eighth of a half
 XQ31 rc rb re vss npn13G2 Nx=1  ; one eighth of a half
 XQ32 rc rb re vss npn13G2 Nx=1
-XRe31 re vss vss rppd w=2u l=1.58u  ; equal emitter drop
-XRe32 re vss vss rppd w=2u l=1.58u
+XRe31 re vss vss rppd w=4u l=1.58u  ; equal emitter drop
+XRe32 re vss vss rppd w=4u l=1.58u
 XRrb x2 rb vss rppd w=1u l=5.88u  ; as XRbx, equal base drop
 
 * sense and reference resistors
