@@ -54,7 +54,7 @@ XRfp cp fp vss rppd w=2u l=3.2u  ; 450 ohm, input match and gain
 XCfp fp bp cap_cmim w=20u l=20u  ; DC block, 0.6 pF
 XRfn cn fn vss rppd w=2u l=3.2u  ; 450 ohm, input match and gain
 XCfn fn bn cap_cmim w=20u l=20u  ; DC block, 0.6 pF
-XRc cp cn vss rppd w=2u l=5.24u  ; 600 ohm load, gain tracks rppd, less current lost ahead of stage 2
+XRc cp cn vss rppd w=2u l=5.24u  ; 710 ohm load, gain tracks rppd, less current lost ahead of stage 2
 XCcb bp bn cap_cmim w=5.2u l=5.2u  ; tunes T1 for the input match
 
 * bias mirror

@@ -82,11 +82,11 @@ XN2b2 cp bn bn vss npn13G2 Nx=7
 XRd bp bn vss rppd w=4u l=1.27u  ; shunt sets the gain, not rb or Cpi
 * The output match comes mostly from collector-to-base feedback. A 200 ohm collector shunt
 * alone took half of the signal current and left OP1dB near -8 dBm.
-XRfp cp fp vss rppd w=2u l=4.2u  ; 500 ohm, output match
+XRfp cp fp vss rppd w=2u l=4.2u  ; 580 ohm, output match
 XCfp fp bp cap_cmim w=20u l=20u  ; DC block, 0.6 pF
-XRfn cn fn vss rppd w=2u l=4.2u  ; 500 ohm, output match
+XRfn cn fn vss rppd w=2u l=4.2u  ; 580 ohm, output match
 XCfn fn bn cap_cmim w=20u l=20u  ; DC block, 0.6 pF
-XRc cp cn vss rppd w=2u l=9.3u  ; 1 kohm, damps the output tank for the ripple
+XRc cp cn vss rppd w=2u l=9.3u  ; 1.24 kohm, damps the output tank for the ripple
 
 * bias mirror
 XX21 x2 x2b x2e vss npn13G2 Nx=1  ; 2 emitters against 32 in the stage

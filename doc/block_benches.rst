@@ -50,7 +50,8 @@ Review finding R1 asks that each stage move by no more than 0.6 dB over the five
      - 10.38
      - 14.45
 
-Stage 1 spreads by 0.53 dB and stage 2 by 0.28 dB. The replica-to-reference ratio is 0.997 at
+These are from the circuit before the stage-2 feedback and were not rerun. Stage 1 spreads by
+0.53 dB and stage 2 by 0.28 dB. The replica-to-reference ratio is 0.997 at
 every corner. These figures and those of the next section are from the retuned circuit with the
 extracted wiring in the decks (``stage_corners.sh``, five corners).
 
@@ -549,46 +550,77 @@ no longer have wire loads.
      - S22 worst (dB)
      - K min, neut 0.8 to 1.2
    * - tt
-     - 14.69
-     - 0.28
-     - 28.25
-     - -12.4
-     - -9.6
-     - 19.2
+     - 19.10
+     - 0.30
+     - 27.50
+     - -12.2
+     - -9.0
+     - 4.7
    * - slow_cold
-     - 14.50
-     - 0.44
-     - 27.25
-     - -10.5
-     - -10.9
-     - 18.8
-   * - slow_hot
-     - 14.23
-     - 0.64
+     - 18.70
+     - 0.61
      - 26.75
-     - -10.3
-     - -11.7
-     - 20.2
+     - -10.5
+     - -9.9
+     - 4.9
+   * - slow_hot
+     - 18.35
+     - 0.82
+     - 26.25
+     - -10.2
+     - -10.8
+     - 5.2
    * - fast_cold
-     - 14.69
-     - 0.68
-     - 29.75
-     - -13.2
-     - -8.2
-     - 19.0
+     - 19.39
+     - 0.45
+     - 29.00
+     - -15.2
+     - -7.9
+     - 4.4
    * - fast_hot
-     - 14.45
-     - 0.56
-     - 29.50
-     - -13.8
-     - -8.5
-     - 20.2
+     - 19.12
+     - 0.36
+     - 28.50
+     - -14.7
+     - -8.2
+     - 4.6
 
-S12 is -52.4 dB or better. At neut 0.8 and 1.2 the ripple reaches 0.81 dB. With the larger
-wiring of the core drawn with bypass units over the rows (b1 19.7, c1 19.4, b2 31, c2 30 fF and
-about 100 fF on stage-1 and 130 fF on stage-2 emitter nets, added as the difference to the deck's
-loads) the worst ripple is 0.89 dB (slow_hot), S22 at most -8.9 dB, S11 at most -9.6 dB and
-S21 14.14 to 14.77 dB.
+These figures are from the circuit with the stage-2 output match by collector-to-base feedback
+(design notes, Output 1 dB compression near -8 dBm). S12 is -41.6 dB or better and the gain
+hold against tt is 0.75 dB (slow_hot). At neut 0.8 and 1.2 the ripple reaches 1.19 dB
+(slow_hot, neut 0.8), S22 is at most -7.8 dB and S11 at most -10.0 dB. The core draws
+15.2 mW at tt. The larger wiring of the core drawn with bypass units over the rows and the
+emitter bypass loop below were not rerun on this circuit.
+
+Compression and gain under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/blocks/core_compression.sp`` (``tune.py --deck core_compression.sp``, tt, ideal loop)
+gives an output 1 dB compression point of -2.77 dBm at 28 GHz. ``gain_mismatch.sp`` through
+``tune.py`` (real DAC at the closest code, no mismatch) gives:
+
+.. list-table:: gain_mismatch.sp, nominal
+   :header-rows: 1
+
+   * - corner
+     - code
+     - S21 (dB)
+     - supply (mW)
+   * - tt
+     - 13
+     - 18.96
+     - 17.5
+   * - slow_hot
+     - 24
+     - 18.45
+     - 19.4
+   * - fast_cold
+     - 7
+     - 19.72
+     - 17.2
+
+``gain_mismatch.sh tt all`` (seeds 1 to 8, mismatch on every device) gives 18.40 to 19.63 dB at
+codes 12 to 14, with a sigma of 0.45 dB, so every seed is within 0.67 dB of the nominal 18.96 dB.
 
 Emitter bypass loop
 ~~~~~~~~~~~~~~~~~~~
@@ -638,8 +670,9 @@ Noise
 
 ``benches/blocks/core_noise.sp`` runs ``.noise`` at 28 GHz from a floating 100 ohm source with
 the ideal loop and the extracted wiring, and prints the noise figure and every device's output
-noise (``tune.py --deck core_noise.sp``). At tt the noise figure is 5.08 dB (5.10 dB on the larger
-wiring). The shares of the output noise power are:
+noise (``tune.py --deck core_noise.sp``). At tt the noise figure is 4.49 dB. The shares below
+are from the circuit before the stage-2 feedback (5.08 dB, 5.10 dB on the larger wiring) and were
+not rerun:
 
 .. list-table:: core_noise.sp, tt
    :header-rows: 1
@@ -668,7 +701,8 @@ wiring). The shares of the output noise power are:
 Whole circuit on the schematic
 ------------------------------
 
-The whole-circuit benches were run with ``signoff sim signoff/driver28.toml BENCH --corner
+This section is from the circuit before the stage-2 feedback and was not rerun. The whole-circuit
+benches were run with ``signoff sim signoff/driver28.toml BENCH --corner
 CORNER`` on the retuned schematic. The stage files no longer carry wire loads and the extracted
 core of this circuit is not in the configuration yet, so these runs have no wiring on the stage
 nets. Without it every tank sits higher, and the fast corners miss the passband and output-match

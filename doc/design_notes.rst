@@ -80,8 +80,9 @@ Passband, output match and noise
 
 The RF path is now tuned on the extracted wiring of the drawn core, carried as lumped
 capacitors in the block decks (b1 18.5, c1 17, b2 28.6 and c2 25 fF a side, 20 fF on each
-emitter net). Stage 2 is loaded by a 200 ohm rppd across its collectors (XRc), which sets the
-output match through T3 (500 and 400 pH, k = 0.8) and lowers the Q of the output tank. Stage 1
+emitter net). Stage 2 takes its output match through T3 (500 and 450 pH, k = 0.8) from
+580 ohm collector-to-base feedback on each side, and a 1.24 kohm rppd across its collectors (XRc)
+lowers the Q of the output tank. Stage 1
 takes its input resistance from 450 ohm collector-to-base rppd feedback on each side (XRfp,
 XRfn, with 0.6 pF cap_cmim DC blocks), which replaced the 160 ohm base shunt. T2 (450 and
 180 pH, k = 0.75) puts the stage-1 response near 29 GHz, above the stage-2 response, so the two
@@ -179,17 +180,97 @@ Gain at the crossings of the ranges
 Output 1 dB compression near -8 dBm
   The compression bench stopped at tt with "gain at the lowest powers spreads by 0.143 dB",
   because the gain is already 0.14 dB down at its first level of -30 dBm. From the bench's own
-  output waveform the output 1 dB point is about -8.2 dBm, against -3 dBm in the
+  output waveform the output 1 dB point was about -8.2 dBm, against -3 dBm in the
   specification's stretch row. The block deck benches/blocks/core_compression.sp (tt, ideal
-  loop, a tone stepped by 2 dB every 0.5 ns) gives -7.71 dBm, and -4.03 dBm for the degenerated
-  circuit before this retuning, while the whole-circuit bench gave +1.4 dBm before the emitter
-  resistors. Both stages compress together (stage 2 by 0.45 dB and stage 1 by 0.34 dB at
-  -9 dBm out). We read it as follows: the emitter resistors hold each device's DC current, so
-  the pseudo-differential stages no longer expand as the signal raises their current, and the
-  200 ohm output shunt takes half of the stage-2 signal current. A 300 ohm shunt gives
-  -6.29 dBm with Sdd22 at -7.0 dB, and 400 ohm gives -5.47 dBm with Sdd22 at -5.9 dB, which
-  fails the output match. We kept 200 ohm. Meeting -3 dBm would need more stage-2 current or
-  an output match that wastes less of it. This is still open.
+  loop, a tone stepped by 2 dB every 0.5 ns) gave -7.71 dBm, and -4.03 dBm for the degenerated
+  circuit before the retuning, while the whole-circuit bench gave +1.4 dBm before the emitter
+  resistors. A 300 ohm stage-2 collector shunt gave -6.29 dBm with Sdd22 at -7.0 dB, and 400 ohm
+  gave -5.47 dBm with Sdd22 at -5.9 dB.
+
+  The deck prints each stage's gain at every level, and both stages compress at a base swing of
+  only 20 to 25 mV a side. Each device's average current is held by its emitter resistor, so
+  its fundamental falls off like 2 I1(x) / (x I0(x)) instead of expanding with the average
+  current as it did with the emitters on vss. Halving the emitter resistors alone moved the
+  point by only 0.7 dB (stage 2, mirror and replica) and 1.1 dB (every stage, mirror and
+  replica device), so the larger loss was the gain after each compressing input. The 200 ohm
+  shunt took half of the stage-2 signal current, and stage 1 lost current to its own 150 ohm
+  collector shunt and to the stage-2 input.
+
+  The circuit now takes the output match from 580 ohm collector-to-base feedback on stage 2
+  (XRfp, XRfn with 0.6 pF DC blocks, as on stage 1), with a 1.24 kohm collector shunt (XRc)
+  kept only to damp the output tank. The stage-1 collector shunt is 710 ohm, the stage-2, mirror X2
+  and replica emitter resistors are 120 ohm (30 mV) and the T3 secondary is 450 pH. The core
+  devices that change are XRc and every XRe2, XRx21, XRx22, XRe31 and XRe32 in
+  output_stage (values), XRfp, XRfn, XCfp and XCfn in output_stage (new), and XRc in
+  input_stage (value). The stage currents are unchanged. All attempts were run with
+  core_compression.sp at tt and passband.sp through tune.py at tt, slow_hot and fast_cold
+  (worst over neut 0.8 to 1.2 unless marked), on the extracted wiring:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - change from the 200 ohm shunt circuit
+       - OP1dB (dBm)
+       - ripple, neut 1.0 (dB)
+       - Sdd22 (dB)
+       - S21 (dB)
+     * - emitter resistors 120 ohm in stage 2, mirror and replica
+       - -7.03
+       -
+       -
+       -
+     * - emitter resistors 120 ohm everywhere
+       - -6.62
+       -
+       -
+       -
+     * - as above, no stage-2 collector shunt (no output match)
+       - -1.38
+       -
+       -
+       -
+     * - stage-2 feedback 580, 840 and 1100 ohm instead of the shunt (tt only)
+       - -4.27, -3.69, -3.37
+       - 0.36, 0.37, 0.45
+       - -6.3, -4.7, -3.8
+       - 17.25, 18.10, 18.58
+     * - feedback 360 to 710 ohm, T3 400 to 550 pH by 350 to 450 pH, 48 points
+       - -4.98 to -3.68 where measured
+       - 0.69 or more where Sdd22 is below -6.5 dB
+       - -12.2 to -3.5
+       - 14.8 to 17.0
+     * - feedback 970 ohm with a 400 or 710 ohm shunt
+       - -6.29, -5.15
+       - 0.83, 0.84
+       - -8.0, -6.4
+       - 15.0, 16.0
+     * - feedback 580 ohm, stage-1 shunt 400 or 710 ohm
+       - -2.84, -2.53
+       - 0.99, 0.98
+       - -6.2, -6.6
+       - 18.5, 19.2
+     * - feedback 580 ohm, stage-1 shunt 710 ohm, 1.24 kohm shunt, T3 secondary 450 pH
+       - -3.68
+       - 0.83
+       - -7.8
+       - 18.35
+     * - as above, emitter resistors 120 ohm in stage 2, mirror and replica (kept)
+       - -2.77
+       - 0.82
+       - -7.8
+       - 18.35
+     * - as above, emitter resistors 120 ohm everywhere
+       - -2.47
+       - 0.81
+       - -7.8
+       - 18.37
+
+  Grids over T2 (400 to 500 pH by 150 to 220 pH) and over k3 (0.8 to 0.9) with the bare
+  feedback found no point with the ripple below 0.85 dB and Sdd22 below -6.5 dB together, which
+  is why the 1.24 kohm shunt stays. The kept circuit gives -2.77 dBm at tt. Its passband figures
+  over the five corners are in the block bench document (Passband on the extracted wiring).
+  Note that at neut 0.8 the ripple reaches 1.19 dB at slow_hot (0.81 dB before), and K falls
+  from 18.8 to 4.4 because the feedback loads the stage-2 input.
 
 Noise deck could not read the temperature
   The variable `temper` is not available to a `.control` script, so the first noise deck could
