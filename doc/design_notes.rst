@@ -360,8 +360,8 @@ Metal1, and their emitters on Metal2, to Metal3 risers beside the array, which l
 tracks of the band below (x1e, x2e and re join there, because the two devices of each pair
 sit at opposite corners of the stage).
 
-Every stage, mirror and replica device has its own emitter rppd (w=2u l=1.58u), placed in a
-row just outside the collector track of its device row, 1.6 um outwards of the device centre
+Every stage, mirror and replica device has its own emitter rppd (w=2u l=1.58u in stage 1 and
+the X1 mirror, w=4u l=1.58u in stage 2, the X2 mirror and the replica), placed in a row just outside the collector track of its device row, 1.6 um outwards of the device centre
 so that its Metal3 riser clears the collector column. The active emitters of each half-row
 are strapped on Metal3 and Metal4 over the devices, and each strap is one piece of e1p, e1n,
 e2p or e2n. The straps stop short of the neutralization devices, whose emitters carry the
@@ -428,13 +428,23 @@ centre, because the left end holds the stage-1 mirror device X1, so the n side k
 lengths although its last device stops 6.7 um sooner. The stubs of a mirror device run under Cf
 on Metal1 and Metal2 (X1 of the upper row on the left, of the lower row on the right).
 
+Stage 2 takes the same feedback drawing (Rf of 2u by 4.2u, Cf of 20u by 20u), p on the left
+and n as its mirror image on the right. Its upper row ends in X2 on the left and the replica
+on the right, whose Metal3 risers fill the 12 um beside the array, so Rf starts 2.5 um beyond
+the last riser instead of beside the row. The collector and base tracks of stage 2 cross the
+risers on Metal2 and grow by 26 and 32 um a side. The vss spines moved out by 30 um a
+side to make room for Cf, so the core is now 266.4 um wide and 266.6 um high (71030 um2).
+Both DC blocks of each stage follow the schematic's terminal order (``XCfp fp bp``), so the
+base node carries the bottom plate and its substrate capacitance.
+
 Below the lower resistor row of each stage, the band holds the mirror tracks (xe, re, xb, rb,
 rc, x), the ballast units (one drawn unit for each of the ``m=8`` and ``m=16`` copies, half on
 each side), the mirror and replica base resistors, and the centre-tap RC with its vss rail. The
 bottom band holds Rrep among the five Rref units in one row with a shorted dummy at each end,
 the four sense units, and Cdd with Rdd, which sits to the right of the stage-2 centre-tap cap.
 Device counts and sizes are named constants at the top of the script (for example ``Q2_HALF``,
-``N2_NX``, ``BALLAST2``, ``EMITTER``, ``CE1``, ``CE2``, ``RF1``, ``CF1``, ``RC2``, ``SLOT``,
+``N2_NX``, ``BALLAST2``, ``EMITTER1``, ``EMITTER2``, ``CE1``, ``CE2``, ``RF1``, ``CF1``, ``RF2``,
+``CF2``, ``RC1``, ``RC2``, ``SLOT``,
 ``CONTACT``), so a change of the stages is a change of those lines. The bypass units take their
 size from ``CE1`` and ``CE2``, and stage 2 is placed from the height of its units, so a larger
 bypass cap moves the lower part of the core down. A bypass split into several schematic caps
@@ -512,12 +522,13 @@ Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``layout/core_gain.sp`` puts the core between its three transformers (the values of the top
-level, T2 at 450 pH, 180 pH and k 0.75, T3 at 500 pH, 400 pH and k 0.8) and holds the replica
+level, T2 at 450 pH, 180 pH and k 0.75, T3 at 500 pH, 450 pH and k 0.8) and holds the replica
 at five times iref with an ideal loop, as the calibration does to within one LSB. The
 extracted figures come from ``signoff run signoff/driver28_core.toml``, the schematic figures
 from ``signoff sim signoff/driver28_core.toml core --schematic`` at each corner (no wire loads
-in the schematic). Both are of the retuned stages, with the feedback of stage 1 and Rc in
-stage 2 drawn. S21 is in dB at 28 GHz.
+in the schematic). Both are of the circuit with collector-to-base feedback in both stages,
+the 712 ohm and 1.24 kohm collector shunts and the 120 ohm stage-2 emitter resistors, all
+drawn. S21 is in dB at 28 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -527,40 +538,40 @@ stage 2 drawn. S21 is in dB at 28 GHz.
      - S21 schematic
      - difference
    * - tt
-     - 14.43
-     - 14.20
-     - +0.23
+     - 18.83
+     - 18.70
+     - +0.12
    * - slow_cold
-     - 14.09
-     - 14.20
-     - -0.11
+     - 18.29
+     - 18.48
+     - -0.19
    * - slow_hot
-     - 13.77
-     - 14.04
-     - -0.26
+     - 17.90
+     - 18.22
+     - -0.32
    * - fast_cold
-     - 14.61
-     - 13.96
-     - +0.65
+     - 19.30
+     - 18.77
+     - +0.53
    * - fast_hot
-     - 14.34
-     - 13.78
-     - +0.55
+     - 18.99
+     - 18.55
+     - +0.45
 
-The row of the core (at least 11 dB) is met at every corner, with 2.77 dB to spare at
+The row of the core (at least 11 dB) is met at every corner, with 6.90 dB to spare at
 slow_hot. The run passed whole (DRC, LVS, pex, the S21 row at the five corners and the planted
-fault). The extracted S21 spans 0.84 dB over the corners (13.77 to 14.61 dB) and the schematic
-0.42 dB (13.78 to 14.20 dB). Stage 1 gives 1.36 to 1.87 dB and stage 2 10.23 to 10.70 dB of it
-(``stage1_db`` and ``stage2_db`` in the deck's output), against 0.75 to 1.49 dB and 9.87 to
-9.97 dB on the schematic. The figures before the retune (17.25 to 18.66 dB extracted) are not
-comparable, because the stages, the transformers and the deck all changed. No run has any loop
-inductance in it (see the estimate above).
+fault). The extracted S21 spans 1.40 dB over the corners (17.90 to 19.30 dB) and the schematic
+0.55 dB (18.22 to 18.77 dB). Stage 1 gives 3.43 to 3.87 dB and stage 2 12.94 to 13.86 dB of it
+(``stage1_db`` and ``stage2_db`` in the deck's output), against 3.41 to 3.76 dB and 12.29 to
+12.51 dB on the schematic. The wiring adds most of its gain to stage 2 at the fast corners,
+which is where the extracted spread comes from. No run has any loop inductance in it (see the
+estimate above).
 
 The wiring capacitance of the RF nets in the extracted netlist of the same run
 (``build/signoff/driver28_core/netlists/driver28_core.spice``) is listed below. Its pex
-figure driver28_core.wiring_fF is 1049 fF for the whole core (1014 fF before the retune, 877 fF
-with the bus drawing and 499 fF before the emitter resistors and bypass caps were drawn). The
-last column lists the coupling to the emitter node of the other half.
+figure driver28_core.wiring_fF is 1123 fF for the whole core (1049 fF with the feedback of
+stage 1 only). The feedback nodes are xstage1_fp and so on in the netlist. The last column
+lists the coupling of each base and collector to the feedback node of its own half.
 
 .. list-table::
    :header-rows: 1
@@ -571,70 +582,96 @@ last column lists the coupling to the emitter node of the other half.
      - to its partner (fF)
      - to the emitter of its half (fF)
      - to the other emitter (fF)
+     - to its feedback node (fF)
    * - b1p
      - 29.8
      - 15.5
      - 4.1
      - 2.8
      - 1.6
+     - 1.4
    * - b1n
      - 29.7
      - 15.3
      - 4.1
      - 4.1
      - 0.3
+     - 1.5
    * - c1p
-     - 20.8
-     - 10.2
-     - 1.3
+     - 20.2
+     - 9.8
+     - 1.2
      - 3.6
      - 1.7
+     - 0.1
    * - c1n
-     - 20.0
-     - 10.3
-     - 1.3
+     - 19.4
+     - 9.9
+     - 1.2
      - 5.2
      - 0.1
-   * - b2p
-     - 31.0
-     - 12.5
-     - 5.8
-     - 5.4
-     - 2.6
-   * - b2n
-     - 31.0
-     - 12.7
-     - 5.8
-     - 7.5
-     - 0.4
-   * - c2p
-     - 32.2
-     - 15.8
-     - 1.7
-     - 7.0
-     - 2.8
-   * - c2n
-     - 31.9
-     - 16.1
-     - 1.7
-     - 9.6
      - 0.1
-   * - fp
+   * - fp (stage 1)
      - 5.7
      - 3.8
      - 0.0
      - 0.1
      - 0.0
-   * - fn
+     -
+   * - fn (stage 1)
      - 5.7
      - 3.9
      - 0.0
      - 0.0
      - 0.1
+     -
+   * - b2p
+     - 42.7
+     - 21.4
+     - 5.9
+     - 5.4
+     - 2.8
+     - 1.5
+   * - b2n
+     - 42.8
+     - 21.5
+     - 5.9
+     - 7.8
+     - 0.4
+     - 1.5
+   * - c2p
+     - 34.4
+     - 16.3
+     - 1.6
+     - 8.0
+     - 2.8
+     - 0.0
+   * - c2n
+     - 34.0
+     - 16.6
+     - 1.6
+     - 10.7
+     - 0.1
+     - 0.0
+   * - fp (stage 2)
+     - 5.7
+     - 4.0
+     - 0.0
+     - 0.0
+     - 0.0
+     -
+   * - fn (stage 2)
+     - 5.7
+     - 4.0
+     - 0.0
+     - 0.0
+     - 0.0
+     -
    * - e1p
      - 74.5
      - 25.8
      - 40.2
+     -
      -
      -
    * - e1n
@@ -643,70 +680,43 @@ last column lists the coupling to the emitter node of the other half.
      - 40.2
      -
      -
+     -
    * - e2p
-     - 129.9
-     - 42.4
-     - 71.3
+     - 140.8
+     - 48.5
+     - 73.1
+     -
      -
      -
    * - e2n
-     - 213.1
-     - 110.3
-     - 71.3
+     - 227.2
+     - 118.0
+     - 73.1
      -
      -
+     -
 
-The p and n totals agree to within 0.8 fF (c1p against c1n) and to within 0.3 fF on the other
-nets. The p nets couple to both emitter nodes and the n nets almost only to their own, because
-the bottom plate (n) spans both halves of a stage and shields the top plate (p) from the tracks
-below. The sum of the two emitter columns is the same on both sides to within 0.1 fF. The
-emitter nodes are not symmetric to vss (n is 42 to 68 fF higher), because the bottom
-plate lies over the vss rails of the resistor rows. Against 3.7 pF (Ce1) and 5.3 pF (Ce2) that
-difference is about 1%. The partner column of the emitter nodes is wiring alone (the slot, the
-joins and the landings), the bypass units are not included.
+Stage 1 is unchanged from the previous drawing apart from c1p and c1n, which lost 0.6 fF
+with the shorter Rc. The p and n totals agree to within 0.8 fF on every net. The p nets couple
+to both emitter nodes and the n nets almost only to their own, because the bottom plate (n)
+spans both halves of a stage and shields the top plate (p) from the tracks below. The
+emitter nodes are not symmetric to vss (n is 41 to 70 fF higher), because the bottom plate
+lies over the vss rails of the resistor rows. Against 3.7 pF (Ce1) and 5.3 pF (Ce2) that
+difference is about 1%. The partner column of the emitter nodes is wiring alone (the slot,
+the joins and the landings), the bypass units are not included. e2p and e2n gained 11 and
+14 fF with the wider emitter units.
 
-Against the drawing before the retune, b1p and b1n gained 10 fF, 7.5 fF of it to vss. Most of
-that is the bottom plate of Cf (a 21.2 um square of Metal5 over the substrate), because the
-schematic puts the base on the bottom plate (``XCfp fp bp``, and cap_cmim takes the top plate
-first). With the two terminals of XCfp and XCfn swapped in the stage-1 schematic, that load
-would sit on fp and fn behind the 450 ohm of Rf. This is a circuit change and has not been
-made. fp and fn also couple 1.4 fF to their own base, in parallel with the 0.6 pF of Cf. The
-collector nets of stage 1 gained about 1 fF (the track out to Rf, less the lower tracks that
-no longer reach the centre), and those of stage 2 gained 2.2 fF for Rc and the upper tracks
-that now reach the centre. The target of 15 fF for these nets is not met (by 5 to 15 fF in
-stage 1 and 16 to 17 fF in stage 2).
+b2p and b2n gained 11.7 fF (8.9 fF of it to vss). Most of that is the bottom plate of Cf, a
+21.2 um square of Metal5 over the substrate, as in stage 1, and the rest is the longer base
+track out past the risers. Each base also couples 1.5 fF to its own feedback node, in
+parallel with the 0.6 pF of Cf. With the two terminals of XCfp and XCfn swapped in both stage
+schematics (``XCfp bp fp``), the plate load would sit on fp and fn behind Rf instead of on
+the base. This is a circuit change and has not been made. c2p and c2n gained 2.1 to 2.2 fF for the
+tracks out to Rf. The target of 15 fF for these nets is not met (by 4 to 15 fF in stage 1
+and 19 to 28 fF in stage 2).
 
-The whole circuit was run once on the extracted core of the bus drawing, with the rf bench at
-tt (``signoff sim signoff/driver28.toml rf --corner tt --at neut=1.0``). It has not been rerun
-with the units over the rows or with the retuned stages, so the table below belongs to the
-circuit before the retune. Other corners and neut 0.8 and 1.2 were not run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - value
-     - row of the specification
-   * - s21_db
-     - 18.66 dB
-     - met (at least 11)
-   * - s21_ripple_db
-     - 1.23 dB
-     - missed (at most 1)
-   * - s11_db
-     - -15.3 dB
-     - met (at most -6)
-   * - s22_band_db
-     - -2.06 dB
-     - missed (at most -6)
-   * - k_min
-     - 61.5
-     - met (at least 1)
-
-S12 was -65.7 dB, common-mode K at least 5.87 and the calibration code 14. The ripple is the
-open passband item of the stages (1.22 dB at best on the block bench). The output match over
-26 to 30 GHz has not been traced yet. It comes from the stage-2 collector network with
-T3, which this layout does not change apart from its wiring load.
+The whole circuit has not been run on this drawing. The rf figures recorded before (on the
+bus drawing) belong to a circuit two retunes back and were dropped.
 
 Failures met
 ~~~~~~~~~~~~
@@ -785,6 +795,24 @@ Core bench on the transformers before the retune
   and k 0.7 after the top level had moved to the retuned values, so the S21 row would have
   judged the core in a network that no longer exists. The deck now takes the values of the top
   level. No run was made with the old values.
+
+Failures met drawing the stage-2 feedback
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Core bench on the old T3
+  ``layout/core_gain.sp`` still held T3 at 500 pH, 400 pH and k 0.8 after the top level had
+  moved to 450 pH for the stage-2 feedback. The deck now takes 450 pH. No run was made with
+  the old value.
+
+Stage-2 feedback in the riser field
+  With Rf placed 2.5 um beyond the row as in stage 1, Cf of stage 2 covered the risers of X2
+  and the replica, and the script stopped on its reach check. Rf now starts beyond the last
+  riser and the spines moved out to make room.
+
+Emitter size shadowed in the script
+  The first run of the script stopped with a TypeError, because the new emitter size argument
+  of ``draw_stage`` had the name of the emitter pin in its device loop. The argument was
+  renamed ``emitter_size``.
 
 Planted fault
 ~~~~~~~~~~~~~

@@ -10,7 +10,7 @@ Q1_HALF = 8               # Nx=1 devices a half
 N1_NX = (3, 3)            # neutralization devices a side
 MIRROR1 = 2
 BALLAST1 = 8
-RC1 = ("4u", "2.04u")
+RC1 = ("2u", "5.24u")
 RF1 = ("2u", "3.2u")      # collector-to-base feedback of each half
 CF1 = ("20u", "20u")      # its DC block
 CCB1 = ("5.2u", "5.2u")
@@ -23,12 +23,15 @@ MIRROR2 = 2
 REPLICA = 2
 BALLAST2 = 16
 RD2 = ("4u", "1.27u")
-RC2 = ("4u", "2.81u")
+RC2 = ("2u", "9.3u")
+RF2 = ("2u", "4.2u")
+CF2 = ("20u", "20u")
+EMITTER2 = ("4u", "1.58u")  # stage 2, X2 mirror and replica
 CE2 = ("60u", "60u")
 
 # both stages
 BALLAST = ("1u", "5.88u")  # also Rbx and Rrb
-EMITTER = ("2u", "1.58u")  # every stage, mirror and replica device
+EMITTER1 = ("2u", "1.58u")  # stage 1 and X1 mirror
 CCT = ("31.6u", "31.6u")
 RCT = ("20u", "0.88u")
 
@@ -193,7 +196,7 @@ def riser_pad(x, y):
     stack(x - 0.4, y - 0.4, x + 0.4, y + 0.4, M1, M3)
 
 
-def draw_stage(ym, half, neut, aux, bypass, centre_reach=0.0):
+def draw_stage(ym, half, neut, aux, bypass, emitter_size, centre_reach=0.0):
     """Draws both rows of a stage about the base-track centre line ym; returns its geometry."""
     y_rows = {"upper": ym + ROW_OFFSET, "lower": ym - ROW_OFFSET}
     base_tracks = {"upper": (ym + BASE_TRACK, ym + BASE_TRACK + TRACK),
@@ -285,7 +288,7 @@ def draw_stage(ym, half, neut, aux, bypass, centre_reach=0.0):
             geometry["straps"][(row_name, side)] = (left, right)
 
         # emitter resistors in a row outside the collector track, vss rail beyond them
-        outer_pads = [emitter_resistor(x, y, s) for x in units]
+        outer_pads = [emitter_resistor(emitter_size, x, y, s) for x in units]
         low = min(pad.bottom for pad in outer_pads) - (0 if upper else 1.0)
         high = max(pad.top for pad in outer_pads) + (1.0 if upper else 0)
         rect(M4, -SPINE_X, low, SPINE_X, high)
@@ -365,7 +368,7 @@ def bypass_frame(neut, half, aux, bypass):
 def height_above(neut, half, aux, bypass):
     """Extent of a stage above its base-track centre line."""
     short = bypass_frame(neut, half, aux, bypass)[2]
-    rail = ROW_OFFSET + EMITTER_ROW + microns(EMITTER[1]) + RESISTOR_HEAD + 1.0
+    rail = ROW_OFFSET + EMITTER_ROW + microns(EMITTER2[1]) + RESISTOR_HEAD + 1.0
     return max(rail, ROW_OFFSET + SLOT + short + 0.6)
 
 
@@ -430,11 +433,11 @@ def bypass_units(geometry, ym, neut, half, aux, bypass):
     return plate_top, 2 * ym - plate_top
 
 
-def emitter_resistor(x, y, s):
+def emitter_resistor(size, x, y, s):
     """One emitter unit centred at x beside the row at y (s = 1 above it); returns its vss pad."""
-    width, length = microns(EMITTER[0]), microns(EMITTER[1])
+    width, length = microns(size[0]), microns(size[1])
     body = y + EMITTER_ROW if s > 0 else y - EMITTER_ROW - length
-    bottom, top_pad = resistor(EMITTER, x - width / 2, body)
+    bottom, top_pad = resistor(size, x - width / 2, body)
     inner, outer = (bottom, top_pad) if s > 0 else (top_pad, bottom)
     stack(inner.left, inner.bottom, inner.right, inner.top, M1, M3)
     rect(M3, x - 0.4, min(y, inner.center().y), x + 0.4, max(y, inner.center().y))
@@ -458,20 +461,20 @@ def collector_shunt(geometry, size):
         tie(pad, low, high)
 
 
-def feedback(geometry, resistor_size, cap_size):
+def feedback(geometry, resistor_size, cap_size, start, limit):
     """Collector-to-base feedback of each half beside the ends of the upper row.
 
     The upper row ends in the p collector and base tracks on the left and the n tracks on the
-    right. Each resistor lies along its collector track and feeds the top plate of its DC
-    block, and the bottom plate comes back to the base track. The n side mirrors the p side."""
+    right. Each resistor lies along its collector track, start from the centre, and feeds the
+    top plate of its DC block, and the bottom plate comes back to the base track. The n side
+    mirrors the p side, and neither plate may reach limit."""
     ym = sum(geometry["rows"].values()) / 2
-    edge = max(-geometry["left"], geometry["right"])
     length = microns(resistor_size[1])
     cap_width = microns(cap_size[0])
     for side, base_net in ((-1, "bp"), (1, "bn")):
         net, left, right, c_low, c_high = geometry["collector"][("upper", side)]
         b_left, b_right, b_low, b_high = geometry["base_reach"][(side, base_net)]
-        body_x = -edge - FEEDBACK_CLEAR - length if side < 0 else edge + FEEDBACK_CLEAR
+        body_x = -start - length if side < 0 else start
         pads = resistor(resistor_size, body_x, c_low - 0.5, 90)
         inner, outer = (pads[1], pads[0]) if side < 0 else (pads[0], pads[1])
 
@@ -489,7 +492,7 @@ def feedback(geometry, resistor_size, cap_size):
         landing = (min(near, far), outer.bottom, max(near, far), outer.top)
         plate_edge = far + side * 0.8
         mim, plate = capacitor(cap_size, plate_edge + side * (0.6 + cap_width / 2), ym)
-        assert max(-plate.left, plate.right) < ARRAY_REACH + RISER_START - 1.0, "feedback cap reaches the risers"
+        assert max(-plate.left, plate.right) < limit, "feedback cap out of its room"
         top_plate(mim, *landing)
 
         # The kit's cap_cmim takes the top plate first, so the base gets the bottom plate and
@@ -664,15 +667,21 @@ STAGE1_AUX = {"upper": (["x"] * (MIRROR1 // 2), []), "lower": ([], ["x"] * (MIRR
 STAGE2_AUX = {"upper": (["x"] * (MIRROR2 // 2), ["r"] * (REPLICA // 2)),
               "lower": (["r"] * (REPLICA // 2), ["x"] * (MIRROR2 // 2))}
 ARRAY_REACH = max(half_width(Q1_HALF // 2, N1_NX, MIRROR1 // 2), half_width(Q2_HALF // 2, N2_NX, MIRROR2 // 2))
-SPINE_X = ARRAY_REACH + RISER_START + RISERS * RISER_PITCH + 2.0 + SPINE / 2
+RISER_REACH = ARRAY_REACH + RISER_START + (RISERS - 1) * RISER_PITCH + 0.4
+
+# Stage 2 ends in its mirror and replica devices, so its feedback goes beyond their risers and
+# the spines move out to make room for it.
+FEEDBACK2_START = RISER_REACH + FEEDBACK_CLEAR
+FEEDBACK2_REACH = FEEDBACK2_START + microns(RF2[1]) + microns(CF2[0]) + 4.0
+SPINE_X = max(RISER_REACH + 1.6, FEEDBACK2_REACH + 1.0) + 2.0 + SPINE / 2
 
 # stage 1
 ym1 = 0.0
 rc1_reach = microns(RC1[1]) / 2 - 0.2
-stage1 = draw_stage(ym1, Q1_HALF // 2, N1_NX, STAGE1_AUX, CE1, rc1_reach)
+stage1 = draw_stage(ym1, Q1_HALF // 2, N1_NX, STAGE1_AUX, CE1, EMITTER1, rc1_reach)
 stage_ports(stage1, {"bp": "b1p", "bn": "b1n", "cp": "c1p", "cn": "c1n"})
 collector_shunt(stage1, RC1)
-feedback(stage1, RF1, CF1)
+feedback(stage1, RF1, CF1, max(-stage1["left"], stage1["right"]) + FEEDBACK_CLEAR, ARRAY_REACH + RISER_START - 1.0)
 spine_top = stage1["top"] + 3.0
 
 # base capacitor over the crossing, top plate to bp on the left, bottom plate to bn on the right
@@ -690,11 +699,12 @@ label(M2, "x1", -ARRAY_REACH, sum(band1["x"]) / 2)
 # stage 2
 ym2 = rail1 - 4.0 - height_above(N2_NX, Q2_HALF // 2, MIRROR2 // 2, CE2)
 rc2_reach = microns(RC2[1]) / 2 - 0.2
-stage2 = draw_stage(ym2, Q2_HALF // 2, N2_NX, STAGE2_AUX, CE2, rc2_reach)
+stage2 = draw_stage(ym2, Q2_HALF // 2, N2_NX, STAGE2_AUX, CE2, EMITTER2, rc2_reach)
 assert stage2["top"] < rail1, "Ce2 reaches into the stage-1 band"
 stage_ports(stage2, {"bp": "b2p", "bn": "b2n", "cp": "c2p", "cn": "c2n"})
 base_shunt(stage2, RD2)
 collector_shunt(stage2, RC2)
+feedback(stage2, RF2, CF2, FEEDBACK2_START, FEEDBACK2_REACH)
 
 band2_top = stage2["bottom"] - 3.0
 band2, rail2 = bias_band(stage2, band2_top, BALLAST2, ["xe", "re", "xb", "rb", "rc", "x"], [("xb", -1), ("rb", 1)], "ct2")
