@@ -104,3 +104,98 @@ fix went into the plan or the circuit. No limit of the specification was eased.
        at neut 0.8, 1.0 and 1.2 and every corner. A growing mode gives a late-to-early
        ratio above 1.
      - Own row stability_cm_inner.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit met every binding row on the schematic at the five corners. A review of
+its netlists, its CI waveforms and a few runs outside CI then found V1 to V6 below. The fixes
+changed how the stages are desensitized, so the change (emitter degeneration with a differential
+bypass) went to one more reviewer before it landed, with the specification and the sizes. That
+reviewer worked headroom at slow_cold and at the crossings, stability at neut 0.8 and 1.2, and
+the loop's balance point through the new circuit by simulation on copies, and found W1 to W3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - V1
+     - serious
+     - Gain under mismatch. The function bench gave 15.07 to 18.32 dB over 8 seeds at tt,
+       against 0.58 dB over the corners. Mismatch on one group at a time
+       (``gain_mismatch.sh``) put 1.20 dB of sigma on the two-instance replica and 0.79 dB on
+       the mirror references, because each stage's current followed their area factors.
+     - Every stage device, mirror reference device and replica device has its own 240 ohm
+       rppd emitter resistor (60 mV), so the currents follow resistor ratios and an area error
+       is divided by about 3.3. The emitters of each half are bypassed differentially at
+       28 GHz. The sigma at tt fell to 0.60 dB on the block bench. What is left is mostly the
+       DAC step, because both stages still have a gain proportional to gm.
+     - Own row gain_mismatch: the function bench's gain over 8 seeds at tt, slow_hot and
+       fast_cold, each within 1.5 dB of the nominal typical gain.
+   * - V2
+     - serious
+     - Passband off centre. Sdd21 peaked at 30 to 34.5 GHz and rose 1.2 to 3.2 dB from 26 to
+       30 GHz, so 28 GHz sat on the slope.
+     - T2 and T3 are stagger-tuned, stage 1 above stage 2, on the extracted wiring of the
+       drawn core, and a 200 ohm collector shunt lowers the Q of the output tank.
+     - Own row passband_ripple (at most 1 dB from 26 to 30 GHz at every corner), rf bench on
+       the extracted core.
+   * - V3
+     - moderate
+     - Output match. Sdd22 at 28 GHz was -1.0 to -3.3 dB.
+     - The 200 ohm stage-2 collector shunt gives the output port a resistive part, with T3 at
+       500 and 400 pH (k = 0.8).
+     - Own row output_match (worst Sdd22 from 26 to 30 GHz at most -6 dB at every corner, the
+       figure of the plan's own-row table), rf bench on the extracted core.
+   * - V4
+     - moderate
+     - Noise figure 7.88 dB against the 6 dB stretch limit. The stage-1 base shunt gave about a
+       fifth of the output noise.
+     - Stage 1 takes its input resistance from 450 ohm collector-to-base rppd feedback in place
+       of the 160 ohm base shunt. The three attempts are in the design notes.
+     - Stretch row noise_figure.
+   * - V5
+     - moderate
+     - Run time. A clean-clone CI took 746 s before the extracted core, two more mismatch
+       corners and the planted faults were added.
+     - The planted faults are aimed at short benches (the comparator row, LVS of the core).
+       The function and rf transients are shared by every row that reads them.
+     - The CI time printed by ``.ci/run``, recorded in the README.
+   * - V6
+     - minor
+     - The comparator's offset over 8 seeds had a mean of 0.93 mV, and its block benches fed
+       it through one 2 kohm rppd a side.
+     - Both comparator benches now hold the whole top, so the StrongARM sees the core's own
+       strings. Over 32 seeds the mean is -0.28 mV with a standard error of 0.22 mV, so the
+       offset is not systematic and the StrongARM was left as it is.
+     - ``make comparator-offset``, and own row comparator_decisions at every corner.
+   * - W1
+     - serious
+     - The bypass works only while its loop has little inductance, which capacitance-only
+       extraction cannot show. With the first tuning, 5 pH in each plate lead cost 0.65 dB at
+       tt and 40 pH put slow_hot below 11 dB. A cap at the end of a bus would have tens of pH.
+     - The bypass is drawn as cap_cmim units over the device rows, contacted at every device,
+       and a hand estimate gives 0.35 to 0.7 pH a plate lead. The retuned circuit keeps S21
+       above 13 dB with 10 pH a lead on the block decks.
+     - ``make passband`` with 5 and 10 pH a lead, and the layout estimate in the design notes.
+       The rf bench on the extracted core has no inductance in it.
+   * - W2
+     - serious
+     - With the extracted wiring (17 to 29 fF a node against 3 fF) every passband peak moved
+       down, the corner hold grew to 1.36 dB and mismatch seeds fell 1.7 dB from the nominal
+       typical gain.
+     - The passband was retuned on the extracted wiring (V2).
+     - Own rows gain_mismatch and passband_ripple, and the gain_hold goal.
+   * - W3
+     - moderate
+     - At the crossings of transistors against passives the calibrated gain moves by more than
+       1.5 dB from tt, because stage 1 follows its rppd parts while fT follows the npn corner.
+       It was so before the change too.
+     - Not fixed. Stage-1 RF degeneration, tried as the one change, made it worse. The case is
+       listed as open.
+     - ``make crossings`` (doc/crossings.rst).

@@ -2,7 +2,7 @@
 
 * transformers as in the top level
 .param lp1=500p ls1=480p k1=0.8
-.param lp2=450p ls2=180p k2=0.75
+.param lp2=500p ls2=105p k2=0.75
 .param lp3=500p ls3=450p k3=0.8
 
 * supply through the bond wire
