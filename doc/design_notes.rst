@@ -84,11 +84,12 @@ emitter net). Stage 2 takes its output match through T3 (500 and 450 pH, k = 0.8
 580 ohm collector-to-base feedback on each side, and a 1.24 kohm rppd across its collectors (XRc)
 lowers the Q of the output tank. Stage 1
 takes its input resistance from 450 ohm collector-to-base rppd feedback on each side (XRfp,
-XRfn, with 0.6 pF cap_cmim DC blocks), which replaced the 160 ohm base shunt. T2 (450 and
-180 pH, k = 0.75) puts the stage-1 response near 29 GHz, above the stage-2 response, so the two
+XRfn, with 0.6 pF cap_cmim DC blocks), which replaced the 160 ohm base shunt. T2 (500 and
+105 pH, k = 0.75) puts the stage-1 response above the stage-2 response, so the two
 stagger-tuned stages give a flat top that still covers 26 to 30 GHz when the npn corner moves
-the peak between 26.5 and 29.75 GHz. The figures are in the block bench document (Passband on
-the extracted wiring).
+the peaks. The block-deck figures are in the block bench document (Passband on the extracted
+wiring). T2 was set last on the extracted core itself (see the note below), so the block decks
+carry its final value while their recorded figures come from the earlier 450 and 180 pH.
 
 Ripple of 1.36 dB and output match of -1.9 dB on the extracted wiring
   With the extracted capacitances in place, every tank moved down and Sdd21 at neut 1.0 had
@@ -176,6 +177,20 @@ Gain at the crossings of the ranges
   shunt with the feedback in place left stage 1 alone at -1.34 and +1.10 dB, so its error
   follows the device corner at fixed gm and the feedback resistor, not the shunt. The
   crossings stay a listed miss.
+
+Ripple of 1.41 dB at slow_hot on the extracted core
+  The drawn feedback caps put their bottom plates on the bases, and with the stage-2 feedback
+  drawn too the extraction gave b1 29.8, b2 42.7 and c2 34.4 fF a side, well above the lumped
+  estimates of the block decks. The rf bench on the extracted core then gave 1.41 dB of ripple at
+  slow_hot and 1.18 dB at slow_cold (neut 1.0), because stage 1 now peaked too low. T2 is the
+  cheapest knob, because it lies outside the core. A sweep of T2 over 350 to 500 pH (primary),
+  95 to 180 pH (secondary) and k of 0.7 to 0.8, each point the rf bench's own S-parameter deck
+  at the calibrated code of each of the five corners on the extracted netlist, gave 0.70 dB of
+  worst ripple at 500 and 105 pH with k = 0.75, with S21 17.2 to 18.6 dB, S11 at most -8.1 dB and
+  Sdd22 at most -7.8 dB. The signoff run on that T2 confirms it (README, Results). Swapping the
+  terminals of the four feedback caps would move their bottom plates onto the feedback nodes,
+  behind the resistors, and take about 8 fF off each base. That was not done, because it
+  changes the tuning once more.
 
 Output 1 dB compression near -8 dBm
   The compression bench stopped at tt with "gain at the lowest powers spreads by 0.143 dB",

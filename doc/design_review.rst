@@ -198,4 +198,4 @@ the loop's balance point through the new circuit by simulation on copies, and fo
        It was so before the change too.
      - Not fixed. Stage-1 RF degeneration, tried as the one change, made it worse. The case is
        listed as open.
-     - ``make crossings`` (doc/crossings.rst).
+     - ``make crossings`` (the Crossings of the ranges document).

@@ -73,15 +73,24 @@ let lsb = (replica_drop[upper] - replica_drop[lower]) / (upper - lower)
 echo "balance_code = $&best"
 echo "lsb_sense = $&lsb"
 
+* ngspice can crash on an analysis that follows an alter of a swept source, so the circuit is
+* reset before each alter and the values carried over in variables
+set code_value = "$&best"
+reset
+alter vcode dc=$code_value
+
 * reference currents for sense minus ref of exactly +-half
-alter vcode dc=$&best
 op
 let drop = v(vdd) - v(xdut.sense)
 let string = (v(vdd) - v(iref)) / v(balance)
 let balance_current = drop / string
 let step_current = half / string
-alter vbalance dc=$&balance_current
-alter vstep dc=$&step_current
+set balance_value = "$&balance_current"
+set step_value = "$&step_current"
+reset
+alter vcode dc=$code_value
+alter vbalance dc=$balance_value
+alter vstep dc=$step_value
 
 tran 1n 900n
 let supply = v(vdd)[0]

@@ -5,16 +5,20 @@ mmWave transceiver, designed at transistor level on IHP SG13G2. Two transformer-
 pseudo-differential npn13G2 stages with cross-coupled neutralization give the gain. At start-up a
 SAR search sets a 5-bit current DAC that biases both stages, so that a one-eighth replica of an
 output half runs at the current density of a PTAT reference. Holding that density holds gm over
-temperature, and an rppd shunt across each stage's bases and collectors spends spare gain to hold
-the rest, so the differential gain at 28 GHz stays within a narrow window across process, supply
-and temperature.
+temperature. Every stage, mirror and replica device has its own rppd emitter resistor, so the
+stage currents follow resistor ratios rather than the area mismatch of a few devices, and the
+emitters are bypassed differentially at 28 GHz. Stage 1 takes its input resistance from
+collector-to-base rppd feedback (low noise), stage 2 from a base shunt, and stage 2's
+collector-to-base feedback and a light collector shunt set the output match. T2 and T3 are
+stagger-tuned, so the passband is flat from 26 to 30 GHz while the npn corner moves the peaks.
 
 ```
             T1                  T2                   T3
- rf_in ==[500p:480p]==+==[Q1 neut]==[400p:400p]==+==[Q2 neut]==[400p:300p]== rf_out   100 ohm diff
+ rf_in ==[500p:480p]==+==[Q1 neut]==[500p:105p]==+==[Q2 neut]==[500p:450p]== rf_out   100 ohm diff
                      ct1   8 x Nx=1 a half      ct2   16 x Nx=1 a half
-                      |                          |        \
-               ballast Rb1                ballast Rb2   replica Q3 (2 x Nx=1), collector through Rrep
+                      |    Re 240 ohm each       |    Re 120 ohm each
+                      |    Rf 450 ohm c-b        |    Rf 580 ohm c-b, Rc 1.24 kohm
+               ballast Rb1                ballast Rb2   replica Q3 (2 x Nx=1, Re 120 ohm), collector through Rrep
                       |                          |          |
   bias_dac ==> mirror X1 (2 x Nx=1) ====> mirror X2 (2 x Nx=1)    sense ----+
   (code[4:0], half-unit cell after the search)                              |--> strongarm --> replica_high
@@ -24,9 +28,13 @@ and temperature.
                                                                               code[4:0], compare_enable, done
 ```
 
-The core (both stages, their neutralization devices, mirrors, replica and sense resistors) is the
-block that will be drawn. The transformers are lumped models with a Q of 12 outside it, because
-the kit has no inductor model for sign-off.
+The core (both stages, their neutralization devices, emitter resistors and bypass, mirrors,
+replica, sense and reference resistors and decoupling) is drawn by a klayout.db script
+(layout/driver28_core.py) and every whole-circuit bench simulates its extraction. The
+transformers are lumped models with a Q of 12 outside it, because the kit has no inductor model
+for sign-off.
+
+![driver28_core layout](doc/figures/driver28_core.png)
 
 ## Ports
 
