@@ -15,35 +15,10 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 
-# process, res, cap, hbt, vdd, temp, iref; the last three are crossings of the ranges
-CORNERS = {
-    "tt": ("tt", "typ", "typ", "typ", 1.20, 27, 100e-6),
-    "slow_cold": ("ss", "wcs", "wcs", "wcs", 1.14, -20, 84.34e-6),
-    "slow_hot": ("ss", "wcs", "wcs", "wcs", 1.14, 85, 119.32e-6),
-    "fast_cold": ("ff", "bcs", "bcs", "bcs", 1.26, -20, 84.34e-6),
-    "fast_hot": ("ff", "bcs", "bcs", "bcs", 1.26, 85, 119.32e-6),
-    "fast_hot_low_supply": ("ff", "bcs", "bcs", "bcs", 1.14, 85, 119.32e-6),
-    "slow_devices_fast_passives": ("ss", "bcs", "bcs", "wcs", 1.14, -20, 84.34e-6),
-    "fast_devices_slow_passives": ("ff", "wcs", "wcs", "bcs", 1.26, 85, 119.32e-6),
-}
+sys.path.insert(0, str(ROOT / "benches"))
+from corner import CORNERS, header  # noqa: E402
 
 CELLS = ["transformer", "input_stage", "output_stage", "driver28_core", "bias_dac", "strongarm", "driver28"]
-
-
-def header(corner, seed=None):
-    process, res, cap, hbt, vdd, temp, iref = CORNERS[corner]
-    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
-    tail = "_mismatch" if seed else ""
-    return "\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_{process}{tail}",
-        f".lib {models}/cornerRES.lib res_{res}{tail}",
-        f".lib {models}/cornerCAP.lib cap_{cap}{tail}",
-        f".lib {models}/cornerHBT.lib hbt_{hbt}{tail}",
-        f".option seed={seed or 1}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-        f".param iref={iref}",
-    ]) + "\n"
 
 
 def copy_circuits(folder, lbyp, circuits, only=""):
