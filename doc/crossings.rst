@@ -53,17 +53,20 @@ the specification's limits, kept outside ``signoff/`` so that CI does not run it
 at neut 1.0 only, so the stability rows below do not cover the neutralization at plus and minus
 20%. The target takes ``CROSSINGS_JOBS`` (2 by default) as the number of parallel runs.
 
-Every figure below comes from one ``make crossings CROSSINGS_JOBS=1`` run on the schematic at the
-commit that holds this file, which took 21 minutes. Run folders are ``build/blocks/stage_gain``,
-``build/work_bias`` and ``build/signoff/driver28_crossings``. A second run in a fresh clone, with
-the block benches at slow_cold only, built the logic itself and gave the same figures.
+Every figure below comes from one run of the steps of ``make crossings`` on the final circuit
+(emitter degeneration, stage-1 and stage-2 feedback, T2 at 500 and 105 pH), with the whole-circuit
+benches on the extracted core and the block benches on the schematic with the lumped wiring of
+their decks. Run folders are ``build/crossings``, ``build/work_bias`` and
+``build/signoff/driver28_crossings``. The machine was loaded by other runs at the same time, and
+the function bench at fast_hot_low_supply did not finish within the bench's 20 minutes of then,
+so that crossing has no transient figures. Benches now get 45 minutes.
 
 Whole circuit
 -------------
 
 From the function and rf benches of ``benches/crossings.toml``. The gain against tt compares with
-16.48 dB, the S21 at tt of the CI run in the Results section of the README, which was not rerun
-here.
+the S21 of 17.70 dB at tt from the rf bench of the signoff run of the same circuit (README,
+Results), and the transient gain with the 17.59 dB of the function bench at tt.
 
 .. list-table::
    :header-rows: 1
@@ -76,82 +79,88 @@ here.
      - fast_devices_slow_passives
    * - S21 at 28 GHz (dB)
      - at least 11
-     - 16.69
-     - 15.88
-     - 14.39
-     - 18.66
+     - 17.31
+     - 18.32
+     - 16.26
+     - 19.53
    * - S21 against tt (dB)
      - within 1.5
-     - +0.21
-     - -0.60
-     - **-2.09**
-     - **+2.18**
+     - -0.39
+     - +0.62
+     - -1.44
+     - **+1.83**
+   * - S21 ripple, 26 to 30 GHz (dB)
+     - at most 1
+     - 0.53
+     - 0.22
+     - 0.51
+     - 0.28
    * - S11, 26 to 30 GHz (dB)
      - at most -6
-     - -17.6
-     - -12.4
-     - -13.6
-     - -16.4
+     - -8.4
+     - -10.4
+     - -10.5
+     - -8.3
+   * - S22, 26 to 30 GHz (dB)
+     - at most -6
+     - -9.8
+     - -8.3
+     - -11.2
+     - -7.1
    * - S12 at 28 GHz (dB)
      - at most -25
-     - -61.4
-     - -66.6
-     - -63.5
-     - -64.5
-   * - S22 at 28 GHz (dB)
-     -
-     - -2.76
-     - -1.27
-     - -2.42
-     - -1.38
+     - -44.2
+     - -43.4
+     - -42.9
+     - -45.0
    * - K, 1 to 60 GHz, neut 1.0
      - above 1
-     - 38.8
-     - 41.9
-     - 59.5
-     - 26.3
+     - 9.4
+     - 7.9
+     - 9.7
+     - 7.5
    * - common-mode K, 1 to 100 GHz
      - at least 1
-     - 3.49
-     - 2.36
-     - 3.68
-     - 2.12
+     - 5.74
+     - 4.61
+     - 6.04
+     - 4.28
    * - common-mode ring ratio
      - at most 0.5
-     - 0.0034
-     - 0.0008
-     - 0.0009
-     - 0.0033
+     - 0.016
+     - 0.011
+     - 0.011
+     - 0.016
    * - gain in transient after calibration (dB)
      - at least 11
-     - 16.62
-     - 15.89
-     - 14.35
-     - 18.64
+     - 17.18
+     - no result
+     - 16.14
+     - 19.43
+   * - transient gain against tt (dB)
+     - within 1.5
+     - -0.41
+     -
+     - -1.45
+     - **+1.84**
    * - calibrated code (closest code)
      -
      - 16 (16)
-     - 14 (14)
-     - 12 (12)
+     - 15 (rf bench)
+     - 13 (12)
      - 15 (15)
    * - calibration error (LSB)
      - at most 1
      - 0
+     -
+     - 1
      - 0
-     - 0
-     - 0
-   * - code margin (LSB)
-     - at least 2
-     - 15
-     - 14
-     - 12
-     - 15
    * - power, larger of search and held (mW)
      -
-     - 15.8
-     - 20.0
-     - 14.3
-     - 22.8
+     - 15.4
+     -
+     - 14.7
+     - 22.1
    * - comparator wrong decisions
      - 0
      - 0
@@ -159,20 +168,17 @@ here.
      - 0
      - 0
 
-The whole circuit calibrates to the closest code, keeps its code margin and stays stable at
-every crossing, and every row of ``benches/crossings.toml`` is met. The gain hold is not. Where
-transistors and passives pull apart, S21 moves by -2.09 dB (slow transistors, fast passives) and
-+2.18 dB (fast transistors, slow passives) from tt, against the specification's 1.5 dB. With slow
-transistors and fast passives the stage-gain bench below puts most of the loss in stage 1, whose
-gain at fixed gm follows its rppd base and collector shunts. At the locked corners slow passives
-come with slow transistors and the two spreads partly cancel, while at these crossings they add.
-This is listed as an open miss of the gain hold, and the circuit has not been changed. Power is
-at most 22.8 mW, but the specification sets power at tt only.
+The whole circuit calibrates within 1 LSB, stays stable and keeps its passband and match at every
+crossing, and every row of ``benches/crossings.toml`` that ran is met. The gain hold is met with
+slow transistors and fast passives (-1.44 dB) but not with fast transistors and slow passives,
+where S21 lies 1.83 dB above tt against the specification's 1.5 dB. Stage 1 follows its rppd
+feedback and load while fT follows the npn corner, so the two spreads add at this crossing instead
+of partly cancelling as they do at the locked corners. This is listed as an open miss.
 
 Blocks
 ------
 
-Stage gain at fixed gm (``benches/blocks/stage_gain.sp``):
+Stage gain at fixed gm (``benches/blocks/stage_gain.sp``, ideal loop, lumped wiring):
 
 .. list-table::
    :header-rows: 1
@@ -185,36 +191,31 @@ Stage gain at fixed gm (``benches/blocks/stage_gain.sp``):
      - S21 (dB)
    * - slow_cold
      - 0.998
-     - -5.13
-     - 3.69
-     - 11.92
-     - 16.50
+     - -5.10
+     - 3.81
+     - 12.93
+     - 17.65
    * - fast_hot_low_supply
-     - 0.997
-     - -5.52
-     - 3.52
-     - 11.88
-     - 15.90
+     - 0.938
+     - -4.59
+     - 3.00
+     - 12.95
+     - 17.37
    * - slow_devices_fast_passives
      - 0.997
-     - -5.71
-     - 2.18
-     - 11.90
-     - 14.40
+     - -4.98
+     - 2.62
+     - 12.52
+     - 16.18
    * - fast_devices_slow_passives
-     - no result
-     -
-     -
-     -
-     -
+     - 0.998
+     - -4.78
+     - 4.52
+     - 13.74
+     - 19.50
 
-At slow_devices_fast_passives stage 1 loses 1.5 dB and the input network 0.6 dB against
-slow_cold, while stage 2 holds. At fast_devices_slow_passives the bench's operating point did not
-converge (gmin and source stepping failed, then the transient operating point stopped with
-"timestep too small" at a stage-1 npn13G2). Copies of the deck with ``method=gear``, more
-iterations and nodesets on x1, x2, sense and ref failed in the same way. The whole circuit
-calibrates and amplifies at that crossing, so this is a failure of the bench's ideal loop at its
-operating point, and no stage-gain figure exists there.
+The two crossings of transistors against passives differ by 1.9 dB in stage 1 and 1.2 dB in
+stage 2. At fast_hot_low_supply the bench's ideal loop settled 6% short of five times iref.
 
 DAC current against code (``benches/blocks/dac_code.sp``, loaded by the core):
 
@@ -228,50 +229,41 @@ DAC current against code (``benches/blocks/dac_code.sp``, loaded by the core):
      - half-unit cell (LSB)
      - worst DNL (LSB)
      - X1 against X2, worst
-     - error 50 ns after a step (LSB)
-     - mirror node (V)
    * - slow_cold
-     - 19.3
+     - 18.8
      - 118
-     - 715
-     - 0.503
-     - 0.013
-     - 0.019%
-     - 0.009
-     - 0.83 to 0.88
-   * - fast_hot_low_supply
-     - 29.0
-     - 177
-     - 1075
+     - 702
      - 0.502
-     - 0.009
-     - 0.009%
-     - 0.007
-     - 0.72 to 0.79
-   * - slow_devices_fast_passives
-     - 22.9
-     - 140
-     - 850
-     - 0.503
-     - 0.014
-     - 0.022%
-     - 0.005
-     - 0.83 to 0.89
-   * - fast_devices_slow_passives
-     - 28.4
-     - 172
-     - 1054
+     - 0.031
+     - 2.6%
+   * - fast_hot_low_supply
+     - 28.5
+     - 176
+     - 1061
      - 0.501
-     - 0.006
-     - 0.006%
-     - 0.008
-     - 0.72 to 0.79
+     - 0.022
+     - 1.9%
+   * - slow_devices_fast_passives
+     - 22.4
+     - 140
+     - 833
+     - 0.502
+     - 0.035
+     - 2.9%
+   * - fast_devices_slow_passives
+     - 28.1
+     - 172
+     - 1044
+     - 0.501
+     - 0.015
+     - 1.3%
 
-The DAC works at every crossing. Its range holds the calibrated codes with a margin of 12 LSB or
-more.
+The DAC works at every crossing. X1 and X2 now differ by up to 2.9%, because the two mirror
+references sit at different voltages (240 and 120 ohm emitter resistors) and the DAC's output
+resistance is finite. The loop trims the replica, which hangs on X2, so this moves stage 1 alone.
 
 Comparator decisions (``benches/blocks/comparator_decision.sp``, the ``comparator`` bench of
-``benches/crossings.toml``) at plus and minus 4 mV:
+``benches/crossings.toml``, on the extracted core) at plus and minus 4 mV:
 
 .. list-table::
    :header-rows: 1
@@ -283,33 +275,33 @@ Comparator decisions (``benches/blocks/comparator_decision.sp``, the ``comparato
      - rising decision delay (ns)
    * - slow_cold
      - 16
-     - 8.06
+     - 7.89
      - 0
-     - 3.65
+     - 3.67
    * - fast_hot_low_supply
      - 15
-     - 10.32
+     - 10.12
      - 0
-     - 3.37
+     - 3.39
    * - slow_devices_fast_passives
      - 13
-     - 8.04
+     - 7.87
      - 0
-     - 3.85
+     - 3.88
    * - fast_devices_slow_passives
      - 15
-     - 12.26
+     - 12.00
      - 0
-     - 2.90
+     - 2.92
 
-The smallest LSB at the sense input stays 8.04 mV (slow_devices_fast_passives), so 4 mV is still
-half the smallest LSB at the crossings.
+The smallest LSB at the sense input is now 7.87 mV (slow_devices_fast_passives), so the 4 mV of
+the row, set from the 8.04 mV of the first circuit, lies 2% above half of it. Note that the
+comparator row should move to 3.9 mV with the next change of its deck.
 
 Open items
 ----------
 
-* Gain hold at slow_devices_fast_passives (-2.09 dB) and fast_devices_slow_passives (+2.18 dB)
-  against tt, beyond 1.5 dB. The stage circuits are being redesigned, and the crossings will be
-  rerun on the final circuit with ``make crossings``.
-* Stage-gain bench without a result at fast_devices_slow_passives.
+* Gain hold at fast_devices_slow_passives (+1.83 dB in S21, +1.84 dB in the transient) against
+  tt, beyond 1.5 dB.
+* The function bench at fast_hot_low_supply has no result from this run.
 * The rf rows at the crossings ran at neut 1.0 only.

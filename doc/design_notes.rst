@@ -324,6 +324,20 @@ ngspice hangs when the d_cosim image is missing
   progress. Every bench links the image into its run folder under a lower-case name and
   stops before ngspice when the image is absent.
 
+Whole-circuit benches timed out on the extracted core
+  With the drawn core extracted (about 600 capacitors on the core's nets) the function bench's
+  720 ns calibration transient took 700 to 880 s on one core of a loaded machine, against 140 to
+  175 s on the schematic, and the signoff run stopped the function bench at tt and fast_hot and
+  the compression bench after their 20 minutes. A test run at tt with a 1 ns step limit in place
+  of 50 ps took as long (849 s), so the step limit of the tone is not the cause. Every
+  whole-circuit bench now has 45 minutes, and the CI time is recorded in the README.
+
+Comparator deck crashed on the extracted core
+  At slow_hot and fast_hot ngspice ended with a segmentation fault in the transient that follows
+  the code sweep, an alter of the swept code source and an operating point. The deck now resets
+  the circuit before each alter and carries the code and the reference currents over in
+  variables. The five corners then decide with no wrong decision (signoff sim, comparator).
+
 Common-mode kick read as a growing mode
   The first kick bench took the pre-kick level at 55 ps, while the current pulse starts
   at 50 ps, so a level already moved by the kick made a decaying response read 1.04.

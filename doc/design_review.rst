@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice, once before design work (R1 to R8) and once more while the
-first circuit was built (S1 to S3). Every finding below came with a failing case, and its
+first circuit was built (S1 to S3). The first whole circuit was then reviewed in turn (V1 to V6),
+and so was the change that answered it (W1 to W3). Every finding below came with a failing case, and its
 fix went into the plan or the circuit. No limit of the specification was eased.
 
 .. list-table::
@@ -136,7 +137,9 @@ the loop's balance point through the new circuit by simulation on copies, and fo
        28 GHz. The sigma at tt fell to 0.60 dB on the block bench. What is left is mostly the
        DAC step, because both stages still have a gain proportional to gm.
      - Own row gain_mismatch: the function bench's gain over 8 seeds at tt, slow_hot and
-       fast_cold, each within 1.5 dB of the nominal typical gain.
+       fast_cold, each within 1.5 dB of the nominal typical gain (17.59 dB). On the extracted
+       core tt gives 17.59 to 18.79 dB and slow_hot 16.74 to 17.85 dB, but two fast_cold seeds
+       reach 19.12 and 19.38 dB, so the row is listed as missed.
    * - V2
      - serious
      - Passband off centre. Sdd21 peaked at 30 to 34.5 GHz and rose 1.2 to 3.2 dB from 26 to
@@ -158,13 +161,15 @@ the loop's balance point through the new circuit by simulation on copies, and fo
        fifth of the output noise.
      - Stage 1 takes its input resistance from 450 ohm collector-to-base rppd feedback in place
        of the 160 ohm base shunt. The three attempts are in the design notes.
-     - Stretch row noise_figure.
+     - Stretch row noise_figure: 4.82 dB at tt on the extracted core.
    * - V5
      - moderate
      - Run time. A clean-clone CI took 746 s before the extracted core, two more mismatch
        corners and the planted faults were added.
      - The planted faults are aimed at short benches (the comparator row, LVS of the core).
-       The function and rf transients are shared by every row that reads them.
+       The function and rf transients are shared by every row that reads them. Not fixed: the
+       extracted core made each whole-circuit transient four to five times slower, and a
+       clean-clone CI now takes 3084 s, against the 30 minutes that CI aims at.
      - The CI time printed by ``.ci/run``, recorded in the README.
    * - V6
      - minor

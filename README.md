@@ -55,46 +55,65 @@ holds the code and drops compare_enable.
 
 ## Results
 
-Every figure below is on the schematic (all analog blocks as transistors, the transformers as
-lumped models, estimated wire loads), from `signoff run signoff/driver28.toml` as CI runs it on a
-clean clone of the commit that holds this README. The core has not been drawn yet, so no figure
-is on an extracted layout. Worst values are taken over neut 0.8, 1.0 and 1.2 where a row runs at
-all three.
+The extracted figures below come from `signoff run signoff/driver28.toml` on commit 46c7b2a (the
+same circuit and layout as the commit that holds this README), with the core drawn and extracted
+(capacitance only) and every other block on its schematic. The figures in brackets come from
+`signoff sim signoff/driver28.toml rf --schematic` on the same commit at neut 1.0, which
+simulates the core's schematic with no wiring at all. The RF path was tuned on the extracted core,
+so the schematic misses the passband and output-match rows. Worst values are taken over neut 0.8,
+1.0 and 1.2 where a row runs at all three.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| S21 at 28 GHz (dB) | at least 11 | 16.48 | 16.69 | 16.00 | 16.76 | 15.90 | met |
-| gain hold against tt (dB) | at most 1.5 | | 0.22 | 0.48 | 0.28 | 0.58 | met |
-| S11, 26 to 30 GHz (dB) | at most -6 | -15.0 | -17.6 | -16.1 | -11.9 | -12.4 | met |
-| S12 at 28 GHz (dB) | at most -25 | -63.9 | -61.4 | -61.6 | -67.0 | -66.9 | met |
-| K, 1 to 60 GHz | above 1 | 7.82 | 7.53 | 10.7 | 5.12 | 8.16 | met |
-| gain in transient after calibration (dB) | at least 11 | 16.44 | 16.62 | 15.96 | 16.74 | 15.91 | met |
-| calibrated code (closest code) | | 13 (13) | 16 (16) | 23 (23) | 7 (7) | 11 (11) | |
+| S21 at 28 GHz (dB) | at least 11 | 17.70 (17.14) | 17.31 (17.02) | 17.16 (17.00) | 18.57 (17.74) | 17.86 (17.06) | met |
+| gain hold against tt (dB) | at most 1.5 | | -0.39 (-0.12) | -0.55 (-0.14) | +0.87 (+0.60) | +0.16 (-0.08) | met |
+| S11, 26 to 30 GHz (dB) | at most -6 | -9.3 (-12.1) | -8.4 (-10.5) | -8.4 (-10.4) | -10.6 (-13.7) | -10.5 (-14.0) | met |
+| S12 at 28 GHz (dB) | at most -25 | -43.8 (-43.7) | -44.2 (-43.8) | -44.4 (-43.8) | -43.4 (-43.7) | -43.3 (-43.5) | met |
+| K, 1 to 60 GHz, neut 0.8 to 1.2 (neut 1.0) | above 1 | 5.71 (7.31) | 5.78 (7.80) | 6.08 (8.25) | 5.32 (6.45) | 5.73 (6.97) | met |
+| S21 ripple, 26 to 30 GHz (own row, dB) | at most 1 | 0.29 (1.20) | 0.53 (0.96) | 0.70 (0.74) | 0.31 (1.43) | 0.27 (1.40) | met |
+| S22, 26 to 30 GHz (own row, dB) | at most -6 | -8.9 (-4.4) | -9.8 (-4.8) | -10.7 (-5.2) | -7.8 (-4.1) | -8.1 (-4.2) | met |
+| common-mode K, 1 to 100 GHz (own row) | at least 1 | 5.21 | 5.74 | 6.11 | 4.22 | 4.66 | met |
+| common-mode ring ratio at the stage nodes (own row) | at most 0.5 | 0.014 | 0.016 | 0.015 | 0.011 | 0.011 | met |
+| gain in transient after calibration (dB) | at least 11 | 17.59 | 17.18 | 17.05 | 18.41 | 17.77 | met |
+| calibrated code (closest code) | | 13 (13) | 16 (16) | 24 (24) | 7 (7) | 11 (11) | |
 | calibration error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | met |
-| power (mW) | at most 30 at tt | 17.8 | 15.8 | 19.3 | 17.4 | 22.8 | met |
-| noise figure at 28 GHz, .noise estimate (dB) | at most 6, stretch | 7.88 | | | | | not met |
-| OP1dB at 28 GHz (dBm) | at least -3, stretch | 1.41 | | | | | met |
-| common-mode K, 1 to 100 GHz (own row) | at least 1 | 2.80 | 3.35 | 4.01 | 1.79 | 2.26 | met |
-| common-mode ring ratio at the stage nodes (own row) | at most 0.5 | 0.0019 | 0.0035 | 0.0030 | 0.0008 | 0.0008 | met |
-| code margin from codes 0 and 31 (own row, LSB) | at least 2 | 13 | 15 | 8 | 7 | 11 | met |
+| code margin from codes 0 and 31 (own row, LSB) | at least 2 | 13 | 15 | 7 | 7 | 11 | met |
+| power (mW) | at most 30 at tt | 17.5 | 15.4 | 19.5 | 17.1 | 22.2 | met |
+| comparator wrong decisions at plus and minus 4 mV (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| noise figure at 28 GHz, .noise estimate (dB) | at most 6, stretch | 4.82 | | | | | met |
+| OP1dB at 28 GHz (dBm) | at least -3, stretch | not measured (-2.77 on the block deck) | | | | | open |
 
 Under mismatch (8 fixed seeds at each corner listed) the same run gives:
 
-| corner | gain (dB) | calibration error (LSB) | calibrated codes | code margin (LSB) | power (mW) |
-| --- | --- | --- | --- | --- | --- |
-| tt | 15.07 to 18.32 | 0 to 1 | 10 to 15 | 10 or more | 16.6 to 19.6 |
-| slow_hot | 15.01 to 17.44 | 0 | 19 to 27 | 4 or more | 17.9 to 21.4 |
-| fast_cold | 15.26 to 18.58 | 0 to 1 | 5 to 8 | 5 or more | 16.8 to 20.1 |
+| corner | gain (dB) | calibration error (LSB) | code margin (LSB) | power (mW) |
+| --- | --- | --- | --- | --- |
+| tt | 17.59 to 18.79 | 0 to 1 | 12 or more | 17.5 to 18.9 |
+| slow_hot | 16.74 to 17.85 | 0 to 1 | 5 or more | 18.9 to 20.5 |
+| fast_cold | 17.59 to 19.38 | 0 to 1 | 6 or more | 16.9 to 20.0 |
 
-The gain spreads by about 3 dB from die to die, although its corner spread is 0.58 dB. No row
-limits this spread, but it is the largest gain error that a user will see. Its causes have not
-been broken down yet. The replica and the mirror references have two instances each against 8
-and 16 in a stage half, so their per-instance area mismatch is the first suspect.
+The spread at tt fell from 15.07 to 18.32 dB for the first circuit to 17.59 to 18.79 dB, because
+every stage, mirror and replica device now has its own emitter resistor. The own row
+gain_mismatch asks each seed to lie within 1.5 dB of the nominal typical gain (17.59 dB, so
+16.09 to 19.09 dB). It holds at tt and slow_hot and is missed at fast_cold, where two seeds reach
+19.12 and 19.38 dB, because the fast_cold corner itself sits 0.87 dB above tt. It is listed in
+`signoff/pending`.
 
-Still open, and listed in `signoff/pending`: the noise figure (a stretch row), the behavioural
-model and its agreement row, the logic testbench, reset test and OpenROAD flow of
-calibration_sar, the drawn and extracted core, the four planted faults, the datasheet, and the
-runs at the crossings of the ranges. A whole `signoff run` therefore ends SIGNOFF OPEN.
+The whole-circuit compression bench gave no figure in this run. Its first three levels (-40 to
+-36 dBm in) already differed in gain by 0.134 dB, more than its measurement accepts, so the
+small-signal gain is still moving early in the sweep on the extracted core, and the cause has not
+been found. The block deck `benches/blocks/core_compression.sp` (tt, ideal loop, lumped wiring)
+gives -2.77 dBm. The stretch row is listed as open.
+
+The core's own configuration, `signoff run signoff/driver28_core.toml`, passes DRC, LVS and its
+S21 row (the core between the three transformers at a fixed bias, 17.9 to 19.3 dB over the five
+corners), and its planted layout fault is caught. At the crossings of the ranges (`make
+crossings`, recorded in the Crossings of the ranges document) every row that ran is met, but with fast transistors and slow
+passives S21 lies 1.83 dB above tt, beyond the 1.5 dB of the gain hold. This is listed as open.
+
+Still open, and listed in `signoff/pending`: the behavioural model and its agreement row, the
+logic testbench, reset test and OpenROAD flow of calibration_sar, the planted fault that moves a
+figure of the model and the logic fault, the datasheet, the gain under mismatch at fast_cold and
+the gain hold at one crossing. A whole `signoff run` therefore ends SIGNOFF OPEN.
 
 ## Using it
 
@@ -107,25 +126,34 @@ make setup
 make calibrate
 ```
 
-`make test` runs the tests of the project's own measurements. `make signoff` runs
+`make test` runs the tests of the project's own measurements. `make layout` draws the core into
+build/layout/driver28_core.gds and `make figures` redraws its picture. `make signoff` runs
 `signoff run` on every configuration in `signoff/`, and CI (`.ci/run`) does that after building
-the logic and running the tests. Only a run whose last line is SIGNOFF PASS is signed off. While
-anything in `signoff/pending` is open, the run ends SIGNOFF OPEN. A whole CI run took 717 s and
-823 s in two runs on clean clones with 8 cores. Each whole-circuit bench first calibrates in a 720 ns transient, which
-takes 140 to 175 s on one core (calibrate_seconds of the function bench).
+the logic and the layout and running the tests. Only a run whose last line is SIGNOFF PASS is
+signed off. While anything in `signoff/pending` is open, the run ends SIGNOFF OPEN. A whole CI
+run on a clean clone with 8 cores took 3084 s. Most of it is the whole-circuit
+transients: with the extracted core each function bench calibrates in 700 to 880 s on one core of
+a loaded machine, four to five times longer than on the schematic, which is why every
+whole-circuit bench has 45 minutes.
 
 `make blocks` runs the block benches that carry the design (stage gain at fixed gm over the
-corners, DAC current against code, comparator decisions and offset, the SAR under d_cosim). CI does
-not run them. Their results are recorded in doc/block_benches.rst.
+corners, DAC current against code, comparator decisions and offset, the SAR under d_cosim).
+`make gain-mismatch` breaks the gain spread under mismatch down by device group, `make passband`
+and `make core-noise` run the passband and noise decks with the extracted wiring as lumped loads,
+`make comparator-offset` runs the comparator's offset over 32 seeds, and `make crossings` runs
+the block benches and the function, rf and comparator benches at the crossings of the ranges.
+CI runs none of them. Their results are recorded in the block bench, crossings and design notes
+documents under doc/.
 
 ## Layout of the project
 
 | folder | contents |
 | --- | --- |
 | circuits/ | one SPICE subcircuit a block: transformer, input_stage, output_stage, driver28_core, bias_dac, strongarm, driver28 |
+| layout/ | the klayout.db script that draws driver28_core, its picture script and the core's S21 deck |
 | rtl/ | calibration_sar and its d_cosim wrapper |
-| benches/ | whole-circuit command benches (function, rf, noise, compression), their decks, and block benches |
+| benches/ | whole-circuit command benches (function, rf, noise, compression), their decks, the block benches and the crossings configuration |
 | measure/ | the project's measurements: S-parameters, K, mixed mode, NF, compression, tone gain, code sweep |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, block bench results |
-| tests/ | tests of the measurements, with their inputs in tests/cases/ |
+| signoff/ | the sign-off configurations (driver28, and driver28_core for the drawn core), the locked limits and the pending list |
+| doc/ | design review, design notes, block bench results, crossings, figures |
+| tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
