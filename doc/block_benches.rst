@@ -629,7 +629,7 @@ S21 at 28 GHz and neut 1.0 with ``lbyp`` in each plate lead of XCe1 and XCe2 (pa
 through tune.py). The inductance sits in the leads of the whole cap, the pessimistic reading of
 the layout, where the drawn units are in parallel.
 
-.. list-table:: S21 (dB) against the lead inductance
+.. list-table:: S21 (dB) against the inductance in each plate lead
    :header-rows: 1
 
    * - corner
