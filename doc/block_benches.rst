@@ -1,13 +1,16 @@
 Block benches
 =============
 
-These benches carry the design of each block. They run with ``make blocks`` and are not part
-of CI. The stage files carry no wire loads, so the decks of the core add the extracted wiring of
-the drawn core as lumped capacitors. The figures below come from one ``make blocks`` run on the
-schematic at the commit that holds this file, except the DAC figures, which come from a rerun
-after its load became the core, and the comparator figures, which come from
-``run_bias_blocks.sh comparator`` and ``make comparator-offset`` after its benches moved onto the
-core's strings. Run folders are under ``build/blocks`` and ``build/work_bias``.
+These benches carry the design of each block. They run with ``make blocks`` and the other block
+targets of the Makefile, and are not part of CI. The stage files carry no wire loads, so the decks
+of the core add the extracted wiring of the drawn core as lumped capacitors. The figures were
+made while the circuit changed, so each section says which circuit and run gave it. The stage
+gain, core S-parameter and DAC figures come from ``make blocks`` on the first whole circuit,
+before the emitter degeneration. The comparator figures come from ``run_bias_blocks.sh
+comparator`` and ``make comparator-offset`` after its benches moved onto the core's strings. The
+mismatch, passband, compression and noise figures come from the runs named in their sections.
+T2 was set last (500 and 105 pH) on the extracted core itself, after these runs. Run folders are
+under ``build/blocks`` and ``build/work_bias``.
 
 Stage gain at fixed gm
 ----------------------
