@@ -5,8 +5,9 @@ These benches carry the design of each block. They run with ``make blocks`` and 
 targets of the Makefile, and are not part of CI. The stage files carry no wire loads, so the decks
 of the core add the extracted wiring of the drawn core as lumped capacitors. The figures were
 made while the circuit changed, so each section says which circuit and run gave it. The stage
-gain, core S-parameter and DAC figures come from ``make blocks`` on the first whole circuit,
-before the emitter degeneration. The comparator figures come from ``run_bias_blocks.sh
+gain and core S-parameter figures come from the retuned circuit before the stage-2 feedback, and
+the DAC figures from ``make blocks`` on the first whole circuit, before the emitter degeneration.
+The comparator figures come from ``run_bias_blocks.sh
 comparator`` and ``make comparator-offset`` after its benches moved onto the core's strings. The
 mismatch, passband, compression and noise figures come from the runs named in their sections.
 T2 was set last (500 and 105 pH) on the extracted core itself, after these runs. Run folders are
