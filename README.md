@@ -81,7 +81,7 @@ so the schematic misses the passband and output-match rows. Worst values are tak
 | power (mW) | at most 30 at tt | 17.5 | 15.4 | 19.5 | 17.1 | 22.2 | met |
 | comparator wrong decisions at plus and minus 4 mV (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | noise figure at 28 GHz, .noise estimate (dB) | at most 6, stretch | 4.82 | | | | | met |
-| OP1dB at 28 GHz (dBm) | at least -3, stretch | not measured (-2.77 on the block deck) | | | | | open |
+| OP1dB at 28 GHz (dBm) | at least -3, stretch | not measured (-1.5 read by hand, -2.77 on the block deck) | | | | | open |
 
 Under mismatch (8 fixed seeds at each corner listed) the same run gives:
 
@@ -98,11 +98,13 @@ gain_mismatch asks each seed to lie within 1.5 dB of the nominal typical gain (1
 19.12 and 19.38 dB, because the fast_cold corner itself sits 0.87 dB above tt. It is listed in
 `signoff/pending`.
 
-The whole-circuit compression bench gave no figure in this run. Its first three levels (-40 to
--36 dBm in) already differed in gain by 0.134 dB, more than its measurement accepts, so the
-small-signal gain is still moving early in the sweep on the extracted core, and the cause has not
-been found. The block deck `benches/blocks/core_compression.sp` (tt, ideal loop, lumped wiring)
-gives -2.77 dBm. The stretch row is listed as open.
+The whole-circuit compression bench gave no figure in this run. On the extracted core the gain
+rises by 0.28 dB from -40 to -30 dBm in before it compresses, so its first three levels differ
+by 0.134 dB, more than its measurement accepts as a flat small-signal gain. Read from the same
+run's output waveform with the gain at -40 dBm as the reference, the gain is 1 dB down at
+-17.6 dBm in, which is -1.5 dBm out. That reading was taken by hand from the run folder and is
+not a signed-off figure. The block deck `benches/blocks/core_compression.sp` (tt, ideal loop,
+lumped wiring) gives -2.77 dBm. The stretch row is listed as open until the bench gives a figure.
 
 The core's own configuration, `signoff run signoff/driver28_core.toml`, passes DRC, LVS and its
 S21 row (the core between the three transformers at a fixed bias, 17.9 to 19.3 dB over the five
