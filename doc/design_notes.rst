@@ -178,6 +178,15 @@ Gain at the crossings of the ranges
   follows the device corner at fixed gm and the feedback resistor, not the shunt. The
   crossings stay a listed miss.
 
+Compression bench gave no figure on the extracted core
+  The whole-circuit compression bench at tt (signoff run, CI on a clean clone) refused its sweep
+  twice. From -30 dBm its first three levels differed in gain by 0.143 dB, and after the sweep
+  was moved down to -40 dBm they still differed by 0.134 dB. The run's waveform shows a gain that
+  rises by 0.28 dB from -40 to -30 dBm in and then compresses, with each level steady within
+  0.005 dB, so this is gain expansion of the degenerated, bypassed stages and not settling. Read
+  by hand against the gain at -40 dBm, the 1 dB point is -1.5 dBm out. Not mended: the bench's
+  definition of the small-signal gain has to be settled for an expanding amplifier first.
+
 Ripple of 1.41 dB at slow_hot on the extracted core
   The drawn feedback caps put their bottom plates on the bases, and with the stage-2 feedback
   drawn too the extraction gave b1 29.8, b2 42.7 and c2 34.4 fF a side, well above the lumped
