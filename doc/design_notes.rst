@@ -179,9 +179,10 @@ Gain at the crossings of the ranges
   crossings stay a listed miss.
 
 Compression bench gave no figure on the extracted core
-  The whole-circuit compression bench at tt (signoff run, CI on a clean clone) refused its sweep
-  twice. From -30 dBm its first three levels differed in gain by 0.143 dB, and after the sweep
-  was moved down to -40 dBm they still differed by 0.134 dB. The run's waveform shows a gain that
+  The whole-circuit compression bench at tt refused its sweep twice. On the schematic, from
+  -30 dBm, its first three levels differed in gain by 0.143 dB (signoff sim). After the sweep was
+  moved down to -40 dBm, the extracted core still gave 0.134 dB (signoff run, CI on a clean
+  clone). That run's waveform shows a gain that
   rises by 0.28 dB from -40 to -30 dBm in and then compresses, with each level steady within
   0.005 dB, so this is gain expansion of the degenerated, bypassed stages and not settling. Read
   by hand against the gain at -40 dBm, the 1 dB point is -1.5 dBm out. Not mended: the bench's
