@@ -26,8 +26,10 @@ def run(bench):
         start = TONE_START + step * LEVEL
         points += [f"{start + EDGE:.6g} {emf:.6g}", f"{start + LEVEL:.6g} {emf:.6g}"]
     stop = TONE_START + len(POWERS_DBM) * LEVEL
+    # The tone's steps are set by the trapezoidal truncation error, so the step limit only has to
+    # pass the 60 ns of settling: at tt a 1 ns limit gave every level within 0.02 dB of a 2 ps one.
     bench.deck("compression.sp", "compression", CODE=harness.code_sources(code, bench.vdd),
-               ENVELOPE=" ".join(points), TSTOP=f"{stop:.6g}", TMAX="2p")
+               ENVELOPE=" ".join(points), TSTOP=f"{stop:.6g}", TMAX="1n")
 
     # output power over the second half of each level
     out_dbm = []

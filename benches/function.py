@@ -28,7 +28,7 @@ def source_emf(dbm, ohms):
 def run(bench):
     emf = source_emf(TONE_DBM, SOURCE_OHM)
     bench.deck("calibrate.sp", "calibrate", VTONE=f"{emf:.6g}", TTONE=f"{TONE_START:.6g}",
-               TSTEP="2p", TSTOP=f"{TONE_STOP:.6g}", TMAX="50p")
+               TSTEP="2p", TSTOP=f"{TONE_STOP:.6g}", TMAX="1n")
 
     # calibrated code, held from done to the end
     time, logic = bench.data("logic.txt")

@@ -59,7 +59,10 @@ benches on the extracted core and the block benches on the schematic with the lu
 their decks. Run folders are ``build/crossings``, ``build/work_bias`` and
 ``build/signoff/driver28_crossings``. The machine was loaded by other runs at the same time, and
 the function bench at fast_hot_low_supply did not finish within the bench's 20 minutes of then,
-so that crossing has no transient figures. Benches now get 45 minutes.
+so that crossing had no transient figures from that run. Its column in the function rows comes
+from a later run of the same circuit, ``signoff sim benches/crossings.toml function --corner
+fast_hot_low_supply``, with the transient decks on KLU (design notes, Run time on the extracted
+core), which took 217 s.
 
 Whole circuit
 -------------
@@ -134,31 +137,31 @@ Results), and the transient gain with the 17.59 dB of the function bench at tt.
    * - gain in transient after calibration (dB)
      - at least 11
      - 17.18
-     - no result
+     - 18.22
      - 16.14
      - 19.43
    * - transient gain against tt (dB)
      - within 1.5
      - -0.41
-     -
+     - +0.63
      - -1.45
      - **+1.84**
    * - calibrated code (closest code)
      -
      - 16 (16)
-     - 15 (rf bench)
+     - 15 (14)
      - 13 (12)
      - 15 (15)
    * - calibration error (LSB)
      - at most 1
      - 0
-     -
+     - 1
      - 1
      - 0
    * - power, larger of search and held (mW)
      -
      - 15.4
-     -
+     - 20.4
      - 14.7
      - 22.1
    * - comparator wrong decisions
@@ -303,5 +306,4 @@ Open items
 
 * Gain hold at fast_devices_slow_passives (+1.83 dB in S21, +1.84 dB in the transient) against
   tt, beyond 1.5 dB.
-* The function bench at fast_hot_low_supply has no result from this run.
 * The rf rows at the crossings ran at neut 1.0 only.

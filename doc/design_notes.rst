@@ -184,9 +184,55 @@ Compression bench gave no figure on the extracted core
   moved down to -40 dBm, the extracted core still gave 0.134 dB (signoff run, CI on a clean
   clone). That run's waveform shows a gain that
   rises by 0.28 dB from -40 to -30 dBm in and then compresses, with each level steady within
-  0.005 dB, so this is gain expansion of the degenerated, bypassed stages and not settling. Read
-  by hand against the gain at -40 dBm, the 1 dB point is -1.5 dBm out. Not mended: the bench's
-  definition of the small-signal gain has to be settled for an expanding amplifier first.
+  0.005 dB. This was first read as gain expansion of the degenerated, bypassed stages; read by
+  hand against the gain at -40 dBm, the 1 dB point was -1.5 dBm out.
+
+  The expansion is the integration method's. The deck ran gear at reltol 1e-4 with a 2 ps step
+  limit, and gear damps a ringing tone by an amount that falls with the step; the truncation
+  error of a small tone allows long steps, so the smallest levels lost the most. The first four
+  levels of the same deck at tt (compression.sp copied from a signoff sim run folder, 64 ns)
+  gave these gains in dB:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - integration
+       - -40 dBm
+       - -38 dBm
+       - -36 dBm
+       - -34 dBm
+     * - gear, reltol 1e-4, step limit 2 ps (the bench as it was)
+       - 17.137
+       - 17.217
+       - 17.271
+       - 17.308
+     * - gear, reltol 1e-5, 2 ps
+       - 17.491
+       - 17.508
+       - 17.518
+       - 17.522
+     * - gear, reltol 1e-4, 0.5 ps
+       - 17.522
+       - 17.533
+       - 17.539
+       - 17.538
+     * - trap, reltol 1e-4, 2 ps
+       - 17.518
+       - 17.527
+       - 17.533
+       - 17.532
+     * - trap, reltol 1e-4, 1 ns
+       - 17.512
+       - 17.518
+       - 17.526
+       - 17.529
+
+  Gear converges on trap as its step shrinks. The compression deck now integrates with trap (its
+  code and clock are held, so no latch switches) and a 1 ns step limit, which only shortens the
+  60 ns of settling: over the whole sweep every level lay within 0.02 dB of the 2 ps run, and
+  OP1dB came to -2.33 dBm against -2.35 dBm, in 172 s against 381 s. The function bench keeps
+  gear, where its tone runs at 0.43 ps steps: the same deck with trap at fast_cold gave 18.415 dB
+  against 18.408 dB and the same code.
 
 Ripple of 1.41 dB at slow_hot on the extracted core
   The drawn feedback caps put their bottom plates on the bases, and with the stage-2 feedback
@@ -341,6 +387,18 @@ Whole-circuit benches timed out on the extracted core
   the compression bench after their 20 minutes. A test run at tt with a 1 ns step limit in place
   of 50 ps took as long (849 s), so the step limit of the tone is not the cause. Every
   whole-circuit bench now has 45 minutes, and the CI time is recorded in the README.
+
+Run time on the extracted core
+  ngspice's `rusage all` after 300 ns of the function bench's transient at fast_cold (copied
+  from a signoff run folder, run alone on one core) split the time: 45 s loading the devices,
+  65 s factoring the matrix and 6 s solving it, over 20,984 Newton iterations. SPARSE 1.3
+  factors the extracted core's matrix slowly: the coupling capacitors tie the 144 nets of the
+  core together. With `.options klu` the same run took 47 s against 123 s (factoring 4.8 s),
+  with the same 6,861 time points and 20,979 iterations, and the whole 763 ns transient gave
+  the same gain to six digits (18.408464 against 18.408462 dB) in 190 s. The transient decks
+  (calibrate, compression, kick and the comparator deck) now use KLU; the noise deck keeps
+  SPARSE, because KLU breaks .noise. The rf bench at tt with KLU gave the figures of the CI
+  run to the last printed digit, and its calibration took 66 s against 277 s.
 
 Comparator deck crashed on the extracted core
   At slow_hot and fast_hot ngspice ended with a segmentation fault in the transient that follows

@@ -6,10 +6,14 @@
 .include $ROOT/circuits/strongarm.spice
 .include $ROOT/circuits/driver28_core.spice
 .include $ROOT/circuits/driver28.spice
-.options method=gear reltol=1e-4
+* KLU: on the extracted core it factors the matrix about 14 times faster than SPARSE 1.3 with the same
+* time points and the same gain to six digits (design notes, Run time on the extracted core); the
+* noise deck keeps SPARSE because KLU breaks .noise
+.options method=gear reltol=1e-4 klu
 
-* smallest LSB at the sense input: 8.04 mV at slow_cold, from the code sweep of the function bench
-.param half=4.0m
+* smallest LSB at the sense input: 7.87 mV at slow_devices_fast_passives, from the code sweep of the
+* function bench at the crossings (make crossings); half of it, rounded down
+.param half=3.9m
 .csparam half={half}
 
 vsupply vdd 0 {vdd}

@@ -40,7 +40,10 @@ aout [code4_d code3_d code2_d code1_d code0_d compare_enable_d done_d] [code4 co
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p input_load=1f
 cdone done 0 5f
 
-.options method=gear reltol=1e-4
+* KLU: on the extracted core it factors the matrix about 14 times faster than SPARSE 1.3 with the same
+* time points and the same gain to six digits (design notes, Run time on the extracted core); the
+* noise deck keeps SPARSE because KLU breaks .noise
+.options method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -23,7 +23,14 @@ rln rf_out_n 0 50
 
 xdut rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 iref clk code0 code1 code2 code3 code4 compare_enable replica_high driver28
 
-.options method=gear reltol=1e-4
+* KLU: on the extracted core it factors the matrix about 14 times faster than SPARSE 1.3 with the same
+* time points and the same gain to six digits (design notes, Run time on the extracted core); the
+* noise deck keeps SPARSE because KLU breaks .noise
+* Trapezoidal integration: gear damps the 28 GHz tone by an amount that depends on the step that
+* the tone's own size sets, which read as 0.28 dB of false gain expansion from -40 to -30 dBm;
+* trap holds the gain within 0.02 dB over those levels (design notes, Compression bench gave no
+* figure on the extracted core). The code and clock are held, so no latch switches here.
+.options method=trap reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

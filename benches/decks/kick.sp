@@ -33,7 +33,10 @@ ikb2n 0 xdut.b2n pwl(0 0 50p 0 55p {kick} 60p 0)
 ikc2p 0 xdut.c2p pwl(0 0 50p 0 55p {kick} 60p 0)
 ikc2n 0 xdut.c2n pwl(0 0 50p 0 55p {kick} 60p 0)
 
-.options method=gear reltol=1e-4
+* KLU: on the extracted core it factors the matrix about 14 times faster than SPARSE 1.3 with the same
+* time points and the same gain to six digits (design notes, Run time on the extracted core); the
+* noise deck keeps SPARSE because KLU breaks .noise
+.options method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames
