@@ -55,8 +55,10 @@ holds the code and drops compare_enable.
 
 ## Results
 
-The extracted figures below come from `signoff run signoff/driver28.toml` on commit 46c7b2a (the
-same circuit and layout as the commit that holds this README), with the core drawn and extracted
+The extracted figures below come from `signoff run signoff/driver28.toml` in the CI run of
+commit 39a6404 on a clean clone (the same circuit and layout as commit 46c7b2a, whose run gave
+the same figures, with the transient decks on KLU, the compression sweep on the trapezoidal rule
+and the comparator row at 3.9 mV), with the core drawn and extracted
 (capacitance only) and every other block on its schematic. The figures in brackets come from
 `signoff sim signoff/driver28.toml rf --schematic` on the same commit at neut 1.0, which
 simulates the core's schematic with no wiring at all. The RF path was tuned on the extracted core,
@@ -79,9 +81,9 @@ so the schematic misses the passband and output-match rows. Worst values are tak
 | calibration error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | met |
 | code margin from codes 0 and 31 (own row, LSB) | at least 2 | 13 | 15 | 7 | 7 | 11 | met |
 | power (mW) | at most 30 at tt | 17.5 | 15.4 | 19.5 | 17.1 | 22.2 | met |
-| comparator wrong decisions at plus and minus 4 mV (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| comparator wrong decisions at plus and minus 3.9 mV (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | noise figure at 28 GHz, .noise estimate (dB) | at most 6, stretch | 4.82 | | | | | met |
-| OP1dB at 28 GHz (dBm) | at least -3, stretch | not measured (-1.5 read by hand, -2.77 on the block deck) | | | | | open |
+| OP1dB at 28 GHz (dBm) | at least -3, stretch | -2.33 | | | | | met |
 
 Under mismatch (8 fixed seeds at each corner listed) the same run gives:
 
@@ -98,13 +100,10 @@ gain_mismatch asks each seed to lie within 1.5 dB of the nominal typical gain (1
 19.12 and 19.38 dB, because the fast_cold corner itself sits 0.87 dB above tt. It is listed in
 `signoff/pending`.
 
-The whole-circuit compression bench gave no figure in this run. On the extracted core the gain
-rises by 0.28 dB from -40 to -30 dBm in before it compresses, so its first three levels differ
-by 0.134 dB, more than its measurement accepts as a flat small-signal gain. Read from the same
-run's output waveform with the gain at -40 dBm as the reference, the gain is 1 dB down at
--17.6 dBm in, which is -1.5 dBm out. That reading was taken by hand from the run folder and is
-not a signed-off figure. The block deck `benches/blocks/core_compression.sp` (tt, ideal loop,
-lumped wiring) gives -2.77 dBm. The stretch row is listed as open until the bench gives a figure.
+The compression bench now integrates its sweep with the trapezoidal rule. With gear, the
+numerical damping of the tone fell with the step and read as 0.28 dB of gain expansion from -40
+to -30 dBm, so the bench refused its sweep (design notes, Compression bench gave no figure on the
+extracted core). The small-signal gain of the sweep is 17.51 dB at tt.
 
 The core's own configuration, `signoff run signoff/driver28_core.toml`, passes DRC, LVS and its
 S21 row (the core between the three transformers at a fixed bias, 17.9 to 19.3 dB over the five
@@ -133,10 +132,10 @@ build/layout/driver28_core.gds and `make figures` redraws its picture. `make sig
 `signoff run` on every configuration in `signoff/`, and CI (`.ci/run`) does that after building
 the logic and the layout and running the tests. Only a run whose last line is SIGNOFF PASS is
 signed off. While anything in `signoff/pending` is open, the run ends SIGNOFF OPEN. A whole CI
-run on a clean clone with 8 cores took 3084 s. Most of it is the whole-circuit
-transients: with the extracted core each function bench calibrates in 700 to 880 s on one core of
-a loaded machine, four to five times longer than on the schematic, which is why every
-whole-circuit bench has 45 minutes.
+run on a clean clone of commit 39a6404 with 8 cores took 594 s, of which the sign-off of
+driver28 took 545 s. The whole-circuit transients run on ngspice's KLU solver, which factors the
+extracted core's matrix about 14 times faster than the default one (design notes, Run time on the
+extracted core). Each whole-circuit bench has 45 minutes.
 
 `make blocks` runs the block benches that carry the design (stage gain at fixed gm over the
 corners, DAC current against code, comparator decisions and offset, the SAR under d_cosim).
