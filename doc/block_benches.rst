@@ -139,11 +139,13 @@ the operating point at that code, so the difference at the comparator inputs is 
 corner and under mismatch. Each bench also prints the difference it measured at the inputs just
 before the clock edge.
 
-``benches/blocks/comparator_decision.sp`` decides at plus and minus 4 mV, half of the smallest LSB
-at the sense input (8.04 mV at slow_cold, from the code sweep of the function bench), in the
+``benches/blocks/comparator_decision.sp`` decides at plus and minus 3.9 mV, half of the smallest LSB
+at the sense input (7.87 mV with slow transistors and fast passives, from the code sweep of the
+function bench at the crossings), in the
 pattern + - - + + -, and then checks that replica_high holds for two more cycles once
 compare_enable is low. The same deck is the ``comparator`` bench of the sign-off configuration,
-whose own row ``comparator_decisions`` allows no wrong decision. A run takes about 15 s.
+whose own row ``comparator_decisions`` allows no wrong decision. A run takes about 15 s. The
+table below was run at plus and minus 4.0 mV, before the row moved to 3.9 mV.
 
 .. list-table:: ``run_bias_blocks.sh comparator``, five corners
    :header-rows: 1
@@ -214,7 +216,7 @@ The mean lies 1.3 standard errors from zero, so these runs show no systematic of
 ``circuits/strongarm.spice`` is unchanged. The 0.93 mV mean of the earlier bench (one 2 kohm
 rppd a side, seeds 1 to 8) is not reproduced. Its seeds drew other values, because the whole top
 holds many more devices. The worst seed (27, -3.48 mV) is 0.35 of the 10.06 mV LSB at tt and
-0.43 of the smallest LSB, and 3 sigma (3.76 mV) is just below the 4 mV of half the smallest LSB.
+0.44 of the smallest LSB, and 3 sigma (3.76 mV) is just below the 3.9 mV of half the smallest LSB.
 
 The ``comparator_decisions`` row guards the planted fault
 ``tests/faults/comparator_ref_hold_cap.patch``, which drops the 2 pF hold capacitor from the

@@ -298,8 +298,8 @@ Comparator decisions (``benches/blocks/comparator_decision.sp``, the ``comparato
      - 2.92
 
 The smallest LSB at the sense input is now 7.87 mV (slow_devices_fast_passives), so the 4 mV of
-the row, set from the 8.04 mV of the first circuit, lies 2% above half of it. Note that the
-comparator row should move to 3.9 mV with the next change of its deck.
+the row, set from the 8.04 mV of the first circuit, lay 2% above half of it. The row now decides
+at plus and minus 3.9 mV, and the CI run of commit 39a6404 met it at the five corners.
 
 Open items
 ----------
