@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 
-.PHONY: all setup rtl test layout figures signoff calibrate blocks gain-mismatch comparator-offset crossings passband core-noise clean
+.PHONY: all setup rtl test layout figures datasheet datasheet-temperature signoff calibrate blocks gain-mismatch comparator-offset crossings passband core-noise clean
 
 all: rtl layout test
 
@@ -26,6 +26,18 @@ layout:
 figures: layout
 	@mkdir -p doc/figures
 	$(KLAYOUT) -r layout/driver28_core_png.py
+
+# datasheet plots from the run folder of a whole signoff run of driver28
+RUNS ?= build/signoff/driver28
+datasheet:
+	$(PYTHON) tools/datasheet.py rf $(RUNS)
+	$(PYTHON) tools/datasheet.py compression $(RUNS)
+
+# The temperature plot reads the model's table, so it is a step of its own that stops when the
+# table has not been written yet.
+MODEL_TEMPERATURE ?= build/model/temperature.csv
+datasheet-temperature:
+	$(PYTHON) tools/datasheet.py temperature $(MODEL_TEMPERATURE)
 
 signoff: rtl layout
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done

@@ -14,4 +14,4 @@ fi
 command -v signoff >/dev/null 2>&1 || { echo "setup: the signoff command is not installed" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: PDK_ROOT has no ihp-sg13g2 kit" >&2; exit 1; }
 
-python3 -m pip install --quiet --disable-pip-version-check numpy pytest
+python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
