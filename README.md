@@ -106,7 +106,7 @@ to -30 dBm, so the bench refused its sweep (design notes, Compression bench gave
 extracted core). The small-signal gain of the sweep is 17.51 dB at tt.
 
 The core's own configuration, `signoff run signoff/driver28_core.toml`, passes DRC, LVS and its
-S21 row (the core between the three transformers at a fixed bias, 17.9 to 19.3 dB over the five
+S21 row (the core between the three transformers at a fixed bias, 17.05 to 18.25 dB over the five
 corners), and its planted layout fault is caught. At the crossings of the ranges (`make
 crossings`, recorded in the Crossings of the ranges document) every row that ran is met, but with fast transistors and slow
 passives S21 lies 1.83 dB above tt, beyond the 1.5 dB of the gain hold. This is listed as open.
@@ -127,7 +127,10 @@ make setup
 make calibrate
 ```
 
-`make test` runs the tests of the project's own measurements. `make layout` draws the core into
+`make test` runs the tests of the project's own measurements. `make datasheet` plots the
+datasheet's curves (doc/datasheet.rst) from the run folders of a whole `signoff run` (`RUNS=`
+names another run folder), and `make datasheet-temperature` plots the model's gain and code
+against temperature. `make layout` draws the core into
 build/layout/driver28_core.gds and `make figures` redraws its picture. `make signoff` runs
 `signoff run` on every configuration in `signoff/`, and CI (`.ci/run`) does that after building
 the logic and the layout and running the tests. Only a run whose last line is SIGNOFF PASS is
