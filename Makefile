@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 
-.PHONY: all setup rtl test layout figures signoff calibrate blocks gain-mismatch comparator-offset crossings passband core-noise clean
+.PHONY: all setup rtl test layout figures signoff calibrate blocks gain-mismatch comparator-offset crossings passband core-noise reset-test logic-test flow clean
 
 all: rtl layout test
 
@@ -70,6 +70,16 @@ passband:
 
 core-noise:
 	$(PYTHON) benches/blocks/tune.py --deck core_noise.sp --corners tt
+
+# calibration logic in Icarus, alone and inside the model, and through the OpenROAD flow
+reset-test:
+	bash benches/logic/icarus.sh reset_test
+
+logic-test:
+	bash benches/logic/icarus.sh logic_test +params=tests/cases/model_params_tt.txt
+
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
