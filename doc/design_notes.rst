@@ -962,3 +962,23 @@ Stage-gain bench without an operating point at fast_devices_slow_passives
   operating point at ff MOS, bcs hbt, wcs passives, 1.26 V and 85 C, also with gear, more
   iterations and nodesets. The whole circuit calibrates there, so the bench's ideal loop is the
   suspect. Not fixed yet.
+
+Calibration logic tests and flow
+--------------------------------
+
+Reset test read every output as unknown
+  In Icarus 13, ``$isunknown`` of a concatenation such as ``{code, compare_enable, done}``
+  returns 1 even when every bit is 0 or 1, so the first reset test counted 2110 unknown
+  samples on clean searches. The test now applies a reduction XOR to the outputs and compares
+  the result with x, which is x exactly when some bit is x or z.
+
+Power grid did not fit the first floorplan
+  With the core sized from a utilization of 25% the core was 53 um wide, and the platform's
+  power grid stopped the flow (PDN-0185) because its TopMetal straps need more width. The
+  floorplan is now fixed at a 130 um die with an 80 um core.
+
+Derate measured on two different paths
+  The first timing script took the first path of the derated setup report, which was the
+  recovery check of rst_n, and compared it with the worst path timed without the derate, the
+  done output. The script now reports the worst setup and hold paths alone, with and without
+  the derate, from the same start and end points.

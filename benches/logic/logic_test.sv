@@ -206,7 +206,7 @@ module logic_test;
 
     // threshold between codes, from below code 0 to above code 31
     for (int position = -3; position <= 34; position++)
-      calibrate(iref_for(position + 0.5), $sformatf("threshold %0d.5", position), position % 2 ? 60.0 : 10.0);
+      calibrate(iref_for(position + 0.5), $sformatf("threshold %0.1f", position + 0.5), position % 2 ? 60.0 : 10.0);
 
     // close to either side of a code boundary
     calibrate(iref_for(12.02), "threshold 12.02");
