@@ -13,5 +13,6 @@ fi
 
 command -v signoff >/dev/null 2>&1 || { echo "setup: the signoff command is not installed" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: PDK_ROOT has no ihp-sg13g2 kit" >&2; exit 1; }
+command -v openroad >/dev/null 2>&1 && [ -d "${FLOW_HOME:-}/platforms/ihp-sg13g2" ] || { echo "setup: OpenROAD or the ORFS flow with the ihp-sg13g2 platform under FLOW_HOME is missing" >&2; exit 1; }
 
 python3 -m pip install --quiet --disable-pip-version-check numpy pytest
