@@ -31,7 +31,7 @@ module reset_test;
   always #(HALF_PERIOD) clk = ~clk;
 
   // comparator stand-in, deciding on the rising edge
-  always @(posedge clk) replica_high <= #2 (code > target);
+  always @(posedge clk) replica_high <= #2 (int'(code) > target);
 
   task automatic check(string where);
     samples++;
