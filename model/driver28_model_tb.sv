@@ -51,7 +51,7 @@ module driver28_model_tb;
     $display("model t=%0.1f ns decide code=%0d replica_drop=%0.6f reference_drop=%0.6f", $realtime, code,
              replica_drop, reference_drop);
   always @(negedge clk)
-    if (rst_n) $display("model t=%0.1f ns code=%0d replica_high=%0b compare_enable=%0b done=%0b", $realtime, code,
+    if (rst_n) $strobe("model t=%0.1f ns code=%0d replica_high=%0b compare_enable=%0b done=%0b", $realtime, code,
                         replica_high, compare_enable, done);
 
   initial begin
