@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = sorted((ROOT / "benches" / "blocks").glob("*.sp")) + [ROOT / "layout" / "core_gain.sp"]
+DECKS += sorted((ROOT / "benches" / "decks").glob("model_*.sp"))
 
 
 def top_values(text):
