@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 
-.PHONY: all setup rtl test layout figures signoff calibrate blocks gain-mismatch comparator-offset crossings passband core-noise clean
+.PHONY: all setup rtl test layout figures signoff calibrate blocks gain-mismatch comparator-offset crossings passband core-noise model-temperature model-mismatch model-cases clean
 
 all: rtl layout test
 
@@ -70,6 +70,19 @@ passband:
 
 core-noise:
 	$(PYTHON) benches/blocks/tune.py --deck core_noise.sp --corners tt
+
+# Records that use the model, from the model bench's block runs at tt and at the corners; not
+# run in CI. Results are recorded in doc/model.rst.
+MODEL_JOBS ?= 3
+
+model-temperature: rtl layout
+	$(PYTHON) benches/model_records.py temperature -j $(MODEL_JOBS)
+
+model-mismatch: rtl layout
+	$(PYTHON) benches/model_records.py mismatch -j $(MODEL_JOBS)
+
+model-cases: rtl layout
+	$(PYTHON) benches/model_records.py cases -j $(MODEL_JOBS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+"""Records that use the model: calibration against temperature and supply, under mismatch, and start-up cases."""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.model_fit import read_params, write_params  # noqa: E402
+
+BUILD = ROOT / "build" / "model"
+CONFIG = "signoff/driver28.toml"
+SOURCES = [ROOT / "model" / "driver28_model.sv", ROOT / "model" / "driver28_model_tb.sv",
+           ROOT / "rtl" / "calibration_sar.sv"]
+
+# corners of the specification that the records use
+CORNERS = {"tt": (1.20, 27), "slow_hot": (1.14, 85), "fast_cold": (1.26, -20)}
+
+# temperature record
+SUPPLIES = (1.14, 1.20, 1.26)
+BLOCK_TEMPERATURES = (-20, 27, 85)
+TEMPERATURES = tuple(range(-20, 86, 5))
+
+# Mismatch record. The comparator sigma is the sample sigma over seeds 1 to 32 at tt
+# (make comparator-offset). The kit draws one npn13G2 area factor a instance with a sigma
+# of 10%, and the 60 mV emitter drop divides its effect on the current by about 3.3, so a
+# group of n instances carries 10% / 3.3 / sqrt(n).
+COMPARATOR_OFFSET_SIGMA = 1.253e-3
+AREA_SIGMA = 0.10
+DEGENERATION = 3.3
+INSTANCES = {"x1": 2, "x2": 2, "replica": 2, "stage1": 16, "stage2": 32}
+DRAWS = 500
+SEED = 28
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+def ptat(temp):
+    """The bench's reference sink, 100 uA at 27 C, proportional to absolute temperature."""
+    return 100e-6 * (temp + 273.15) / 300.15
+
+
+def block_runs(runs, jobs):
+    """Run the model bench's block simulations through signoff; returns {name: parameters}.
+
+    runs holds (name, corner, {setting: value}). Each run is one ngspice process at a time.
+    """
+    def one(run):
+        name, corner, settings = run
+        out = BUILD / "blocks" / name
+        command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(out)]
+        for key, value in settings.items():
+            command += ["--at", f"{key}={value:g}"]
+        environment = os.environ | {"MODEL_BENCH_BLOCKS_ONLY": "1"}
+        done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+        # signoff exits non-zero here because model_agreement is left unmeasured, so the run is
+        # judged by its own log and parameter file
+        found = sorted(out.glob("spec/model/*/model_params.txt"))
+        logs = [log.read_text() for log in out.glob("spec/model/*/command.log")]
+        if len(found) != 1 or len(logs) != 1 or "bench failed" in logs[0] or "model_gain_db = " not in logs[0]:
+            tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+            raise RecordError(f"transistors: block runs {name} failed: {' / '.join(tail)}")
+        print(f"transistors: block runs {name} done ({found[0].relative_to(ROOT)})", flush=True)
+        return name, read_params(found[0])
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(one, runs))
+
+
+class Model:
+    """The model's start-up testbench, compiled once into a folder."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        folder.mkdir(parents=True, exist_ok=True)
+        self.image = folder / "model.vvp"
+        subprocess.run(["iverilog", "-g2012", "-o", str(self.image), "-s", "driver28_model_tb",
+                        *map(str, SOURCES)], check=True)
+        self.count = 0
+
+    def run(self, params, iref, *plusargs, stop_ns=1000):
+        self.count += 1
+        path = self.folder / f"params_{self.count}.txt"
+        write_params(path, params, "written by benches/model_records.py for one model run")
+        result = subprocess.run(["vvp", "-n", str(self.image), f"+params={path}", f"+iref={iref:.9g}",
+                                 f"+stop={stop_ns}", *plusargs], capture_output=True, text=True)
+        found = dict(re.findall(r"(?m)^model (\w+) = (\S+)$", result.stdout))
+        if result.returncode != 0 or "gain_db" not in found:
+            raise RecordError(f"model: run with {path} failed")
+        path.unlink()
+        return {"code": int(found["code"]), "done": int(found["done"]),
+                "compare_enable": int(found["compare_enable"]), "gain_db": float(found["gain_db"]),
+                "log": result.stdout}
+
+
+def drops(params, code, iref, half_on=True):
+    """(replica drop, reference drop) of the model's equations at one code."""
+    units = params["dac_base_units"] + code + (params["dac_half_cell"] if half_on else 0.0)
+    replica = params["dac_unit_current"] * units * params["replica_ratio"] * params["sense_resistance"]
+    return replica, iref * params["reference_resistance"]
+
+
+def closest_code(params, iref):
+    """Code whose replica drop after calibration is closest to the reference drop."""
+    return min(range(32), key=lambda code: abs(np.subtract(*drops(params, code, iref))))
+
+
+def temperature(jobs):
+    runs = [(f"vdd_{vdd:.2f}_temp_{temp}", "tt", {"vdd": vdd, "temp": temp, "iref": ptat(temp)})
+            for vdd in SUPPLIES for temp in BLOCK_TEMPERATURES]
+    blocks = block_runs(runs, jobs)
+    model = Model(BUILD / "temperature")
+
+    rows = []
+    for vdd in SUPPLIES:
+        measured = [blocks[f"vdd_{vdd:.2f}_temp_{temp}"] for temp in BLOCK_TEMPERATURES]
+        for temp in TEMPERATURES:
+            # each parameter on the parabola through its three block temperatures
+            params = {name: float(np.polyval(np.polyfit(BLOCK_TEMPERATURES, [values[name] for values in measured], 2), temp))
+                      for name in measured[0]}
+            result = model.run(params, ptat(temp))
+            if not result["done"]:
+                raise RecordError(f"model: no calibration at {vdd} V, {temp} C")
+            rows.append((vdd, temp, result["code"], result["gain_db"]))
+
+    path = BUILD / "temperature.csv"
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["vdd_v", "temp_c", "code", "gain_db"])
+        for vdd, temp, code, gain in rows:
+            writer.writerow([f"{vdd:.2f}", temp, code, f"{gain:.3f}"])
+    for vdd in SUPPLIES:
+        gains = [row[3] for row in rows if row[0] == vdd]
+        codes = [row[2] for row in rows if row[0] == vdd]
+        print(f"model: {vdd:.2f} V, -20 to 85 C: codes {min(codes)} to {max(codes)}, gain {min(gains):.2f} to "
+              f"{max(gains):.2f} dB")
+    print(f"model: {len(rows)} rows in {path.relative_to(ROOT)}")
+
+
+def mismatch(jobs):
+    blocks = block_runs([(corner, corner, {}) for corner in CORNERS], jobs)
+    model = Model(BUILD / "mismatch")
+    generator = np.random.default_rng(SEED)
+
+    rows = []
+    for corner, (_, temp) in CORNERS.items():
+        nominal = blocks[corner]
+        iref = ptat(temp)
+        for draw in range(1, DRAWS + 1):
+            area = {group: generator.normal(0.0, AREA_SIGMA / DEGENERATION / np.sqrt(count))
+                    for group, count in INSTANCES.items()}
+            offset = generator.normal(0.0, COMPARATOR_OFFSET_SIGMA)
+            params = dict(nominal)
+            params["mirror1_ratio"] *= (1 + area["stage1"]) / (1 + area["x1"])
+            params["mirror2_ratio"] *= (1 + area["stage2"]) / (1 + area["x2"])
+            params["replica_ratio"] *= (1 + area["replica"]) / (1 + area["x2"])
+            params["comparator_offset"] += offset
+            result = model.run(params, iref)
+            closest = closest_code(params, iref)
+            rows.append((corner, draw, params["mirror1_ratio"], params["mirror2_ratio"], params["replica_ratio"],
+                         params["comparator_offset"], result["code"], closest, abs(result["code"] - closest),
+                         result["gain_db"]))
+
+    path = BUILD / "mismatch.csv"
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "draw", "mirror1_ratio", "mirror2_ratio", "replica_ratio", "comparator_offset_v",
+                         "code", "closest_code", "error_lsb", "gain_db"])
+        for row in rows:
+            writer.writerow([row[0], row[1], *(f"{value:.6g}" for value in row[2:6]), *row[6:9], f"{row[9]:.3f}"])
+
+    typical = model.run(blocks["tt"], ptat(27))["gain_db"]
+    print(f"model: nominal typical gain {typical:.3f} dB")
+    for corner in CORNERS:
+        mine = [row for row in rows if row[0] == corner]
+        codes = [row[6] for row in mine]
+        errors = np.array([row[8] for row in mine])
+        gains = np.array([row[9] for row in mine])
+        print(f"model: {corner}, {len(mine)} draws: codes {min(codes)} to {max(codes)}, calibration error 0 in "
+              f"{np.sum(errors == 0)}, 1 in {np.sum(errors == 1)}, more in {np.sum(errors > 1)}; gain "
+              f"{gains.min():.2f} to {gains.max():.2f} dB, sigma {gains.std(ddof=1):.3f} dB, beyond 1.5 dB of "
+              f"the typical gain in {np.sum(np.abs(gains - typical) > 1.5)}")
+    print(f"model: {len(rows)} rows in {path.relative_to(ROOT)}")
+
+
+def cases(jobs):
+    params = block_runs([("cases_tt", "tt", {})], jobs)["cases_tt"]
+    model = Model(BUILD / "cases")
+    iref = ptat(27)
+    nominal = model.run(params, iref)
+
+    # reference currents that no code can balance, half below code 0 and half above code 31
+    lowest = drops(params, 0, 1.0, half_on=False)[0] / params["reference_resistance"]
+    highest = drops(params, 31, 1.0, half_on=False)[0] / params["reference_resistance"]
+    runs = {
+        "nominal": (nominal, {"code": nominal["code"], "done": 1}),
+        "reset at 420 ns for 100 ns": (model.run(params, iref, "+reset_pulse=420", stop_ns=1600),
+                                       {"code": nominal["code"], "done": 1}),
+        "clock stopped at 430 ns": (model.run(params, iref, "+clock_stop=430", stop_ns=1600),
+                                    {"done": 0, "compare_enable": 1}),
+        f"iref {0.5 * lowest * 1e6:.1f} uA": (model.run(params, 0.5 * lowest), {"code": 0, "done": 1}),
+        f"iref {1.5 * highest * 1e6:.1f} uA": (model.run(params, 1.5 * highest), {"code": 31, "done": 1}),
+    }
+
+    failures = 0
+    lines = [f"model: codes 0 to 31 balance iref from {lowest * 1e6:.1f} to {highest * 1e6:.1f} uA"]
+    for name, (result, expected) in runs.items():
+        wrong = {key: result[key] for key, value in expected.items() if result[key] != value}
+        failures += bool(wrong)
+        lines.append(f"model: {name}: code {result['code']}, done {result['done']}, compare_enable "
+                     f"{result['compare_enable']}, gain {result['gain_db']:.2f} dB, "
+                     f"{'FAIL ' + str(wrong) if wrong else 'as expected'}")
+        (BUILD / "cases" / (re.sub(r"\W+", "_", name).strip("_") + ".log")).write_text(result["log"])
+    lines.append(f"model: {failures} case(s) failed")
+    (BUILD / "cases.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    if failures:
+        raise RecordError(f"model: {failures} case(s) failed")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", choices=["temperature", "mismatch", "cases"])
+    parser.add_argument("-j", "--jobs", type=int, default=3, help="block runs at once, one ngspice each")
+    args = parser.parse_args(argv)
+    try:
+        {"temperature": temperature, "mismatch": mismatch, "cases": cases}[args.record](args.jobs)
+    except (RecordError, MeasureError, subprocess.CalledProcessError) as error:
+        print(f"record failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
