@@ -1,7 +1,4 @@
-// Start-up of the model as in the whole-circuit bench: 10 MHz clock, reset released in a low phase
-//   +params=PATH   model parameters
-//   +iref=AMPS     reference sink (100 uA if not given)
-//   +reset_pulse=NS, +clock_stop=NS   optional disturbances of the search
+// Start-up of the model with the clock and reset of the whole-circuit bench
 
 `timescale 1ns / 1ps
 
@@ -54,6 +51,7 @@ module driver28_model_tb;
     if (rst_n) $strobe("model t=%0.1f ns code=%0d replica_high=%0b compare_enable=%0b done=%0b", $realtime, code,
                         replica_high, compare_enable, done);
 
+  // run settings, the parameter file is read by the model itself
   initial begin
     void'($value$plusargs("iref=%f", iref));
     if ($value$plusargs("reset_pulse=%f", reset_pulse_ns))
