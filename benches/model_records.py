@@ -30,6 +30,7 @@ CORNERS = {"tt": (1.20, 27), "slow_hot": (1.14, 85), "fast_cold": (1.26, -20)}
 SUPPLIES = (1.14, 1.20, 1.26)
 BLOCK_TEMPERATURES = (-20, 27, 85)
 TEMPERATURES = tuple(range(-20, 86, 5))
+CHECK_POINT = (1.20, 50)
 
 # Mismatch record. The comparator sigma is the sample sigma over seeds 1 to 32 at tt
 # (make comparator-offset). The kit draws one npn13G2 area factor a instance with a sigma
@@ -52,6 +53,16 @@ def ptat(temp):
     return 100e-6 * (temp + 273.15) / 300.15
 
 
+def model_bench(name, corner, settings, blocks_only=True):
+    """One run of the model bench through signoff; returns its run folder."""
+    out = BUILD / "blocks" / name
+    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(out)]
+    for key, value in settings.items():
+        command += ["--at", f"{key}={value:g}"]
+    environment = os.environ | ({"MODEL_BENCH_BLOCKS_ONLY": "1"} if blocks_only else {})
+    return out, subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
 def block_runs(runs, jobs):
     """Run the model bench's block simulations through signoff; returns {name: parameters}.
 
@@ -59,12 +70,7 @@ def block_runs(runs, jobs):
     """
     def one(run):
         name, corner, settings = run
-        out = BUILD / "blocks" / name
-        command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(out)]
-        for key, value in settings.items():
-            command += ["--at", f"{key}={value:g}"]
-        environment = os.environ | {"MODEL_BENCH_BLOCKS_ONLY": "1"}
-        done = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+        out, done = model_bench(name, corner, settings)
         # signoff exits non-zero here because model_agreement is left unmeasured, so the run is
         # judged by its own log and parameter file
         found = sorted(out.glob("spec/model/*/model_params.txt"))
@@ -141,6 +147,20 @@ def temperature(jobs):
         writer.writerow(["vdd_v", "temp_c", "code", "gain_db"])
         for vdd, temp, code, gain in rows:
             writer.writerow([f"{vdd:.2f}", temp, code, f"{gain:.3f}"])
+    # one point between the block temperatures on transistors, with their own calibration
+    vdd, temp = CHECK_POINT
+    out, _ = model_bench("check", "tt", {"vdd": vdd, "temp": temp, "iref": ptat(temp)}, blocks_only=False)
+    logs = list(out.glob("spec/model/*/command.log"))
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", logs[0].read_text())) if len(logs) == 1 else {}
+    if "transistor_gain_db" not in figures:
+        raise RecordError(f"transistors: the check run at {vdd} V, {temp} C failed (see {out})")
+    interpolated = next(row for row in rows if row[:2] == (vdd, temp))
+    check = (f"check at {vdd:.2f} V, {temp} C: interpolated model code {interpolated[2]}, gain {interpolated[3]:.3f} dB; "
+             f"model on block runs at that point code {figures['model_code']}, gain {float(figures['model_gain_db']):.3f} dB; "
+             f"transistors code {figures['transistor_code']}, gain {float(figures['transistor_gain_db']):.3f} dB")
+    (BUILD / "temperature_check.txt").write_text(check + "\n")
+    print(f"model and transistors: {check}")
+
     for vdd in SUPPLIES:
         gains = [row[3] for row in rows if row[0] == vdd]
         codes = [row[2] for row in rows if row[0] == vdd]

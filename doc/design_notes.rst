@@ -962,3 +962,17 @@ Stage-gain bench without an operating point at fast_devices_slow_passives
   operating point at ff MOS, bcs hbt, wcs passives, 1.26 V and 85 C, also with gear, more
   iterations and nodesets. The whole circuit calibrates there, so the bench's ideal loop is the
   suspect. Not fixed yet.
+
+Behavioural model
+-----------------
+
+Model one code below the transistors at slow_hot
+  The model calibrated to code 23 and the transistors to 24, a gain error of 0.28 dB
+  (``signoff sim signoff/driver28.toml model --corner slow_hot``). The calibration deck keeps
+  1 Mohm from the iref pin to ground, so the sink carries about 0.9 uA more than iref, and
+  slow_hot sits close to a code boundary. The model bench now gives the model iref plus that
+  current, and both calibrate to 24 (0.03 dB).
+
+Model parameters not read in Icarus
+  A ``case`` over the parameter name, a string, compiled and then failed at run time in
+  Icarus 13 ("operand width mismatch"). The reader compares the names in an ``if`` chain.

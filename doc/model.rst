@@ -1,0 +1,414 @@
+Behavioural model
+=================
+
+``model/driver28_model.sv`` is a real-number SystemVerilog model of driver28 and its calibration
+loop. It runs in Icarus (``-g2012``) and holds one module a block: the bias DAC, a mirror module
+used three times (mirror 1, mirror 2 and the replica), a drop module used for the sense and the
+reference resistors, the StrongARM, the two stages, and the RTL ``calibration_sar`` itself, which
+is instantiated from ``rtl/calibration_sar.sv`` and not copied. Every parameter is named for what
+it is and comes from a block simulation at the same corner, so the model is no fit of the whole
+circuit. The model bench takes the parameters, runs the model's start-up, and compares its gain
+after calibration with the transistors' own calibration at the same corner.
+
+Interface
+---------
+
+.. list-table:: Ports of ``driver28_model``
+   :header-rows: 1
+
+   * - port
+     - direction
+     - type
+     - function
+   * - clk
+     - in
+     - logic
+     - calibration clock; the comparator decides on the rising edge
+   * - rst_n
+     - in
+     - logic
+     - low holds the SAR in reset, release starts a search
+   * - iref
+     - in
+     - real
+     - reference current sunk from the iref pin (A)
+   * - code
+     - out
+     - logic [4:0]
+     - DAC code from calibration_sar
+   * - compare_enable
+     - out
+     - logic
+     - high during the search
+   * - replica_high
+     - out
+     - logic
+     - comparator decision, high when the replica drop exceeds the reference drop
+   * - done
+     - out
+     - logic
+     - search finished, code held
+   * - gain_db
+     - out
+     - real
+     - differential 28 GHz gain (S21 between 100 ohm ports) at the present code (dB)
+   * - replica_drop, reference_drop
+     - out
+     - real
+     - the two voltages below vdd that the comparator compares (V)
+
+The parameters are read at time zero from the file named by ``+params=PATH``. Each line is
+``name value``, and a line starting with ``#`` is a comment. A missing, unknown or non-numeric
+parameter stops the simulation with ``$fatal``, because a real left at zero would still give
+some code. ``model/driver28_model_tb.sv`` is the start-up testbench that the model bench and the
+records use. It gives the model the clock and reset of the whole-circuit bench (rising edges at
+150 ns plus 100 ns steps, reset released at 225 ns) and prints the code, done and gain at the end.
+
+Equations
+---------
+
+The DAC's x2 array carries
+
+.. math::
+
+   I_{x2} = I_u \left(N_0 + \mathrm{code} + h\,\overline{\mathrm{compare\_enable}}\right),
+   \qquad I_{x1} = a\,I_{x2}
+
+where N0 is the number of base units (six are drawn in ``circuits/bias_dac.spice``) and h the
+half-unit cell that is on only while compare_enable is low. The mirrors and the replica multiply
+their reference current by a ratio:
+
+.. math::
+
+   I_1 = m_1 I_{x1}, \qquad I_2 = m_2 I_{x2}, \qquad I_{rep} = r\,I_{x2}
+
+Each ratio is output current over the current that the DAC feeds into the reference node, so the
+base currents that the node supplies through the ballast and base resistors are inside it. The
+drawn emitter ratios are 8 (16 stage-1 emitters against the two of X1), 16 and 1. The drops are
+``replica_drop`` = Rsense Irep and ``reference_drop`` = Rref iref. On each rising clock edge while
+compare_enable is high the comparator sets
+
+.. math::
+
+   \mathrm{replica\_high} = \left(V_{ref,drop} - V_{rep,drop} < V_{os}\right)
+
+where Vos is its input offset, referred as V(sense) minus V(ref) at the threshold, and holds the
+decision while the clock is gated. Each stage's gain from its bases to its collectors follows its
+own current as
+
+.. math::
+
+   G_k(I_k) = G_{k0} + S_k \log_{10}\frac{I_k}{I_{k0}}
+
+and the gain is the sum along the path, with the voltage transfer of each transformer between:
+
+.. math::
+
+   G = T_1 + G_1(I_1) + T_2 + G_2(I_2) + T_3
+
+T1 is counted from the source EMF, so it carries the factor 2 of S21 and the input match. The
+slope Sk is that of the whole gain against stage k's current, so it also carries what that
+current does to the loads that the transformers on either side present.
+
+Parameters
+----------
+
+.. list-table:: Model parameters and how the model bench takes them
+   :header-rows: 1
+
+   * - name
+     - symbol
+     - taken from
+     - tt
+   * - dac_unit_current
+     - Iu
+     - slope of a least-squares line through the x2 current against code, search state
+     - 25.34 uA
+   * - dac_base_units
+     - N0
+     - intercept of that line at code 0, over Iu
+     - 6.284
+   * - dac_half_cell
+     - h
+     - mean x2 current after the search minus during it, over Iu
+     - 0.501
+   * - dac_array_ratio
+     - a
+     - x1 current over x2 current, line through the origin over the 32 codes
+     - 0.988
+   * - mirror1_ratio
+     - m1
+     - stage-1 collector current over x1 current, both states, codes within 3 of the closest
+     - 7.978
+   * - mirror2_ratio
+     - m2
+     - stage-2 collector current over x2 current, same codes
+     - 15.86
+   * - replica_ratio
+     - r
+     - replica current over x2 current, same codes
+     - 0.983
+   * - sense_resistance
+     - Rsense
+     - replica drop over replica current, same codes
+     - 398.1 ohm
+   * - reference_resistance
+     - Rref
+     - mean reference drop over iref
+     - 1991 ohm
+   * - comparator_offset
+     - Vos
+     - midpoint of the last high and the first low decision over a staircase of sense minus ref
+     - -0.1 mV
+   * - transformer1_gain_db
+     - T1
+     - 20 log10 of 2 v(b1) over the EMF, stage runs at the closest code
+     - 0.66 dB
+   * - stage1_gain_db, stage1_nominal_current
+     - G10, I10
+     - v(c1) over v(b1), at m1 times the x1 current of the closest code
+     - 12.05 dB, 3.98 mA
+   * - stage1_slope_db_per_decade
+     - S1
+     - least-squares slope of S21 against log10 of the x1 current at 0.85, 1 and 1.15 of it
+     - 9.54 dB
+   * - transformer2_gain_db
+     - T2
+     - v(b2) over v(c1)
+     - -8.44 dB
+   * - stage2_gain_db, stage2_nominal_current
+     - G20, I20
+     - v(c2) over v(b2), at m2 times the x2 current of the closest code
+     - 16.77 dB, 7.97 mA
+   * - stage2_slope_db_per_decade
+     - S2
+     - as S1, with the x2 current stepped
+     - 13.90 dB
+   * - transformer3_gain_db
+     - T3
+     - v(out) over v(c2)
+     - -3.32 dB
+
+The typical file as the model bench wrote it is kept in ``tests/cases/model_params_tt.txt``,
+where the tests of the model use it.
+
+The model bench
+---------------
+
+``benches/model.py`` is the command of the bench ``model`` in ``signoff/driver28.toml``. Its block
+runs go through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the core is the extracted layout
+and the DAC, comparator and transformers are their schematics. At each corner it runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - circuit
+     - what it gives
+   * - ``model_bias.sp``
+     - bias_dac, the core and T1 to T3, with a supply for each current to be read
+     - DC sweep of codes 0 to 31 with compare_enable high and then low: DAC, stage, replica
+       currents and both drops
+   * - ``model_comparator.sp``
+     - strongarm, each input fed through 2 kohm at the reference level of the sweep
+     - 31 decisions over sense minus ref from -3 to +3 mV in 0.2 mV steps
+   * - ``model_stages.sp``
+     - the core and T1 to T3, the bench setting both mirror reference currents
+     - AC at 28 GHz at the x1 and x2 currents of the closest code, and with each stepped
+       to 0.85 and 1.15 alone
+   * - ``driver28_model_tb.sv``
+     - the model in Icarus
+     - code and gain after the model's own search
+   * - ``calibrate.sp``, then ``model_gain.sp``
+     - the whole top, the RTL under d_cosim
+     - the transistors' code (``harness.calibrate``), then AC S21 at 28 GHz at that code
+
+The comparator staircase resolves 0.2 mV, so without mismatch the offset reads as plus or
+minus 0.1 mV. The calibration deck keeps 1 Mohm from the iref pin to ground beside the sink, so
+the model bench gives the model iref plus that resistor's current (about 0.9 uA). The AC S21 at the
+calibrated code agrees with the rf bench's S-parameter S21 (17.703 against 17.70 dB at tt,
+README results) and costs a single AC point. Every figure is named after its source, model or
+transistors. A whole corner took 52 to 95 s on one core.
+
+Agreement at the five corners
+-----------------------------
+
+.. list-table:: ``signoff sim signoff/driver28.toml model``, five corners, extracted core
+   :header-rows: 1
+
+   * - corner
+     - model code
+     - transistor code
+     - model gain (dB)
+     - transistor gain (dB)
+     - gain_error_db
+   * - tt
+     - 13
+     - 13
+     - 17.675
+     - 17.703
+     - 0.028
+   * - slow_cold
+     - 16
+     - 16
+     - 17.276
+     - 17.310
+     - 0.034
+   * - slow_hot
+     - 24
+     - 24
+     - 17.188
+     - 17.157
+     - 0.032
+   * - fast_cold
+     - 7
+     - 7
+     - 18.542
+     - 18.571
+     - 0.029
+   * - fast_hot
+     - 11
+     - 11
+     - 17.847
+     - 17.865
+     - 0.018
+
+The row model_agreement asks for at most 1 dB. The codes agree at every corner, and what is left
+is the DAC's small curvature and the log-linear gain law between the stage runs. Before the model
+was given the 1 Mohm current, it calibrated to code 23 at slow_hot against the transistors' 24,
+and the error was 0.28 dB, because one code moves the gain by about 0.3 dB.
+
+The DAC zero-code row and its planted fault
+-------------------------------------------
+
+The own row dac_zero_code holds the model bench's N0 between 5.7 and 6.9 units. The line through
+the sweep meets code 0 at 6.21 (fast_hot) to 6.40 (slow_cold) over the five corners, above the
+six base units drawn, because the cells' output conductance tilts the line. The planted fault
+``tests/faults/dac_x2_base_unit.patch`` gives the x2 array's base source m=5 instead of
+m={base_units}. At tt the bench then reads N0 = 5.26, and the model calibrates to code 14 at
+17.835 dB instead of 13 at 17.675 dB (``signoff sim signoff/driver28.toml model --corner tt``
+with the patch applied to the working tree and the transistor part left out). The row
+model_agreement alone would not see this slip, because the model and the transistors move
+together.
+
+Records
+-------
+
+The records below use the model, because each would take hours on transistors. They run with
+make targets, outside CI, and take their block runs through ``signoff sim`` with the bench's
+transistor part left out (``MODEL_BENCH_BLOCKS_ONLY=1``).
+
+Temperature and supply
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-temperature`` runs the block simulations at the typical process at 1.14, 1.20 and
+1.26 V and at -20, 27 and 85 C, each with the PTAT iref of its temperature. For each supply,
+every parameter is interpolated in temperature on the parabola through its three values, and
+the model calibrates at each 5 C step from -20 to 85 C with iref = 100 uA (T + 273.15) / 300.15.
+The result is ``build/model/temperature.csv`` with the columns ``vdd_v,temp_c,code,gain_db``.
+
+.. list-table:: ``make model-temperature``, typical process, interpolated parameters
+   :header-rows: 1
+
+   * - vdd (V)
+     - codes, -20 to 85 C
+     - gain (dB)
+   * - 1.14
+     - 12 to 18
+     - 17.46 to 18.03
+   * - 1.20
+     - 11 to 16
+     - 17.50 to 18.15
+   * - 1.26
+     - 9 to 15
+     - 17.53 to 18.12
+
+The code rises by one every 17 to 21 C. Between code steps the gain falls slowly with
+temperature, and each step lifts it by 0.3 to 0.45 dB, so it moves as a sawtooth. Over the whole table the gain stays within 0.69 dB. The
+record ends with one check point between the block temperatures on transistors.
+
+Mismatch
+~~~~~~~~
+
+``make model-mismatch`` takes the parameters at tt, slow_hot and fast_cold and draws 500 samples
+at each (fixed seed 28) of the three mismatches that matter to the loop. The comparator offset
+has the sample sigma of 1.253 mV from ``make comparator-offset`` (tt, seeds 1 to 32, Block
+benches, comparator section). The mirror and replica ratios take the kit's npn13G2 area factor,
+10% sigma for each instance, divided by 3.3 for the 60 mV emitter drop (Design notes, Stage bias
+under mismatch) and by the square root of the instance count of each group: X1, X2 and the
+replica with two instances each, stage 1 with 16 and stage 2 with 32. The X2 draw is shared by
+mirror 2 and the replica. The closest code of each draw comes from the same equations without
+the offset.
+
+.. list-table:: ``make model-mismatch``, 500 draws a corner
+   :header-rows: 1
+
+   * - corner
+     - codes
+     - calibration error 0 / 1 / more (LSB)
+     - gain (dB)
+     - gain sigma (dB)
+     - draws beyond 1.5 dB of the typical gain
+   * - tt
+     - 11 to 15
+     - 445 / 55 / 0
+     - 16.79 to 18.63
+     - 0.313
+     - 0
+   * - slow_hot
+     - 21 to 26
+     - 445 / 55 / 0
+     - 16.33 to 17.87
+     - 0.263
+     - 0
+   * - fast_cold
+     - 5 to 8
+     - 441 / 59 / 0
+     - 17.24 to 19.32
+     - 0.383
+     - 4
+
+No draw misses the calibration row. The typical gain of the model is 17.675 dB, so the window of
+the gain_mismatch row is 16.18 to 19.18 dB here, and 4 of 500 fast_cold draws lie above it. That
+agrees with the 8-seed run on transistors, where fast_cold is the corner that misses. The model
+holds no mismatch of the stage devices themselves (their fT and Cbc), so its gain spread is a
+lower bound.
+
+Start-up cases
+~~~~~~~~~~~~~~
+
+``make model-cases`` runs the model at tt and writes ``build/model/cases.txt``.
+
+.. list-table:: ``make model-cases``, tt parameters
+   :header-rows: 1
+
+   * - case
+     - code
+     - done
+     - what the user sees
+   * - normal start-up
+     - 13
+     - 1
+     - done rises at 700 ns with the closest code
+   * - reset low from 420 to 520 ns, in the middle of the search
+     - 13
+     - 1
+     - the search restarts at code 16 and finishes 300 ns later with the same code
+   * - clock stopped at 430 ns, after two decisions
+     - 12
+     - 0
+     - done stays low, compare_enable stays high, the code is the trial code (12, 0.8 dB
+       below the calibrated gain) and the half-unit cells stay off
+   * - iref 15.7 uA, half the lowest that code 0 balances
+     - 0
+     - 1
+     - done rises as usual with code 0
+   * - iref 278.7 uA, 1.5 times the highest that code 31 balances
+     - 31
+     - 1
+     - done rises as usual with code 31
+
+Codes 0 to 31 balance iref from 31.3 to 185.8 uA at tt. Outside that range the search ends at a
+rail and nothing flags it, so a host that needs to know must compare the code with 0 and 31.
+The gains at the rails (6.8 and 24.3 dB) are extrapolations of the stage law far beyond the
+plus and minus 15% that its runs cover, and mean only that the gain falls or rises steeply.
