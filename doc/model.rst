@@ -325,7 +325,24 @@ The result is ``build/model/temperature.csv`` with the columns ``vdd_v,temp_c,co
 
 The code rises by one every 17 to 21 C. Between code steps the gain falls slowly with
 temperature, and each step lifts it by 0.3 to 0.45 dB, so it moves as a sawtooth. Over the whole table the gain stays within 0.69 dB. The
-record ends with one check point between the block temperatures on transistors.
+record ends with one check point between the block temperatures, at 1.20 V and 50 C, where the
+model bench runs in full.
+
+.. list-table:: Check point of ``make model-temperature``, typical process, 1.20 V, 50 C, iref 107.7 uA
+   :header-rows: 1
+
+   * - source
+     - code
+     - gain (dB)
+   * - model, parameters interpolated in temperature
+     - 15
+     - 17.971
+   * - model, parameters from block runs at 50 C
+     - 15
+     - 17.981
+   * - transistors, own calibration under d_cosim and AC S21
+     - 15
+     - 17.992
 
 Mismatch
 ~~~~~~~~
