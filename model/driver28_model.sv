@@ -128,7 +128,8 @@ module driver28_model (
   real value;
   integer file;
   integer count;
-  integer loaded;
+  integer index;
+  logic [18:0] loaded;
 
   initial begin
     if (!$value$plusargs("params=%s", params_path)) begin
@@ -142,7 +143,7 @@ module driver28_model (
     end
 
     // name value lines; a line starting with # is a comment
-    loaded = 0;
+    loaded = '0;
     while (!$feof(file)) begin
       count = $fscanf(file, "%s", name);
       if (count != 1) break;
@@ -155,37 +156,79 @@ module driver28_model (
         $display("model error: %s has no number in %s", name, params_path);
         $fatal(1);
       end
-      loaded = loaded + 1;
-      if (name == "dac_unit_current") dac_unit_current = value;
-      else if (name == "dac_base_units") dac_base_units = value;
-      else if (name == "dac_half_cell") dac_half_cell = value;
-      else if (name == "dac_array_ratio") dac_array_ratio = value;
-      else if (name == "mirror1_ratio") mirror1_ratio = value;
-      else if (name == "mirror2_ratio") mirror2_ratio = value;
-      else if (name == "replica_ratio") replica_ratio = value;
-      else if (name == "sense_resistance") sense_resistance = value;
-      else if (name == "reference_resistance") reference_resistance = value;
-      else if (name == "comparator_offset") comparator_offset = value;
-      else if (name == "transformer1_gain_db") transformer1_gain_db = value;
-      else if (name == "transformer2_gain_db") transformer2_gain_db = value;
-      else if (name == "transformer3_gain_db") transformer3_gain_db = value;
-      else if (name == "stage1_nominal_current") stage1_nominal_current = value;
-      else if (name == "stage1_gain_db") stage1_gain_db = value;
-      else if (name == "stage1_slope_db_per_decade") stage1_slope_db_per_decade = value;
-      else if (name == "stage2_nominal_current") stage2_nominal_current = value;
-      else if (name == "stage2_gain_db") stage2_gain_db = value;
-      else if (name == "stage2_slope_db_per_decade") stage2_slope_db_per_decade = value;
-      else begin
+      if (name == "dac_unit_current") begin
+        dac_unit_current = value;
+        index = 0;
+      end else if (name == "dac_base_units") begin
+        dac_base_units = value;
+        index = 1;
+      end else if (name == "dac_half_cell") begin
+        dac_half_cell = value;
+        index = 2;
+      end else if (name == "dac_array_ratio") begin
+        dac_array_ratio = value;
+        index = 3;
+      end else if (name == "mirror1_ratio") begin
+        mirror1_ratio = value;
+        index = 4;
+      end else if (name == "mirror2_ratio") begin
+        mirror2_ratio = value;
+        index = 5;
+      end else if (name == "replica_ratio") begin
+        replica_ratio = value;
+        index = 6;
+      end else if (name == "sense_resistance") begin
+        sense_resistance = value;
+        index = 7;
+      end else if (name == "reference_resistance") begin
+        reference_resistance = value;
+        index = 8;
+      end else if (name == "comparator_offset") begin
+        comparator_offset = value;
+        index = 9;
+      end else if (name == "transformer1_gain_db") begin
+        transformer1_gain_db = value;
+        index = 10;
+      end else if (name == "transformer2_gain_db") begin
+        transformer2_gain_db = value;
+        index = 11;
+      end else if (name == "transformer3_gain_db") begin
+        transformer3_gain_db = value;
+        index = 12;
+      end else if (name == "stage1_nominal_current") begin
+        stage1_nominal_current = value;
+        index = 13;
+      end else if (name == "stage1_gain_db") begin
+        stage1_gain_db = value;
+        index = 14;
+      end else if (name == "stage1_slope_db_per_decade") begin
+        stage1_slope_db_per_decade = value;
+        index = 15;
+      end else if (name == "stage2_nominal_current") begin
+        stage2_nominal_current = value;
+        index = 16;
+      end else if (name == "stage2_gain_db") begin
+        stage2_gain_db = value;
+        index = 17;
+      end else if (name == "stage2_slope_db_per_decade") begin
+        stage2_slope_db_per_decade = value;
+        index = 18;
+      end else begin
         $display("model error: unknown parameter %s in %s", name, params_path);
         $fatal(1);
       end
+      if (loaded[index]) begin
+        $display("model error: %s is set twice in %s", name, params_path);
+        $fatal(1);
+      end
+      loaded[index] = 1'b1;
     end
     $fclose(file);
 
     // Every parameter must be set. A missing one would leave a real at zero and the model
     // would still calibrate to some code.
-    if (loaded != 19) begin
-      $display("model error: %0d of 19 parameters in %s", loaded, params_path);
+    if (!(&loaded)) begin
+      $display("model error: %0d of 19 parameters in %s", $countones(loaded), params_path);
       $fatal(1);
     end
   end

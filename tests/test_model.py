@@ -71,7 +71,7 @@ def test_missing_parameter_fails(image, tmp_path):
     assert status != 0 and "code" not in found
 
 
-@pytest.mark.parametrize("text", ["dac_unit_current twenty\n", "no_such_parameter 1\n"])
+@pytest.mark.parametrize("text", ["dac_unit_current twenty\n", "no_such_parameter 1\n", "mirror1_ratio 8\n"])
 def test_garbled_parameter_fails(image, tmp_path, text):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(PARAMS.read_text() + text)
