@@ -223,11 +223,11 @@ and the DAC, comparator and transformers are their schematics. At each corner it
      - the whole top, the RTL under d_cosim
      - the transistors' code (``harness.calibrate``), then AC S21 at 28 GHz at that code
 
-The comparator staircase resolves 0.2 mV, so without mismatch the offset reads as plus or
-minus 0.1 mV. The calibration deck keeps 1 Mohm from the iref pin to ground beside the sink, so
-the model bench gives the model iref plus that resistor's current (about 0.9 uA). The AC S21 at the
-calibrated code agrees with the rf bench's S-parameter S21 (17.703 against 17.70 dB at tt,
-README results) and costs a single AC point. Every figure is named after its source, model or
+The comparator staircase resolves 0.2 mV, so without mismatch the offset reads as plus or minus 0.1
+mV. The calibration deck keeps 1 Mohm from the iref pin to ground beside the sink, so the model
+bench gives the model iref plus that resistor's current (about 0.9 uA). The AC S21 at the
+calibrated code agrees with the rf bench's S-parameter S21 (17.703 against 17.70 dB at tt, driver28
+overview, Results) and costs a single AC point. Every figure is named after its source, model or
 transistors. A whole corner took 52 to 95 s on one core.
 
 Agreement at the five corners
@@ -350,7 +350,7 @@ Mismatch
 ``make model-mismatch`` takes the parameters at tt, slow_hot and fast_cold and draws 500 samples
 at each (fixed seed 28) of the three mismatches that matter to the loop. The comparator offset
 has the sample sigma of 1.253 mV from ``make comparator-offset`` (tt, seeds 1 to 32, Block
-benches, comparator section). The mirror and replica ratios take the kit's npn13G2 area factor,
+benches, Comparator). The mirror and replica ratios take the kit's npn13G2 area factor,
 10% sigma for each instance, divided by 3.3 for the 60 mV emitter drop (Design notes, Stage bias
 under mismatch) and by the square root of the instance count of each group: X1, X2 and the
 replica with two instances each, stage 1 with 16 and stage 2 with 32. The X2 draw is shared by
