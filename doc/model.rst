@@ -223,12 +223,12 @@ and the DAC, comparator and transformers are their schematics. At each corner it
      - the whole top, the RTL under d_cosim
      - the transistors' code (``harness.calibrate``), then AC S21 at 28 GHz at that code
 
-The comparator staircase resolves 0.2 mV, so without mismatch the offset reads as plus or minus 0.1
-mV. The calibration deck keeps 1 Mohm from the iref pin to ground beside the sink, so the model
-bench gives the model iref plus that resistor's current (about 0.9 uA). The AC S21 at the
-calibrated code agrees with the rf bench's S-parameter S21 (17.703 against 17.70 dB at tt, driver28
-overview, Results) and costs a single AC point. Every figure is named after its source, model or
-transistors. A whole corner took 52 to 95 s on one core.
+The comparator staircase resolves 0.2 mV, so without mismatch the offset reads as plus or minus
+0.1 mV. The calibration deck keeps 1 Mohm from the iref pin to ground beside the sink, so the
+model bench gives the model iref plus that resistor's current (about 0.9 uA). The AC S21 at the
+calibrated code agrees with the rf bench's S-parameter S21 (17.703 against 17.70 dB at tt,
+driver28 overview, Results) and costs a single AC point. Every figure is named after its source,
+model or transistors. A whole corner took 52 to 95 s on one core.
 
 Agreement at the five corners
 -----------------------------
