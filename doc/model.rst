@@ -228,12 +228,13 @@ The comparator staircase resolves 0.2 mV, so without mismatch the offset reads a
 model bench gives the model iref plus that resistor's current (about 0.9 uA). The AC S21 at the
 calibrated code agrees with the rf bench's S-parameter S21 (17.703 against 17.70 dB at tt,
 driver28 overview, Results) and costs a single AC point. Every figure is named after its source,
-model or transistors. A whole corner took 52 to 95 s on one core.
+model or transistors. A whole corner took 56 to 115 s on one core while two other runs shared
+the machine.
 
 Agreement at the five corners
 -----------------------------
 
-.. list-table:: ``signoff sim signoff/driver28.toml model``, five corners, extracted core
+.. list-table:: ``signoff run signoff/driver28.toml --only spec,faults``, commit 94aaffc, extracted core
    :header-rows: 1
 
    * - corner
@@ -285,10 +286,50 @@ The own row dac_zero_code holds the model bench's N0 between 5.7 and 6.9 units. 
 the sweep meets code 0 at 6.21 (fast_hot) to 6.40 (slow_cold) over the five corners, above the
 six base units drawn, because the cells' output conductance tilts the line. The planted fault
 ``tests/faults/dac_x2_base_unit.patch`` gives the x2 array's base source m=5 instead of
-m={base_units}. At tt the bench then reads N0 = 5.26, and the model calibrates to code 14 at
-17.835 dB instead of 13 at 17.675 dB (``signoff sim signoff/driver28.toml model --corner tt``
-with the patch applied to the working tree and the transistor part left out). The row
-model_agreement alone would not see this slip, because the model and the transistors move
+m={base_units}. The run above caught it at every corner.
+
+.. list-table:: The planted DAC fault in the same run
+   :header-rows: 1
+
+   * - corner
+     - N0 (LSB)
+     - model code
+     - model gain (dB)
+     - transistor code
+     - gain_error_db
+   * - tt
+     - 5.26
+     - 14
+     - 17.835
+     - 14
+     - 0.067
+   * - slow_cold
+     - 5.36
+     - 17
+     - 17.433
+     - 17
+     - 0.043
+   * - slow_hot
+     - 5.24
+     - 25
+     - 17.344
+     - 25
+     - 0.067
+   * - fast_cold
+     - 5.27
+     - 8
+     - 18.700
+     - 8
+     - 0.161
+   * - fast_hot
+     - 5.20
+     - 12
+     - 18.012
+     - 12
+     - 0.082
+
+The slip moves the model's code up by one at every corner and its gain by 0.16 dB. The
+row model_agreement alone would not see it, because the model and the transistors move
 together.
 
 Records
