@@ -337,7 +337,8 @@ Records
 
 The records below use the model, because each would take hours on transistors. They run with
 make targets, outside CI, and take their block runs through ``signoff sim`` with the bench's
-transistor part left out (``MODEL_BENCH_BLOCKS_ONLY=1``).
+transistor part left out (``MODEL_BENCH_BLOCKS_ONLY=1``). The figures below come from the three
+targets run on commit c0eb8aa, with three block runs at a time.
 
 Temperature and supply
 ~~~~~~~~~~~~~~~~~~~~~~
