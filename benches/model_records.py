@@ -33,7 +33,7 @@ TEMPERATURES = tuple(range(-20, 86, 5))
 CHECK_POINT = (1.20, 50)
 
 # Mismatch record. The comparator sigma is the sample sigma over seeds 1 to 32 at tt
-# (make comparator-offset). The kit draws one npn13G2 area factor a instance with a sigma
+# (make comparator-offset). The kit draws one npn13G2 area factor an instance with a sigma
 # of 10%, and the 60 mV emitter drop divides its effect on the current by about 3.3, so a
 # group of n instances carries 10% / 3.3 / sqrt(n).
 COMPARATOR_OFFSET_SIGMA = 1.253e-3
