@@ -84,6 +84,9 @@ so the schematic misses the passband and output-match rows. Worst values are tak
 | comparator wrong decisions at plus and minus 3.9 mV (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | noise figure at 28 GHz, .noise estimate (dB) | at most 6, stretch | 4.82 | | | | | met |
 | OP1dB at 28 GHz (dBm) | at least -3, stretch | -2.33 | | | | | met |
+| model gain after calibration against the transistors, absolute (dB) | at most 1 | 0.028 | 0.034 | 0.032 | 0.029 | 0.018 | met |
+| model and transistor calibrated code | | 13, 13 | 16, 16 | 24, 24 | 7, 7 | 11, 11 | |
+| DAC current at code 0 in units of its step (own row, LSB) | 5.7 to 6.9 | 6.28 | 6.40 | 6.26 | 6.30 | 6.21 | met |
 
 Under mismatch (8 fixed seeds at each corner listed) the same run gives:
 
@@ -111,10 +114,19 @@ corners), and its planted layout fault is caught. At the crossings of the ranges
 crossings`, recorded in the Crossings of the ranges document) every row that ran is met, but with fast transistors and slow
 passives S21 lies 1.83 dB above tt, beyond the 1.5 dB of the gain hold. This is listed as open.
 
-Still open, and listed in `signoff/pending`: the behavioural model and its agreement row, the
-logic testbench, reset test and OpenROAD flow of calibration_sar, the planted fault that moves a
-figure of the model and the logic fault, the datasheet, the gain under mismatch at fast_cold and
-the gain hold at one crossing. A whole `signoff run` therefore ends SIGNOFF OPEN.
+The model rows come from `signoff run signoff/driver28.toml --only spec,faults` on commit 94aaffc
+of the model's own branch, the same circuit: the model bench takes its parameters from block runs
+at each corner, runs the real-number model in Icarus and compares its gain after calibration with
+the transistors' S21 at their own calibrated code (Behavioural model document). The calibration
+logic runs once at tt (Calibration logic document). The reset test in Icarus finds no unknown
+output over 2110 samples, the self-checking testbench around the model has no failure over 50
+searches, and the stock OpenROAD flow routes calibration_sar on ihp-sg13g2 with no violation.
+Timed at a 10 ns clock (a tenth of the 100 ns of the bench) with a 5% derate, the setup slack is
+0.729 ns at slow and 1.349 ns at fast, and the hold slack 0.374 and 0.128 ns (`signoff sim
+signoff/driver28.toml flow`).
+
+Still open, and listed in `signoff/pending`: the gain under mismatch at fast_cold and the gain
+hold at one crossing. A whole `signoff run` therefore ends SIGNOFF OPEN.
 
 ## Using it
 
@@ -140,6 +152,12 @@ driver28 took 545 s. The whole-circuit transients run on ngspice's KLU solver, w
 extracted core's matrix about 14 times faster than the default one (design notes, Run time on the
 extracted core). Each whole-circuit bench has 45 minutes.
 
+`make model-temperature`, `make model-mismatch` and `make model-cases` run the records that use
+the behavioural model: the calibrated code and gain from -20 to 85 C at three supplies, the
+calibration over 500 mismatch draws, and start-up with a reset or a stopped clock during the
+search or with iref out of range (Behavioural model document). `make reset-test`, `make
+logic-test` and `make flow` run the logic benches into build/.
+
 `make blocks` runs the block benches that carry the design (stage gain at fixed gm over the
 corners, DAC current against code, comparator decisions and offset, the SAR under d_cosim).
 `make gain-mismatch` breaks the gain spread under mismatch down by device group, `make passband`
@@ -156,8 +174,10 @@ documents under doc/.
 | circuits/ | one SPICE subcircuit a block: transformer, input_stage, output_stage, driver28_core, bias_dac, strongarm, driver28 |
 | layout/ | the klayout.db script that draws driver28_core, its picture script and the core's S21 deck |
 | rtl/ | calibration_sar and its d_cosim wrapper |
-| benches/ | whole-circuit command benches (function, rf, noise, compression), their decks, the block benches and the crossings configuration |
-| measure/ | the project's measurements: S-parameters, K, mixed mode, NF, compression, tone gain, code sweep |
+| model/ | the real-number model of the amplifier and its loop, and its start-up testbench |
+| flow/ | the OpenROAD flow of calibration_sar: configuration, SDC, run and timing scripts |
+| benches/ | whole-circuit command benches (function, rf, noise, compression, model), their decks, the model records, the logic tests, the block benches and the crossings configuration |
+| measure/ | the project's measurements: S-parameters, K, mixed mode, NF, compression, tone gain, code sweep, model fits, flow reports, level power |
 | signoff/ | the sign-off configurations (driver28, and driver28_core for the drawn core), the locked limits and the pending list |
-| doc/ | design review, design notes, block bench results, crossings, figures |
+| doc/ | datasheet, design review, design notes, block bench results, crossings, the behavioural model, the calibration logic, figures |
 | tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
