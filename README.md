@@ -114,16 +114,18 @@ corners), and its planted layout fault is caught. At the crossings of the ranges
 crossings`, recorded in the Crossings of the ranges document) every row that ran is met, but with fast transistors and slow
 passives S21 lies 1.83 dB above tt, beyond the 1.5 dB of the gain hold. This is listed as open.
 
-The model rows come from `signoff run signoff/driver28.toml --only spec,faults` on commit 94aaffc
-of the model's own branch, the same circuit: the model bench takes its parameters from block runs
+The model, logic and flow rows come from the CI run of commit 88da306 on a clean clone, the same
+circuit, whose RF and transient figures equal those above: the model bench takes its parameters from block runs
 at each corner, runs the real-number model in Icarus and compares its gain after calibration with
 the transistors' S21 at their own calibrated code (Behavioural model document). The calibration
 logic runs once at tt (Calibration logic document). The reset test in Icarus finds no unknown
 output over 2110 samples, the self-checking testbench around the model has no failure over 50
 searches, and the stock OpenROAD flow routes calibration_sar on ihp-sg13g2 with no violation.
 Timed at a 10 ns clock (a tenth of the 100 ns of the bench) with a 5% derate, the setup slack is
-0.729 ns at slow and 1.349 ns at fast, and the hold slack 0.374 and 0.128 ns (`signoff sim
-signoff/driver28.toml flow`).
+0.729 ns at slow and 1.349 ns at fast, and the hold slack 0.374 and 0.128 ns. The three planted
+faults of this configuration are caught: the comparator's missing hold capacitor by the
+comparator row, a DAC base unit missing by the DAC zero-code row (the model's code moves up by
+one at every corner), and a SAR that ends one decision early by the logic testbench.
 
 Still open, and listed in `signoff/pending`: the gain under mismatch at fast_cold and the gain
 hold at one crossing. A whole `signoff run` therefore ends SIGNOFF OPEN.
@@ -147,8 +149,8 @@ build/layout/driver28_core.gds and `make figures` redraws its picture. `make sig
 `signoff run` on every configuration in `signoff/`, and CI (`.ci/run`) does that after building
 the logic and the layout and running the tests. Only a run whose last line is SIGNOFF PASS is
 signed off. While anything in `signoff/pending` is open, the run ends SIGNOFF OPEN. A whole CI
-run on a clean clone of commit 39a6404 with 8 cores took 594 s, of which the sign-off of
-driver28 took 545 s. The whole-circuit transients run on ngspice's KLU solver, which factors the
+run on a clean clone of commit 88da306 with 8 cores took 796 s, of which the sign-off of
+driver28 took 621 s for its rows and 137 s for its three planted faults. The whole-circuit transients run on ngspice's KLU solver, which factors the
 extracted core's matrix about 14 times faster than the default one (design notes, Run time on the
 extracted core). Each whole-circuit bench has 45 minutes.
 
