@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.model_fit import read_params, write_params  # noqa: E402
+from measure.model_fit import read_params, relative_covariance, write_params  # noqa: E402
 
 BUILD = ROOT / "build" / "model"
 CONFIG = "signoff/driver28.toml"
@@ -32,14 +32,13 @@ BLOCK_TEMPERATURES = (-20, 27, 85)
 TEMPERATURES = tuple(range(-20, 86, 5))
 CHECK_POINT = (1.20, 50)
 
-# Mismatch record. The comparator sigma is the sample sigma over seeds 1 to 32 at tt
-# (make comparator-offset). The kit draws one npn13G2 area factor an instance with a sigma
-# of 10%, and the 60 mV emitter drop divides its effect on the current by about 3.3, so a
-# group of n instances carries 10% / 3.3 / sqrt(n).
+# Mismatch record. The mirror and replica ratios are drawn with the covariance that the model
+# bench's block runs give over the 8 fixed seeds at each corner, so the shared X2 reference
+# moves mirror 2 and the replica together. The comparator sigma is the sample sigma over seeds
+# 1 to 32 at tt (make comparator-offset), finer than the 0.2 mV steps of the bench's staircase.
 COMPARATOR_OFFSET_SIGMA = 1.253e-3
-AREA_SIGMA = 0.10
-DEGENERATION = 3.3
-INSTANCES = {"x1": 2, "x2": 2, "replica": 2, "stage1": 16, "stage2": 32}
+RATIOS = ("mirror1_ratio", "mirror2_ratio", "replica_ratio")
+SEEDS = 8
 DRAWS = 500
 SEED = 28
 
@@ -53,10 +52,11 @@ def ptat(temp):
     return 100e-6 * (temp + 273.15) / 300.15
 
 
-def model_bench(name, corner, settings, blocks_only=True):
+def model_bench(name, corner, settings, blocks_only=True, samples=0, jobs=1):
     """One run of the model bench through signoff; returns its run folder."""
     out = BUILD / "blocks" / name
-    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(out),
+               "--samples", str(samples), "-j", str(jobs)]
     for key, value in settings.items():
         command += ["--at", f"{key}={value:g}"]
     environment = os.environ | ({"MODEL_BENCH_BLOCKS_ONLY": "1"} if blocks_only else {})
@@ -169,23 +169,41 @@ def temperature(jobs):
     print(f"model: {len(rows)} rows in {path.relative_to(ROOT)}")
 
 
+def seeded_ratios(corner, jobs):
+    """Mirror and replica ratios of the model bench's block runs over the fixed seeds at one corner."""
+    out, done = model_bench(f"{corner}_seeds", corner, {}, samples=SEEDS, jobs=jobs)
+    found = sorted(out.glob(f"spec/model/{corner}_sample_*/model_params.txt"))
+    if len(found) != SEEDS:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+        raise RecordError(f"transistors: {len(found)} of {SEEDS} seeded block runs at {corner} gave parameters: "
+                          f"{' / '.join(tail)}")
+    samples = np.array([[read_params(path)[name] for name in RATIOS] for path in found])
+    print(f"transistors: {SEEDS} seeded block runs at {corner} done", flush=True)
+    return samples
+
+
 def mismatch(jobs):
     blocks = block_runs([(corner, corner, {}) for corner in CORNERS], jobs)
+    seeded = {corner: seeded_ratios(corner, jobs) for corner in CORNERS}
     model = Model(BUILD / "mismatch")
     generator = np.random.default_rng(SEED)
 
     rows = []
     for corner, (_, temp) in CORNERS.items():
         nominal = blocks[corner]
+        try:
+            covariance = relative_covariance([nominal[name] for name in RATIOS], seeded[corner])
+        except MeasureError as failure:
+            raise RecordError(f"transistors: seeded ratios at {corner}: {failure}") from None
+        sigmas = ", ".join(f"{name} {100 * np.sqrt(covariance[i, i]):.2f}%" for i, name in enumerate(RATIOS))
+        print(f"transistors: {corner}, sigma over {SEEDS} seeds: {sigmas}")
         iref = ptat(temp)
         for draw in range(1, DRAWS + 1):
-            area = {group: generator.normal(0.0, AREA_SIGMA / DEGENERATION / np.sqrt(count))
-                    for group, count in INSTANCES.items()}
+            deviation = generator.multivariate_normal(np.zeros(len(RATIOS)), covariance)
             offset = generator.normal(0.0, COMPARATOR_OFFSET_SIGMA)
             params = dict(nominal)
-            params["mirror1_ratio"] *= (1 + area["stage1"]) / (1 + area["x1"])
-            params["mirror2_ratio"] *= (1 + area["stage2"]) / (1 + area["x2"])
-            params["replica_ratio"] *= (1 + area["replica"]) / (1 + area["x2"])
+            for index, name in enumerate(RATIOS):
+                params[name] *= 1 + deviation[index]
             params["comparator_offset"] += offset
             result = model.run(params, iref)
             closest = closest_code(params, iref)

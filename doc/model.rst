@@ -390,14 +390,39 @@ Mismatch
 ~~~~~~~~
 
 ``make model-mismatch`` takes the parameters at tt, slow_hot and fast_cold and draws 500 samples
-at each (fixed seed 28) of the three mismatches that matter to the loop. The comparator offset
-has the sample sigma of 1.253 mV from ``make comparator-offset`` (tt, seeds 1 to 32, Block
-benches, Comparator). The mirror and replica ratios take the kit's npn13G2 area factor,
-10% sigma for each instance, divided by 3.3 for the 60 mV emitter drop (Design notes, Stage bias
-under mismatch) and by the square root of the instance count of each group: X1, X2 and the
-replica with two instances each, stage 1 with 16 and stage 2 with 32. The X2 draw is shared by
-mirror 2 and the replica. The closest code of each draw comes from the same equations without
-the offset.
+at each (fixed seed 28) of the three mismatches that matter to the loop. The mirror and replica
+ratios are drawn together from the covariance of their relative deviations over the model
+bench's block runs at the 8 fixed seeds of each corner (``signoff sim ... model --samples 8``,
+run by the target), so the shared X2 reference moves mirror 2 and the replica together. The
+comparator offset has the sample sigma of 1.253 mV from ``make comparator-offset`` (tt, seeds 1
+to 32, Block benches, Comparator), because the bench's staircase resolves only 0.2 mV. Its own
+8 seeds gave 0.97 to 1.36 mV. The closest code of each draw comes from the same equations
+without the offset.
+
+.. list-table:: Sigma of the ratios over 8 seeds, block runs of the model bench (``make model-mismatch``)
+   :header-rows: 1
+
+   * - corner
+     - mirror 1 (%)
+     - mirror 2 (%)
+     - replica (%)
+   * - tt
+     - 2.86
+     - 4.60
+     - 7.46
+   * - slow_hot
+     - 2.72
+     - 4.31
+     - 7.15
+   * - fast_cold
+     - 2.95
+     - 4.74
+     - 7.62
+
+These are wider than the kit's 10% area sigma, divided by the 3.3 of the 60 mV emitter drop and
+by the square root of the instance count, predicts (2.3%, 2.2% and 3.0%), so more than the npn
+area factor takes part, for example the rppd emitter resistors. This was not broken down. An
+earlier version of this record drew from that prediction and gave a gain sigma of 0.31 dB at tt.
 
 .. list-table:: ``make model-mismatch``, 500 draws a corner
    :header-rows: 1
@@ -409,29 +434,34 @@ the offset.
      - gain sigma (dB)
      - draws beyond 1.5 dB of the typical gain
    * - tt
-     - 11 to 15
-     - 445 / 55 / 0
-     - 16.79 to 18.63
-     - 0.313
-     - 0
+     - 9 to 18
+     - 444 / 56 / 0
+     - 15.75 to 19.91
+     - 0.579
+     - 5
    * - slow_hot
-     - 21 to 26
-     - 445 / 55 / 0
-     - 16.33 to 17.87
-     - 0.263
-     - 0
+     - 17 to 30
+     - 446 / 54 / 0
+     - 15.61 to 18.60
+     - 0.551
+     - 27
    * - fast_cold
-     - 5 to 8
-     - 441 / 59 / 0
-     - 17.24 to 19.32
-     - 0.383
-     - 4
+     - 4 to 10
+     - 459 / 41 / 0
+     - 16.28 to 20.25
+     - 0.671
+     - 46
 
-No draw misses the calibration row. The typical gain of the model is 17.675 dB, so the window of
-the gain_mismatch row is 16.18 to 19.18 dB here, and 4 of 500 fast_cold draws lie above it. That
-agrees with the 8-seed run on transistors, where fast_cold is the corner that misses. The model
-holds no mismatch of the stage devices themselves (their fT and Cbc), so its gain spread is a
-lower bound.
+No draw misses the calibration row (at most 1 LSB). The typical gain of the model is 17.675 dB,
+so the window of the gain_mismatch row is 16.18 to 19.18 dB here. The model's spread is wider
+than that of the whole circuit over its 8 seeds (0.37 dB sigma at tt, 17.59 to 18.79 dB, and
+codes 13 to 15 against the model's 11 to 16 over the block runs' own seeds). The seeds draw
+other values in the two decks, because the decks hold different devices, so the seeds cannot be
+matched one to one, and 8 seeds per group give a coarse covariance. We read the record as a
+pessimistic bound: it agrees with the transistors that fast_cold is the corner that leaves the
+window most often, and it says the window is also left at slow_hot and, rarely, at tt, which the
+8 whole-circuit seeds have not shown. The model holds no mismatch of the stage devices
+themselves (their fT and Cbc).
 
 Start-up cases
 ~~~~~~~~~~~~~~

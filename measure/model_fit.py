@@ -110,3 +110,20 @@ def read_params(path):
     if not values:
         raise MeasureError(f"{path} holds no parameters")
     return values
+
+
+def relative_covariance(nominal, samples):
+    """Covariance of the samples' relative deviations from the nominal values.
+
+    nominal is a sequence of n values, samples an array of m runs by n values (m of 2 or more).
+    """
+    nominal = finite_array(nominal, "nominal values")
+    if np.any(nominal == 0):
+        raise MeasureError("a nominal value is zero, so it has no relative deviation")
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[1] != len(nominal) or samples.shape[0] < 2:
+        raise MeasureError(f"need two or more samples of {len(nominal)} values, got shape {samples.shape}")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("a sample value is not a finite number")
+    deviations = samples / nominal - 1
+    return np.atleast_2d(np.cov(deviations, rowvar=False, ddof=1))

@@ -107,3 +107,35 @@ def test_garbled_parameter_files_fail(tmp_path, text):
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_params(tmp_path / "none.txt")
+
+
+def test_relative_covariance_of_known_samples():
+    from measure.model_fit import relative_covariance
+    nominal = [2.0, 10.0]
+    samples = [[2.2, 9.0], [1.8, 11.0]]
+    covariance = relative_covariance(nominal, samples)
+    # deviations (0.1, -0.1) and (-0.1, 0.1): variances 0.02, covariance -0.02
+    assert covariance == pytest.approx(np.array([[0.02, -0.02], [-0.02, 0.02]]))
+
+
+def test_relative_covariance_scales_with_the_nominal():
+    from measure.model_fit import relative_covariance
+    small = relative_covariance([1.0], [[1.1], [0.9], [1.0]])
+    large = relative_covariance([2.0], [[2.2], [1.8], [2.0]])
+    assert small == pytest.approx(large)
+    assert small[0, 0] == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize(
+    "nominal, samples",
+    [
+        ([1.0, 2.0], [[1.0, 2.0]]),
+        ([1.0, 2.0], [[1.0], [2.0]]),
+        ([0.0, 2.0], [[1.0, 2.0], [1.1, 2.1]]),
+        ([1.0, 2.0], [[1.0, float("nan")], [1.1, 2.1]]),
+    ],
+)
+def test_relative_covariance_refuses_bad_input(nominal, samples):
+    from measure.model_fit import relative_covariance
+    with pytest.raises(MeasureError):
+        relative_covariance(nominal, samples)
