@@ -21,8 +21,16 @@ NEAR_CODES = 3
 # mirror reference currents of the stage runs, relative to those at the closest code
 BIAS_STEPS = (0.85, 1.0, 1.15)
 
-# resistor beside the reference sink in benches/decks/calibrate.sp
-IREF_SHUNT_OHMS = 1e6
+# resistor beside the reference sink in the calibration deck, read from the deck itself
+IREF_SHUNT = re.compile(r"(?im)^riref\s+iref\s+0\s+(\d+(?:\.\d+)?)(meg|k)?\s*$")
+
+
+def iref_shunt_ohms():
+    found = IREF_SHUNT.findall((harness.DECKS / "calibrate.sp").read_text())
+    if len(found) != 1:
+        raise BenchError("model: benches/decks/calibrate.sp has no single 'riref iref 0 R' line")
+    value, suffix = found[0]
+    return float(value) * {"meg": 1e6, "k": 1e3, "": 1.0}[suffix.lower()]
 
 # comparator staircase, sense minus ref, one step a clock period
 STAIR_VOLTS = np.round(np.arange(-3.0e-3, 3.0e-3 + 1e-9, 0.2e-3), 9)
@@ -172,7 +180,7 @@ def run_model(bench, params, iref):
                             cwd=bench.dir, capture_output=True, text=True)
     (bench.dir / "model.log").write_text(result.stdout + result.stderr)
     found = dict(re.findall(r"(?m)^model (\w+) = (\S+)$", result.stdout))
-    if result.returncode != 0 or "error" in result.stdout or not {"code", "gain_db", "done"} <= set(found):
+    if result.returncode != 0 or "error" in result.stdout or not {"code", "gain_db", "done", "compare_enable"} <= set(found):
         raise BenchError(f"model at {bench.corner}: the model run failed (see {bench.dir / 'model.log'})")
     if found["done"] != "1" or found["compare_enable"] != "0":
         raise BenchError(f"model at {bench.corner}: the model did not finish its search")
@@ -206,7 +214,7 @@ def run(bench):
 
     # The calibration deck keeps 1 Mohm from the iref pin to ground, so its sink carries that
     # current too. Without it the model sits one code lower at slow_hot.
-    iref = bench.iref + (bench.vdd - operating["reference_drop"]) / IREF_SHUNT_OHMS
+    iref = bench.iref + (bench.vdd - operating["reference_drop"]) / iref_shunt_ohms()
     model_code, model_gain = run_model(bench, params, iref)
     say("model", f"calibrated to code {model_code}, 28 GHz gain {model_gain:.3f} dB")
     figure("model_code", model_code)
