@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 
-.PHONY: all setup rtl test layout figures datasheet datasheet-temperature signoff calibrate blocks gain-mismatch comparator-offset crossings passband core-noise reset-test logic-test flow model-temperature model-mismatch model-cases clean
+.PHONY: all setup rtl test layout figures datasheet datasheet-temperature signoff calibrate blocks crossing-sweep gain-mismatch comparator-offset crossings passband core-noise reset-test logic-test flow model-temperature model-mismatch model-cases clean
 
 all: rtl layout test
 
@@ -42,9 +42,14 @@ datasheet-temperature:
 signoff: rtl layout
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
-# the main job: calibrate and amplify at the typical corner
-calibrate: rtl
-	signoff sim signoff/driver28.toml function --corner tt
+# the drawn core, when its GDS is missing or older than its script or circuits
+build/layout/driver28_core.gds: layout/driver28_core.py circuits/input_stage.spice circuits/output_stage.spice circuits/driver28_core.spice
+	$(MAKE) layout
+
+# The main job: calibrate and amplify at the nominal typical corner, without mismatch samples.
+calibrate: rtl build/layout/driver28_core.gds
+	signoff sim signoff/driver28.toml function --corner tt --samples 0 --out build/calibrate
+	$(PYTHON) tools/calibrate_report.py build/calibrate/spec/function/tt/command.log
 
 # block benches that carry the design; recorded in doc/block_benches.rst, not run in CI
 blocks: rtl
@@ -53,6 +58,12 @@ blocks: rtl
 	sh benches/blocks/stage_corners.sh rppd_noise.sp tt
 	sh benches/blocks/run_bias_blocks.sh all
 	$(MAKE) rtl-cosim
+
+# stage gains with gm held over the 16 crossings of the ranges and the npn and passive split
+crossing-sweep:
+	@mkdir -p build/blocks
+	cd benches/blocks && $(PYTHON) crossing_sweep.py sweep --csv ../../build/blocks/crossing_sweep.csv
+	cd benches/blocks && $(PYTHON) crossing_sweep.py split --csv ../../build/blocks/crossing_split.csv
 
 # gain at the closest code over 8 seeds, one group of devices mismatched at a time
 gain-mismatch:

@@ -2,6 +2,7 @@
 """Write an ngspice header (models, temperature, vdd, iref) for one corner of the specification."""
 
 import argparse
+import itertools
 import os
 import sys
 
@@ -21,6 +22,27 @@ CORNERS |= {
     "slow_devices_fast_passives": ("ss", "bcs", "bcs", "wcs", 1.14, -20, 84.34e-6),
     "fast_devices_slow_passives": ("ff", "wcs", "wcs", "bcs", 1.26, 85, 119.32e-6),
 }
+
+
+# Points of the crossing sweep, named npn_DEVICES_rc_PASSIVES_TEMPERATURE_SUPPLY (for example
+# npn_fast_rc_slow_cold_1v26): the npn13G2 and MOS corner, the rppd and cap_cmim corner, the
+# temperature end and the supply.
+DEVICES = {"slow": ("ss", "wcs"), "typical": ("tt", "typ"), "fast": ("ff", "bcs")}
+PASSIVES = {"slow": "wcs", "typical": "typ", "fast": "bcs"}
+TEMPERATURES = {"cold": (-20, 84.34e-6), "room": (27, 100e-6), "hot": (85, 119.32e-6)}
+SUPPLIES = {"1v14": 1.14, "1v20": 1.20, "1v26": 1.26}
+
+
+def crossing(devices, passives, temperature, supply):
+    name = f"npn_{devices}_rc_{passives}_{temperature}_{supply}"
+    process, hbt = DEVICES[devices]
+    temp, iref = TEMPERATURES[temperature]
+    CORNERS[name] = (process, PASSIVES[passives], PASSIVES[passives], hbt, SUPPLIES[supply], temp, iref)
+    return name
+
+
+for _point in itertools.product(DEVICES, PASSIVES, TEMPERATURES, SUPPLIES):
+    crossing(*_point)
 
 
 def header(corner, seed=None):

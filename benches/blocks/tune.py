@@ -57,7 +57,9 @@ def run(job):
         text = text.replace(".include driver28.spice\n", ".include driver28.spice\n.include tuning.spice\n")
         for cell in CELLS:
             text = text.replace(f".include {cell}.spice", f".include circuits/{cell}.spice")
+    text = text.replace(".include ../../circuits/", ".include circuits/")
     (folder / deck).write_text(text)
+    shutil.copy(job.get("wiring", HERE / "wiring.spice"), folder / "wiring.spice")
     spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "set num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2")
@@ -77,7 +79,8 @@ def band(folder, scale):
 def summary(folder, job):
     log = (folder / "log.txt").read_text()
     result = {"corner": job["corner"], "name": job["name"]}
-    if re.search(r"^error|fatal|singular|timestep too small", log, re.M | re.I):
+    # A singular matrix that gmin stepping then solved is only a warning.
+    if re.search(r"^error|fatal|timestep too small|singular matrix(?![\s\S]*gmin stepping completed)", log, re.M | re.I):
         result["failed"] = True
         return result
     if job.get("deck") == "core_compression.sp":

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""Stage gains at 28 GHz with gm held, over the crossings of the ranges, against the typical corner."""
+
+import argparse
+import csv
+import itertools
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import tune
+from corner import crossing
+
+# the 16 ends of the ranges, and the split of each part at both temperature ends
+SWEEP = [crossing(*point) for point in itertools.product(("slow", "fast"), ("slow", "fast"),
+                                                         ("cold", "hot"), ("1v14", "1v26"))]
+SPLIT = [crossing(devices, passives, temperature, "1v20")
+         for temperature in ("cold", "hot")
+         for devices, passives in (("typical", "typical"), ("slow", "typical"), ("fast", "typical"),
+                                   ("typical", "slow"), ("typical", "fast"))]
+FIGURES = ("stage1_28", "stage2_28", "s21_28")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("points", choices=("sweep", "split"))
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--circuits", default=str(tune.ROOT / "circuits"))
+    parser.add_argument("--name", default="crossing_sweep", help="run folder under build/blocks")
+    parser.add_argument("--csv", help="table to write")
+    args = parser.parse_args(argv)
+
+    corners = ["tt"] + (SWEEP if args.points == "sweep" else SPLIT)
+    jobs = [{"name": args.name, "corner": corner, "deck": "stage_gain.sp", "circuits": args.circuits,
+             "folder": str(tune.ROOT / "build/blocks" / args.name / corner)} for corner in corners]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(tune.run, jobs))
+
+    failed = [r["corner"] for r in results if r.get("failed") or any(f not in r for f in FIGURES)]
+    if failed:
+        print(f"crossing_sweep: no stage gains at {', '.join(failed)}", file=sys.stderr)
+        return 1
+    typical = results[0]
+    rows = []
+    for result in results:
+        row = {"corner": result["corner"]}
+        for name in FIGURES:
+            row[name] = result[name]
+            row[f"{name}_change"] = result[name] - typical[name]
+        rows.append(row)
+        print(f"{row['corner']:32s} " + " ".join(
+            f"{name} {row[name]:7.3f} ({row[name + '_change']:+.2f})" for name in FIGURES))
+    if args.csv:
+        with open(args.csv, "w", newline="") as out:
+            writer = csv.DictWriter(out, fieldnames=list(rows[0]))
+            writer.writeheader()
+            writer.writerows(rows)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
