@@ -45,6 +45,9 @@ Gdac 0 dac lpf 0 1m
 Vdac2 dac x2 0
 Fdac1 0 x1 Vdac2 1
 
+* a start near the balance, because the loop's operating point can fail from zero
+.nodeset v(x1)=0.85 v(x2)=0.81 v(lpf)=0.5
+
 .control
 set noaskquit
 op
@@ -62,6 +65,7 @@ let stage1_28 = db(vb2/vb1)
 let stage2_28 = db(vout/vb2)
 let s21_28 = db(2*vout)
 print input_28 stage1_28 stage2_28 s21_28
+echo "figure input_28 = $&input_28"
 echo "figure stage1_28 = $&stage1_28"
 echo "figure stage2_28 = $&stage2_28"
 echo "figure s21_28 = $&s21_28"
