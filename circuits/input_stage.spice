@@ -39,7 +39,11 @@ XRe1b6 e1n vss vss rppd w=2u l=1.58u
 XRe1b7 e1n vss vss rppd w=2u l=1.58u
 XRe1b8 e1n vss vss rppd w=2u l=1.58u
 
-XCe1 e1p e1n cap_cmim w=50u l=50u  ; 3.7 pF, shorts the emitters differentially at 28 GHz
+* Ce1 is drawn as two halves with opposite plates, so both emitters carry the same
+* bottom-plate load to the substrate. Together they are the 3.7 pF that shorts the
+* emitters differentially at 28 GHz.
+XCe1a e1p e1n cap_cmim w=50u l=25u  ; left units, bottom plate on e1n
+XCe1b e1n e1p cap_cmim w=50u l=25u  ; right units, bottom plate on e1p
 
 * neutralization, emitter tied to base
 XN1a1 cn bp bp vss npn13G2 Nx=3  ; Nx 6 of 8, Cbc 75% of the active half

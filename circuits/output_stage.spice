@@ -70,7 +70,10 @@ XRe2b13 e2n vss vss rppd w=4u l=1.58u
 XRe2b14 e2n vss vss rppd w=4u l=1.58u
 XRe2b15 e2n vss vss rppd w=4u l=1.58u
 XRe2b16 e2n vss vss rppd w=4u l=1.58u
-XCe2 e2p e2n cap_cmim w=60u l=60u  ; 5.3 pF, 2.3 pF left K below 1 at neut 0.8
+* Ce2 is split the same way as Ce1. It is 5.3 pF in all, since 2.3 pF left K below 1
+* at neut 0.8.
+XCe2a e2p e2n cap_cmim w=60u l=30u  ; left units, bottom plate on e2n
+XCe2b e2n e2p cap_cmim w=60u l=30u  ; right units, bottom plate on e2p
 
 * neutralization, emitter tied to base
 XN2a1 cn bp bp vss npn13G2 Nx=6  ; Nx 13 of 16, Cbc 81% of the active half

@@ -14,7 +14,7 @@ RC1 = ("2u", "5.24u")
 RF1 = ("2u", "3.2u")      # collector-to-base feedback of each half
 CF1 = ("20u", "20u")      # its DC block
 CCB1 = ("5.2u", "5.2u")
-CE1 = ("50u", "50u")
+CE1 = ("50u", "50u")      # XCe1a and XCe1b together
 
 # stage 2
 Q2_HALF = 16
@@ -27,7 +27,7 @@ RC2 = ("2u", "9.3u")
 RF2 = ("2u", "4.2u")
 CF2 = ("20u", "20u")
 EMITTER2 = ("4u", "1.58u")  # stage 2, X2 mirror and replica
-CE2 = ("60u", "60u")
+CE2 = ("60u", "60u")        # XCe2a and XCe2b together
 
 # both stages
 BALLAST = ("1u", "5.88u")  # also Rbx and Rrb
@@ -65,6 +65,7 @@ CONTACT = (2.2, 1.0)      # p landing on Metal5 at every p device, Via4 block at
 FEEDBACK_CLEAR = 2.5      # feedback resistor body from the end of the array
 BYPASS_CLEAR = 1.2        # bypass plates from the Metal5 collector bridge
 JOIN = 2.0                # plate joins across the centre
+DROP = 2.0                # half width of the TopVia1 drop in each join
 SPINE = 6.0               # vss spines on Metal4 at both sides
 
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
@@ -354,8 +355,8 @@ def link_of(neut):
 def bypass_frame(neut, half, aux, bypass):
     """Inner and outer MIM edge of the bypass units on one side, and the height of the short unit.
 
-    Each side carries two units, one across the rows and a short one beyond the p strap, and
-    the four add up to the schematic's area."""
+    Each side carries two units, one across the rows and a short one beyond the upper strap,
+    and the four add up to the schematic's area."""
     inner = link_of(neut) + 0.4 + BYPASS_CLEAR + 0.6
     outer = half_width(half, neut, aux)
     width = round(outer - inner, 2)
@@ -377,34 +378,32 @@ def bypass_units(geometry, ym, neut, half, aux, bypass):
 
     On the left the p strap is in the upper row and the n strap in the lower row, on the
     right the other way round. A side has a long unit over both rows and a short unit beyond
-    the p strap, with a slot between them along the p strap. The bottom plates (n) take Via4
-    blocks from the n strap at every n device and join across the slot between the p
+    the upper strap, with a slot between them along that strap. The bottom plates take Via4
+    blocks from the lower strap at every device and join across the slot between the
     landings. A TopMetal1 sheet over both units lands on Metal5 islands in the slot at every
-    p device, so the p and n leads are a few um long."""
+    device of the upper strap, so the p and n leads are a few um long. The bottom plate is n
+    on the left and p on the right, so each emitter node carries the substrate capacitance of
+    one side's plates."""
     inner, outer, short = bypass_frame(neut, half, aux, bypass)
     width = outer - inner
     long = short + 2 * ROW_OFFSET
-    p_rows = {-1: "upper", 1: "lower"}
-    n_rows = {-1: "lower", 1: "upper"}
+    y_upper, y_lower = geometry["rows"]["upper"], geometry["rows"]["lower"]
     for side in (-1, 1):
-        s = 1 if p_rows[side] == "upper" else -1
-        y_p = geometry["rows"][p_rows[side]]
         x_middle = side * (inner + width / 2)
 
-        # long unit across both rows, short unit beyond the p strap
+        # long unit across both rows, short unit beyond the upper strap
         size_long = (f"{width:.2f}u", f"{long:.2f}u")
         size_short = (f"{width:.2f}u", f"{short:.2f}u")
-        mim_long, plate_long = capacitor(size_long, x_middle, y_p - s * (SLOT + long / 2))
-        mim_short, _ = capacitor(size_short, x_middle, y_p + s * (SLOT + short / 2))
-        rect(TM1, mim_long.left - 0.04, min(mim_long.bottom, mim_short.bottom) - 0.04,
-             mim_long.right + 0.04, max(mim_long.top, mim_short.top) + 0.04)
+        mim_long, plate_long = capacitor(size_long, x_middle, y_upper - SLOT - long / 2)
+        mim_short, _ = capacitor(size_short, x_middle, y_upper + SLOT + short / 2)
+        rect(TM1, mim_long.left - 0.04, mim_long.bottom - 0.04, mim_long.right + 0.04, mim_short.top + 0.04)
 
-        # p landings in the slot, bottom plates joined between them
+        # top plate landings in the slot, bottom plates joined between them
         width_contact, height_contact = CONTACT
-        landings = sorted(geometry["emitters"][(p_rows[side], side)])
+        landings = sorted(geometry["emitters"][("upper", side)])
         for x in landings:
-            box = (x - width_contact / 2, y_p - height_contact / 2,
-                   x + width_contact / 2, y_p + height_contact / 2)
+            box = (x - width_contact / 2, y_upper - height_contact / 2,
+                   x + width_contact / 2, y_upper + height_contact / 2)
             rect(M5, *box)
             via_array(M4, *box)
             via_array(M5, *box)
@@ -414,20 +413,24 @@ def bypass_units(geometry, ym, neut, half, aux, bypass):
         edges.append(plate_long.right)
         for left, right in zip(edges[::2], edges[1::2]):
             if right - left > 0.6:
-                rect(M5, left, y_p - SLOT + 0.6, right, y_p + SLOT - 0.6)
+                rect(M5, left, y_upper - SLOT + 0.6, right, y_upper + SLOT - 0.6)
 
-        # n blocks under the long unit
-        y_n = geometry["rows"][n_rows[side]]
-        for x in geometry["emitters"][(n_rows[side], side)]:
-            via_array(M4, x - width_contact / 2, y_n - STRAP, x + width_contact / 2, y_n + STRAP)
+        # bottom plate blocks under the long unit
+        for x in geometry["emitters"][("lower", side)]:
+            via_array(M4, x - width_contact / 2, y_lower - STRAP, x + width_contact / 2, y_lower + STRAP)
 
-    # The two halves of each plate meet only here. The joins carry the DC difference of the
-    # halves, while the bypass current stays within each side.
+    # The two halves of each emitter node meet only here. The joins carry the DC difference of
+    # the halves, while the bypass current stays within each side. p runs from the left top
+    # plate to the right bottom plate across the top ends of the units, and n the other way
+    # across the bottom ends, each dropping through TopVia1 at the centre.
     mim_top = ym + ROW_OFFSET + SLOT + short
-    for sign in (-1, 1):
+    for sign, top_side in ((1, -1), (-1, 1)):
         edge = ym + sign * (mim_top - ym)
-        rect(TM1, -inner, edge + sign * 0.04, inner, edge - sign * (JOIN - 0.04))
-        rect(M5, -inner + 0.6, edge + sign * 0.6, inner - 0.6, edge - sign * (JOIN - 0.6))
+        sheet = (edge + sign * 0.04, edge - sign * (JOIN - 0.04))
+        plate = (edge + sign * 0.6, edge - sign * (JOIN - 0.6))
+        rect(TM1, top_side * inner, sheet[0], -top_side * DROP, sheet[1])
+        rect(M5, -top_side * (inner - 0.6), plate[0], top_side * DROP, plate[1])
+        via_array(M5, -DROP, max(min(sheet), min(plate)), DROP, min(max(sheet), max(plate)))
 
     plate_top = mim_top + 0.6
     return plate_top, 2 * ym - plate_top
