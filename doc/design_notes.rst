@@ -158,8 +158,11 @@ Gain lost to the emitter bypass loop
   parallel units, one for each device column, costs only 0.04 dB, because the units divide
   the loop inductance. A 120 ohm emitter resistor instead of 240 ohm moved the gain by 0.01 dB
   and the loss by 0.07 dB, because the resistors are far above the loop reactance (1.8 ohm at
-  10 pH), so a smaller emitter drop does not help. The schematic keeps one XCe1 and one XCe2, because LVS merges
-  parallel cap_cmim by area and the drawn units add up to the same area.
+  10 pH), so a smaller emitter drop does not help. The schematic kept one XCe1 and one XCe2
+  for these runs, because LVS merges parallel cap_cmim by area and the drawn units add up to
+  the same area. Each is now split into two halves with opposite plates (see Layout), and
+  tune.py puts ``lbyp`` in the leads of each half, so the same ``lbyp`` now stands for half
+  the loop inductance of these runs.
 
 Gain at the crossings of the ranges
   The calibrated gain at 28 GHz (benches/blocks/gain_mismatch.sp through tune.py, real DAC at
@@ -470,21 +473,29 @@ The bypass caps (Ce1, Ce2) lie over the device rows of their stage, so the loop 
 emitters through the cap to the n emitters stays a few um long. On the left of a stage the p
 strap is in the upper row and the n strap in the lower row, and on the right the other way
 round. Each side carries two cap_cmim units of the same width, a long one over both rows and a
-short one beyond the p strap, with a 3.4 um slot between their MIM edges along the p strap.
-The top plate is p and the bottom plate n, because the kit's cap_cmim takes the top plate
-first. Every n device takes a Via4 block from its strap straight up into the bottom plate. In
-the slot, every p device has a Metal5 landing above its emitter with Via4 from the strap and
+short one beyond the upper strap, with a 3.4 um slot between their MIM edges along the upper
+strap. The top plate lands on the upper strap and the bottom plate on the lower strap, so the
+left side has p on its top plate and n on its bottom plate, and the right side the other way
+round. The bottom plate carries the plate's capacitance to the substrate, and with the two
+orientations each emitter node gets the bottom plates of one side. Every device of the lower
+strap takes a Via4 block from its strap straight up into the bottom plate. In the slot, every
+device of the upper strap has a Metal5 landing above its emitter with Via4 from the strap and
 TopVia1 up to a TopMetal1 sheet that covers both units of the side. Between the landings the
-Metal5 of the two bottom plates is joined across the slot. Every device of either half has
-its own contact above its emitter, and the right side is the point image of the left. The two sides of each plate
-are joined across the centre at both ends of the units (TopMetal1 for p, Metal5 for n), clear
-of the Metal5 bridge of the cn link. These joins carry only the DC difference between the
-halves, because the bypass current closes within each side.
+Metal5 of the two bottom plates is joined across the slot. Every device of either half has its
+own contact above its emitter, and the right side is the mirror image of the left with p and
+n exchanged. The two sides of each emitter node are joined once across the centre, clear of
+the Metal5 bridge of the cn link. p runs on TopMetal1 from the left sheet along the upper ends
+of the units and drops through TopVia1 at the centre to Metal5, which meets the right bottom
+plate, and n does the same along the lower ends from the right sheet to the left bottom plate.
+These joins carry only the DC difference between the halves, because the bypass current
+closes within each side.
 
 The four units of a stage add up to the schematic's area (2500 um2 for Ce1 and 3600 um2 for
-Ce2). Signoff's LVS merges parallel cap_cmim by area, so the split units match the single
-XCe1 and XCe2. A unit runs from 1.8 um outside the Metal5 bridge of the cn link to the outer
-end of the row, and the height follows from the area.
+Ce2). Each schematic cap is split into two halves with swapped terminals, as drawn
+(``XCe1a e1p e1n`` of 50 by 25 um for the left units and ``XCe1b e1n e1p`` for the right
+units, and 60 by 30 um for XCe2a and XCe2b). Signoff's LVS merges parallel cap_cmim by area,
+so the two units of a side match their half. A unit runs from 1.8 um outside the Metal5
+bridge of the cn link to the outer end of the row, and the height follows from the area.
 
 .. list-table::
    :header-rows: 1
@@ -799,9 +810,10 @@ to both emitter nodes and the n nets almost only to their own, because the botto
 spans both halves of a stage and shields the top plate (p) from the tracks below. The
 emitter nodes are not symmetric to vss (n is 41 to 70 fF higher), because the bottom plate
 lies over the vss rails of the resistor rows. Against 3.7 pF (Ce1) and 5.3 pF (Ce2) that
-difference is about 1%. The partner column of the emitter nodes is wiring alone (the slot,
-the joins and the landings), the bypass units are not included. e2p and e2n gained 11 and
-14 fF with the wider emitter units.
+difference is about 1%. The right side's units now have their bottom plate on p, which
+balances the emitter nodes (see Failures met balancing the stage nets). The partner column of
+the emitter nodes is wiring alone (the slot, the joins and the landings), the bypass units are
+not included. e2p and e2n gained 11 and 14 fF with the wider emitter units.
 
 b2p and b2n gained 11.7 fF (8.9 fF of it to vss). Most of that is the bottom plate of Cf, a
 21.2 um square of Metal5 over the substrate, as in stage 1, and the rest is the longer base
@@ -910,6 +922,159 @@ Emitter size shadowed in the script
   The first run of the script stopped with a TypeError, because the new emitter size argument
   of ``draw_stage`` had the name of the emitter pin in its device loop. The argument was
   renamed ``emitter_size``.
+
+Failures met balancing the stage nets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Emitter nodes loaded unequally by the bypass plates
+  Every bypass unit had its bottom plate on the n emitter, and the bottom plate carries the
+  plate's capacitance to the substrate. The extraction gave e1n 124.0 fF against 74.5 fF on
+  e1p and e2n 227.2 fF against 140.8 fF on e2p, so the emitters converted differential signal
+  into common mode. The units of the right side now have their bottom plate on p, the schematic
+  caps are split into halves to match (XCe1a and XCe1b, XCe2a and XCe2b), and each emitter node
+  is joined across the centre once, at one end of the units. The total area, the stage outline
+  and the plate leads are as before. The emitters now differ by 0.04 fF (e1) and 0.01 fF (e2).
+  The p nodes gained 18.6 and 34.0 fF and the n nodes lost 30.8 and 52.5 fF, so each pair
+  carries 12.2 and 18.5 fF less in all, with one join a node instead of two.
+
+  The balance row of ``signoff/driver28_core.toml`` sums every extracted coupling capacitor on
+  each net of a pair and takes the difference over the larger of the two, at most 5%. The
+  capacitance is extracted once, so the bench says no corner bears on it, and its figure is
+  the same at all five corners. The table below holds the
+  totals in fF from the extracted netlists of ``signoff run signoff/driver28_core.toml -j 2``
+  on the previous drawing (run ``/work/runs/balance/core_before``, which had no balance row
+  yet, read with the bench script) and on the new one (run ``/work/runs/balance/core``). Both
+  runs passed whole. The worst pair went from 39.87% (e1) to 3.82% (c1, which the change does
+  not touch), so the old drawing would fail the row. S21 of the core moved by at most
+  0.002 dB at every corner (17.05 to 18.25 dB).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - pair
+       - p before
+       - n before
+       - difference before (%)
+       - p after
+       - n after
+       - difference after (%)
+     * - b1
+       - 29.84
+       - 29.74
+       - 0.34
+       - 29.84
+       - 29.75
+       - 0.31
+     * - c1
+       - 20.23
+       - 19.45
+       - 3.88
+       - 20.23
+       - 19.46
+       - 3.82
+     * - e1
+       - 74.53
+       - 123.95
+       - 39.87
+       - 93.11
+       - 93.15
+       - 0.04
+     * - f1
+       - 5.74
+       - 5.72
+       - 0.42
+       - 5.74
+       - 5.72
+       - 0.42
+     * - b2
+       - 42.75
+       - 42.78
+       - 0.07
+       - 42.74
+       - 42.79
+       - 0.12
+     * - c2
+       - 34.37
+       - 34.04
+       - 0.96
+       - 34.36
+       - 34.04
+       - 0.91
+     * - e2
+       - 140.77
+       - 227.21
+       - 38.04
+       - 174.76
+       - 174.75
+       - 0.01
+     * - f2
+       - 5.72
+       - 5.72
+       - 0.00
+       - 5.72
+       - 5.72
+       - 0.00
+
+  The whole circuit was run with the rf bench at tt only, without mismatch (``signoff sim
+  signoff/driver28.toml rf --corner tt --samples 0``), before (``/work/runs/balance/rf_tt``,
+  kept as ``/work/runs/balance/rf_tt_before``) and after the change (``/work/runs/balance/rf_tt``).
+  Common-mode K rose by 0.04, and every other figure moved by less than 0.003.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - neut
+       - s21_db
+       - s11_db
+       - s22_band_db
+       - s21_ripple_db
+       - k_min
+       - k_cm_min
+     * - 0.8 before
+       - 17.895
+       - -8.614
+       - -7.974
+       - 0.546
+       - 5.710
+       - 5.206
+     * - 0.8 after
+       - 17.894
+       - -8.615
+       - -7.974
+       - 0.546
+       - 5.713
+       - 5.249
+     * - 1.0 before
+       - 17.703
+       - -9.330
+       - -8.869
+       - 0.290
+       - 8.719
+       - 5.217
+     * - 1.0 after
+       - 17.702
+       - -9.331
+       - -8.869
+       - 0.289
+       - 8.722
+       - 5.257
+     * - 1.2 before
+       - 17.456
+       - -10.269
+       - -9.945
+       - 0.258
+       - 10.182
+       - 5.244
+     * - 1.2 after
+       - 17.454
+       - -10.270
+       - -9.945
+       - 0.259
+       - 10.184
+       - 5.282
+
+  No other corner, no mismatch sample and no other whole-circuit bench was run on the new
+  drawing.
 
 Planted fault
 ~~~~~~~~~~~~~
