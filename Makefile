@@ -75,10 +75,10 @@ gain-mismatch:
 comparator-offset:
 	sh benches/blocks/run_bias_blocks.sh offset 32
 
-# Each block's shortest bench and the whole-circuit benches at the crossings of the ranges, not
-# run in CI. A failing step must not stop the others, so every step runs and keeps its log.
+# Each block's shortest bench and the whole-circuit benches at the crossings of the ranges that
+# CI leaves out. A failing step must not stop the others, so every step runs and keeps its log.
 CROSSINGS_JOBS ?= 2
-CROSSINGS := slow_cold fast_hot_low_supply slow_devices_fast_passives fast_devices_slow_passives
+CROSSINGS := fast_hot_low_supply slow_devices_fast_passives fast_devices_slow_passives
 
 crossings: rtl layout
 	@mkdir -p build/crossings
