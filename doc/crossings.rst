@@ -3,9 +3,174 @@ Crossings of the ranges
 
 The five locked corners move process, passives, supply and temperature together. The loop and
 the rppd shunts were designed so that slow transistors meet slow passives and fast meet fast, so
-we also run the design where these pull apart. ``make crossings`` runs each block's shortest bench
-and the whole-circuit function and rf benches at four points of the specification's ranges. CI
-does not run it.
+we also run the design where these pull apart. CI signs off the two crossings that move the gain
+furthest from tt, and ``make crossings`` runs the block benches and the whole-circuit benches at
+three more points of the specification's ranges, outside CI.
+
+Crossings in CI
+---------------
+
+The configuration ``signoff/driver28_crossings.toml`` is of kind models like the main one, with
+the same cells and the drawn core extracted, and CI runs it with every other configuration in
+``signoff/``. Its corners are tt, exactly as locked, and the worst crossing of each sign from the
+stage sweep with gm held (``make crossing-sweep``). They are named and set as in
+``benches/corner.py``, where MOS follows the npn corner.
+
+.. list-table:: Corners of the CI configuration
+   :header-rows: 1
+
+   * - name
+     - MOS
+     - hbt
+     - res, cap
+     - vdd (V)
+     - temp (C)
+     - iref (uA)
+     - stage sweep S21 against tt (dB)
+   * - tt
+     - tt
+     - typ
+     - typ
+     - 1.20
+     - 27
+     - 100
+     -
+   * - npn_fast_rc_slow_cold_1v14
+     - ff
+     - bcs
+     - wcs
+     - 1.14
+     - -20
+     - 84.34
+     - +1.82
+   * - npn_slow_rc_fast_hot_1v14
+     - ss
+     - wcs
+     - bcs
+     - 1.14
+     - 85
+     - 119.32
+     - -2.13
+
+The sweep covers 16 points (npn slow or fast, rppd and MIM slow or fast, -20 or 85 C, 1.14 or
+1.26 V), and these two lie furthest from its 17.93 dB at tt. The next are
+npn_slow_rc_fast_cold_1v14 at -1.88 dB and npn_fast_rc_slow_cold_1v26 at +1.79 dB, so the device
+and passive corners set the spread and the supply adds little. The fast and hot point at 1.14 V
+(fast_hot_low_supply below) is one of the 16 and lies at -0.57 dB, so it needs no corner in CI.
+
+The rows gain_tt, gain_npn_fast_rc_slow_cold_1v14 and gain_npn_slow_rc_fast_hot_1v14 take the
+transient gain after calibration from the function bench, one corner each, and the goal
+crossing_hold_db is the largest absolute difference of either crossing's gain from gain_tt, at most
+1.5 dB as in the specification's gain hold. Because gain_tt comes from the same run, the goal
+follows a retune with no stored reference. At all three corners the configuration also judges
+S21, S11, S12, K and the calibration error against the specification's limits, and the project's
+own rows for code margin, ripple, input and output match (at most -10 dB each), common-mode K and
+common-mode ringing. The rf bench runs at neut 1.0 here. The main configuration runs K, the
+common-mode rows, the ripple and both match rows at neut 0.8, 1.0 and 1.2 at the locked corners.
+
+The figures below come from ``signoff run signoff/driver28_crossings.toml -j 3`` on the circuit
+and layout of commit 4ebf7a1 with the configuration of commit 530e7d4, on a machine shared with
+other runs. It took 105 s of wall time and ended SIGNOFF FAIL, because the pending list had no
+rows for it yet. A second run with the pending rows gave the same figures in 103 s and ended
+SIGNOFF OPEN. The crossings were not run with mismatch samples.
+
+.. list-table:: CI crossings
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - npn_fast_rc_slow_cold_1v14
+     - npn_slow_rc_fast_hot_1v14
+   * - gain in transient after calibration (dB)
+     - at least 11
+     - 17.59
+     - 19.77
+     - 15.67
+   * - gain against tt, crossing_hold_db (dB)
+     - within 1.5
+     -
+     - **+2.18**
+     - **-1.92**
+   * - S21 at 28 GHz (dB)
+     - at least 11
+     - 17.70
+     - 19.98
+     - 15.76
+   * - S11, 26 to 30 GHz (dB)
+     - at most -6
+     - -9.33
+     - -8.37
+     - -10.30
+   * - input match, S11 from 26 to 30 GHz (own row, dB)
+     - at most -10
+     - **-9.33**
+     - **-8.37**
+     - -10.30
+   * - S12 at 28 GHz (dB)
+     - at most -25
+     - -43.8
+     - -45.0
+     - -42.9
+   * - K, 1 to 60 GHz, neut 1.0
+     - above 1
+     - 8.72
+     - 7.15
+     - 10.41
+   * - calibrated code (closest code)
+     -
+     - 13 (13)
+     - 13 (13)
+     - 19 (19)
+   * - calibration error (LSB)
+     - at most 1
+     - 0
+     - 0
+     - 0
+   * - code margin (own row, LSB)
+     - at least 2
+     - 13
+     - 13
+     - 12
+   * - S21 ripple, 26 to 30 GHz (own row, dB)
+     - at most 1
+     - 0.29
+     - 0.31
+     - 0.65
+   * - output match, S22 from 26 to 30 GHz (own row, dB)
+     - at most -10
+     - **-8.87**
+     - **-6.96**
+     - -12.13
+   * - common-mode K, 1 to 100 GHz (own row)
+     - at least 1
+     - 5.22
+     - 3.98
+     - 6.58
+   * - common-mode ring ratio (own row)
+     - at most 0.5
+     - 0.014
+     - 0.015
+     - 0.011
+   * - power, larger of search and held (mW)
+     -
+     - 17.5
+     - 14.6
+     - 19.9
+
+The crossing hold, the input match and the output match are missed and listed in
+``signoff/pending``, so the configuration ends SIGNOFF OPEN. The input and output match rows are
+new at -10 dB and miss at tt as well. The stages are being retuned, and these figures will be
+run again on the retuned circuit.
+
+Crossings of make crossings
+---------------------------
+
+The figures of this section and of the Whole circuit and Blocks sections below come from the
+earlier crossings, in the runs described here, before CI ran any crossing. Since then slow_cold has
+left ``make crossings``, because it is a locked corner, and the target runs the other three
+points below. It now names its configuration driver28_crossings_extra, so that its run folder and
+pending keys stay apart from those of the CI configuration.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -304,6 +469,8 @@ at plus and minus 3.9 mV, and the CI run of commit 39a6404 met it at the five co
 Open items
 ----------
 
-* Gain hold at fast_devices_slow_passives (+1.83 dB in S21, +1.84 dB in the transient) against
-  tt, beyond 1.5 dB.
-* The rf rows at the crossings ran at neut 1.0 only.
+* Gain hold at the CI crossings (+2.18 dB at npn_fast_rc_slow_cold_1v14 and -1.92 dB at
+  npn_slow_rc_fast_hot_1v14 in the transient) against tt, beyond 1.5 dB. It replaces the earlier
+  open item at fast_devices_slow_passives (+1.83 dB in S21, +1.84 dB in the transient).
+* Input and output match at -10 dB, missed at tt and at npn_fast_rc_slow_cold_1v14.
+* The rf rows at the crossings run at neut 1.0 only.
