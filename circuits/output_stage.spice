@@ -38,7 +38,7 @@ XQ2b15 cn bn e2n vss npn13G2 Nx=1
 XQ2b16 cn bn e2n vss npn13G2 Nx=1
 
 * emitter degeneration, one unit a device, shorted differentially
-XRe2a1 e2p vss vss rppd w=4u l=1.58u  ; 120 ohm, 30 mV at 0.25 mA, holds the average current less
+XRe2a1 e2p vss vss rppd w=4u l=1.58u  ; 120 ohm, unbypassed, 30 mV at 0.25 mA
 XRe2a2 e2p vss vss rppd w=4u l=1.58u
 XRe2a3 e2p vss vss rppd w=4u l=1.58u
 XRe2a4 e2p vss vss rppd w=4u l=1.58u
@@ -70,10 +70,9 @@ XRe2b13 e2n vss vss rppd w=4u l=1.58u
 XRe2b14 e2n vss vss rppd w=4u l=1.58u
 XRe2b15 e2n vss vss rppd w=4u l=1.58u
 XRe2b16 e2n vss vss rppd w=4u l=1.58u
-* Ce2 is split the same way as Ce1. It is 5.3 pF in all, since 2.3 pF left K below 1
-* at neut 0.8.
-XCe2a e2p e2n cap_cmim w=60u l=30u  ; left units, bottom plate on e2n
-XCe2b e2n e2p cap_cmim w=60u l=30u  ; right units, bottom plate on e2p
+* The stage-2 emitters are left unbypassed. The gain is then set by the port load over the
+* emitter resistors, so it falls with the rppd corner where stage 1 rises, and the npn
+* emitter resistance is a third of what it was in the gain.
 
 * neutralization, emitter tied to base
 XN2a1 cn bp bp vss npn13G2 Nx=6  ; Nx 13 of 16, Cbc 81% of the active half
@@ -82,20 +81,29 @@ XN2b1 cp bn bn vss npn13G2 Nx=6  ; Nx 13 of 16, Cbc 81% of the active half
 XN2b2 cp bn bn vss npn13G2 Nx=7
 
 * desensitization
-XRd bp bn vss rppd w=4u l=1.27u  ; shunt sets the gain, not rb or Cpi
 * The output match comes mostly from collector-to-base feedback. A 200 ohm collector shunt
 * alone took half of the signal current and left OP1dB near -8 dBm.
-XRfp cp fp vss rppd w=2u l=4.2u  ; 580 ohm, output match
+XRfp cp fp vss rppd w=2u l=3.43u  ; 480 ohm, output match
 XCfp fp bp cap_cmim w=20u l=20u  ; DC block, 0.6 pF
-XRfn cn fn vss rppd w=2u l=4.2u  ; 580 ohm, output match
+XRfn cn fn vss rppd w=2u l=3.43u  ; 480 ohm, output match
 XCfn fn bn cap_cmim w=20u l=20u  ; DC block, 0.6 pF
 XRc cp cn vss rppd w=2u l=9.3u  ; 1.24 kohm, damps the output tank for the ripple
 
 * bias mirror
-XX21 x2 x2b x2e vss npn13G2 Nx=1  ; 2 emitters against 32 in the stage
+* X2 runs at a third of the replica's density with a larger drop. A slow npn corner then
+* lowers the replica against X2, so the loop raises the DAC current and stage 1 with it.
+XX21 x2 x2b x2e vss npn13G2 Nx=1  ; 6 emitters at 83 uA
 XX22 x2 x2b x2e vss npn13G2 Nx=1
-XRx21 x2e vss vss rppd w=4u l=1.58u  ; equal emitter drop
-XRx22 x2e vss vss rppd w=4u l=1.58u
+XX23 x2 x2b x2e vss npn13G2 Nx=1
+XX24 x2 x2b x2e vss npn13G2 Nx=1
+XX25 x2 x2b x2e vss npn13G2 Nx=1
+XX26 x2 x2b x2e vss npn13G2 Nx=1
+XRx21 x2e vss vss rppd w=1u l=2.28u  ; 700 ohm, same base voltage as the replica
+XRx22 x2e vss vss rppd w=1u l=2.28u
+XRx23 x2e vss vss rppd w=1u l=2.28u
+XRx24 x2e vss vss rppd w=1u l=2.28u
+XRx25 x2e vss vss rppd w=1u l=2.28u
+XRx26 x2e vss vss rppd w=1u l=2.28u
 XRbx x2 x2b vss rppd w=1u l=5.88u  ; 16 ballasts, equal base drop
 XRbl x2 ct vss rppd w=1u l=5.88u m=16  ; ballast, 16 units in parallel
 
