@@ -8,10 +8,12 @@ OUTPUT = os.environ.get("CORE_GDS", "build/layout/driver28_core.gds")
 # stage 1
 Q1_HALF = 8               # Nx=1 devices a half
 N1_NX = (3, 3)            # neutralization devices a side
-MIRROR1 = 2
+MIRROR1 = 1
 BALLAST1 = 8
-RC1 = ("2u", "5.24u")
-RF1 = ("2u", "3.2u")      # collector-to-base feedback of each half
+EMITTER1 = ("1.71u", "1.58u")
+MIRROR1_EMITTER = ("7.03u", "1.58u")
+RC1 = ("2u", "3.99u")
+RF1 = ("2u", "2.87u")     # collector-to-base feedback of each half
 CF1 = ("20u", "20u")      # its DC block
 CCB1 = ("5.2u", "5.2u")
 CE1 = ("50u", "50u")      # XCe1a and XCe1b together
@@ -19,19 +21,18 @@ CE1 = ("50u", "50u")      # XCe1a and XCe1b together
 # stage 2
 Q2_HALF = 16
 N2_NX = (6, 7)
-MIRROR2 = 2
+MIRROR2 = 6
 REPLICA = 2
 BALLAST2 = 16
-RD2 = ("4u", "1.27u")
+EMITTER2 = ("4u", "1.58u")
+MIRROR2_EMITTER = ("1u", "2.28u")
+REPLICA_EMITTER = ("4u", "1.58u")
 RC2 = ("2u", "9.3u")
-RF2 = ("2u", "4.2u")
+RF2 = ("2u", "3.43u")
 CF2 = ("20u", "20u")
-EMITTER2 = ("4u", "1.58u")  # stage 2, X2 mirror and replica
-CE2 = ("60u", "60u")        # XCe2a and XCe2b together
 
 # both stages
 BALLAST = ("1u", "5.88u")  # also Rbx and Rrb
-EMITTER1 = ("2u", "1.58u")  # stage 1 and X1 mirror
 CCT = ("31.6u", "31.6u")
 RCT = ("20u", "0.88u")
 
@@ -49,14 +50,14 @@ TRACK = 0.4               # RF tracks
 BAND_TRACK = 0.8
 TRACK_SPACE = 2.0
 COLUMN = 0.6
-GAP = 7.0                 # centre gap for the base crossing and base shunt
+GAP = 6.7                 # centre gap for the base crossing, one Nx=1 device wide for X1
 ROW_OFFSET = 3.6          # device row from the base-track centre line
 BASE_TRACK = 1.3          # base track from that line
 COLLECTOR_TRACK = 2.4     # collector track from its row
 STRAP = 1.0               # half width of the Metal4 emitter straps
 RISER_START = 1.5
 RISER_PITCH = 2.0
-RISERS = 6                # collector, base and emitter of the end devices, two rows
+RISERS = 6                # collector, base and emitter nets of the end devices, two rows
 EMITTER_ROW = 6.0         # emitter resistor body from its device row
 EMITTER_SHIFT = 1.6       # emitter resistor centre from its device, outwards
 RESISTOR_HEAD = 0.83      # rppd terminal pad beyond the body
@@ -66,6 +67,9 @@ FEEDBACK_CLEAR = 2.5      # feedback resistor body from the end of the array
 BYPASS_CLEAR = 1.2        # bypass plates from the Metal5 collector bridge
 JOIN = 2.0                # plate joins across the centre
 DROP = 2.0                # half width of the TopVia1 drop in each join
+RUN = 2.0                 # unbypassed emitter joins, TopMetal1 runs from the centre line
+RUN_STEP = 2.5            # n join outside the p join
+CENTRE_RISER = 2.0        # base and collector risers of the centre device
 SPINE = 6.0               # vss spines on Metal4 at both sides
 
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
@@ -197,8 +201,10 @@ def riser_pad(x, y):
     stack(x - 0.4, y - 0.4, x + 0.4, y + 0.4, M1, M3)
 
 
-def draw_stage(ym, half, neut, aux, bypass, emitter_size, centre_reach=0.0):
-    """Draws both rows of a stage about the base-track centre line ym; returns its geometry."""
+def draw_stage(ym, half, neut, aux, bypass, emitter_sizes, centre_reach=0.0, centre_role=None):
+    """Draws both rows of a stage about the base-track centre line ym; returns its geometry.
+
+    centre_role is the role of a device placed in the centre gap of the lower row."""
     y_rows = {"upper": ym + ROW_OFFSET, "lower": ym - ROW_OFFSET}
     base_tracks = {"upper": (ym + BASE_TRACK, ym + BASE_TRACK + TRACK),
                    "lower": (ym - BASE_TRACK - TRACK, ym - BASE_TRACK)}
@@ -210,17 +216,22 @@ def draw_stage(ym, half, neut, aux, bypass, emitter_size, centre_reach=0.0):
                 "emitters": {}}
     base_columns = {key: [] for key in base_track_of}
     edges = []
+    risers = {}
+    next_riser = {-1: 0, 1: 0}
 
     for row_name, upper, nx in (("upper", True, neut[0]), ("lower", False, neut[1])):
         y = y_rows[row_name]
         s = 1 if upper else -1
         roles = row_roles(half, nx, aux[row_name][0], aux[row_name][1], upper)
         placed = place_row(y, roles, upper)
+        if centre_role and not upper:
+            cell = pcell("npn13G2", Nx=1)
+            assert abs(cell.dbbox().width() - GAP) < 0.001, "the centre device must fill the gap"
+            placed.append((centre_role, cell, place(cell, 0, y, 0, True), 0))
         c_low, c_high = sorted((y + s * COLLECTOR_TRACK, y + s * (COLLECTOR_TRACK + TRACK)))
         collector_columns = {-1: [], 1: []}
         strap = {-1: [], 1: []}
         units = []
-        risers = {-1: 0 if upper else RISERS // 2, 1: 0 if upper else RISERS // 2}
 
         for role, cell, trans, side in placed:
             box = cell.dbbox().transformed(trans)
@@ -229,25 +240,45 @@ def draw_stage(ym, half, neut, aux, bypass, emitter_size, centre_reach=0.0):
             emitter = pins(cell, M2, trans)[0]
             collector_net, base_net, emitter_net = NETS[role]
 
-            if role in ("x", "r"):
-                # mirror and replica devices at the row ends: stubs out to Metal3 risers
+            if side == 0:
+                # The centre device takes its emitter straight down to its resistor. Base and
+                # collector rise on Metal3 beside the emitter, step out past the resistor pads
+                # under the row and go on down to the band.
+                via_array(M2, emitter.left, emitter.bottom, emitter.right, emitter.top)
+                rect(M3, emitter.left, emitter.bottom, emitter.right, emitter.top)
+                units.append((emitter.center().x, emitter_sizes[role]))
+                jog = box.bottom - 0.6
+                reach = microns(emitter_sizes[role][0]) / 2 + 0.9
+                for pin, net, way in ((base, base_net, -1), (collector, collector_net, 1)):
+                    x = way * CENTRE_RISER
+                    rect(M1, min(x, pin.center().x), pin.bottom, max(x, pin.center().x), pin.top)
+                    riser_pad(x, pin.center().y)
+                    rect(M3, x - 0.4, jog - 0.4, x + 0.4, pin.center().y + 0.4)
+                    rect(M3, min(x, way * reach) - 0.4, jog - 0.4, max(x, way * reach) + 0.4, jog + 0.4)
+                    geometry["risers"].append((net, way * reach, jog))
+            elif role in ("x", "r"):
+                # Mirror and replica devices at the row ends take stubs out to Metal3 risers, one
+                # riser a net and side. The stubs of the inner devices of a group run over the
+                # pins of the outer ones, which carry the same nets.
                 for pin, net in ((collector, collector_net), (base, base_net), (emitter, emitter_net)):
-                    edge = ARRAY_REACH + RISER_START + risers[side] * RISER_PITCH
-                    x = side * edge
+                    if (side, net) not in risers:
+                        x = side * (ARRAY_REACH + RISER_START + next_riser[side] * RISER_PITCH)
+                        risers[(side, net)] = x
+                        next_riser[side] += 1
+                        riser_pad(x, pin.center().y)
+                        geometry["risers"].append((net, x, pin.center().y))
+                    x = risers[(side, net)]
                     if pin is emitter:
                         rect(M2, min(x, pin.center().x), pin.center().y - 0.2, max(x, pin.center().x), pin.center().y + 0.2)
                     else:
                         rect(M1, min(x, pin.center().x), pin.bottom, max(x, pin.center().x), pin.top)
-                    riser_pad(x, pin.center().y)
-                    geometry["risers"].append((net, x, pin.center().y))
-                    risers[side] += 1
 
                 # own emitter strap, wide enough to take the riser to its resistor
                 middle = emitter.center().x
                 end = middle + side * (EMITTER_SHIFT + 0.4)
                 rect(M3, min(middle - side * 0.925, end), y - 0.785, max(middle - side * 0.925, end), y + 0.77)
                 via_array(M2, emitter.left, emitter.bottom, emitter.right, emitter.top)
-                units.append(middle + side * EMITTER_SHIFT)
+                units.append((middle + side * EMITTER_SHIFT, emitter_sizes[role]))
             elif role in ("a", "b"):
                 middle = collector.center().x
                 column(middle, collector.top if not upper else collector.bottom, c_high if upper else c_low, c_low, c_high)
@@ -258,7 +289,7 @@ def draw_stage(ym, half, neut, aux, bypass, emitter_size, centre_reach=0.0):
                 base_columns[(side, base_net)].append(middle)
                 strap[side].append(box)
                 geometry["emitters"].setdefault((row_name, side), []).append(emitter.center().x)
-                units.append(emitter.center().x + side * EMITTER_SHIFT)
+                units.append((emitter.center().x + side * EMITTER_SHIFT, emitter_sizes["stage"]))
                 via_array(M2, emitter.left, emitter.bottom, emitter.right, emitter.top)
                 via_array(M3, emitter.left, emitter.bottom, emitter.right, emitter.top)
             else:
@@ -289,7 +320,7 @@ def draw_stage(ym, half, neut, aux, bypass, emitter_size, centre_reach=0.0):
             geometry["straps"][(row_name, side)] = (left, right)
 
         # emitter resistors in a row outside the collector track, vss rail beyond them
-        outer_pads = [emitter_resistor(emitter_size, x, y, s) for x in units]
+        outer_pads = [emitter_resistor(size, x, y, s) for x, size in units]
         low = min(pad.bottom for pad in outer_pads) - (0 if upper else 1.0)
         high = max(pad.top for pad in outer_pads) + (1.0 if upper else 0)
         rect(M4, -SPINE_X, low, SPINE_X, high)
@@ -339,13 +370,19 @@ def draw_stage(ym, half, neut, aux, bypass, emitter_size, centre_reach=0.0):
     rect(M4, -link - 0.4, y_upper - 1.7, -link + 1.6, y_upper - 0.9)
     rect(M4, -link - 0.4, bottom_low, -link + 0.4, y_upper - 0.9)
 
-    aux_count = max(len(ends) for row in aux.values() for ends in row)
-    plate_top, plate_bottom = bypass_units(geometry, ym, neut, half, aux_count, bypass)
-
     geometry["left"], geometry["right"] = min(edges), max(edges)
-    geometry["top"] = max(plate_top, geometry["rails"]["upper"][1])
-    geometry["bottom"] = min(plate_bottom, geometry["rails"]["lower"][0])
+    geometry["top"], geometry["bottom"] = geometry["rails"]["upper"][1], geometry["rails"]["lower"][0]
+    if bypass:
+        plate_top, plate_bottom = bypass_units(geometry, ym, neut, half, aux_count(aux), bypass)
+        geometry["top"] = max(plate_top, geometry["top"])
+        geometry["bottom"] = min(plate_bottom, geometry["bottom"])
+    else:
+        emitter_joins(geometry, ym)
     return geometry
+
+
+def aux_count(aux):
+    return max(len(ends) for row in aux.values() for ends in row)
 
 
 def link_of(neut):
@@ -366,11 +403,34 @@ def bypass_frame(neut, half, aux, bypass):
     return inner, inner + width, short
 
 
-def height_above(neut, half, aux, bypass):
-    """Extent of a stage above its base-track centre line."""
+def height_above(neut, half, aux, bypass, sizes):
+    """Extent of a stage above its base-track centre line, with sizes the emitter units of its upper row."""
+    rail = ROW_OFFSET + EMITTER_ROW + max(microns(size[1]) for size in sizes) + RESISTOR_HEAD + 1.0
+    if not bypass:
+        return rail
     short = bypass_frame(neut, half, aux, bypass)[2]
-    rail = ROW_OFFSET + EMITTER_ROW + microns(EMITTER2[1]) + RESISTOR_HEAD + 1.0
     return max(rail, ROW_OFFSET + SLOT + short + 0.6)
+
+
+def emitter_joins(geometry, ym):
+    """Joins the two quadrants of each emitter node across the centre of an unbypassed stage.
+
+    p drops on Metal5 from the upper-left strap to a TopMetal1 run above the centre line and
+    from there down to the lower-right strap. n is the mirror image of p about the centre line,
+    RUN_STEP further out, so both nodes carry the same wiring. Both runs reach out to the n
+    drops, so their TopMetal1 is the same length as well."""
+    y_upper, y_lower = geometry["rows"]["upper"], geometry["rows"]["lower"]
+    inner = max(-right if side < 0 else left for (row_name, side), (left, right) in geometry["straps"].items())
+    x_p = inner + 1.0
+    x_n = x_p + RUN_STEP
+    for run, drops in ((ym + RUN, ((-x_p, y_upper), (x_p, y_lower))),
+                       (ym - RUN, ((x_n, y_upper), (-x_n, y_lower)))):
+        rect(TM1, -x_n - 1.0, run - 1.0, x_n + 1.0, run + 1.0)
+        for x, y in drops:
+            rect(M5, x - 0.5, min(y - STRAP, run), x + 0.5, max(y + STRAP, run))
+            via_array(M4, x - 0.5, y - STRAP, x + 0.5, y + STRAP)
+            rect(M5, x - 1.0, run - 1.0, x + 1.0, run + 1.0)
+            via_array(M5, x - 1.0, run - 1.0, x + 1.0, run + 1.0)
 
 
 def bypass_units(geometry, ym, neut, half, aux, bypass):
@@ -507,14 +567,6 @@ def feedback(geometry, resistor_size, cap_size, start, limit):
             rect(M2, tab_inner, b_low, b_left, b_high)
         else:
             rect(M2, b_right, b_low, tab_inner, b_high)
-
-
-def base_shunt(geometry, size):
-    """An rppd lying across the centre gap, each end tied to the upper base track on its side."""
-    ym = sum(geometry["rows"].values()) / 2
-    low, high = ym + BASE_TRACK, ym + BASE_TRACK + TRACK
-    for pad in resistor(size, -microns(size[1]) / 2, ym - microns(size[0]) / 2, 90):
-        via_array(M1, pad.left, low, pad.right, high)
 
 
 # passives
@@ -666,10 +718,21 @@ def half_width(half, neut, aux):
     return GAP / 2 + pcell("npn13G2", Nx=max(neut)).dbbox().width() + (half + aux) * device
 
 
-STAGE1_AUX = {"upper": (["x"] * (MIRROR1 // 2), []), "lower": ([], ["x"] * (MIRROR1 // 2))}
-STAGE2_AUX = {"upper": (["x"] * (MIRROR2 // 2), ["r"] * (REPLICA // 2)),
-              "lower": (["r"] * (REPLICA // 2), ["x"] * (MIRROR2 // 2))}
-ARRAY_REACH = max(half_width(Q1_HALF // 2, N1_NX, MIRROR1 // 2), half_width(Q2_HALF // 2, N2_NX, MIRROR2 // 2))
+def row_ends(role, count):
+    """Devices at the left and right ends of a row, the odd one on the left."""
+    return ([role] * (count - count // 2), [role] * (count // 2))
+
+
+# The mirrors sit in the lower rows, next to the bands their risers land on. X1 is one device
+# in the centre gap of stage 1, between the p and n halves, where its risers drop straight to
+# the band. X2 and the replica are split evenly between the two ends of their rows, so both
+# halves of stage 2 see the same neighbours.
+assert MIRROR1 == 1, "X1 is drawn as one device in the centre gap"
+STAGE1_AUX = {"upper": ([], []), "lower": ([], [])}
+STAGE2_AUX = {"upper": row_ends("r", REPLICA), "lower": row_ends("x", MIRROR2)}
+STAGE1_EMITTERS = {"stage": EMITTER1, "x": MIRROR1_EMITTER}
+STAGE2_EMITTERS = {"stage": EMITTER2, "x": MIRROR2_EMITTER, "r": REPLICA_EMITTER}
+ARRAY_REACH = max(half_width(Q1_HALF // 2, N1_NX, aux_count(STAGE1_AUX)), half_width(Q2_HALF // 2, N2_NX, aux_count(STAGE2_AUX)))
 RISER_REACH = ARRAY_REACH + RISER_START + (RISERS - 1) * RISER_PITCH + 0.4
 
 # Stage 2 ends in its mirror and replica devices, so its feedback goes beyond their risers and
@@ -681,7 +744,7 @@ SPINE_X = max(RISER_REACH + 1.6, FEEDBACK2_REACH + 1.0) + 2.0 + SPINE / 2
 # stage 1
 ym1 = 0.0
 rc1_reach = microns(RC1[1]) / 2 - 0.2
-stage1 = draw_stage(ym1, Q1_HALF // 2, N1_NX, STAGE1_AUX, CE1, EMITTER1, rc1_reach)
+stage1 = draw_stage(ym1, Q1_HALF // 2, N1_NX, STAGE1_AUX, CE1, STAGE1_EMITTERS, rc1_reach, centre_role="x")
 stage_ports(stage1, {"bp": "b1p", "bn": "b1n", "cp": "c1p", "cn": "c1n"})
 collector_shunt(stage1, RC1)
 feedback(stage1, RF1, CF1, max(-stage1["left"], stage1["right"]) + FEEDBACK_CLEAR, ARRAY_REACH + RISER_START - 1.0)
@@ -696,16 +759,15 @@ rect(M5, plate.right - 0.5, upper_low, plate.right + 2.6, upper_high)
 stack(plate.right + 0.8, upper_low, plate.right + 2.6, upper_high, M2, M5)
 
 band1_top = stage1["bottom"] - 3.0
-band1, rail1 = bias_band(stage1, band1_top, BALLAST1, ["xe", "xb", "x"], [("xb", -1)], "ct1")
+band1, rail1 = bias_band(stage1, band1_top, BALLAST1, ["xb", "x"], [("xb", -1)], "ct1")
 label(M2, "x1", -ARRAY_REACH, sum(band1["x"]) / 2)
 
 # stage 2
-ym2 = rail1 - 4.0 - height_above(N2_NX, Q2_HALF // 2, MIRROR2 // 2, CE2)
+ym2 = rail1 - 4.0 - height_above(N2_NX, Q2_HALF // 2, aux_count(STAGE2_AUX), None, [EMITTER2, REPLICA_EMITTER])
 rc2_reach = microns(RC2[1]) / 2 - 0.2
-stage2 = draw_stage(ym2, Q2_HALF // 2, N2_NX, STAGE2_AUX, CE2, EMITTER2, rc2_reach)
-assert stage2["top"] < rail1, "Ce2 reaches into the stage-1 band"
+stage2 = draw_stage(ym2, Q2_HALF // 2, N2_NX, STAGE2_AUX, None, STAGE2_EMITTERS, rc2_reach)
+assert stage2["top"] < rail1, "stage 2 reaches into the stage-1 band"
 stage_ports(stage2, {"bp": "b2p", "bn": "b2n", "cp": "c2p", "cn": "c2n"})
-base_shunt(stage2, RD2)
 collector_shunt(stage2, RC2)
 feedback(stage2, RF2, CF2, FEEDBACK2_START, FEEDBACK2_REACH)
 
