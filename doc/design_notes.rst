@@ -440,8 +440,9 @@ ptap1) and writes ``build/layout/driver28_core.gds`` (``make layout``). Each sta
 into two rows of Nx=1 devices. The upper row holds the p half on the left and the n half on the
 right, and the lower row holds them the other way round, so the two halves of a stage share
 one centroid at its middle. In each row the two neutralization devices sit at the centre with
-a 7 um gap between them. Nx=1 devices are 6.7 um wide, so a stage-2 row is about 165 um long
-instead of the 270 um of a single row.
+a 6.7 um gap between them, one Nx=1 device wide, which holds X1 in the lower row of stage 1.
+Nx=1 devices are 6.7 um wide, so a stage-2 row is about 165 um long instead of the 270 um of a
+single row.
 
 The rows face each other with their bases. Both base nets run on two shared Metal2 tracks
 between the rows, bp on the upper track at the left and on the lower track at the right, and
@@ -453,24 +454,31 @@ outer side, split at the centre (cp on the left of the upper row and on the righ
 row). Two Metal4 links join the collector tracks of the two rows over the neutralization
 devices and cross once above the upper row, cn with a short Metal5 bridge.
 
-The mirror devices and the replica sit at the ends of the rows, placed point-symmetric about
-the middle of the stage (X1 at the left of the upper row and the right of the lower row; X2
-the same way and the replica at the other two ends). Their collectors and bases run out on
-Metal1, and their emitters on Metal2, to Metal3 risers beside the array, which land on the
-tracks of the band below (x1e, x2e and re join there, because the two devices of each pair
-sit at opposite corners of the stage).
+The mirror devices sit in the lower rows, next to the band their nets land on. X1 is one
+device in the centre gap of the stage-1 lower row, between the p and n halves. Its emitter goes
+straight down on Metal3 to its own resistor under it, and its base and collector rise on Metal3
+beside the emitter, step out past the resistor pads and drop to the xb and x tracks of the
+band. The six X2 devices sit three at each end of the stage-2 lower row and the two replica
+devices one at each end of its upper row, so both halves of stage 2 have the same neighbours.
+Their collectors and bases run out on Metal1, and their emitters on Metal2, to Metal3 risers
+beside the array, one for each net and side, which land on the tracks of the band below (x2e
+and re join there, because each group is split between the two sides). The stubs of the inner
+X2 devices run over the pins of the outer ones, which carry the same nets.
 
-Every stage, mirror and replica device has its own emitter rppd (w=2u l=1.58u in stage 1 and
-the X1 mirror, w=4u l=1.58u in stage 2, the X2 mirror and the replica), placed in a row just outside the collector track of its device row, 1.6 um outwards of the device centre
-so that its Metal3 riser clears the collector column. The active emitters of each half-row
+Every stage, mirror and replica device has its own emitter rppd (w=1.71u l=1.58u in stage 1,
+w=7.03u l=1.58u for X1, w=4u l=1.58u in stage 2 and the replica, w=1u l=2.28u for each X2
+device), placed in a row just outside the collector track of its device row, 1.6 um outwards
+of the device centre so that its Metal3 riser clears the collector column. The X1 unit sits
+right under X1, where no stage unit is. The active emitters of each half-row
 are strapped on Metal3 and Metal4 over the devices, and each strap is one piece of e1p, e1n,
 e2p or e2n. The straps stop short of the neutralization devices, whose emitters carry the
 base. A mirror or replica device has a short Metal3 strap of its own. The far ends of the
 emitter units sit on a Metal4 vss rail along each resistor row, which runs out to the vss
 spines.
 
-The bypass caps (Ce1, Ce2) lie over the device rows of their stage, so the loop from the p
-emitters through the cap to the n emitters stays a few um long. On the left of a stage the p
+The stage-1 bypass cap Ce1 lies over the device rows, so the loop from the p emitters through
+the cap to the n emitters stays a few um long. Stage 2 has no bypass, and its emitter
+quadrants are joined as described below. On the left of a stage the p
 strap is in the upper row and the n strap in the lower row, and on the right the other way
 round. Each side carries two cap_cmim units of the same width, a long one over both rows and a
 short one beyond the upper strap, with a 3.4 um slot between their MIM edges along the upper
@@ -490,10 +498,9 @@ plate, and n does the same along the lower ends from the right sheet to the left
 These joins carry only the DC difference between the halves, because the bypass current
 closes within each side.
 
-The four units of a stage add up to the schematic's area (2500 um2 for Ce1 and 3600 um2 for
-Ce2). Each schematic cap is split into two halves with swapped terminals, as drawn
-(``XCe1a e1p e1n`` of 50 by 25 um for the left units and ``XCe1b e1n e1p`` for the right
-units, and 60 by 30 um for XCe2a and XCe2b). Signoff's LVS merges parallel cap_cmim by area,
+The four units add up to the schematic's area (2500 um2). The schematic cap is split into two
+halves with swapped terminals, as drawn (``XCe1a e1p e1n`` of 50 by 25 um for the left units
+and ``XCe1b e1n e1p`` for the right units). Signoff's LVS merges parallel cap_cmim by area,
 so the two units of a side match their half. A unit runs from 1.8 um outside the Metal5
 bridge of the cn link to the outer end of the row, and the height follows from the area.
 
@@ -507,22 +514,23 @@ bridge of the cn link to the outer end of the row, and the height follows from t
      - MIM from the centre line (um)
      - total area (um2)
    * - Ce1
-     - 33.5
-     - 22.26
-     - 15.06
-     - 20.36
-     - 2500.4
-   * - Ce2
-     - 62.15
-     - 18.08
-     - 10.88
-     - 16.18
-     - 3599.7
+     - 26.8
+     - 26.92
+     - 19.72
+     - 25.02
+     - 2499.9
+
+The stage-2 emitters are joined across the centre on Metal5 and TopMetal1, over the
+neutralization devices. p drops on Metal5 from the upper-left strap, 22.15 um from the centre,
+to a TopMetal1 run 2 um above the centre line and from there down to the lower-right strap.
+n is the mirror image of p about the centre line, 2.5 um further out (upper-right strap,
+a run 2 um below the line, lower-left strap). Both runs are 2 um wide and 51.3 um long, so the
+two nodes carry the same wiring. The joins carry only the DC difference between the two
+quadrants of a node.
 
 In both stages the collector shunt Rc sits above the upper collector track across its split.
 Only the upper row's collector tracks reach the centre for it, the lower ones stop at the
-links. The stage-2 base shunt Rd lies across the centre gap with one end on each upper base
-track, and in stage 1 Ccb lies over the base crossing. Stage 1 has no base shunt.
+links. Neither stage has a base shunt. In stage 1 Ccb lies over the base crossing, above X1.
 
 The collector-to-base feedback of stage 1 (Rf and Cf of each half) sits beside the ends of the
 upper row, because that row ends in the p collector and base tracks on the left and the n tracks
@@ -530,33 +538,29 @@ on the right. The p path is drawn on the left and the n path is its mirror image
 Rf lies along the collector track 2.5 um beyond the end of the array, and the track runs out to
 its inner pad. Its outer pad goes up to a TopMetal1 landing that feeds the top plate of Cf (fp
 or fn), which is placed 0.8 um beyond the landing and centred on the stage. A Metal5 tab takes
-the bottom plate back down to the upper base track, which runs out to it. Each collector track
-grows by 12 um and each base track by 17 um. Both ends of the upper row reach 47.4 um from the
-centre, because the left end holds the stage-1 mirror device X1, so the n side keeps the same
-lengths although its last device stops 6.7 um sooner. The stubs of a mirror device run under Cf
-on Metal1 and Metal2 (X1 of the upper row on the left, of the lower row on the right).
+the bottom plate back down to the upper base track, which runs out to it. All four row ends of
+stage 1 reach 40.55 um from the centre, so both sides have the same lengths.
 
-Stage 2 takes the same feedback drawing (Rf of 2u by 4.2u, Cf of 20u by 20u), p on the left
-and n as its mirror image on the right. Its upper row ends in X2 on the left and the replica
-on the right, whose Metal3 risers fill the 12 um beside the array, so Rf starts 2.5 um beyond
-the last riser instead of beside the row. The collector and base tracks of stage 2 cross the
-risers on Metal2 and grow by 26 and 32 um a side. The vss spines moved out by 30 um a
-side to make room for Cf, so the core is now 266.4 um wide and 266.6 um high (71030 um2).
+Stage 2 takes the same feedback drawing (Rf of 2u by 3.43u, Cf of 20u by 20u), p on the left
+and n as its mirror image on the right. Its rows end in the replica and X2 devices, whose
+Metal3 risers fill the 12 um beside the array, so Rf starts 2.5 um beyond the last riser
+instead of beside the row, and the collector and base tracks cross the risers on Metal2. The
+vss spines sit beyond Cf, so the core is 291.4 um wide and 266.3 um high (77592 um2).
 Both DC blocks of each stage follow the schematic's terminal order (``XCfp fp bp``), so the
 base node carries the bottom plate and its substrate capacitance.
 
-Below the lower resistor row of each stage, the band holds the mirror tracks (xe, re, xb, rb,
-rc, x), the ballast units (one drawn unit for each of the ``m=8`` and ``m=16`` copies, half on
+Below the lower resistor row of each stage, the band holds the mirror tracks (xb and x under
+stage 1, xe, re, xb, rb, rc and x under stage 2), the ballast units (one drawn unit for each of the ``m=8`` and ``m=16`` copies, half on
 each side), the mirror and replica base resistors, and the centre-tap RC with its vss rail. The
 bottom band holds Rrep among the five Rref units in one row with a shorted dummy at each end,
 the four sense units, and Cdd with Rdd, which sits to the right of the stage-2 centre-tap cap.
 Device counts and sizes are named constants at the top of the script (for example ``Q2_HALF``,
-``N2_NX``, ``BALLAST2``, ``EMITTER1``, ``EMITTER2``, ``CE1``, ``CE2``, ``RF1``, ``CF1``, ``RF2``,
-``CF2``, ``RC1``, ``RC2``, ``SLOT``,
-``CONTACT``), so a change of the stages is a change of those lines. The bypass units take their
-size from ``CE1`` and ``CE2``, and stage 2 is placed from the height of its units, so a larger
-bypass cap moves the lower part of the core down. A bypass split into several schematic caps
-only needs the total area in those constants.
+``N2_NX``, ``MIRROR2``, ``BALLAST2``, ``EMITTER1``, ``MIRROR1_EMITTER``, ``EMITTER2``,
+``MIRROR2_EMITTER``, ``REPLICA_EMITTER``, ``CE1``, ``RF1``, ``CF1``, ``RF2``, ``CF2``, ``RC1``,
+``RC2``, ``SLOT``, ``CONTACT``), so a change of the stages is a change of those lines. The
+bypass units take their size from ``CE1``, so a larger bypass cap makes stage 1 taller and
+moves the lower part of the core down. Stage 2 is placed from the height of its upper resistor
+row. A bypass split into several schematic caps only needs the total area in ``CE1``.
 ``make figures`` writes the picture ``doc/figures/driver28_core.png`` from the GDS.
 
 Emitter loop inductance
@@ -602,6 +606,8 @@ XCe1 and 0.5 pH with each plate of XCe2, where the bus drawing gave 6 and 9.5 pH
 may be off by a factor of two, so a second run at twice those values covers it. No bench has
 run with these inductances yet. The vss straps of the circuit before the emitter resistors
 come out at 11 to 16 pH a lead by the same estimate, and that loop was never simulated either.
+The stage-2 column and the stage-1 figures belong to the drawing before the stage-2 bypass was
+removed, and the estimate has not been redone for the narrower Ce1 units.
 
 How signoff reads the core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -628,6 +634,9 @@ models outside the core. In ``signoff/driver28_core.toml`` they come in through
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This subsection and the failure lists after it record the earlier drawings. The present
+figures are in Redrawn for the unbypassed stage 2.
 
 ``layout/core_gain.sp`` puts the core between its three transformers (the values of the top
 level, T2 at 450 pH, 180 pH and k 0.75, T3 at 500 pH, 450 pH and k 0.8) and holds the replica
@@ -1075,6 +1084,190 @@ Emitter nodes loaded unequally by the bypass plates
 
   No other corner, no mismatch sample and no other whole-circuit bench was run on the new
   drawing.
+
+Redrawn for the unbypassed stage 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The retune left the stage-2 emitters unbypassed, removed the stage-2 base shunt, made X1 one
+device with a 7.03u by 1.58u unit and X2 six devices with a 1u by 2.28u unit each, and changed
+the stage-1 emitter units (1.71u wide), both feedback resistors (2.87u and 3.43u long) and the
+stage-1 load (3.99u long). The drawing follows the schematic as described at the start of this
+section. Against the drawing before, Ce2 and Rd are gone, the stage-2 emitter quadrants are
+joined across the centre, X1 moved into the centre gap of stage 1, and X2 and the replica sit
+at the row ends of stage 2 in mirror image. The stage-2 lower row is 13.4 um longer a side, so
+the core grew from 266.4 by 266.6 um (71030 um2) to 291.4 by 266.3 um (77592 um2).
+
+X1 was first drawn at the left end of the stage-1 lower row, the end nearer the band. Its
+three stubs then ran 52 to 57 um out to the risers, under the Cf of the p half, and b1p took
+1.2 fF from the x1 nets that b1n did not (b1 2.60% and e1 1.35% in the balance bench, run
+``/work/runs/layout/x1_end`` from a scratch copy of that drawing). In the centre gap X1 has
+about 70 um of wiring instead of about 240 um (from the script's geometry), and both halves
+see it alike. Stage 1 lost
+its end devices with this, so the Ce1 units are narrower and stage 1 is 9.3 um taller.
+
+With the p join above the centre line, e2p carries 1.0 fF more than e2n. It couples 1.2 fF
+more to the two collectors, 0.6 fF of it to c2n, whose Metal5 bridge the p run crosses.
+Putting the n run above only mirrored the difference, so p stays above. c1 is still the worst
+pair, as in the drawing before (3.82%).
+
+``signoff run signoff/driver28_core.toml -j 2 --out /work/runs/layout/core`` ends in
+SIGNOFF PASS (DRC, LVS, pex, the S21 and balance rows and the planted fault). The pex figure
+driver28_core.wiring_fF is 909 fF (1104 fF before). S21 is in dB at 28 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21
+     - stage1_db
+     - stage2_db
+   * - tt
+     - 12.86
+     - 4.96
+     - 7.97
+   * - slow_cold
+     - 12.34
+     - 5.08
+     - 7.51
+   * - slow_hot
+     - 12.16
+     - 5.29
+     - 7.44
+   * - fast_cold
+     - 13.30
+     - 4.70
+     - 8.35
+   * - fast_hot
+     - 13.17
+     - 4.79
+     - 8.31
+
+The row (at least 11 dB) holds with 1.16 dB to spare at slow_hot, and the core spreads over
+1.15 dB. Stage 1 rises towards the slow corners and stage 2 falls, so their spreads partly
+cancel.
+The totals of the extracted coupling capacitance in fF, as the balance bench sums them, are
+below, with those of the drawing before (``/work/runs/balance/core``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - p before
+     - n before
+     - p
+     - n
+     - difference (%)
+   * - b1
+     - 29.84
+     - 29.75
+     - 28.07
+     - 28.42
+     - 1.23
+   * - c1
+     - 20.23
+     - 19.46
+     - 19.43
+     - 18.80
+     - 3.24
+   * - e1
+     - 93.11
+     - 93.15
+     - 86.93
+     - 87.24
+     - 0.35
+   * - f1
+     - 5.74
+     - 5.72
+     - 5.70
+     - 5.70
+     - 0.00
+   * - b2
+     - 42.74
+     - 42.79
+     - 41.02
+     - 41.19
+     - 0.42
+   * - c2
+     - 34.36
+     - 34.04
+     - 33.61
+     - 33.30
+     - 0.91
+   * - e2
+     - 174.76
+     - 174.75
+     - 59.92
+     - 58.88
+     - 1.74
+   * - f2
+     - 5.72
+     - 5.72
+     - 5.74
+     - 5.74
+     - 0.00
+
+e2 lost the bypass plates and their joins, so it carries a third of its former load. The
+resistor sizes will move again, so the script was also run in scratch copies with every
+retuned resistor length and width (the emitter units of both stages, X1, X2 and the replica,
+both Rf and the stage-1 Rc) scaled by 0.7 and by 1.3, the schematics scaled to match. DRC and
+LVS passed in both (``/work/runs/layout/scratch/run_f0.7`` and ``run_f1.3``).
+
+The whole circuit ran on this core at tt only, without mismatch samples, with
+``signoff sim signoff/driver28.toml rf --corner tt --samples 0 -j 2`` (run
+``/work/runs/layout/rf_tt``) and the function bench the same way (run
+``/work/runs/layout/fn_tt``). The rf figures are below. The input and output match rows stay
+open, as in the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - neut
+     - s21_db
+     - s11_db
+     - s22_band_db
+     - s21_ripple_db
+     - k_min
+     - k_cm_min
+   * - 0.8
+     - 13.129
+     - -7.388
+     - -6.483
+     - 0.390
+     - 7.206
+     - 5.874
+   * - 1.0
+     - 13.009
+     - -8.320
+     - -7.270
+     - 0.579
+     - 10.374
+     - 5.866
+   * - 1.2
+     - 12.834
+     - -9.343
+     - -8.219
+     - 0.791
+     - 11.286
+     - 5.878
+
+The function bench calibrated to code 16 (the best code, 0 LSB error, 15 codes of margin)
+with 12.97 dB of gain and 20.2 mW (18.0 mW held). No other corner and no other
+whole-circuit bench was run on this drawing.
+
+Failures met drawing the unbypassed stage 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Centre device argument shadowed in the script
+  The first run with X1 in the centre gap stopped with ``KeyError: 10.4``. The new argument
+  of ``draw_stage`` had the name ``centre``, which the loop that draws the neutralization ties
+  also uses, so the lower row looked up a coordinate as a device role. The argument was
+  renamed ``centre_role``.
+
+Planted fault out of context
+  The fault check stopped with "1 out of 1 hunk FAILED", because the context of the patch still
+  held ``MIRROR2 = 2`` and the constants had moved down by two lines. The context now holds
+  ``MIRROR2 = 6`` at line 20. The header and the change (N2_NX from (6, 7) to (6, 6)) are as
+  before, and LVS catches it (12 emitters a side in the layout against 13).
 
 Planted fault
 ~~~~~~~~~~~~~
