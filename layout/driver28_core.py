@@ -10,12 +10,12 @@ Q1_HALF = 8               # Nx=1 devices a half
 N1_NX = (3, 3)            # neutralization devices a side
 MIRROR1 = 1
 BALLAST1 = 8
-EMITTER1 = ("1.71u", "1.58u")
-MIRROR1_EMITTER = ("7.03u", "1.58u")
-RC1 = ("2u", "3.99u")
-RF1 = ("2u", "2.87u")     # collector-to-base feedback of each half
+EMITTER1 = ("1.53u", "1.58u")
+MIRROR1_EMITTER = ("12.38u", "1.58u")
+RC1 = ("2u", "3.85u")
+RF1 = ("2u", "2.83u")     # collector-to-base feedback of each half
 CF1 = ("20u", "20u")      # its DC block
-CCB1 = ("5.2u", "5.2u")
+CCB1 = ("5.76u", "5.76u")
 CE1 = ("50u", "50u")      # XCe1a and XCe1b together
 
 # stage 2
@@ -24,11 +24,13 @@ N2_NX = (6, 7)
 MIRROR2 = 6
 REPLICA = 2
 BALLAST2 = 16
-EMITTER2 = ("4u", "1.58u")
-MIRROR2_EMITTER = ("1u", "2.28u")
-REPLICA_EMITTER = ("4u", "1.58u")
-RC2 = ("2u", "9.3u")
-RF2 = ("2u", "3.43u")
+EMITTER2 = ("4.19u", "1.58u")
+MIRROR2_EMITTER = ("1u", "2.83u")
+REPLICA_EMITTER = ("4.19u", "1.58u")
+RC2 = ("2u", "9.46u")
+CC2 = ("2.9u", "2.9u")   # output tuning cap across the collectors
+COLLECTOR_CAP_X = 6.5      # landings on the collector track, clear of the shunt's ties
+RF2 = ("2u", "2.93u")
 CF2 = ("20u", "20u")
 
 # both stages
@@ -524,6 +526,22 @@ def collector_shunt(geometry, size):
         tie(pad, low, high)
 
 
+def collector_cap(geometry, size, shunt_size):
+    """A cmim above the collector shunt, its bottom plate dropped to the n piece on the right
+    and its top plate carried over to the p piece on the left."""
+    net, left, right, low, high = geometry["collector"][("upper", 1)]
+    half = microns(size[0]) / 2
+    y = high + 1.5 + microns(shunt_size[0]) + 2.0 + half + 0.6
+    mim, plate = capacitor(size, COLLECTOR_CAP_X, y)
+    x1, x2 = COLLECTOR_CAP_X - 0.75, COLLECTOR_CAP_X + 0.75
+    stack(x1, low, x2, high, M2, M5)
+    rect(M5, x1, low, x2, plate.bottom + 0.1)
+    landing = (-x2, y - 0.9, -x1, y + 0.9)
+    top_plate(mim, *landing)
+    rect(M5, -x2, low, -x1, y + 0.9)
+    stack(-x2, low, -x1, high, M2, M5)
+
+
 def feedback(geometry, resistor_size, cap_size, start, limit):
     """Collector-to-base feedback of each half beside the ends of the upper row.
 
@@ -769,6 +787,7 @@ stage2 = draw_stage(ym2, Q2_HALF // 2, N2_NX, STAGE2_AUX, None, STAGE2_EMITTERS,
 assert stage2["top"] < rail1, "stage 2 reaches into the stage-1 band"
 stage_ports(stage2, {"bp": "b2p", "bn": "b2n", "cp": "c2p", "cn": "c2n"})
 collector_shunt(stage2, RC2)
+collector_cap(stage2, CC2, RC2)
 feedback(stage2, RF2, CF2, FEEDBACK2_START, FEEDBACK2_REACH)
 
 band2_top = stage2["bottom"] - 3.0

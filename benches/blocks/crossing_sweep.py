@@ -18,7 +18,17 @@ SPLIT = [crossing(devices, passives, temperature, "1v20")
          for temperature in ("cold", "hot")
          for devices, passives in (("typical", "typical"), ("slow", "typical"), ("fast", "typical"),
                                    ("typical", "slow"), ("typical", "fast"))]
-FIGURES = ("stage1_28", "stage2_28", "s21_28")
+FIGURES = ("input_28", "stage1_28", "stage2_28", "s21_28")
+
+
+def rst_table(rows):
+    """The change of each point from tt as a reStructuredText list-table."""
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - point", "     - input (dB)", "     - stage 1 (dB)", "     - stage 2 (dB)", "     - S21 (dB)"]
+    for row in rows[1:]:
+        lines.append(f"   * - {row['corner']}")
+        lines += [f"     - {row[name + '_change']:+.2f}" for name in FIGURES]
+    return "\n".join(lines)
 
 
 def main(argv):
@@ -28,6 +38,7 @@ def main(argv):
     parser.add_argument("--circuits", default=str(tune.ROOT / "circuits"))
     parser.add_argument("--name", default="crossing_sweep", help="run folder under build/blocks")
     parser.add_argument("--csv", help="table to write")
+    parser.add_argument("--rst", action="store_true", help="print the changes as a list-table for the documents")
     args = parser.parse_args(argv)
 
     corners = ["tt"] + (SWEEP if args.points == "sweep" else SPLIT)
@@ -50,6 +61,8 @@ def main(argv):
         rows.append(row)
         print(f"{row['corner']:32s} " + " ".join(
             f"{name} {row[name]:7.3f} ({row[name + '_change']:+.2f})" for name in FIGURES))
+    if args.rst:
+        print(rst_table(rows))
     if args.csv:
         with open(args.csv, "w", newline="") as out:
             writer = csv.DictWriter(out, fieldnames=list(rows[0]))

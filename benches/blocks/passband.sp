@@ -6,14 +6,14 @@
 .include circuits/driver28_core.spice
 
 * transformer choice, tuning and loading
-.param lp1=500p ls1=480p k1=0.8
-.param lp2=500p ls2=105p k2=0.75
-.param lp3=500p ls3=450p k3=0.8
+.param lp1=500p ls1=405p k1=0.8
+.param lp2=414p ls2=199p k2=0.784
+.param lp3=482p ls3=450p k3=0.8
 .include tuning.spice
 
 * neutralization scaling
 * cbcn1 and cbcn2 are the Cbc of one side's neutralization devices at the tt operating point.
-.param neut=1.0 cbcn1=10.7f cbcn2=23.2f
+.param neut=1.0 cbcn1=15.6f cbcn2=30.8f
 .param cn1={(neut-1)*cbcn1} cn2={(neut-1)*cbcn2}
 
 * port drive, set per run

@@ -6,9 +6,9 @@
 .include ../../circuits/driver28_core.spice
 
 * transformer choice
-.param lp1=500p ls1=480p k1=0.8
-.param lp2=500p ls2=105p k2=0.75
-.param lp3=500p ls3=450p k3=0.8
+.param lp1=500p ls1=405p k1=0.8
+.param lp2=414p ls2=199p k2=0.784
+.param lp3=482p ls3=450p k3=0.8
 
 * differential drive
 .param inp=0.5 inn=-0.5 outp=0 outn=0
@@ -55,7 +55,8 @@ let irep = @q.xcore.xstage2.xq31.qnpn13g2[ic]+@q.xcore.xstage2.xq32.qnpn13g2[ic]
 let ihalf1 = 8*@q.xcore.xstage1.xq1a1.qnpn13g2[ic]
 let ihalf2 = 16*@q.xcore.xstage2.xq2a1.qnpn13g2[ic]
 let rep_ratio = irep/(5*@iref[dc])
-print irep ihalf1 ihalf2 rep_ratio v(x1) v(x2)
+let dac_ua = 1e6*abs(i(vdac2))
+print irep ihalf1 ihalf2 rep_ratio v(x1) v(x2) dac_ua
 ac lin 1 28g 28g
 let vb1 = v(b1p)-v(b1n)
 let vb2 = v(b2p)-v(b2n)
@@ -65,6 +66,7 @@ let stage1_28 = db(vb2/vb1)
 let stage2_28 = db(vout/vb2)
 let s21_28 = db(2*vout)
 print input_28 stage1_28 stage2_28 s21_28
+echo "figure dac_ua = $&op1.dac_ua"
 echo "figure input_28 = $&input_28"
 echo "figure stage1_28 = $&stage1_28"
 echo "figure stage2_28 = $&stage2_28"

@@ -4,9 +4,9 @@
 .include levels.spice
 
 * transformer choice, as in the top
-.param lp1=500p ls1=480p k1=0.8
-.param lp2=500p ls2=105p k2=0.75
-.param lp3=500p ls3=450p k3=0.8
+.param lp1=500p ls1=405p k1=0.8
+.param lp2=414p ls2=199p k2=0.784
+.param lp3=482p ls3=450p k3=0.8
 
 * supply through the bond wire
 vsup vsup 0 {vdd}
