@@ -22,22 +22,22 @@ XQ1b7 cn bn e1n vss npn13G2 Nx=1
 XQ1b8 cn bn e1n vss npn13G2 Nx=1
 
 * emitter degeneration, one unit a device, shorted differentially
-XRe1a1 e1p vss vss rppd w=1.53u l=1.58u  ; 314 ohm, 78 mV at 0.25 mA
-XRe1a2 e1p vss vss rppd w=1.53u l=1.58u
-XRe1a3 e1p vss vss rppd w=1.53u l=1.58u
-XRe1a4 e1p vss vss rppd w=1.53u l=1.58u
-XRe1a5 e1p vss vss rppd w=1.53u l=1.58u
-XRe1a6 e1p vss vss rppd w=1.53u l=1.58u
-XRe1a7 e1p vss vss rppd w=1.53u l=1.58u
-XRe1a8 e1p vss vss rppd w=1.53u l=1.58u
-XRe1b1 e1n vss vss rppd w=1.53u l=1.58u
-XRe1b2 e1n vss vss rppd w=1.53u l=1.58u
-XRe1b3 e1n vss vss rppd w=1.53u l=1.58u
-XRe1b4 e1n vss vss rppd w=1.53u l=1.58u
-XRe1b5 e1n vss vss rppd w=1.53u l=1.58u
-XRe1b6 e1n vss vss rppd w=1.53u l=1.58u
-XRe1b7 e1n vss vss rppd w=1.53u l=1.58u
-XRe1b8 e1n vss vss rppd w=1.53u l=1.58u
+XRe1a1 e1p vss vss rppd w=2.2u l=1.58u  ; 218 ohm, 55 mV at 0.25 mA
+XRe1a2 e1p vss vss rppd w=2.2u l=1.58u
+XRe1a3 e1p vss vss rppd w=2.2u l=1.58u
+XRe1a4 e1p vss vss rppd w=2.2u l=1.58u
+XRe1a5 e1p vss vss rppd w=2.2u l=1.58u
+XRe1a6 e1p vss vss rppd w=2.2u l=1.58u
+XRe1a7 e1p vss vss rppd w=2.2u l=1.58u
+XRe1a8 e1p vss vss rppd w=2.2u l=1.58u
+XRe1b1 e1n vss vss rppd w=2.2u l=1.58u
+XRe1b2 e1n vss vss rppd w=2.2u l=1.58u
+XRe1b3 e1n vss vss rppd w=2.2u l=1.58u
+XRe1b4 e1n vss vss rppd w=2.2u l=1.58u
+XRe1b5 e1n vss vss rppd w=2.2u l=1.58u
+XRe1b6 e1n vss vss rppd w=2.2u l=1.58u
+XRe1b7 e1n vss vss rppd w=2.2u l=1.58u
+XRe1b8 e1n vss vss rppd w=2.2u l=1.58u
 
 * Ce1 is drawn as two halves with opposite plates, so both emitters carry the same
 * bottom-plate load to the substrate. Together they are the 3.7 pF that shorts the
@@ -54,9 +54,9 @@ XN1b2 cp bn bn vss npn13G2 Nx=3
 * desensitization
 * Collector-to-base feedback replaces the 160 ohm base shunt, which gave a fifth of the
 * output noise. The feedback resistor sets the same input resistance with far less noise.
-XRfp cp fp vss rppd w=2u l=2.83u  ; 402 ohm, input match and gain
+XRfp cp fp vss rppd w=2u l=2.78u  ; 396 ohm, input match and gain
 XCfp fp bp cap_cmim w=20u l=20u  ; DC block, 0.6 pF
-XRfn cn fn vss rppd w=2u l=2.83u  ; 402 ohm, input match and gain
+XRfn cn fn vss rppd w=2u l=2.78u  ; 396 ohm, input match and gain
 XCfn fn bn cap_cmim w=20u l=20u  ; DC block, 0.6 pF
 XRc cp cn vss rppd w=2u l=3.85u  ; 535 ohm load
 XCcb bp bn cap_cmim w=5.76u l=5.76u  ; tunes T1 for the input match
@@ -65,7 +65,7 @@ XCcb bp bn cap_cmim w=5.76u l=5.76u  ; tunes T1 for the input match
 * One X1 device at twice the stage density with a smaller drop. Stage 1 then rises with the
 * npn emitter resistance and falls with the rppd sheet resistance, as its gain needs.
 XX11 x1 x1b x1e vss npn13G2 Nx=1  ; 0.5 mA, one emitter against 16 in the stage
-XRx11 x1e vss vss rppd w=12.38u l=1.58u  ; 39 ohm, same base voltage as the stage
+XRx11 x1e vss vss rppd w=14u l=1.58u  ; 34 ohm, same base voltage as the stage
 XRbx x1 x1b vss rppd w=1u l=5.88u  ; 8 ballasts for 8 times the current, equal base drop
 XRbl x1 ct vss rppd w=1u l=5.88u m=8  ; ballast, 8 units in parallel
 

@@ -38,38 +38,38 @@ XQ2b15 cn bn e2n vss npn13G2 Nx=1
 XQ2b16 cn bn e2n vss npn13G2 Nx=1
 
 * emitter degeneration, one unit a device, shorted differentially
-XRe2a1 e2p vss vss rppd w=4.19u l=1.58u  ; 115 ohm, unbypassed, 29 mV at 0.25 mA
-XRe2a2 e2p vss vss rppd w=4.19u l=1.58u
-XRe2a3 e2p vss vss rppd w=4.19u l=1.58u
-XRe2a4 e2p vss vss rppd w=4.19u l=1.58u
-XRe2a5 e2p vss vss rppd w=4.19u l=1.58u
-XRe2a6 e2p vss vss rppd w=4.19u l=1.58u
-XRe2a7 e2p vss vss rppd w=4.19u l=1.58u
-XRe2a8 e2p vss vss rppd w=4.19u l=1.58u
-XRe2a9 e2p vss vss rppd w=4.19u l=1.58u
-XRe2a10 e2p vss vss rppd w=4.19u l=1.58u
-XRe2a11 e2p vss vss rppd w=4.19u l=1.58u
-XRe2a12 e2p vss vss rppd w=4.19u l=1.58u
-XRe2a13 e2p vss vss rppd w=4.19u l=1.58u
-XRe2a14 e2p vss vss rppd w=4.19u l=1.58u
-XRe2a15 e2p vss vss rppd w=4.19u l=1.58u
-XRe2a16 e2p vss vss rppd w=4.19u l=1.58u
-XRe2b1 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b2 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b3 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b4 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b5 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b6 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b7 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b8 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b9 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b10 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b11 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b12 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b13 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b14 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b15 e2n vss vss rppd w=4.19u l=1.58u
-XRe2b16 e2n vss vss rppd w=4.19u l=1.58u
+XRe2a1 e2p vss vss rppd w=3.8u l=1.58u  ; 126 ohm, unbypassed, 32 mV at 0.25 mA
+XRe2a2 e2p vss vss rppd w=3.8u l=1.58u
+XRe2a3 e2p vss vss rppd w=3.8u l=1.58u
+XRe2a4 e2p vss vss rppd w=3.8u l=1.58u
+XRe2a5 e2p vss vss rppd w=3.8u l=1.58u
+XRe2a6 e2p vss vss rppd w=3.8u l=1.58u
+XRe2a7 e2p vss vss rppd w=3.8u l=1.58u
+XRe2a8 e2p vss vss rppd w=3.8u l=1.58u
+XRe2a9 e2p vss vss rppd w=3.8u l=1.58u
+XRe2a10 e2p vss vss rppd w=3.8u l=1.58u
+XRe2a11 e2p vss vss rppd w=3.8u l=1.58u
+XRe2a12 e2p vss vss rppd w=3.8u l=1.58u
+XRe2a13 e2p vss vss rppd w=3.8u l=1.58u
+XRe2a14 e2p vss vss rppd w=3.8u l=1.58u
+XRe2a15 e2p vss vss rppd w=3.8u l=1.58u
+XRe2a16 e2p vss vss rppd w=3.8u l=1.58u
+XRe2b1 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b2 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b3 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b4 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b5 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b6 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b7 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b8 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b9 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b10 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b11 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b12 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b13 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b14 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b15 e2n vss vss rppd w=3.8u l=1.58u
+XRe2b16 e2n vss vss rppd w=3.8u l=1.58u
 * The stage-2 emitters are left unbypassed. The gain is then set by the port load over the
 * emitter resistors, so it falls with the rppd corner where stage 1 rises, and the npn
 * emitter resistance is a third of what it was in the gain.
@@ -83,12 +83,12 @@ XN2b2 cp bn bn vss npn13G2 Nx=7
 * desensitization
 * The output match comes mostly from collector-to-base feedback. A 200 ohm collector shunt
 * alone took half of the signal current and left OP1dB near -8 dBm.
-XRfp cp fp vss rppd w=2u l=2.93u  ; 415 ohm, output match
+XRfp cp fp vss rppd w=2u l=2.67u  ; 382 ohm, output match
 XCfp fp bp cap_cmim w=20u l=20u  ; DC block, 0.6 pF
-XRfn cn fn vss rppd w=2u l=2.93u  ; 415 ohm, output match
+XRfn cn fn vss rppd w=2u l=2.67u  ; 382 ohm, output match
 XCfn fn bn cap_cmim w=20u l=20u  ; DC block, 0.6 pF
 XRc cp cn vss rppd w=2u l=9.46u  ; 1.26 kohm, damps the output tank for the ripple
-XCc2 cp cn cap_cmim w=2.9u l=2.9u  ; 13 fF, centres the output match at 28 GHz
+XCc2 cp cn cap_cmim w=2.59u l=2.59u  ; 10 fF, centres the output match at 28 GHz
 
 * bias mirror
 * X2 runs at a third of the replica's density with a larger drop. A slow npn corner then
@@ -115,8 +115,8 @@ XRct ctd vss vss rppd w=20u l=0.88u  ; damps base common mode
 * replica, one eighth of a half
 XQ31 rc rb re vss npn13G2 Nx=1  ; one eighth of a half
 XQ32 rc rb re vss npn13G2 Nx=1
-XRe31 re vss vss rppd w=4.19u l=1.58u  ; equal emitter drop
-XRe32 re vss vss rppd w=4.19u l=1.58u
+XRe31 re vss vss rppd w=3.8u l=1.58u  ; equal emitter drop
+XRe32 re vss vss rppd w=3.8u l=1.58u
 XRrb x2 rb vss rppd w=1u l=5.88u  ; as XRbx, equal base drop
 
 * sense and reference resistors

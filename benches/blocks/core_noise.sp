@@ -7,13 +7,13 @@
 
 * transformer choice, tuning and loading
 .param lp1=500p ls1=405p k1=0.8
-.param lp2=414p ls2=199p k2=0.784
+.param lp2=415p ls2=199p k2=0.784
 .param lp3=482p ls3=450p k3=0.8
 .include tuning.spice
 
 * neutralization scaling
 * cbcn1 and cbcn2 are the Cbc of one side's neutralization devices at the tt operating point.
-.param neut=1.0 cbcn1=10.7f cbcn2=23.2f
+.param neut=1.0 cbcn1=15.6f cbcn2=30.8f
 .param cn1={(neut-1)*cbcn1} cn2={(neut-1)*cbcn2}
 
 * supply through the bond wire
@@ -36,19 +36,7 @@ XT2 c1p c1n vdd b2p b2n ct2 transformer lp={lp2} ls={ls2} k={k2}
 XT3 c2p c2n vdd rf_out_p rf_out_n 0 transformer lp={lp3} ls={ls3} k={k3}
 
 * extracted wiring of the drawn core, lumped a side
-* The emitter nets are reached by their flattened names, because they are no core ports.
-Cwb1p b1p 0 18.5f
-Cwb1n b1n 0 18.5f
-Cwc1p c1p 0 17f
-Cwc1n c1n 0 17f
-Cwb2p b2p 0 28.6f
-Cwb2n b2n 0 28.6f
-Cwc2p c2p 0 25f
-Cwc2n c2n 0 25f
-Cwe1p xcore.xstage1.e1p 0 20f
-Cwe1n xcore.xstage1.e1n 0 20f
-Cwe2p xcore.xstage2.e2p 0 20f
-Cwe2n xcore.xstage2.e2n 0 20f
+.include wiring.spice
 
 * simulation temperature, read for the source noise
 Btemp celsius 0 v=temper

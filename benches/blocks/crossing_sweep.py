@@ -31,6 +31,24 @@ def rst_table(rows):
     return "\n".join(lines)
 
 
+def compare_table(before, rows, names=("s21_28",)):
+    """Changes from tt of an earlier run's CSV beside this run's, as a list-table."""
+    with open(before, newline="") as table:
+        earlier = {row["corner"]: row for row in csv.DictReader(table)}
+    titles = {"input_28": "input", "stage1_28": "stage 1", "stage2_28": "stage 2", "s21_28": "S21"}
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - point"]
+    for name in names:
+        lines += [f"     - {titles[name]} before (dB)", f"     - {titles[name]} after (dB)"]
+    for row in rows[1:]:
+        if row["corner"] not in earlier:
+            raise SystemExit(f"crossing_sweep: {before} has no point {row['corner']}")
+        lines.append(f"   * - {row['corner']}")
+        for name in names:
+            lines += [f"     - {float(earlier[row['corner']][name + '_change']):+.2f}",
+                      f"     - {row[name + '_change']:+.2f}"]
+    return "\n".join(lines)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("points", choices=("sweep", "split"))
@@ -39,6 +57,8 @@ def main(argv):
     parser.add_argument("--name", default="crossing_sweep", help="run folder under build/blocks")
     parser.add_argument("--csv", help="table to write")
     parser.add_argument("--rst", action="store_true", help="print the changes as a list-table for the documents")
+    parser.add_argument("--compare", help="CSV of an earlier run to print beside this one as a list-table")
+    parser.add_argument("--parts", action="store_true", help="with --compare, every part and not S21 alone")
     args = parser.parse_args(argv)
 
     corners = ["tt"] + (SWEEP if args.points == "sweep" else SPLIT)
@@ -63,6 +83,8 @@ def main(argv):
             f"{name} {row[name]:7.3f} ({row[name + '_change']:+.2f})" for name in FIGURES))
     if args.rst:
         print(rst_table(rows))
+    if args.compare:
+        print(compare_table(args.compare, rows, FIGURES if args.parts else ("s21_28",)))
     if args.csv:
         with open(args.csv, "w", newline="") as out:
             writer = csv.DictWriter(out, fieldnames=list(rows[0]))

@@ -1,0 +1,50 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "blocks"))
+import crossing_sweep  # noqa: E402
+
+ROWS = [
+    {"corner": "tt", "input_28": -5.0, "input_28_change": 0.0, "stage1_28": 4.0, "stage1_28_change": 0.0,
+     "stage2_28": 8.0, "stage2_28_change": 0.0, "s21_28": 14.0, "s21_28_change": 0.0},
+    {"corner": "npn_fast_rc_slow_cold_1v14", "input_28": -4.5, "input_28_change": 0.5,
+     "stage1_28": 3.8, "stage1_28_change": -0.2, "stage2_28": 8.3, "stage2_28_change": 0.3,
+     "s21_28": 14.6, "s21_28_change": 0.6},
+]
+
+
+def write_before(path, change):
+    path.write_text("corner,input_28_change,stage1_28_change,stage2_28_change,s21_28_change\n"
+                    "tt,0,0,0,0\n"
+                    f"npn_fast_rc_slow_cold_1v14,0.1,0.2,0.3,{change}\n")
+
+
+def test_sweep_names_sixteen_distinct_points():
+    assert len(set(crossing_sweep.SWEEP)) == 16
+    assert "npn_slow_rc_fast_hot_1v14" in crossing_sweep.SWEEP
+
+
+def test_table_keeps_sign(tmp_path):
+    table = crossing_sweep.rst_table(ROWS)
+    assert "     - +0.60" in table and "     - -0.20" in table
+    before = tmp_path / "before.csv"
+    write_before(before, -1.25)
+    table = crossing_sweep.compare_table(before, ROWS)
+    assert table.splitlines()[-2:] == ["     - -1.25", "     - +0.60"]
+
+
+def test_compare_refuses_a_missing_point(tmp_path):
+    before = tmp_path / "before.csv"
+    before.write_text("corner,s21_28_change\ntt,0\n")
+    with pytest.raises(SystemExit, match="no point npn_fast_rc_slow_cold_1v14"):
+        crossing_sweep.compare_table(before, ROWS)
+
+
+def test_compare_refuses_a_garbled_figure(tmp_path):
+    before = tmp_path / "before.csv"
+    write_before(before, "x1.2")
+    with pytest.raises(ValueError):
+        crossing_sweep.compare_table(before, ROWS)
