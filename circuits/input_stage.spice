@@ -3,7 +3,7 @@
 .subckt input_stage bp bn cp cn ct x1 vdd vss
 
 * active halves
-XQ1a1 cp bp e1p vss npn13G2 Nx=1  ; 8 emitters at 0.25 mA, 2 mA a half
+XQ1a1 cp bp e1p vss npn13G2 Nx=1  ; 8 emitters at 0.22 mA, 1.77 mA a half
 XQ1a2 cp bp e1p vss npn13G2 Nx=1
 XQ1a3 cp bp e1p vss npn13G2 Nx=1
 XQ1a4 cp bp e1p vss npn13G2 Nx=1
@@ -12,7 +12,7 @@ XQ1a6 cp bp e1p vss npn13G2 Nx=1
 XQ1a7 cp bp e1p vss npn13G2 Nx=1
 XQ1a8 cp bp e1p vss npn13G2 Nx=1
 
-XQ1b1 cn bn e1n vss npn13G2 Nx=1  ; 8 emitters at 0.25 mA, 2 mA a half
+XQ1b1 cn bn e1n vss npn13G2 Nx=1  ; 8 emitters at 0.22 mA, 1.77 mA a half
 XQ1b2 cn bn e1n vss npn13G2 Nx=1
 XQ1b3 cn bn e1n vss npn13G2 Nx=1
 XQ1b4 cn bn e1n vss npn13G2 Nx=1
@@ -22,7 +22,7 @@ XQ1b7 cn bn e1n vss npn13G2 Nx=1
 XQ1b8 cn bn e1n vss npn13G2 Nx=1
 
 * emitter degeneration, one unit a device, shorted differentially
-XRe1a1 e1p vss vss rppd w=2.2u l=1.58u  ; 218 ohm, 55 mV at 0.25 mA
+XRe1a1 e1p vss vss rppd w=2.2u l=1.58u  ; 218 ohm, 48 mV at 0.22 mA
 XRe1a2 e1p vss vss rppd w=2.2u l=1.58u
 XRe1a3 e1p vss vss rppd w=2.2u l=1.58u
 XRe1a4 e1p vss vss rppd w=2.2u l=1.58u
@@ -62,10 +62,11 @@ XRc cp cn vss rppd w=2u l=3.85u  ; 535 ohm load
 XCcb bp bn cap_cmim w=5.76u l=5.76u  ; tunes T1 for the input match
 
 * bias mirror
-* One X1 device at twice the stage density with a smaller drop. Stage 1 then rises with the
-* npn emitter resistance and falls with the rppd sheet resistance, as its gain needs.
+* One X1 device at more than twice the stage density with a smaller drop. Stage 1 then
+* rises with the npn emitter resistance and falls with the rppd sheet resistance, as its
+* gain needs.
 XX11 x1 x1b x1e vss npn13G2 Nx=1  ; 0.5 mA, one emitter against 16 in the stage
-XRx11 x1e vss vss rppd w=14u l=1.58u  ; 34 ohm, same base voltage as the stage
+XRx11 x1e vss vss rppd w=14u l=1.58u  ; 34 ohm, sets stage 1 at 1.77 mA a half
 XRbx x1 x1b vss rppd w=1u l=5.88u  ; 8 ballasts for 8 times the current, equal base drop
 XRbl x1 ct vss rppd w=1u l=5.88u m=8  ; ballast, 8 units in parallel
 

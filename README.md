@@ -6,30 +6,38 @@ pseudo-differential npn13G2 stages with cross-coupled neutralization give the ga
 SAR search sets a 5-bit current DAC that biases both stages, so that a one-eighth replica of an
 output half runs at the current density of a PTAT reference. Holding that density holds gm over
 temperature. Every stage, mirror and replica device has its own rppd emitter resistor, so the
-stage currents follow resistor ratios rather than the area mismatch of a few devices, and the
-emitters are bypassed differentially at 28 GHz. Stage 1 takes its input resistance from
-collector-to-base rppd feedback (low noise), stage 2 from a base shunt, and stage 2's
-collector-to-base feedback and a light collector shunt set the output match. T2 and T3 are
-stagger-tuned, so the passband is flat from 26 to 30 GHz while the npn corner moves the peaks.
+stage currents follow resistor ratios rather than the area mismatch of a few devices.
+
+Holding the current is not the same as holding the gain: at fixed current a stage's gain follows
+gm/(1 + gm re), and the npn corner moves the emitter resistance re by 27 %, while stage 1's load
+follows the rppd corner. So the gain is held where the npn and passive corners part, too. Stage
+1's emitters are bypassed differentially at 28 GHz, while stage 2's are not, so stage 2's gain is
+the port load over its emitter resistors and falls with the rppd corner where stage 1's rises.
+Mirror X1 is one device at more than twice the stage-1 density and X2 six devices at a third of
+the replica's, so stage 1's current rises with re and falls with the rppd sheet resistance, as its
+gain needs. Stage 1 takes its input resistance from collector-to-base rppd feedback (low noise),
+stage 2's collector-to-base feedback, a light collector shunt and a small collector cap set the
+output match, and T2 and T3 are stagger-tuned for a flat passband from 26 to 30 GHz.
 
 ```
             T1                  T2                   T3
- rf_in ==[500p:480p]==+==[Q1 neut]==[500p:105p]==+==[Q2 neut]==[500p:450p]== rf_out   100 ohm diff
+ rf_in ==[500p:405p]==+==[Q1 neut]==[415p:199p]==+==[Q2 neut]==[482p:450p]== rf_out   100 ohm diff
                      ct1   8 x Nx=1 a half      ct2   16 x Nx=1 a half
-                      |    Re 240 ohm each       |    Re 120 ohm each
-                      |    Rf 450 ohm c-b        |    Rf 580 ohm c-b, Rc 1.24 kohm
-               ballast Rb1                ballast Rb2   replica Q3 (2 x Nx=1, Re 120 ohm), collector through Rrep
+                      |    Re 218 ohm each,      |    Re 126 ohm each, unbypassed
+                      |    bypassed              |    Rf 382 ohm c-b, Rc 1.26 kohm, Cc 10 fF
+                      |    Rf 396 ohm c-b        |
+               ballast Rb1                ballast Rb2   replica Q3 (2 x Nx=1, Re 126 ohm), collector through Rrep
                       |                          |          |
-  bias_dac ==> mirror X1 (2 x Nx=1) ====> mirror X2 (2 x Nx=1)    sense ----+
-  (code[4:0], half-unit cell after the search)                              |--> strongarm --> replica_high
-                       vdd -- Rref (5 rppd units) -- iref (bench sink) -----+          |
-                                                                                     calibration_sar (clk from the bench)
-                                                                                          |
-                                                                              code[4:0], compare_enable, done
+  bias_dac ==> mirror X1 (1 x Nx=1, 34 ohm) ==> mirror X2 (6 x Nx=1, 805 ohm)   sense ----+
+  (code[4:0], half-unit cell after the search)                                          |--> strongarm --> replica_high
+                       vdd -- Rref (5 rppd units) -- iref (bench sink) -----------------+          |
+                                                                                                 calibration_sar (clk from the bench)
+                                                                                                      |
+                                                                                          code[4:0], compare_enable, done
 ```
 
-The core (both stages, their neutralization devices, emitter resistors and bypass, mirrors,
-replica, sense and reference resistors and decoupling) is drawn by a klayout.db script
+The core (both stages, their neutralization devices, emitter resistors and stage-1 bypass,
+mirrors, replica, sense and reference resistors and decoupling) is drawn by a klayout.db script
 (layout/driver28_core.py) and every whole-circuit bench simulates its extraction. The
 transformers are lumped models with a Q of 12 outside it, because the kit has no inductor model
 for sign-off.
