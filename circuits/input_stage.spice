@@ -22,22 +22,22 @@ XQ1b7 cn bn e1n vss npn13G2 Nx=1
 XQ1b8 cn bn e1n vss npn13G2 Nx=1
 
 * emitter degeneration, one unit a device, shorted differentially
-XRe1a1 e1p vss vss rppd w=2.2u l=1.58u  ; 218 ohm, 48 mV at 0.22 mA
-XRe1a2 e1p vss vss rppd w=2.2u l=1.58u
-XRe1a3 e1p vss vss rppd w=2.2u l=1.58u
-XRe1a4 e1p vss vss rppd w=2.2u l=1.58u
-XRe1a5 e1p vss vss rppd w=2.2u l=1.58u
-XRe1a6 e1p vss vss rppd w=2.2u l=1.58u
-XRe1a7 e1p vss vss rppd w=2.2u l=1.58u
-XRe1a8 e1p vss vss rppd w=2.2u l=1.58u
-XRe1b1 e1n vss vss rppd w=2.2u l=1.58u
-XRe1b2 e1n vss vss rppd w=2.2u l=1.58u
-XRe1b3 e1n vss vss rppd w=2.2u l=1.58u
-XRe1b4 e1n vss vss rppd w=2.2u l=1.58u
-XRe1b5 e1n vss vss rppd w=2.2u l=1.58u
-XRe1b6 e1n vss vss rppd w=2.2u l=1.58u
-XRe1b7 e1n vss vss rppd w=2.2u l=1.58u
-XRe1b8 e1n vss vss rppd w=2.2u l=1.58u
+XRe1a1 e1p vss vss rppd w=2.22u l=1.58u  ; 216 ohm, 48 mV at 0.22 mA
+XRe1a2 e1p vss vss rppd w=2.22u l=1.58u
+XRe1a3 e1p vss vss rppd w=2.22u l=1.58u
+XRe1a4 e1p vss vss rppd w=2.22u l=1.58u
+XRe1a5 e1p vss vss rppd w=2.22u l=1.58u
+XRe1a6 e1p vss vss rppd w=2.22u l=1.58u
+XRe1a7 e1p vss vss rppd w=2.22u l=1.58u
+XRe1a8 e1p vss vss rppd w=2.22u l=1.58u
+XRe1b1 e1n vss vss rppd w=2.22u l=1.58u
+XRe1b2 e1n vss vss rppd w=2.22u l=1.58u
+XRe1b3 e1n vss vss rppd w=2.22u l=1.58u
+XRe1b4 e1n vss vss rppd w=2.22u l=1.58u
+XRe1b5 e1n vss vss rppd w=2.22u l=1.58u
+XRe1b6 e1n vss vss rppd w=2.22u l=1.58u
+XRe1b7 e1n vss vss rppd w=2.22u l=1.58u
+XRe1b8 e1n vss vss rppd w=2.22u l=1.58u
 
 * Ce1 is drawn as two halves with opposite plates, so both emitters carry the same
 * bottom-plate load to the substrate. Together they are the 3.7 pF that shorts the
@@ -59,7 +59,7 @@ XCfp fp bp cap_cmim w=20u l=20u  ; DC block, 0.6 pF
 XRfn cn fn vss rppd w=2u l=2.78u  ; 396 ohm, input match and gain
 XCfn fn bn cap_cmim w=20u l=20u  ; DC block, 0.6 pF
 XRc cp cn vss rppd w=2u l=3.85u  ; 535 ohm load
-XCcb bp bn cap_cmim w=5.76u l=5.76u  ; tunes T1 for the input match
+XCcb bp bn cap_cmim w=5.65u l=5.65u  ; tunes T1 for the input match
 
 * bias mirror
 * One X1 device at more than twice the stage density with a smaller drop. Stage 1 then

@@ -83,11 +83,11 @@ XN2b2 cp bn bn vss npn13G2 Nx=7
 * desensitization
 * The output match comes mostly from collector-to-base feedback. A 200 ohm collector shunt
 * alone took half of the signal current and left OP1dB near -8 dBm.
-XRfp cp fp vss rppd w=2u l=2.67u  ; 382 ohm, output match
+XRfp cp fp vss rppd w=2u l=2.63u  ; 376 ohm, output match
 XCfp fp bp cap_cmim w=20u l=20u  ; DC block, 0.6 pF
-XRfn cn fn vss rppd w=2u l=2.67u  ; 382 ohm, output match
+XRfn cn fn vss rppd w=2u l=2.63u  ; 376 ohm, output match
 XCfn fn bn cap_cmim w=20u l=20u  ; DC block, 0.6 pF
-XRc cp cn vss rppd w=2u l=9.46u  ; 1.26 kohm, damps the output tank for the ripple
+XRc cp cn vss rppd w=2u l=10.52u  ; 1.40 kohm, damps the output tank for the ripple
 XCc2 cp cn cap_cmim w=2.59u l=2.59u  ; 10 fF, centres the output match at 28 GHz
 
 * bias mirror

@@ -1,7 +1,7 @@
 * driver28_core S21 at 28 GHz between its three transformers, bias held by an ideal loop
 
 * transformers as in the top level
-.param lp1=500p ls1=405p k1=0.8
+.param lp1=500p ls1=384p k1=0.8
 .param lp2=415p ls2=199p k2=0.784
 .param lp3=482p ls3=450p k3=0.8
 

@@ -10,12 +10,12 @@ Q1_HALF = 8               # Nx=1 devices a half
 N1_NX = (3, 3)            # neutralization devices a side
 MIRROR1 = 1
 BALLAST1 = 8
-EMITTER1 = ("2.2u", "1.58u")
+EMITTER1 = ("2.22u", "1.58u")
 MIRROR1_EMITTER = ("14u", "1.58u")
 RC1 = ("2u", "3.85u")
 RF1 = ("2u", "2.78u")     # collector-to-base feedback of each half
 CF1 = ("20u", "20u")      # its DC block
-CCB1 = ("5.76u", "5.76u")
+CCB1 = ("5.65u", "5.65u")
 CE1 = ("50u", "50u")      # XCe1a and XCe1b together
 
 # stage 2
@@ -27,10 +27,10 @@ BALLAST2 = 16
 EMITTER2 = ("3.8u", "1.58u")
 MIRROR2_EMITTER = ("1u", "2.83u")
 REPLICA_EMITTER = ("3.8u", "1.58u")
-RC2 = ("2u", "9.46u")
+RC2 = ("2u", "10.52u")
 CC2 = ("2.59u", "2.59u")   # output tuning cap across the collectors
 COLLECTOR_CAP_X = 6.5      # landings on the collector track, clear of the shunt's ties
-RF2 = ("2u", "2.67u")
+RF2 = ("2u", "2.63u")
 CF2 = ("20u", "20u")
 
 # both stages

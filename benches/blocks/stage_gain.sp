@@ -6,7 +6,7 @@
 .include ../../circuits/driver28_core.spice
 
 * transformer choice
-.param lp1=500p ls1=405p k1=0.8
+.param lp1=500p ls1=384p k1=0.8
 .param lp2=415p ls2=199p k2=0.784
 .param lp3=482p ls3=450p k3=0.8
 
