@@ -59,6 +59,191 @@ These are from the circuit before the stage-2 feedback and were not rerun. Stage
 every corner. These figures and those of the next section are from the retuned circuit with the
 extracted wiring in the decks (``stage_corners.sh``, five corners).
 
+Stage gain at the crossings of the ranges
+-----------------------------------------
+
+``benches/blocks/crossing_sweep.py`` (``make crossing-sweep``) runs ``stage_gain.sp`` with its
+ideal loop, which holds the replica at five times iref as the calibration does to within half an
+LSB, at tt and at the 16 ends of the ranges. A point is named npn_DEVICES_rc_PASSIVES_TEMPERATURE_SUPPLY:
+the npn13G2 and MOS corner, the rppd and cap_cmim corner, -20 or 85 C with iref scaled by
+absolute temperature, and 1.14 or 1.26 V. The figure is the change of S21 at 28 GHz from tt,
+that is the calibrated gain's change without the quantization of the DAC. Both columns use the
+lumped wiring of their own drawn core: before is the stage bench of commit 03819f9 (the circuit
+signed off before), after is the retuned circuit of commit e298f45.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - S21 before (dB)
+     - S21 after (dB)
+   * - npn_slow_rc_slow_cold_1v14
+     - -0.43
+     - -0.55
+   * - npn_slow_rc_slow_cold_1v26
+     - -0.43
+     - -0.53
+   * - npn_slow_rc_slow_hot_1v14
+     - -0.70
+     - -0.77
+   * - npn_slow_rc_slow_hot_1v26
+     - -0.68
+     - -0.74
+   * - npn_slow_rc_fast_cold_1v14
+     - -1.87
+     - -0.95
+   * - npn_slow_rc_fast_cold_1v26
+     - -1.87
+     - -0.93
+   * - npn_slow_rc_fast_hot_1v14
+     - -2.13
+     - -1.18
+   * - npn_slow_rc_fast_hot_1v26
+     - -2.12
+     - -1.15
+   * - npn_fast_rc_slow_cold_1v14
+     - +1.82
+     - +0.77
+   * - npn_fast_rc_slow_cold_1v26
+     - +1.79
+     - +0.76
+   * - npn_fast_rc_slow_hot_1v14
+     - +1.57
+     - +0.63
+   * - npn_fast_rc_slow_hot_1v26
+     - +1.54
+     - +0.63
+   * - npn_fast_rc_fast_cold_1v14
+     - +0.36
+     - +0.45
+   * - npn_fast_rc_fast_cold_1v26
+     - +0.33
+     - +0.45
+   * - npn_fast_rc_fast_hot_1v14
+     - +0.10
+     - +0.31
+   * - npn_fast_rc_fast_hot_1v26
+     - +0.08
+     - +0.31
+
+The worst point of each sign is the same before and after, npn_fast_rc_slow_cold_1v14 and
+npn_slow_rc_fast_hot_1v14, so these two are the corners of the CI configuration
+driver28_crossings. Supply moves a point by 0.03 dB at most. The fast-and-hot point at 1.14 V
+(npn_fast_rc_fast_hot_1v14) is inside the range on both sides.
+
+The split below moves one part at a time at 1.20 V, at both temperature ends: the npn corner
+with typical passives, and the passive corner with a typical npn. Columns are the change from
+tt of the input transfer (T1 to the stage-1 bases), stage 1 (base to base), stage 2 (stage-2
+bases to the port) and S21, before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - input before (dB)
+     - input after (dB)
+     - stage 1 before (dB)
+     - stage 1 after (dB)
+     - stage 2 before (dB)
+     - stage 2 after (dB)
+     - S21 before (dB)
+     - S21 after (dB)
+   * - npn_typical_rc_typical_cold_1v20
+     - +0.10
+     - +0.08
+     - -0.02
+     - -0.04
+     - +0.01
+     - +0.02
+     - +0.09
+     - +0.07
+   * - npn_slow_rc_typical_cold_1v20
+     - -0.07
+     - -0.18
+     - -0.45
+     - -0.07
+     - -0.56
+     - -0.41
+     - -1.07
+     - -0.67
+   * - npn_fast_rc_typical_cold_1v20
+     - +0.27
+     - +0.37
+     - +0.38
+     - -0.07
+     - +0.51
+     - +0.38
+     - +1.15
+     - +0.69
+   * - npn_typical_rc_slow_cold_1v20
+     - -0.00
+     - +0.14
+     - +0.54
+     - +0.14
+     - +0.20
+     - -0.10
+     - +0.74
+     - +0.17
+   * - npn_typical_rc_fast_cold_1v20
+     - +0.15
+     - -0.03
+     - -0.66
+     - -0.28
+     - -0.21
+     - +0.12
+     - -0.72
+     - -0.19
+   * - npn_typical_rc_typical_hot_1v20
+     - -0.10
+     - -0.09
+     - +0.00
+     - +0.04
+     - -0.05
+     - -0.05
+     - -0.15
+     - -0.10
+   * - npn_slow_rc_typical_hot_1v20
+     - -0.33
+     - -0.41
+     - -0.38
+     - +0.02
+     - -0.62
+     - -0.50
+     - -1.33
+     - -0.89
+   * - npn_fast_rc_typical_hot_1v20
+     - +0.14
+     - +0.24
+     - +0.35
+     - -0.00
+     - +0.41
+     - +0.31
+     - +0.90
+     - +0.55
+   * - npn_typical_rc_slow_hot_1v20
+     - -0.21
+     - -0.05
+     - +0.58
+     - +0.24
+     - +0.13
+     - -0.19
+     - +0.50
+     - +0.01
+   * - npn_typical_rc_fast_hot_1v20
+     - -0.03
+     - -0.20
+     - -0.65
+     - -0.22
+     - -0.27
+     - +0.06
+     - -0.95
+     - -0.36
+
+Before, stage 1 followed the passive corner (its load was rppd) and both stages the npn corner.
+After, stage 1 is held by its mirror against both, stage 2 and the input network carry most of
+what is left, and that is the npn corner through the tanks. The reasons and the steps between
+are in the design notes (Gain at the crossings with gm held).
+
 Core S-parameters
 -----------------
 

@@ -13,8 +13,9 @@ Crossings in CI
 The configuration ``signoff/driver28_crossings.toml`` is of kind models like the main one, with
 the same cells and the drawn core extracted, and CI runs it with every other configuration in
 ``signoff/``. Its corners are tt, exactly as locked, and the worst crossing of each sign from the
-stage sweep with gm held (``make crossing-sweep``). They are named and set as in
-``benches/corner.py``, where MOS follows the npn corner.
+stage sweep with gm held (``make crossing-sweep``, block bench document, Stage gain at the
+crossings of the ranges). They are named and set as in ``benches/corner.py``, where MOS follows
+the npn corner.
 
 .. list-table:: Corners of the CI configuration
    :header-rows: 1
@@ -26,7 +27,7 @@ stage sweep with gm held (``make crossing-sweep``). They are named and set as in
      - vdd (V)
      - temp (C)
      - iref (uA)
-     - stage sweep S21 against tt (dB)
+     - stage sweep S21 against tt, before and after the retune (dB)
    * - tt
      - tt
      - typ
@@ -42,7 +43,7 @@ stage sweep with gm held (``make crossing-sweep``). They are named and set as in
      - 1.14
      - -20
      - 84.34
-     - +1.82
+     - +1.82, +0.82
    * - npn_slow_rc_fast_hot_1v14
      - ss
      - wcs
@@ -50,13 +51,12 @@ stage sweep with gm held (``make crossing-sweep``). They are named and set as in
      - 1.14
      - 85
      - 119.32
-     - -2.13
+     - -2.13, -1.23
 
 The sweep covers 16 points (npn slow or fast, rppd and MIM slow or fast, -20 or 85 C, 1.14 or
-1.26 V), and these two lie furthest from its 17.93 dB at tt. The next are
-npn_slow_rc_fast_cold_1v14 at -1.88 dB and npn_fast_rc_slow_cold_1v26 at +1.79 dB, so the device
-and passive corners set the spread and the supply adds little. The fast and hot point at 1.14 V
-(fast_hot_low_supply below) is one of the 16 and lies at -0.57 dB, so it needs no corner in CI.
+1.26 V), and these two lie furthest from tt both before and after the retune of the stages. The
+supply moves a point by 0.03 dB at most. The fast and hot point at 1.14 V (fast_hot_low_supply
+below) is one of the 16, at +0.10 dB before and +0.31 dB after, so it needs no corner in CI.
 
 The rows gain_tt, gain_npn_fast_rc_slow_cold_1v14 and gain_npn_slow_rc_fast_hot_1v14 take the
 transient gain after calibration from the function bench, one corner each, and the goal
@@ -67,14 +67,14 @@ S21, S11, S12, K and the calibration error against the specification's limits, a
 own rows for code margin, ripple, input and output match (at most -10 dB each), common-mode K and
 common-mode ringing. The rf bench runs at neut 1.0 here. The main configuration runs K, the
 common-mode rows, the ripple and both match rows at neut 0.8, 1.0 and 1.2 at the locked corners.
+The crossings run with no mismatch samples.
 
-The figures below come from ``signoff run signoff/driver28_crossings.toml -j 3`` on the circuit
-and layout of commit 4ebf7a1 with the configuration of commit 530e7d4, on a machine shared with
-other runs. It took 105 s of wall time and ended SIGNOFF FAIL, because the pending list had no
-rows for it yet. A second run with the pending rows gave the same figures in 103 s and ended
-SIGNOFF OPEN. The crossings were not run with mismatch samples.
+Before is the first run of the configuration, on the circuit and layout of commit 4ebf7a1 (105 s
+of wall time with 3 cores on a shared machine). After is the run on the retuned circuit of commit
+e8d5e60 (61 s with 8 cores). Both ran ``signoff run signoff/driver28_crossings.toml`` by hand;
+the time CI takes is in the README.
 
-.. list-table:: CI crossings
+.. list-table:: CI crossings, before and after the retune
    :header-rows: 1
 
    * - row
@@ -84,84 +84,76 @@ SIGNOFF OPEN. The crossings were not run with mismatch samples.
      - npn_slow_rc_fast_hot_1v14
    * - gain in transient after calibration (dB)
      - at least 11
-     - 17.59
-     - 19.77
-     - 15.67
+     - 17.59, 14.94
+     - 19.77, 16.01
+     - 15.67, 13.85
    * - gain against tt, crossing_hold_db (dB)
      - within 1.5
      -
-     - **+2.18**
-     - **-1.92**
+     - +2.18, +1.06
+     - -1.92, -1.09
    * - S21 at 28 GHz (dB)
      - at least 11
-     - 17.70
-     - 19.98
-     - 15.76
-   * - S11, 26 to 30 GHz (dB)
+     - 17.70, 15.01
+     - 19.98, 16.11
+     - 15.76, 13.92
+   * - S11, 26 to 30 GHz (dB), also the input match row at -10 dB
      - at most -6
-     - -9.33
-     - -8.37
-     - -10.30
-   * - input match, S11 from 26 to 30 GHz (own row, dB)
+     - -9.33, -14.20
+     - -8.37, -11.82
+     - -10.30, -17.34
+   * - S22, 26 to 30 GHz (own row, dB)
      - at most -10
-     - **-9.33**
-     - **-8.37**
-     - -10.30
+     - -8.87, -14.40
+     - -6.96, -12.71
+     - -12.13, -13.52
    * - S12 at 28 GHz (dB)
      - at most -25
-     - -43.8
-     - -45.0
-     - -42.9
+     - -43.8, -36.2
+     - -45.0, -36.9
+     - -42.9, -35.7
    * - K, 1 to 60 GHz, neut 1.0
      - above 1
-     - 8.72
-     - 7.15
-     - 10.41
-   * - calibrated code (closest code)
-     -
-     - 13 (13)
-     - 13 (13)
-     - 19 (19)
-   * - calibration error (LSB)
-     - at most 1
-     - 0
-     - 0
-     - 0
-   * - code margin (own row, LSB)
-     - at least 2
-     - 13
-     - 13
-     - 12
+     - 8.72, 5.49
+     - 7.15, 5.04
+     - 10.41, 6.07
    * - S21 ripple, 26 to 30 GHz (own row, dB)
      - at most 1
-     - 0.29
-     - 0.31
-     - 0.65
-   * - output match, S22 from 26 to 30 GHz (own row, dB)
-     - at most -10
-     - **-8.87**
-     - **-6.96**
-     - -12.13
+     - 0.29, 0.27
+     - 0.31, 0.49
+     - 0.65, 0.36
    * - common-mode K, 1 to 100 GHz (own row)
      - at least 1
-     - 5.22
-     - 3.98
-     - 6.58
+     - 5.22, 8.61
+     - 3.98, 7.30
+     - 6.58, 10.00
    * - common-mode ring ratio (own row)
      - at most 0.5
-     - 0.014
-     - 0.015
-     - 0.011
-   * - power, larger of search and held (mW)
+     - 0.014, 0.013
+     - 0.015, 0.017
+     - 0.011, 0.009
+   * - calibrated code (closest code)
      -
-     - 17.5
-     - 14.6
-     - 19.9
+     - 13 (13), 13 (13)
+     - 13 (13), 12 (12)
+     - 19 (19), 20 (20)
+   * - calibration error (LSB)
+     - at most 1
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - code margin (own row, LSB)
+     - at least 2
+     - 13, 13
+     - 13, 12
+     - 12, 11
+   * - power (mW)
+     -
+     - 17.5, 16.9
+     - 14.6, 13.9
+     - 19.9, 20.0
 
-The crossing hold, the input match and the output match are missed and listed in
-``signoff/pending``, so the configuration ends SIGNOFF OPEN. The input and output match rows are
-new at -10 dB and miss at tt as well. The stages are being retuned, and these figures will be
-run again on the retuned circuit.
+After the retune every row and the goal are met, and the configuration ends SIGNOFF PASS.
 
 Crossings of make crossings
 ---------------------------
@@ -469,8 +461,5 @@ at plus and minus 3.9 mV, and the CI run of commit 39a6404 met it at the five co
 Open items
 ----------
 
-* Gain hold at the CI crossings (+2.18 dB at npn_fast_rc_slow_cold_1v14 and -1.92 dB at
-  npn_slow_rc_fast_hot_1v14 in the transient) against tt, beyond 1.5 dB. It replaces the earlier
-  open item at fast_devices_slow_passives (+1.83 dB in S21, +1.84 dB in the transient).
-* Input and output match at -10 dB, missed at tt and at npn_fast_rc_slow_cold_1v14.
 * The rf rows at the crossings run at neut 1.0 only.
+* The three crossings of ``make crossings`` were last run on the circuit before the retune.

@@ -350,6 +350,186 @@ Noise deck could not read the temperature
   The variable `temper` is not available to a `.control` script, so the first noise deck could
   not compute the source noise. The deck now reads it from a B-source node after an `op`.
 
+Gain at the crossings with gm held
+----------------------------------
+
+The loop holds the replica's current density, so what moves the gain at a crossing is each
+stage's gain at that current. ``benches/blocks/crossing_sweep.py`` (``make crossing-sweep``)
+runs the stage bench, with the ideal loop and the extracted wiring as lumped loads, at the 16
+ends of the ranges (npn and MOS corner, rppd and MIM corner, -20 and 85 C, 1.14 and 1.26 V) and
+at the points that move one part alone. Its tables are in the block bench document (Stage gain
+at the crossings of the ranges).
+
+On the circuit signed off before (the stage bench of commit 03819f9) the sweep gave +1.82 dB at
+npn_fast_rc_slow_cold_1v14 and -2.13 dB at npn_slow_rc_fast_hot_1v14, against the 1.5 dB of
+the hold and the quantization still to come. The npn corner alone moved S21 by -1.33 to +1.15 dB
+and the passive corner alone by -0.95 to +0.74 dB. Stage 1 took most of the passive part
+(+-0.6 dB, its load is rppd) and both stages shared the npn part.
+
+To see what the npn corner does at fixed gm, we set each vbic parameter of the kit's hbt_bcs
+corner alone at tt (S21 change at 28 GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter at its bcs value
+     - stage 1 (dB)
+     - stage 2 (dB)
+     - S21 (dB)
+   * - re (0.73)
+     - +0.48
+     - +0.48
+     - +0.73
+   * - cje (0.83)
+     - -0.02
+     - +0.01
+     - +0.11
+   * - rcx (0.79)
+     - +0.02
+     - +0.03
+     - +0.08
+   * - rbx (0.88)
+     - +0.04
+     - +0.01
+     - +0.07
+   * - tf (0.89)
+     - -0.01
+     - +0.01
+     - +0.05
+   * - cjc (0.87)
+     - -0.09
+     - -0.04
+     - +0.04
+   * - all of hbt_bcs
+     - +0.37
+     - +0.48
+     - +1.05
+
+So the npn part is the emitter resistance, not fT. The loop holds the current, while the gain
+follows gm/(1 + gm re), and at 0.25 mA a device gm re is about 0.27, which moves by 27 % in the
+corner. The change that followed works on that, one structural step at a time. Each was run on
+the stage bench at the four worst points of the sweep (lumped wiring as then drawn):
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - S21 at tt (dB)
+     - worst crossings (dB)
+   * - circuit as signed off
+     - 17.93
+     - +1.82, -2.13
+   * - stage-2 emitters unbypassed (the 5.3 pF bypass removed)
+     - 12.95
+     - +1.13, -1.47
+   * - and the stage-2 base shunt removed
+     - 14.47
+     - +0.97, -1.32
+   * - and X1 one device at twice the stage-1 density (70 ohm), X2 six devices at a third of
+       the replica density (700 ohm)
+     - 14.64
+     - +0.66, -1.09
+   * - stage 1 at half the density instead (16 devices a half), not kept
+     - 14.75
+     - +1.14, -1.57
+
+Unbypassed, stage 2's gain is about the port load over (Re + re + 1/gm), so the npn emitter
+resistance is a third of what it was in it, and the stage now falls with the rppd corner where
+stage 1 rises. The base shunt had set stage 1's load with an rppd. The mirrors work through
+their densities: X1 runs at twice stage 1's density with a smaller drop, so stage 1's current
+rises with re and falls with the rppd sheet resistance, and X2 runs below the replica's density,
+so a slow npn corner lowers the replica against X2 and the loop raises the DAC current that X1
+passes on. None of this costs gain or noise. Stage 2's degeneration costs about 5 dB, which the
+base shunt's removal and the retune buy back in part.
+
+Lowering stage-1 density (16 devices a half at 0.125 mA) halves gm re, but the larger Cje made
+stage 1 follow the rppd corner more, so it was dropped. A finer DAC step was priced too: the
+corners need 13.5 to 30.5 units of today's step, which with the code margin of 2 leaves room for
+a step of about 0.63 of today's, worth less than 0.1 dB of quantization, against a new DAC, model
+fit and planted fault. It was not done.
+
+The values were then set by a search over the block decks (feedback, shunts, emitter and mirror
+resistors, the stage-1 base cap, a new stage-2 collector cap and the three transformers) that
+weighed the hold at the worst crossings against both matches, the ripple at neut 0.8 to 1.2, K,
+S21, OP1dB and the noise figure. The three costs fight: a tuning that centres both matches at
+28 GHz puts the tanks where the npn corner detunes them most. Points of that search on the block
+decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tuning
+     - worst crossings (dB)
+     - worst Sdd11, Sdd22 (dB)
+     - worst ripple (dB)
+     - OP1dB at tt (dB)
+   * - matches first
+     - +0.95, -1.34
+     - -10.9, -10.9
+     - 0.89
+     -
+   * - hold first
+     - +0.45, -0.87
+     - -8.4, -8.6
+     - 0.93
+     -
+   * - both, without OP1dB
+     - +0.68, -1.08
+     - -10.2, -10.6
+     - 0.98
+     - -4.35
+   * - first kept (commit e298f45)
+     - +0.77, -1.18
+     - -10.1, -10.0
+     - 0.92
+     - -3.09
+   * - kept (commit e8d5e60)
+     - +0.82, -1.23
+     - -10.7, -10.2
+     - 0.92
+     - -3.05
+
+The worst figures are over tt, slow_hot, fast_cold and the two worst crossings, each at neut 0.8,
+1.0 and 1.2, and for the last two rows over slow_cold and fast_hot too. The first two rows ran
+with the neutralization step of the older decks (10.7 and 23.2 fF of Cbc at neut 1.0), the last
+two with that of the redrawn core (15.6 and 30.8 fF, as the rf bench measures it). OP1dB on the
+block deck (core_compression.sp) reads 0.2 to 0.5 dB below the whole-circuit bench.
+
+The last two were run whole on the extracted core (signoff run of driver28 and of
+driver28_crossings). The first kept tuning gave a crossing hold of 1.04 dB, a corner hold of
+0.70 dB and OP1dB of -2.92 dBm, but missed three own rows: Sdd11 was -9.64 dB at slow_cold and
+neut 0.8, the ripple 1.09 dB at slow_hot and neut 0.8, and seed 3 at fast_cold gave 16.25 dB
+against a window of 13.18 to 16.18 dB. The kept tuning moves the stage-1 base cap, T1, the
+stage-2 feedback and the collector shunt towards the smallest corner spread the search found.
+It meets both match rows and the ripple, with a crossing hold of 1.09 dB and a corner hold of
+0.65 dB, and misses gain_mismatch by one seed at fast_cold, which calibrated 1 LSB above its
+closest code (README, Results). The stage bench reads the hold about 0.15 dB wider than the
+whole circuit's calibrated gain does.
+
+Stage 1 compresses first now
+  With stage 2 degenerated, the first whole-circuit compression run at tt gave -3.88 dBm, below
+  the stretch row's -3 dBm (signoff sim compression, tt). Stage 1's gain was 1 dB down at -16 dBm
+  in, while stage 2 was 0.3 dB down. Stage 1's input swing sets the point, so the output point
+  follows the gain after the stage-1 base. A smaller stage-1 emitter resistor (218 against 314
+  ohm), with X1's cut to 34 ohm to keep stage 1 near 1.8 mA a half, lets the average current
+  follow the drive more and raised it to -2.92 dBm (signoff run of commit e298f45), at about
+  0.1 dB of the hold on the stage bench.
+
+Loop operating point failed on the block decks
+  With X1 a single device at twice the density, the stage and passband decks' operating point
+  came out as NaN at tt (the ideal loop's integrator starts from zero). A ``.nodeset`` near the
+  balance (x1, x2 and the loop filter) makes it converge. Before it, one point of the first
+  crossing sweep (npn_fast_rc_fast_hot_1v14 on the circuit signed off before) settled with no
+  error at an operating point that read 0.67 dB low (-0.57 against +0.10 dB from tt), and the
+  first account of the CI crossings quoted that figure.
+
+Block decks on the wrong wiring
+  The first stage-2 runs without the bypass kept the 184 fF emitter wiring of the bypassed core,
+  which is partly a bypass itself, and the collector and base wiring of an older drawing. The
+  decks now share one file of lumped wiring (benches/blocks/wiring.spice) taken from the
+  extraction of the redrawn core, and with it the stage bench gives the extracted core's S21 and
+  hold within 0.05 dB (12.88 and 12.86 dB, +0.67/-1.07 and +0.63/-1.06 dB).
+
 Bias and calibration
 --------------------
 

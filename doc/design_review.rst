@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed twice, once before design work (R1 to R8) and once more while the
 first circuit was built (S1 to S3). The first whole circuit was then reviewed in turn (V1 to V6),
-and so was the change that answered it (W1 to W3). Every finding below came with a failing case, and its
+and so was the change that answered it (W1 to W3). The drawn core and the plan beyond the
+specification were reviewed last (X1 to X6, Y1 to Y5), with the change that answered them (Z1 to
+Z7). Every finding below came with a failing case, and its
 fix went into the plan or the circuit. No limit of the specification was eased.
 
 .. list-table::
@@ -167,9 +169,10 @@ the loop's balance point through the new circuit by simulation on copies, and fo
      - Run time. A clean-clone CI took 746 s before the extracted core, two more mismatch
        corners and the planted faults were added.
      - The planted faults are aimed at short benches (the comparator row, LVS of the core).
-       The function and rf transients are shared by every row that reads them. Not fixed: the
-       extracted core made each whole-circuit transient four to five times slower, and a
-       clean-clone CI now takes 3084 s, against the 30 minutes that CI aims at.
+       The function and rf transients are shared by every row that reads them. The extracted
+       core first made each whole-circuit transient four to five times slower (a clean-clone
+       CI took 3084 s); the transient decks now run on KLU (design notes, Run time on the
+       extracted core), and {CI_TIME_V5}
      - The CI time printed by ``.ci/run``, recorded in the README.
    * - V6
      - minor
@@ -204,3 +207,150 @@ the loop's balance point through the new circuit by simulation on copies, and fo
      - Not fixed. Stage-1 RF degeneration, tried as the one change, made it worse. The case is
        listed as open.
      - ``make crossings`` (the Crossings of the ranges document).
+
+Review of the drawn core and of the plan beyond the specification
+-----------------------------------------------------------------
+
+With every row of the specification met on the extracted core, the design was reviewed once more
+(X1 to X6), and so was the plan for the work beyond the specification (Y1 to Y5). The change that
+answered X1 was then given to a reviewer who had no part in it (Z1 to Z7). Each row names the run
+that covers it. The results of the runs named here are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - X1
+     - serious
+     - The gain did not hold where the npn and rppd corners part: +1.83 dB with fast
+       transistors and slow passives at 1.26 V and 85 C, -1.44 dB the other way at 1.14 V and
+       -20 C, and two fast_cold seeds 1.53 and 1.79 dB above the nominal typical gain. At the
+       locked corners the two errors cancel.
+     - Analysis on the stage bench showed the npn emitter resistance, not fT, to carry most of
+       the npn part, and stage 1's rppd load the passive part. Stage 2's emitters are left
+       unbypassed, and the mirrors of the loop run at unequal densities so that stage 1's
+       current follows both corners the way its gain needs (design notes, Gain at the crossings
+       with gm held).
+     - Configuration driver28_crossings in CI, its goal crossing_hold_db; own row gain_mismatch.
+   * - X2
+     - moderate
+     - Thin return loss: worst Sdd11 over 26 to 30 GHz -8.4 dB at the slow corners, worst Sdd22
+       -7.8 dB at fast_cold.
+     - Retuned with X1: a 11 fF cap_cmim across the stage-2 collectors centres the output match,
+       the stage-1 feedback and T1 the input match.
+     - Own rows input_match and output_match, at most -10 dB at every corner and neut, and at
+       the crossings in CI.
+   * - X3
+     - moderate
+     - passband_ripple ran at neut 1.0 only, and slow_hot fell 1.18 dB over the band at neut
+       0.8.
+     - The row runs at neut 0.8, 1.0 and 1.2.
+     - Own row passband_ripple.
+   * - X4
+     - minor
+     - Every emitter-bypass bottom plate sat on the n emitter (e1n 124 against 74.5 fF, e2n 227
+       against 141 fF), which turns differential signal into common mode.
+     - The bypass units alternate their plates (XCe1a and XCe1b). Stage 2 has no bypass now.
+     - Own row balance of driver28_core (worst p to n difference of the stage nets at most
+       5 %), with its measurement tested in tests/test_measure_balance.py.
+   * - X5
+     - serious
+     - ``make setup`` then ``make calibrate`` failed on a fresh clone, because the core was not
+       drawn, and it ran the eight mismatch seeds as well.
+     - calibrate draws the core when its GDS is missing or older than its sources, runs the
+       nominal typical corner alone and prints the code, its error, the gain and the power.
+     - The README's commands on a fresh clone with an empty HOME.
+   * - X6
+     - minor
+     - The design review still gave 3084 s for a clean-clone CI and V5 as not fixed.
+     - V5 now gives the CI time of the run recorded in the README.
+     - The CI time printed by ``.ci/run`` per configuration.
+   * - Y1
+     - serious
+     - A crossing window written as fixed numbers would not follow a retune.
+     - The crossings configuration holds tt too, and its goal compares each crossing with
+       gain_tt of the same run. gain_mismatch's window was reset from the retuned nominal typical
+       gain.
+     - Goal crossing_hold_db; own row gain_mismatch.
+   * - Y2
+     - serious
+     - The crossings first run were not the worst ones.
+     - The stage bench is swept over 16 ends of the ranges (``make crossing-sweep``) and the
+       worst crossing of each sign is in CI. The sweep was rerun on the retuned circuit and the
+       same two points stayed the worst.
+     - The sweep in the block bench document; the corners of driver28_crossings.
+   * - Y3
+     - serious
+     - An S21 budget set at slow_hot would leave a crossing near 10.6 dB.
+     - S21 is budgeted at the lowest crossing: typical at least 13.5 dB.
+     - Rows s21 of driver28 and driver28_crossings.
+   * - Y4
+     - serious
+     - driver39 had rows at the five corners only.
+     - driver39 gets the crossing rows and goal of driver28.
+     - driver39 is not built yet.
+   * - Y5
+     - moderate
+     - CI time with the crossings, two drawn blocks and driver39 could pass 30 minutes.
+     - Every configuration gets a budget and its measured time is printed by ``.ci/run`` and
+       recorded in the README.
+     - ``.ci/run``.
+   * - Z1
+     - moderate
+     - The first cut of the change (commit 348a28f) gave 13.05 dB at tt on the whole schematic
+       and 12.86 dB on the extracted core, below the 13.5 dB budget at tt.
+     - Retuned with the collector cap, a smaller stage-1 emitter resistor with more current from
+       X1, and the transformers.
+     - Row s21: 15.01 dB at tt and 13.92 dB at the lowest crossing on the extracted core of commit e8d5e60.
+   * - Z2
+     - moderate
+     - The same cut gave Sdd22 of -5.4 dB at the fast-npn slow-passive crossing and -5.9 dB at
+       fast_cold and neut 0.8, and Sdd11 of -8.7 dB at tt.
+     - The stage-2 output resonance was brought down with the collector cap, and the feedback
+       and T3 retuned.
+     - Own rows input_match and output_match: at most -10.6 dB at every corner and neut, and -11.8 dB at the crossings.
+   * - Z3
+     - moderate
+     - The same cut put the S21 peak at 30 GHz at tt, and the ripple at the fast-npn
+       slow-passive crossing reached 1.00 to 1.12 dB.
+     - As Z2.
+     - Own row passband_ripple: at most 0.98 dB at every corner and neut, and 0.49 dB at the crossings.
+   * - Z4
+     - minor
+     - OP1dB fell to -3.27 dBm at tt (whole schematic, stepped tone), because stage 1 now
+       compresses first.
+     - Stage 1's emitter resistors went from 314 to 218 ohm and X1's from 70 to 34 ohm, which
+       raises the stage-1 current and lets its average current follow the drive more.
+     - Stretch row compression: -2.92 dBm at tt.
+   * - Z5
+     - minor
+     - A collector cap of 20 fF or more widens the hold and drops slow_hot below 11 dB.
+     - The cap is 10 fF.
+     - The crossing sweep and the crossings configuration.
+   * - Z6
+     - minor
+     - The mirrors are no longer linear in the DAC current (the replica moves 1.37 to 1.43 times
+       the DAC step), while the model bench fits them as lines through the origin over the
+       closest code plus and minus 3. Emulated by hand, the model's closest code could move by
+       one at fast_cold and slow_hot.
+     - Not changed. The row that would show it is met.
+     - Row model_agreement: at most 0.030 dB, with the model at the transistors' code, at every corner.
+   * - Z7
+     - minor
+     - The first figures of the change came from decks with the wiring of the bypassed core
+       (184 fF on each stage-2 emitter).
+     - Every core block deck includes one file of lumped wiring from the extraction of the
+       redrawn core, and the figures were rerun on it.
+     - The block bench document (Stage gain at the crossings of the ranges).
+
+The reviewer of the change also found these to hold on the first cut: headroom at slow_cold
+(vdd - x1 0.213 V at the balance code and 0.177 V at code 31, against 0.16 V), differential K
+at least 6.1 and common-mode K at least 4.3 over the five corners, 16 crossings and three
+neutralization scales, a positive stage-2 input resistance from 1 to 60 GHz with the emitters
+unbypassed, balance codes of 9 to 26 at the corners, the stage-1 current sigma (4.8 % against
+6.1 % before, 200 seeds at tt) and a noise figure of 5.1 dB on the block deck.

@@ -63,104 +63,127 @@ holds the code and drops compare_enable.
 
 ## Results
 
-The extracted figures below come from `signoff run signoff/driver28.toml` in the CI run of
-commit 39a6404 on a clean clone (the same circuit and layout as commit 46c7b2a, whose run gave
-the same figures, with the transient decks on KLU, the compression sweep on the trapezoidal rule
-and the comparator row at 3.9 mV), with the core drawn and extracted
-(capacitance only) and every other block on its schematic. The figures in brackets come from
-`signoff sim signoff/driver28.toml rf --schematic` on the same commit at neut 1.0, which
-simulates the core's schematic with no wiring at all. The RF path was tuned on the extracted core,
-so the schematic misses the passband and output-match rows. Worst values are taken over neut 0.8,
-1.0 and 1.2 where a row runs at all three.
+The extracted figures below come from `signoff run signoff/driver28.toml` and `signoff run
+signoff/driver28_crossings.toml` on the circuit and layout of commit e8d5e60, with the core
+drawn and extracted (capacitance only) and every other block on its schematic. The figures in
+brackets come from `signoff sim signoff/driver28.toml rf --schematic` on the same circuit at
+neut 1.0, which simulates the core's schematic with no wiring at all. The RF path was tuned on
+the extracted wiring, so the schematic misses the passband and match rows. Worst values are
+taken over neut 0.8, 1.0 and 1.2 where a row runs at all three.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| S21 at 28 GHz (dB) | at least 11 | 17.70 (17.14) | 17.31 (17.02) | 17.16 (17.00) | 18.57 (17.74) | 17.86 (17.06) | met |
-| gain hold against tt (dB) | at most 1.5 | | -0.39 (-0.12) | -0.55 (-0.14) | +0.87 (+0.60) | +0.16 (-0.08) | met |
-| S11, 26 to 30 GHz (dB) | at most -6 | -9.3 (-12.1) | -8.4 (-10.5) | -8.4 (-10.4) | -10.6 (-13.7) | -10.5 (-14.0) | met |
-| S12 at 28 GHz (dB) | at most -25 | -43.8 (-43.7) | -44.2 (-43.8) | -44.4 (-43.8) | -43.4 (-43.7) | -43.3 (-43.5) | met |
-| K, 1 to 60 GHz, neut 0.8 to 1.2 (neut 1.0) | above 1 | 5.71 (7.31) | 5.78 (7.80) | 6.08 (8.25) | 5.32 (6.45) | 5.73 (6.97) | met |
-| S21 ripple, 26 to 30 GHz (own row, dB) | at most 1 | 0.29 (1.20) | 0.53 (0.96) | 0.70 (0.74) | 0.31 (1.43) | 0.27 (1.40) | met |
-| S22, 26 to 30 GHz (own row, dB) | at most -6 | -8.9 (-4.4) | -9.8 (-4.8) | -10.7 (-5.2) | -7.8 (-4.1) | -8.1 (-4.2) | met |
-| common-mode K, 1 to 100 GHz (own row) | at least 1 | 5.21 | 5.74 | 6.11 | 4.22 | 4.66 | met |
-| common-mode ring ratio at the stage nodes (own row) | at most 0.5 | 0.014 | 0.016 | 0.015 | 0.011 | 0.011 | met |
-| gain in transient after calibration (dB) | at least 11 | 17.59 | 17.18 | 17.05 | 18.41 | 17.77 | met |
-| calibrated code (closest code) | | 13 (13) | 16 (16) | 24 (24) | 7 (7) | 11 (11) | |
+| S21 at 28 GHz (dB) | at least 11 | 15.01 (14.12) | 14.70 (14.02) | 14.36 (13.75) | 15.60 (14.48) | 15.55 (14.51) | met |
+| gain hold against tt (dB) | at most 1.5 | | -0.31 (-0.10) | -0.65 (-0.37) | +0.59 (+0.37) | +0.54 (+0.40) | met |
+| S11, 26 to 30 GHz, neut 1.0 (dB) | at most -6 | -14.2 (-8.8) | -12.4 (-9.5) | -12.5 (-10.5) | -13.9 (-7.8) | -14.7 (-8.3) | met |
+| S12 at 28 GHz (dB) | at most -25 | -36.2 (-36.4) | -36.8 (-36.7) | -36.9 (-36.7) | -35.6 (-36.2) | -35.7 (-36.2) | met |
+| K, 1 to 60 GHz, neut 0.8 to 1.2 (neut 1.0) | above 1 | 4.24 (5.24) | 4.38 (5.70) | 4.66 (6.10) | 3.93 (4.62) | 4.02 (4.74) | met |
+| S11, 26 to 30 GHz (own row, dB) | at most -10 | -13.2 | -11.4 | -11.4 | -13.7 | -14.5 | met |
+| S22, 26 to 30 GHz (own row, dB) | at most -10 | -12.9 (-7.7) | -10.7 (-8.3) | -10.6 (-8.8) | -14.2 (-7.1) | -14.8 (-7.3) | met |
+| S21 ripple, 26 to 30 GHz (own row, dB) | at most 1 | 0.56 (1.61) | 0.84 (1.27) | 0.98 (1.06) | 0.74 (1.94) | 0.67 (1.79) | met |
+| common-mode K, 1 to 100 GHz (own row) | at least 1 | 8.42 | 8.72 | 9.31 | 7.47 | 7.82 | met |
+| common-mode ring ratio at the stage nodes (own row) | at most 0.5 | 0.014 | 0.016 | 0.014 | 0.011 | 0.011 | met |
+| gain in transient after calibration (dB) | at least 11 | 14.94 | 14.61 | 14.30 | 15.51 | 15.50 | met |
+| calibrated code (closest code) | | 13 (13) | 16 (16) | 23 (23) | 7 (7) | 12 (12) | |
 | calibration error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | met |
-| code margin from codes 0 and 31 (own row, LSB) | at least 2 | 13 | 15 | 7 | 7 | 11 | met |
-| power (mW) | at most 30 at tt | 17.5 | 15.4 | 19.5 | 17.1 | 22.2 | met |
+| code margin from codes 0 and 31 (own row, LSB) | at least 2 | 13 | 15 | 8 | 7 | 12 | met |
+| power (mW) | at most 30 at tt | 16.9 | 15.5 | 18.6 | 16.4 | 22.4 | met |
 | comparator wrong decisions at plus and minus 3.9 mV (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| noise figure at 28 GHz, .noise estimate (dB) | at most 6, stretch | 4.82 | | | | | met |
-| OP1dB at 28 GHz (dBm) | at least -3, stretch | -2.33 | | | | | met |
-| model gain after calibration against the transistors, absolute (dB) | at most 1 | 0.028 | 0.034 | 0.032 | 0.029 | 0.018 | met |
-| model and transistor calibrated code | | 13, 13 | 16, 16 | 24, 24 | 7, 7 | 11, 11 | |
-| DAC current at code 0 in units of its step (own row, LSB) | 5.7 to 6.9 | 6.28 | 6.40 | 6.26 | 6.30 | 6.21 | met |
+| noise figure at 28 GHz, .noise estimate (dB) | at most 6, stretch | 4.87 | | | | | met |
+| OP1dB at 28 GHz (dBm) | at least -3, stretch | -2.92 | | | | | met |
+| model gain after calibration against the transistors, absolute (dB) | at most 1 | 0.007 | 0.008 | 0.012 | 0.030 | 0.001 | met |
+| DAC current at code 0 in units of its step (own row, LSB) | 5.7 to 6.9 | 6.43 | 6.59 | 6.36 | 6.50 | 6.33 | met |
+
+The retune spent 2.7 dB of S21 at tt (17.70 dB before) to hold the gain where the transistor and
+passive corners part, and the corner hold fell from 0.87 to 0.65 dB. The S11 own row has no
+schematic figure in brackets, because the bracketed column runs at neut 1.0 alone and the row
+is worst at neut 0.8. Power at tt is 16.9 mW against 17.5 mW before.
+
+At the two worst crossings of the ranges (driver28_crossings, chosen by the stage sweep of the
+block bench document, section Stage gain at the crossings of the ranges), on the same circuit:
+
+| row | limit | tt | npn_fast_rc_slow_cold_1v14 | npn_slow_rc_fast_hot_1v14 | status |
+| --- | --- | --- | --- | --- | --- |
+| gain in transient after calibration (dB) | at least 11 | 14.94 | 16.01 | 13.85 | met |
+| gain against tt, goal crossing_hold_db (dB) | at most 1.5 | | +1.06 | -1.09 | met |
+| S21 at 28 GHz (dB) | at least 11 | 15.01 | 16.11 | 13.92 | met |
+| S11, 26 to 30 GHz (dB), also the own row at -10 | at most -6 | -14.2 | -11.8 | -17.3 | met |
+| S22, 26 to 30 GHz (own row, dB) | at most -10 | -14.4 | -12.7 | -13.5 | met |
+| S12 at 28 GHz (dB) | at most -25 | -36.2 | -36.9 | -35.7 | met |
+| K, 1 to 60 GHz, neut 1.0 | above 1 | 5.49 | 5.04 | 6.07 | met |
+| S21 ripple, 26 to 30 GHz (own row, dB) | at most 1 | 0.27 | 0.49 | 0.36 | met |
+| common-mode K, 1 to 100 GHz (own row) | at least 1 | 8.61 | 7.30 | 10.00 | met |
+| common-mode ring ratio (own row) | at most 0.5 | 0.013 | 0.017 | 0.009 | met |
+| calibrated code (closest code) | | 13 (13) | 12 (12) | 20 (20) | |
+| calibration error (LSB) | at most 1 | 0 | 0 | 0 | met |
+| code margin (own row, LSB) | at least 2 | 13 | 12 | 11 | met |
+| power (mW) | | 16.9 | 13.9 | 20.0 | |
+
+Before the retune the same configuration gave +2.18 and -1.92 dB at these crossings.
 
 Under mismatch (8 fixed seeds at each corner listed) the same run gives:
 
 | corner | gain (dB) | calibration error (LSB) | code margin (LSB) | power (mW) |
 | --- | --- | --- | --- | --- |
-| tt | 17.59 to 18.79 | 0 to 1 | 12 or more | 17.5 to 18.9 |
-| slow_hot | 16.74 to 17.85 | 0 to 1 | 5 or more | 18.9 to 20.5 |
-| fast_cold | 17.59 to 19.38 | 0 to 1 | 6 or more | 16.9 to 20.0 |
+| tt | 14.35 to 16.35 | 0 to 1 | | 16.2 to 22.0 |
+| slow_hot | 13.65 to 15.34 | | 5 or more | 17.4 to 20.4 |
+| fast_cold | 14.70 to 16.93 | | 6 or more | 16.3 to 19.9 |
 
-The spread at tt fell from 15.07 to 18.32 dB for the first circuit to 17.59 to 18.79 dB, because
-every stage, mirror and replica device now has its own emitter resistor. The own row
-gain_mismatch asks each seed to lie within 1.5 dB of the nominal typical gain (17.59 dB, so
-16.09 to 19.09 dB). It holds at tt and slow_hot and is missed at fast_cold, where two seeds reach
-19.12 and 19.38 dB, because the fast_cold corner itself sits 0.87 dB above tt. It is listed in
-`signoff/pending`.
+The own row gain_mismatch asks each seed to lie within 1.5 dB of the nominal typical gain
+(14.94 dB, so 13.44 to 16.44 dB). It holds at tt and slow_hot and for seven seeds at fast_cold.
+Seed 3 at fast_cold gives 16.93 dB: it calibrated to code 9 against a closest code of 8, which
+the calibration row allows, and at fast_cold, where the codes are lowest, a code moves the gain
+by about 0.5 dB. It is listed in `signoff/pending`. Calibration under mismatch runs at tt alone,
+and the code margin under mismatch at slow_hot and fast_cold.
 
-The compression bench now integrates its sweep with the trapezoidal rule. With gear, the
-numerical damping of the tone fell with the step and read as 0.28 dB of gain expansion from -40
-to -30 dBm, so the bench refused its sweep (design notes, Compression bench gave no figure on the
-extracted core). The small-signal gain of the sweep is 17.51 dB at tt.
+The core's own configuration, `signoff run signoff/driver28_core.toml`, passes DRC, LVS, its S21
+row (the core between the three transformers at a fixed bias, 14.33 to 15.50 dB over the five
+corners) and its balance row (the worst p to n difference of extracted capacitance over the
+stage nets is 4.3 %, against 5 %), and its planted layout fault is caught. The core is now
+77,325 um2.
 
-The core's own configuration, `signoff run signoff/driver28_core.toml`, passes DRC, LVS and its
-S21 row (the core between the three transformers at a fixed bias, 17.05 to 18.25 dB over the five
-corners), and its planted layout fault is caught. At the crossings of the ranges (`make
-crossings`, recorded in the Crossings of the ranges document) every row that ran is met, but with fast transistors and slow
-passives S21 lies 1.83 dB above tt, beyond the 1.5 dB of the gain hold. This is listed as open.
+The model, logic and flow rows come from the same run of driver28: the model bench takes its
+parameters from block runs at each corner, runs the real-number model in Icarus and compares its
+gain after calibration with the transistors' S21 at their own calibrated code (Behavioural model
+document). The calibration logic runs once at tt (Calibration logic document). The reset test in
+Icarus finds no unknown output, the self-checking testbench around the model has no failure,
+and the stock OpenROAD flow routes calibration_sar on ihp-sg13g2 with no violation. Timed at a
+10 ns clock (a tenth of the 100 ns of the bench) with a 5% derate, the setup slack is 0.729 ns
+at slow and 1.349 ns at fast, and the hold slack 0.374 and 0.128 ns. The three planted faults of
+this configuration are caught: the comparator's missing hold capacitor by the comparator row, a
+DAC base unit missing by the DAC zero-code row, and a SAR that ends one decision early by the
+logic testbench.
 
-The model, logic and flow rows come from the CI run of commit 88da306 on a clean clone, the same
-circuit, whose RF and transient figures equal those above: the model bench takes its parameters from block runs
-at each corner, runs the real-number model in Icarus and compares its gain after calibration with
-the transistors' S21 at their own calibrated code (Behavioural model document). The calibration
-logic runs once at tt (Calibration logic document). The reset test in Icarus finds no unknown
-output over 2110 samples, the self-checking testbench around the model has no failure over 50
-searches, and the stock OpenROAD flow routes calibration_sar on ihp-sg13g2 with no violation.
-Timed at a 10 ns clock (a tenth of the 100 ns of the bench) with a 5% derate, the setup slack is
-0.729 ns at slow and 1.349 ns at fast, and the hold slack 0.374 and 0.128 ns. The three planted
-faults of this configuration are caught: the comparator's missing hold capacitor by the
-comparator row, a DAC base unit missing by the DAC zero-code row (the model's code moves up by
-one at every corner), and a SAR that ends one decision early by the logic testbench.
-
-Still open, and listed in `signoff/pending`: the gain under mismatch at fast_cold and the gain
-hold at one crossing. A whole `signoff run` therefore ends SIGNOFF OPEN.
+Still open, and listed in `signoff/pending`: the gain under mismatch at fast_cold. A whole
+`signoff run` of driver28 therefore ends SIGNOFF OPEN, while driver28_crossings and
+driver28_core end SIGNOFF PASS.
 
 ## Using it
 
 The project needs the `signoff` command installed on the machine, ngspice with the OpenVAF
-models of the kit, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Set-up and the main
-job (calibrate the whole circuit and amplify a 28 GHz tone at the typical corner) are:
+models of the kit, Icarus Verilog, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Set-up and
+the main job (calibrate the whole circuit and amplify a 28 GHz tone at the nominal typical
+corner) are:
 
 ```
 make setup
 make calibrate
 ```
 
-`make test` runs the tests of the project's own measurements. `make datasheet` plots the
-datasheet's curves (doc/datasheet.rst) from the run folders of a whole `signoff run` (`RUNS=`
-names another run folder), and `make datasheet-temperature` plots the model's gain and code
-against temperature. `make layout` draws the core into
+`make calibrate` draws the core first when its GDS is missing or older than its script or
+circuits, runs the function bench at tt without mismatch samples into build/calibrate, and ends
+by printing the calibrated code, the closest code of the sweep, the calibration error, the gain
+at 28 GHz and the supply power. `make test` runs the tests of the project's own measurements.
+`make datasheet` plots the datasheet's curves (doc/datasheet.rst) from the run folders of a
+whole `signoff run` (`RUNS=` names another run folder), and `make datasheet-temperature` plots
+the model's gain and code against temperature. `make layout` draws the core into
 build/layout/driver28_core.gds and `make figures` redraws its picture. `make signoff` runs
 `signoff run` on every configuration in `signoff/`, and CI (`.ci/run`) does that after building
-the logic and the layout and running the tests. Only a run whose last line is SIGNOFF PASS is
-signed off. While anything in `signoff/pending` is open, the run ends SIGNOFF OPEN. A whole CI
-run on a clean clone of commit 88da306 with 8 cores took 796 s, of which the sign-off of
-driver28 took 621 s for its rows and 137 s for its three planted faults. The whole-circuit transients run on ngspice's KLU solver, which factors the
-extracted core's matrix about 14 times faster than the default one (design notes, Run time on the
-extracted core). Each whole-circuit bench has 45 minutes.
+the logic and the layout and running the tests, and prints the time of each configuration. Only
+a run whose last line is SIGNOFF PASS is signed off. While anything in `signoff/pending` is
+open, the run ends SIGNOFF OPEN. {CI_TIME} The whole-circuit transients run on ngspice's KLU
+solver, which factors the extracted core's matrix about 14 times faster than the default one
+(design notes, Run time on the extracted core). Each whole-circuit bench has 45 minutes.
 
 `make model-temperature`, `make model-mismatch` and `make model-cases` run the records that use
 the behavioural model: the calibrated code and gain from -20 to 85 C at three supplies, the
@@ -172,9 +195,10 @@ logic-test` and `make flow` run the logic benches into build/.
 corners, DAC current against code, comparator decisions and offset, the SAR under d_cosim).
 `make gain-mismatch` breaks the gain spread under mismatch down by device group, `make passband`
 and `make core-noise` run the passband and noise decks with the extracted wiring as lumped loads,
-`make comparator-offset` runs the comparator's offset over 32 seeds, and `make crossings` runs
-the block benches and the function, rf and comparator benches at the crossings of the ranges.
-CI runs none of them. Their results are recorded in the block bench, crossings and design notes
+`make comparator-offset` runs the comparator's offset over 32 seeds, `make crossing-sweep` runs
+the stage bench with gm held over the 16 ends of the ranges and the points that move one part
+alone, and `make crossings` runs the block benches and the function, rf and comparator benches at
+the three crossings that CI leaves out. CI runs none of them. Their results are recorded in the block bench, crossings and design notes
 documents under doc/.
 
 ## Layout of the project
@@ -183,11 +207,12 @@ documents under doc/.
 | --- | --- |
 | circuits/ | one SPICE subcircuit a block: transformer, input_stage, output_stage, driver28_core, bias_dac, strongarm, driver28 |
 | layout/ | the klayout.db script that draws driver28_core, its picture script and the core's S21 deck |
+| tools/ | set-up, the datasheet's plot generator and the main job's summary |
 | rtl/ | calibration_sar and its d_cosim wrapper |
 | model/ | the real-number model of the amplifier and its loop, and its start-up testbench |
 | flow/ | the OpenROAD flow of calibration_sar: configuration, SDC, run and timing scripts |
-| benches/ | whole-circuit command benches (function, rf, noise, compression, model), their decks, the model records, the logic tests, the block benches and the crossings configuration |
-| measure/ | the project's measurements: S-parameters, K, mixed mode, NF, compression, tone gain, code sweep, model fits, flow reports, level power |
-| signoff/ | the sign-off configurations (driver28, and driver28_core for the drawn core), the locked limits and the pending list |
+| benches/ | whole-circuit command benches (function, rf, noise, compression, model, and the core's balance), their decks, the model records, the logic tests, the block benches with their shared lumped wiring, the crossing sweep and the configuration of the crossings outside CI |
+| measure/ | the project's measurements: S-parameters, K, mixed mode, NF, compression, tone gain, code sweep, model fits, flow reports, level power, p to n balance of extracted capacitance |
+| signoff/ | the sign-off configurations (driver28, driver28_crossings for the two worst crossings of the ranges, and driver28_core for the drawn core), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, block bench results, crossings, the behavioural model, the calibration logic, figures |
 | tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
