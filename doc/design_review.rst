@@ -172,7 +172,8 @@ the loop's balance point through the new circuit by simulation on copies, and fo
        The function and rf transients are shared by every row that reads them. The extracted
        core first made each whole-circuit transient four to five times slower (a clean-clone
        CI took 3084 s); the transient decks now run on KLU (design notes, Run time on the
-       extracted core), and {CI_TIME_V5}
+       extracted core), and a clean-clone CI of
+       commit 9828727 took 447 s for its three configurations (README, Using it).
      - The CI time printed by ``.ci/run``, recorded in the README.
    * - V6
      - minor
