@@ -506,6 +506,18 @@ It meets both match rows and the ripple, with a crossing hold of 1.09 dB and a c
 closest code (README, Results). The stage bench reads the hold about 0.15 dB wider than the
 whole circuit's calibrated gain does.
 
+Gain under mismatch on the retuned stages
+  Three designs of the new structure ran against gain_mismatch. The first cut (commit 348a28f),
+  run on the whole schematic with 40 seeds by the reviewer of the change, kept every seed at tt,
+  slow_hot and fast_cold within 1.5 dB, but its S21 at tt was 13.05 dB, under the 13.5 dB budget.
+  The first kept tuning (commit e298f45) missed by one seed at fast_cold, 16.25 dB against at
+  most 16.18 dB at its closest code. The kept tuning (commit e8d5e60) misses by the same seed,
+  16.93 dB against at most 16.44 dB, because that seed calibrated to code 9 against a closest
+  code of 8. At fast_cold the codes are lowest (6 to 9), so a code is about 7 % of the DAC current
+  and about 0.5 dB of gain (0.52 dB against 0.33 dB at tt on the whole schematic of the first
+  cut, from the same review), and fast_cold itself sits 0.57 dB above tt. A finer DAC step cannot reach the corners' range within codes 2 to 29 (see above), so the
+  row stays listed.
+
 Stage 1 compresses first now
   With stage 2 degenerated, the first whole-circuit compression run at tt gave -3.88 dBm, below
   the stretch row's -3 dBm (signoff sim compression, tt). Stage 1's gain was 1 dB down at -16 dBm

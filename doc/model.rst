@@ -84,7 +84,13 @@ their reference current by a ratio:
 
 Each ratio is output current over the current that the DAC feeds into the reference node, so the
 base currents that the node supplies through the ballast and base resistors are inside it. The
-drawn emitter ratios are 8 (16 stage-1 emitters against the two of X1), 16 and 1. The drops are
+drawn emitter ratios are 16 (16 stage-1 emitters against the one of X1), 32 against the six of
+X2 and 2 against six. Since the retune of the stages X1 and X2 run at other densities than the
+devices they feed, so the ratios are not constant over the code: the replica moves about 1.4 times
+the DAC step. The model bench fits each ratio as a line through the origin over the closest code
+and three codes each side, which puts the fitted current a few percent off at the ends of that
+span, and the model lands on the transistors' code at every corner all the same (README,
+Results). The drops are
 ``replica_drop`` = Rsense Irep and ``reference_drop`` = Rref iref. On each rising clock edge while
 compare_enable is high the comparator sets
 
@@ -338,7 +344,9 @@ Records
 The records below use the model, because each would take hours on transistors. They run with
 make targets, outside CI, and take their block runs through ``signoff sim`` with the bench's
 transistor part left out (``MODEL_BENCH_BLOCKS_ONLY=1``). The figures below come from the three
-targets run on commit c0eb8aa, with three block runs at a time.
+targets run on commit c0eb8aa, with three block runs at a time, before the retune of the stages.
+The temperature record was run again on the retuned circuit (commit e8d5e60); its figures are
+given beside the first. The mismatch and start-up records were not run again.
 
 Temperature and supply
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -349,21 +357,29 @@ every parameter is interpolated in temperature on the parabola through its three
 the model calibrates at each 5 C step from -20 to 85 C with iref = 100 uA (T + 273.15) / 300.15.
 The result is ``build/model/temperature.csv`` with the columns ``vdd_v,temp_c,code,gain_db``.
 
-.. list-table:: ``make model-temperature``, typical process, interpolated parameters
+.. list-table:: ``make model-temperature``, typical process, interpolated parameters, commit c0eb8aa and the retuned circuit of e8d5e60
    :header-rows: 1
 
    * - vdd (V)
      - codes, -20 to 85 C
      - gain (dB)
+     - codes, retuned
+     - gain, retuned (dB)
    * - 1.14
      - 12 to 18
      - 17.46 to 18.03
+     - 12 to 19
+     - 14.91 to 15.27
    * - 1.20
      - 11 to 16
      - 17.50 to 18.15
+     - 11 to 16
+     - 14.88 to 15.38
    * - 1.26
      - 9 to 15
      - 17.53 to 18.12
+     - 9 to 15
+     - 14.82 to 15.22
 
 The code rises by one every 17 to 21 C. Between code steps the gain falls slowly with
 temperature, and each step lifts it by 0.3 to 0.45 dB, so it moves as a sawtooth. Over the whole table the gain stays within 0.69 dB. The
@@ -385,6 +401,9 @@ model bench runs in full.
    * - transistors, own calibration under d_cosim and AC S21
      - 15
      - 17.992
+
+On the retuned circuit the same check point gives code 15 and 15.243, 15.239 and 15.235 dB in the
+three rows above, and the gain stays within 0.56 dB over the whole table.
 
 Mismatch
 ~~~~~~~~

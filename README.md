@@ -21,10 +21,10 @@ output match, and T2 and T3 are stagger-tuned for a flat passband from 26 to 30 
 
 ```
             T1                  T2                   T3
- rf_in ==[500p:405p]==+==[Q1 neut]==[415p:199p]==+==[Q2 neut]==[482p:450p]== rf_out   100 ohm diff
+ rf_in ==[500p:384p]==+==[Q1 neut]==[415p:199p]==+==[Q2 neut]==[482p:450p]== rf_out   100 ohm diff
                      ct1   8 x Nx=1 a half      ct2   16 x Nx=1 a half
-                      |    Re 218 ohm each,      |    Re 126 ohm each, unbypassed
-                      |    bypassed              |    Rf 382 ohm c-b, Rc 1.26 kohm, Cc 10 fF
+                      |    Re 216 ohm each,      |    Re 126 ohm each, unbypassed
+                      |    bypassed              |    Rf 376 ohm c-b, Rc 1.40 kohm, Cc 10 fF
                       |    Rf 396 ohm c-b        |
                ballast Rb1                ballast Rb2   replica Q3 (2 x Nx=1, Re 126 ohm), collector through Rrep
                       |                          |          |
