@@ -723,6 +723,12 @@ quadrants of a node.
 In both stages the collector shunt Rc sits above the upper collector track across its split.
 Only the upper row's collector tracks reach the centre for it, the lower ones stop at the
 links. Neither stage has a base shunt. In stage 1 Ccb lies over the base crossing, above X1.
+In stage 2 the collector cap Cc2 (10 fF) sits above Rc, 6.5 um right of the centre: its bottom
+plate drops on Metal5 straight to the n piece of the track, and its top plate runs on TopMetal1
+to a landing over the p piece. It was drawn after the rest and passed DRC and LVS at once. Its
+bottom plate makes c2 the worst pair of the balance row, 4.3 % against 0.9 % without it
+(signoff run of driver28_core on the circuit of commit e8d5e60); a split into two halves of
+opposite plates, as in Ce1, would even it out, and was not done.
 
 The collector-to-base feedback of stage 1 (Rf and Cf of each half) sits beside the ends of the
 upper row, because that row ends in the p collector and base tracks on the left and the n tracks
