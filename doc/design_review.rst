@@ -237,12 +237,14 @@ that covers it. The results of the runs named here are in the README.
        unbypassed, and the mirrors of the loop run at unequal densities so that stage 1's
        current follows both corners the way its gain needs (design notes, Gain at the crossings
        with gm held).
-     - Configuration driver28_crossings in CI, its goal crossing_hold_db; own row gain_mismatch.
+     - Configuration driver28_crossings in CI, its goal crossing_hold_db (1.09 dB, against
+       2.18 dB before the change); own row gain_mismatch, missed by one seed of 24 at fast_cold
+       and listed in signoff/pending. Both from the CI run recorded in the README.
    * - X2
      - moderate
      - Thin return loss: worst Sdd11 over 26 to 30 GHz -8.4 dB at the slow corners, worst Sdd22
        -7.8 dB at fast_cold.
-     - Retuned with X1: a 11 fF cap_cmim across the stage-2 collectors centres the output match,
+     - Retuned with X1: a 10 fF cap_cmim across the stage-2 collectors centres the output match,
        the stage-1 feedback and T1 the input match.
      - Own rows input_match and output_match, at most -10 dB at every corner and neut, and at
        the crossings in CI.
