@@ -155,6 +155,88 @@ the time CI takes is in the README.
 
 After the retune every row and the goal are met, and the configuration ends SIGNOFF PASS.
 
+Crossings of make crossings on the retuned circuit
+--------------------------------------------------
+
+``make crossings CROSSINGS_JOBS=3`` was run on the retuned circuit of commit e8d5e60 (a clean
+clone of commit 7a543a7, whose circuit is the same), and took 216 s. Every row of its
+configuration is met. The gain against tt compares with the 14.94 dB of the function bench at tt
+in the CI run of commit 9828727, the same circuit.
+
+.. list-table:: make crossings, retuned circuit
+   :header-rows: 1
+
+   * - row
+     - limit
+     - fast_hot_low_supply
+     - slow_devices_fast_passives
+     - fast_devices_slow_passives
+   * - gain in transient after calibration (dB)
+     - at least 11
+     - 15.40
+     - 13.94
+     - 15.80
+   * - gain against tt (dB)
+     -
+     - +0.46
+     - -1.00
+     - +0.86
+   * - S21 at 28 GHz (dB)
+     - at least 11
+     - 15.46
+     - 14.02
+     - 15.86
+   * - S11, 26 to 30 GHz (dB)
+     - at most -6
+     - -14.7
+     - -17.0
+     - -11.8
+   * - S22, 26 to 30 GHz (dB)
+     - at most -6
+     - -16.0
+     - -14.0
+     - -12.9
+   * - S12 at 28 GHz (dB)
+     - at most -25
+     - -35.7
+     - -35.5
+     - -37.0
+   * - K, 1 to 60 GHz, neut 1.0
+     - above 1
+     - 5.02
+     - 5.84
+     - 5.21
+   * - S21 ripple, 26 to 30 GHz (dB)
+     - at most 1
+     - 0.40
+     - 0.26
+     - 0.46
+   * - common-mode K, 1 to 100 GHz
+     - at least 1
+     - 8.00
+     - 9.43
+     - 7.74
+   * - common-mode ring ratio
+     - at most 0.5
+     - 0.010
+     - 0.010
+     - 0.017
+   * - calibration error (LSB)
+     - at most 1
+     - 0
+     - 0
+     - 0
+   * - code margin (LSB)
+     - at least 2
+     - 15
+     - 13
+     - 14
+   * - comparator wrong decisions at plus and minus 3.9 mV
+     - 0
+     - 0
+     - 0
+     - 0
+
 Crossings of make crossings
 ---------------------------
 
@@ -462,4 +544,5 @@ Open items
 ----------
 
 * The rf rows at the crossings run at neut 1.0 only.
-* The three crossings of ``make crossings`` were last run on the circuit before the retune.
+* The block benches of ``make crossings`` (Blocks below) were last recorded on the circuit
+  before the retune; their logs of the run above are in build/crossings.
