@@ -56,6 +56,9 @@ Gdac 0 dac lpf 0 1m
 Vdac2 dac x2 0
 Fdac1 0 x1 Vdac2 1
 
+* a start near the balance, because the loop's operating point can fail from zero
+.nodeset v(x1)=0.85 v(x2)=0.81 v(lpf)=0.5
+
 .control
 set noaskquit
 foreach scale 0.8 1.0 1.2
