@@ -507,16 +507,26 @@ closest code (README, Results). The stage bench reads the hold about 0.15 dB wid
 whole circuit's calibrated gain does.
 
 Gain under mismatch on the retuned stages
-  Three designs of the new structure ran against gain_mismatch. The first cut (commit 348a28f),
-  run on the whole schematic with 40 seeds by the reviewer of the change, kept every seed at tt,
+  Four designs of the new structure ran against gain_mismatch. The first cut (commit 348a28f),
+  run in the review of the change on the whole schematic with 40 seeds, kept every seed at tt,
   slow_hot and fast_cold within 1.5 dB, but its S21 at tt was 13.05 dB, under the 13.5 dB budget.
   The first kept tuning (commit e298f45) missed by one seed at fast_cold, 16.25 dB against at
   most 16.18 dB at its closest code. The kept tuning (commit e8d5e60) misses by the same seed,
   16.93 dB against at most 16.44 dB, because that seed calibrated to code 9 against a closest
   code of 8. At fast_cold the codes are lowest (6 to 9), so a code is about 7 % of the DAC current
   and about 0.5 dB of gain (0.52 dB against 0.33 dB at tt on the whole schematic of the first
-  cut, from the same review), and fast_cold itself sits 0.57 dB above tt. A finer DAC step cannot reach the corners' range within codes 2 to 29 (see above), so the
-  row stays listed.
+  cut, from the same review), and fast_cold itself sits 0.57 dB above tt. A finer DAC step
+  cannot reach the corners' range within codes 2 to 29 (see above).
+
+  A fourth design moved every code up by about two (X2's resistors 706 ohm, X1's 25 ohm, stage 1
+  held at 1.77 mA a half), so that a code is a smaller share of the current at fast_cold. Its
+  signoff run of driver28 gave a nominal typical gain of 15.05 dB, a corner hold of 0.64 dB and
+  a crossing hold of 1.21 dB, but seed 3 at fast_cold gave 16.76 dB at its closest code, 10,
+  against at most 16.55 dB, and the code margin under mismatch at slow_hot fell to 2, the row's
+  limit. Seed 3 needs two codes more than its corner's nominal 8 and sits 1.36 dB above it, more
+  than the code step explains, so the spread of that seed is device mismatch that moves the DAC
+  code (in the DAC arrays or the mirrors; it was not broken down by group). The kept design stays
+  at commit e8d5e60, and the row stays listed.
 
 Stage 1 compresses first now
   With stage 2 degenerated, the first whole-circuit compression run at tt gave -3.88 dBm, below
