@@ -48,3 +48,10 @@ def test_compare_refuses_a_garbled_figure(tmp_path):
     write_before(before, "x1.2")
     with pytest.raises(ValueError):
         crossing_sweep.compare_table(before, ROWS)
+
+
+def test_balance_refuses_an_off_point_either_side():
+    assert crossing_sweep.balanced(0.9976)
+    assert not crossing_sweep.balanced(0.94)
+    assert not crossing_sweep.balanced(1.06)
+    assert not crossing_sweep.balanced(None)

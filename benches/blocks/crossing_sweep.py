@@ -21,6 +21,11 @@ SPLIT = [crossing(devices, passives, temperature, "1v20")
 FIGURES = ("input_28", "stage1_28", "stage2_28", "s21_28")
 
 
+def balanced(ratio, tolerance=0.01):
+    """True when the replica carries five times iref within the tolerance."""
+    return isinstance(ratio, float) and abs(ratio - 1.0) <= tolerance
+
+
 def rst_table(rows):
     """The change of each point from tt as a reStructuredText list-table."""
     lines = [".. list-table::", "   :header-rows: 1", "",
@@ -70,6 +75,13 @@ def main(argv):
     failed = [r["corner"] for r in results if r.get("failed") or any(f not in r for f in FIGURES)]
     if failed:
         print(f"crossing_sweep: no stage gains at {', '.join(failed)}", file=sys.stderr)
+        return 1
+
+    # An operating point can settle with no error away from the loop's balance, so the replica
+    # must carry five times iref before a point counts.
+    unbalanced = [r["corner"] for r in results if not balanced(r.get("rep_ratio"))]
+    if unbalanced:
+        print(f"crossing_sweep: the loop is off balance at {', '.join(unbalanced)}", file=sys.stderr)
         return 1
     typical = results[0]
     rows = []

@@ -67,6 +67,7 @@ let stage2_28 = db(vout/vb2)
 let s21_28 = db(2*vout)
 print input_28 stage1_28 stage2_28 s21_28
 echo "figure dac_ua = $&op1.dac_ua"
+echo "figure rep_ratio = $&op1.rep_ratio"
 echo "figure input_28 = $&input_28"
 echo "figure stage1_28 = $&stage1_28"
 echo "figure stage2_28 = $&stage2_28"
