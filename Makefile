@@ -59,11 +59,13 @@ blocks: rtl
 	sh benches/blocks/run_bias_blocks.sh all
 	$(MAKE) rtl-cosim
 
-# stage gains with gm held over the 16 crossings of the ranges and the npn and passive split
+# stage gains with gm held over the 16 crossings of the ranges, the npn and passive split, and the
+# npn, rppd and MIM corners parted
 crossing-sweep:
 	@mkdir -p build/blocks
 	cd benches/blocks && $(PYTHON) crossing_sweep.py sweep --csv ../../build/blocks/crossing_sweep.csv
 	cd benches/blocks && $(PYTHON) crossing_sweep.py split --csv ../../build/blocks/crossing_split.csv
+	cd benches/blocks && $(PYTHON) crossing_sweep.py parted --csv ../../build/blocks/crossing_parted.csv
 
 # gain at the closest code over 8 seeds, one group of devices mismatched at a time
 gain-mismatch:

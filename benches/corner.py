@@ -45,6 +45,20 @@ for _point in itertools.product(DEVICES, PASSIVES, TEMPERATURES, SUPPLIES):
     crossing(*_point)
 
 
+# rppd and cap_cmim are separate layers in the kit, so these points move them apart, named
+# npn_DEVICES_r_RPPD_c_MIM_TEMPERATURE_SUPPLY (for example npn_fast_r_slow_c_fast_cold_1v14)
+def parted(devices, rppd, mim, temperature, supply):
+    name = f"npn_{devices}_r_{rppd}_c_{mim}_{temperature}_{supply}"
+    process, hbt = DEVICES[devices]
+    temp, iref = TEMPERATURES[temperature]
+    CORNERS[name] = (process, PASSIVES[rppd], PASSIVES[mim], hbt, SUPPLIES[supply], temp, iref)
+    return name
+
+
+for _point in itertools.product(DEVICES, PASSIVES, PASSIVES, TEMPERATURES, SUPPLIES):
+    parted(*_point)
+
+
 def header(corner, seed=None):
     if corner not in CORNERS:
         raise SystemExit(f"corner.py: unknown corner {corner!r}")

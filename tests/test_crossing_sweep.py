@@ -55,3 +55,29 @@ def test_balance_refuses_an_off_point_either_side():
     assert not crossing_sweep.balanced(0.94)
     assert not crossing_sweep.balanced(1.06)
     assert not crossing_sweep.balanced(None)
+
+
+def test_parted_names_sixteen_points_with_rppd_and_mim_apart():
+    assert len(set(crossing_sweep.PARTED)) == 16
+    assert "npn_slow_r_fast_c_slow_hot_1v14" in crossing_sweep.PARTED
+    assert all(name.endswith("_1v14") for name in crossing_sweep.PARTED)
+
+
+def test_parted_corner_keeps_rppd_and_mim_apart():
+    from corner import CORNERS
+    assert CORNERS["npn_fast_r_slow_c_fast_cold_1v14"][1:4] == ("wcs", "bcs", "bcs")
+    assert CORNERS["npn_fast_rc_slow_cold_1v14"][1:4] == ("wcs", "wcs", "bcs")
+
+
+def test_worst_each_sign_either_order():
+    rows = [dict(ROWS[0]), {"corner": "a", "s21_28_change": -1.2}, {"corner": "b", "s21_28_change": 0.7}]
+    assert crossing_sweep.worst_each_sign(rows) == ("b", "a")
+    assert crossing_sweep.worst_each_sign([rows[0], rows[2], rows[1]]) == ("b", "a")
+    with pytest.raises(ValueError):
+        crossing_sweep.worst_each_sign(rows[:1])
+
+
+def test_high_supply_refuses_another_supply():
+    assert crossing_sweep.high_supply("npn_slow_r_fast_c_slow_hot_1v14") == "npn_slow_r_fast_c_slow_hot_1v26"
+    with pytest.raises(ValueError):
+        crossing_sweep.high_supply("npn_slow_r_fast_c_slow_hot_1v26")

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import tune
-from corner import crossing
+from corner import crossing, parted
 
 # the 16 ends of the ranges, and the split of each part at both temperature ends
 SWEEP = [crossing(*point) for point in itertools.product(("slow", "fast"), ("slow", "fast"),
@@ -18,7 +18,26 @@ SPLIT = [crossing(devices, passives, temperature, "1v20")
          for temperature in ("cold", "hot")
          for devices, passives in (("typical", "typical"), ("slow", "typical"), ("fast", "typical"),
                                    ("typical", "slow"), ("typical", "fast"))]
+# npn, rppd and MIM corners parted at both temperature ends, at 1.14 V
+PARTED = [parted(*point, "1v14") for point in itertools.product(("slow", "fast"), ("slow", "fast"),
+                                                                  ("slow", "fast"), ("cold", "hot"))]
 FIGURES = ("input_28", "stage1_28", "stage2_28", "s21_28")
+
+
+def worst_each_sign(rows, name="s21_28"):
+    """The points furthest above and below tt, in that order."""
+    points = [row for row in rows if row["corner"] != "tt"]
+    if not points:
+        raise ValueError("no points besides tt")
+    return (max(points, key=lambda row: row[f"{name}_change"])["corner"],
+            min(points, key=lambda row: row[f"{name}_change"])["corner"])
+
+
+def high_supply(name):
+    """The same point at 1.26 V."""
+    if not name.endswith("_1v14"):
+        raise ValueError(f"{name} is not a 1.14 V point")
+    return name[: -len("1v14")] + "1v26"
 
 
 def balanced(ratio, tolerance=0.01):
@@ -54,10 +73,39 @@ def compare_table(before, rows, names=("s21_28",)):
     return "\n".join(lines)
 
 
+def simulate(corners, args):
+    jobs = [{"name": args.name, "corner": corner, "deck": "stage_gain.sp", "circuits": args.circuits,
+             "folder": str(tune.ROOT / "build/blocks" / args.name / corner)} for corner in corners]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(tune.run, jobs))
+
+    failed = [r["corner"] for r in results if r.get("failed") or any(f not in r for f in FIGURES)]
+    if failed:
+        raise SystemExit(f"crossing_sweep: no stage gains at {', '.join(failed)}")
+
+    # An operating point can settle with no error away from the loop's balance, so the replica
+    # must carry five times iref before a point counts.
+    unbalanced = [r["corner"] for r in results if not balanced(r.get("rep_ratio"))]
+    if unbalanced:
+        raise SystemExit(f"crossing_sweep: the loop is off balance at {', '.join(unbalanced)}")
+    return results
+
+
+def changes(results, typical):
+    rows = []
+    for result in results:
+        row = {"corner": result["corner"]}
+        for name in FIGURES:
+            row[name] = result[name]
+            row[f"{name}_change"] = result[name] - typical[name]
+        rows.append(row)
+    return rows
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("points", choices=("sweep", "split"))
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("points", choices=("sweep", "split", "parted"))
+    parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--circuits", default=str(tune.ROOT / "circuits"))
     parser.add_argument("--name", default="crossing_sweep", help="run folder under build/blocks")
     parser.add_argument("--csv", help="table to write")
@@ -66,33 +114,22 @@ def main(argv):
     parser.add_argument("--parts", action="store_true", help="with --compare, every part and not S21 alone")
     args = parser.parse_args(argv)
 
-    corners = ["tt"] + (SWEEP if args.points == "sweep" else SPLIT)
-    jobs = [{"name": args.name, "corner": corner, "deck": "stage_gain.sp", "circuits": args.circuits,
-             "folder": str(tune.ROOT / "build/blocks" / args.name / corner)} for corner in corners]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(tune.run, jobs))
+    points = {"sweep": SWEEP, "split": SPLIT, "parted": PARTED}[args.points]
+    results = simulate(["tt"] + points, args)
+    rows = changes(results, results[0])
 
-    failed = [r["corner"] for r in results if r.get("failed") or any(f not in r for f in FIGURES)]
-    if failed:
-        print(f"crossing_sweep: no stage gains at {', '.join(failed)}", file=sys.stderr)
-        return 1
+    # the worst point of each sign again at the high supply end
+    if args.points == "parted":
+        ends = [high_supply(name) for name in worst_each_sign(rows)]
+        rows += changes(simulate(ends, args), results[0])
 
-    # An operating point can settle with no error away from the loop's balance, so the replica
-    # must carry five times iref before a point counts.
-    unbalanced = [r["corner"] for r in results if not balanced(r.get("rep_ratio"))]
-    if unbalanced:
-        print(f"crossing_sweep: the loop is off balance at {', '.join(unbalanced)}", file=sys.stderr)
-        return 1
-    typical = results[0]
-    rows = []
-    for result in results:
-        row = {"corner": result["corner"]}
-        for name in FIGURES:
-            row[name] = result[name]
-            row[f"{name}_change"] = result[name] - typical[name]
-        rows.append(row)
+    for row in rows:
         print(f"{row['corner']:32s} " + " ".join(
             f"{name} {row[name]:7.3f} ({row[name + '_change']:+.2f})" for name in FIGURES))
+    if args.points == "parted":
+        print("worst above tt {} {:+.2f} dB, below {} {:+.2f} dB".format(
+            *(value for corner in worst_each_sign(rows)
+              for value in (corner, next(r["s21_28_change"] for r in rows if r["corner"] == corner)))))
     if args.rst:
         print(rst_table(rows))
     if args.compare:
