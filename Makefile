@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 
-.PHONY: all setup rtl test layout figures datasheet datasheet-temperature signoff calibrate blocks crossing-sweep gain-mismatch comparator-offset crossings passband core-noise reset-test logic-test flow model-temperature model-mismatch model-cases clean
+.PHONY: all setup rtl test layout figures datasheet datasheet-temperature signoff calibrate blocks crossing-sweep mim-split gain-mismatch comparator-offset crossings passband core-noise reset-test logic-test flow model-temperature model-mismatch model-cases clean
 
 all: rtl layout test
 
@@ -67,6 +67,13 @@ crossing-sweep:
 	cd benches/blocks && $(PYTHON) crossing_sweep.py split --csv ../../build/blocks/crossing_split.csv
 	cd benches/blocks && $(PYTHON) crossing_sweep.py parted --csv ../../build/blocks/crossing_parted.csv
 
+# stage gains at tt and the worst parted points with one group of MIM caps, or of rppd units at
+# tt, moved by its corner
+mim-split:
+	@mkdir -p build/blocks
+	cd benches/blocks && $(PYTHON) mim_split.py --csv ../../build/blocks/mim_split.csv
+	cd benches/blocks && $(PYTHON) mim_split.py --rppd 0.9 --name rppd_split
+
 # gain at the closest code over 8 seeds, one group of devices mismatched at a time
 gain-mismatch:
 	sh benches/blocks/gain_mismatch.sh tt
@@ -80,7 +87,8 @@ comparator-offset:
 # Each block's shortest bench and the whole-circuit benches at the crossings of the ranges that
 # CI leaves out. A failing step must not stop the others, so every step runs and keeps its log.
 CROSSINGS_JOBS ?= 2
-CROSSINGS := fast_hot_low_supply slow_devices_fast_passives fast_devices_slow_passives
+CROSSINGS := fast_hot_low_supply slow_devices_fast_passives fast_devices_slow_passives \
+	npn_fast_rc_slow_cold_1v14 npn_slow_rc_fast_hot_1v14
 
 crossings: rtl layout
 	@mkdir -p build/crossings

@@ -16,6 +16,7 @@ for corner in $corners; do
     run="$root/build/blocks/${deck%.sp}/$corner"
     mkdir -p "$run"
     python3 "$root/benches/corner.py" "$corner" > "$run/corner.spice"
+    [ -f "$run/tuning.spice" ] || : > "$run/tuning.spice"
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/.spiceinit"
     echo "set num_threads=1" >> "$run/.spiceinit"
 

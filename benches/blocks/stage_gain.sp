@@ -9,6 +9,7 @@
 .param lp1=500p ls1=384p k1=0.8
 .param lp2=415p ls2=199p k2=0.784
 .param lp3=482p ls3=450p k3=0.8
+.include tuning.spice
 
 * differential drive
 .param inp=0.5 inn=-0.5 outp=0 outn=0
@@ -68,6 +69,7 @@ let s21_28 = db(2*vout)
 print input_28 stage1_28 stage2_28 s21_28
 echo "figure dac_ua = $&op1.dac_ua"
 echo "figure rep_ratio = $&op1.rep_ratio"
+echo "figure ihalf1 = $&op1.ihalf1"
 echo "figure input_28 = $&input_28"
 echo "figure stage1_28 = $&stage1_28"
 echo "figure stage2_28 = $&stage2_28"
