@@ -244,6 +244,268 @@ After, stage 1 is held by its mirror against both, stage 2 and the input network
 what is left, and that is the npn corner through the tanks. The reasons and the steps between
 are in the design notes (Gain at the crossings with gm held).
 
+Stage gain with the rppd and MIM corners parted
+-----------------------------------------------
+
+rppd and cap_cmim are separate layers in the PDK, with corners of their own (``res`` and
+``cap``, cap_cmim at plus or minus 10 %). The sweep above moves them together, and there the
+MIM part cancels part of the rppd part. ``crossing_sweep.py parted`` (part of ``make
+crossing-sweep``) parts them. It runs ``stage_gain.sp`` at tt and at the 16 points of npn x
+rppd x MIM x both temperature ends at 1.14 V, named npn_DEVICES_r_RPPD_c_MIM_TEMPERATURE_SUPPLY
+(for example npn_fast_r_slow_c_fast_cold_1v14), and then runs the worst point of each sign
+again at 1.26 V. The same balance check applies. The stage's budget is at most 1.0 dB from tt at
+every point.
+
+The table is the change from tt on the circuit of commit a9ec869 (``python3 crossing_sweep.py
+parted`` in ``benches/blocks``). tt gives 15.10 dB of S21 on this bench. The retune attempts of
+the design notes (Gain with the rppd and MIM corners parted) were not kept, so this is the
+sweep both before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - input (dB)
+     - stage 1 (dB)
+     - stage 2 (dB)
+     - S21 (dB)
+   * - npn_slow_r_slow_c_slow_cold_1v14
+     - -0.12
+     - +0.18
+     - -0.56
+     - -0.50
+   * - npn_slow_r_slow_c_slow_hot_1v14
+     - -0.35
+     - +0.29
+     - -0.66
+     - -0.72
+   * - npn_slow_r_slow_c_fast_cold_1v14
+     - +0.18
+     - +0.24
+     - -0.52
+     - -0.10
+   * - npn_slow_r_slow_c_fast_hot_1v14
+     - -0.05
+     - +0.34
+     - -0.62
+     - -0.32
+   * - npn_slow_r_fast_c_slow_cold_1v14
+     - -0.59
+     - -0.42
+     - -0.35
+     - -1.36
+   * - npn_slow_r_fast_c_slow_hot_1v14
+     - -0.81
+     - -0.34
+     - -0.44
+     - -1.59
+   * - npn_slow_r_fast_c_fast_cold_1v14
+     - -0.32
+     - -0.37
+     - -0.31
+     - -1.01
+   * - npn_slow_r_fast_c_fast_hot_1v14
+     - -0.53
+     - -0.31
+     - -0.39
+     - -1.23
+   * - npn_fast_r_slow_c_slow_cold_1v14
+     - +0.50
+     - +0.07
+     - +0.26
+     - +0.82
+   * - npn_fast_r_slow_c_slow_hot_1v14
+     - +0.36
+     - +0.16
+     - +0.17
+     - +0.69
+   * - npn_fast_r_slow_c_fast_cold_1v14
+     - +0.78
+     - +0.18
+     - +0.23
+     - +1.19
+   * - npn_fast_r_slow_c_fast_hot_1v14
+     - +0.65
+     - +0.26
+     - +0.16
+     - +1.07
+   * - npn_fast_r_fast_c_slow_cold_1v14
+     - -0.12
+     - -0.33
+     - +0.51
+     - +0.06
+   * - npn_fast_r_fast_c_slow_hot_1v14
+     - -0.24
+     - -0.28
+     - +0.43
+     - -0.09
+   * - npn_fast_r_fast_c_fast_cold_1v14
+     - +0.13
+     - -0.23
+     - +0.49
+     - +0.39
+   * - npn_fast_r_fast_c_fast_hot_1v14
+     - +0.02
+     - -0.19
+     - +0.42
+     - +0.25
+   * - npn_fast_r_slow_c_fast_cold_1v26
+     - +0.80
+     - +0.16
+     - +0.23
+     - +1.18
+   * - npn_slow_r_fast_c_slow_hot_1v26
+     - -0.78
+     - -0.36
+     - -0.41
+     - -1.55
+
+The worst points are npn_fast_r_slow_c_fast_cold_1v14 (+1.19 dB) and
+npn_slow_r_fast_c_slow_hot_1v14 (-1.59 dB), so both miss the 1.0 dB budget, and the low one
+also the 1.5 dB of the whole hold before quantization. The 1.26 V ends lie within 0.04 dB of
+their 1.14 V points. Averaged over the other parts, moving one part from its slow to its fast
+end (or from cold to hot) changes S21 by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - input (dB)
+     - stage 1 (dB)
+     - stage 2 (dB)
+     - S21 (dB)
+   * - npn and MOS
+     - +0.58
+     - +0.00
+     - +0.81
+     - +1.40
+   * - rppd
+     - -0.55
+     - -0.52
+     - +0.24
+     - -0.84
+   * - MIM
+     - +0.28
+     - +0.07
+     - +0.01
+     - +0.36
+   * - temperature
+     - -0.17
+     - +0.08
+     - -0.08
+     - -0.18
+
+The worst points take every part at its worst end, so the spread between them is the sum of
+the four magnitudes, 2.78 dB. Paired, rppd and MIM give -0.48 dB together, which is why the
+paired corners spread only about 2.1 dB.
+
+MIM split
+~~~~~~~~~
+
+``benches/blocks/mim_split.py`` moves one group of cap_cmim instances by the MIM corner at a
+time. It scales the group's w and l by the square root of 1.1 or 0.9 in a copy of the circuits,
+with every other model typical. It runs at tt both ways, and at each worst point with its MIM
+corner set back to typical and the group moved to that point's own MIM corner (1.1 at the low
+point npn_slow_r_fast_c_slow_hot_1v14, 0.9 at the high point npn_fast_r_slow_c_fast_cold_1v14).
+Figures are the change of S21 from the same run without the group moved (``python3
+mim_split.py`` on the circuit of commit a9ec869).
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - tt, +10 % (dB)
+     - tt, -10 % (dB)
+     - low point, +10 % (dB)
+     - high point, -10 % (dB)
+   * - T1 tuning cap (XCcb)
+     - -0.16
+     - +0.13
+     - -0.15
+     - +0.13
+   * - stage-2 collector cap (XCc2)
+     - -0.03
+     - +0.03
+     - -0.04
+     - +0.02
+   * - feedback DC blocks (XCfp, XCfn, both stages)
+     - -0.00
+     - +0.00
+     - -0.00
+     - +0.01
+   * - stage-1 emitter bypass (XCe1a, XCe1b)
+     - -0.01
+     - +0.01
+     - -0.01
+     - +0.01
+   * - centre-tap caps (XCct, both stages)
+     - +0.00
+     - +0.00
+     - +0.00
+     - +0.00
+   * - supply decoupling (XCdd)
+     - +0.00
+     - +0.00
+     - +0.00
+     - +0.00
+   * - all of them
+     - -0.20
+     - +0.17
+     - -0.19
+     - +0.17
+
+By stage, at tt with the MIM 10 % above typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - input (dB)
+     - stage 1 (dB)
+     - stage 2 (dB)
+     - S21 (dB)
+   * - T1 tuning cap (XCcb)
+     - -0.16
+     - +0.00
+     - +0.00
+     - -0.16
+   * - stage-2 collector cap (XCc2)
+     - +0.01
+     - -0.04
+     - -0.01
+     - -0.03
+   * - feedback DC blocks (XCfp, XCfn, both stages)
+     - +0.00
+     - -0.00
+     - -0.00
+     - -0.00
+   * - stage-1 emitter bypass (XCe1a, XCe1b)
+     - -0.01
+     - +0.00
+     - +0.00
+     - -0.01
+   * - centre-tap caps (XCct, both stages)
+     - +0.00
+     - +0.00
+     - +0.00
+     - +0.00
+   * - supply decoupling (XCdd)
+     - +0.00
+     - +0.00
+     - +0.00
+     - +0.00
+   * - all of them
+     - -0.15
+     - -0.04
+     - -0.01
+     - -0.20
+
+T1's tuning cap XCcb carries about 80 % of the MIM part, all of it through the input network.
+The stage-2 collector cap XCc2 is next with 0.03 dB, through stage 1's load. The feedback DC
+blocks, the emitter bypass, the centre-tap caps and the supply decoupling are large enough to
+be shorts at 28 GHz, so their corner does not reach the gain. The groups add up to the MIM
+part of the sweep (0.37 dB between the two ends at tt against 0.36 dB).
+
 Core S-parameters
 -----------------
 
