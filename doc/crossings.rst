@@ -5,7 +5,7 @@ The five locked corners move process, passives, supply and temperature together.
 the rppd shunts were designed so that slow transistors meet slow passives and fast meet fast, so
 we also run the design where these pull apart. CI signs off the two crossings that move the gain
 furthest from tt, and ``make crossings`` runs the block benches and the whole-circuit benches at
-three more points of the specification's ranges, outside CI.
+more points of the specification's ranges, outside CI.
 
 Crossings in CI
 ---------------
@@ -17,48 +17,60 @@ stage sweep with gm held (``make crossing-sweep``, block bench document, Stage g
 crossings of the ranges). They are named and set as in ``benches/corner.py``, where MOS follows
 the npn corner.
 
+The kit's rppd and cap_cmim corners are separate, so the crossings part them too. The stage
+sweep over npn x rppd x MIM x both temperature ends at 1.14 V (``make crossing-sweep``, block
+bench document, Stage gain with the rppd and MIM corners parted) puts the worst point of each
+sign at these two, and their 1.26 V ends lie within 0.04 dB of them.
+
 .. list-table:: Corners of the CI configuration
    :header-rows: 1
 
    * - name
      - MOS
      - hbt
-     - res, cap
+     - res
+     - cap
      - vdd (V)
      - temp (C)
      - iref (uA)
-     - stage sweep S21 against tt, before and after the retune (dB)
+     - stage sweep S21 against tt (dB)
    * - tt
      - tt
+     - typ
      - typ
      - typ
      - 1.20
      - 27
      - 100
      -
-   * - npn_fast_rc_slow_cold_1v14
+   * - npn_fast_r_slow_c_fast_cold_1v14
      - ff
      - bcs
      - wcs
+     - bcs
      - 1.14
      - -20
      - 84.34
-     - +1.82, +0.82
-   * - npn_slow_rc_fast_hot_1v14
+     - +1.19
+   * - npn_slow_r_fast_c_slow_hot_1v14
      - ss
      - wcs
      - bcs
+     - wcs
      - 1.14
      - 85
      - 119.32
-     - -2.13, -1.23
+     - -1.59
 
-The sweep covers 16 points (npn slow or fast, rppd and MIM slow or fast, -20 or 85 C, 1.14 or
-1.26 V), and these two lie furthest from tt both before and after the retune of the stages. The
-supply moves a point by 0.03 dB at most. The fast and hot point at 1.14 V (fast_hot_low_supply
-below) is one of the 16, at +0.10 dB before and +0.31 dB after, so it needs no corner in CI.
+The two crossings that CI ran before moved rppd and MIM together. They are now corners of
+``make crossings`` (npn_fast_rc_slow_cold_1v14 and npn_slow_rc_fast_hot_1v14), and the
+tables below under their names keep their figures. On the paired sweep they lay at +0.82 and
+-1.23 dB (16 points, npn slow or fast, rppd and MIM slow or fast together, -20 or 85 C, 1.14 or
+1.26 V), furthest from tt both before and after the retune of the stages. The fast and hot
+point at 1.14 V (fast_hot_low_supply below) is one of those 16, at +0.10 dB before and
++0.31 dB after, so it needs no corner in CI.
 
-The rows gain_tt, gain_npn_fast_rc_slow_cold_1v14 and gain_npn_slow_rc_fast_hot_1v14 take the
+The rows gain_tt, gain_npn_fast_r_slow_c_fast_cold_1v14 and gain_npn_slow_r_fast_c_slow_hot_1v14 take the
 transient gain after calibration from the function bench, one corner each, and the goal
 crossing_hold_db is the largest absolute difference of either crossing's gain from gain_tt, at most
 1.5 dB as in the specification's gain hold. Because gain_tt comes from the same run, the goal
@@ -155,6 +167,96 @@ the time CI takes is in the README.
 
 After the retune every row and the goal are met, and the configuration ends SIGNOFF PASS.
 
+With rppd and MIM parted, on the same circuit and layout (commit a9ec869, whose circuit is that
+of e8d5e60), ``signoff sim signoff/driver28_crossings.toml function`` and ``rf`` were run once
+each at every corner with ``--samples 0``, on the extracted core and the DAC of that commit.
+The goal was read from those figures, and ``signoff run`` of the configuration was not run.
+
+.. list-table:: CI crossings with rppd and MIM parted
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - npn_fast_r_slow_c_fast_cold_1v14
+     - npn_slow_r_fast_c_slow_hot_1v14
+   * - gain in transient after calibration (dB)
+     - at least 11
+     - 14.94
+     - 16.43
+     - 13.44
+   * - gain against tt, crossing_hold_db (dB)
+     - within 1.5
+     -
+     - +1.49
+     - -1.50
+   * - S21 at 28 GHz (dB)
+     - at least 11
+     - 15.01
+     - 16.53
+     - 13.51
+   * - S11, 26 to 30 GHz (dB), also the input match row at -10 dB
+     - at most -6
+     - -14.20
+     - -10.90
+     - -13.05
+   * - S22, 26 to 30 GHz (own row, dB)
+     - at most -10
+     - -14.40
+     - -12.31
+     - -12.30
+   * - S12 at 28 GHz (dB)
+     - at most -25
+     - -36.2
+     - -36.5
+     - -36.1
+   * - K, 1 to 60 GHz, neut 1.0
+     - above 1
+     - 5.49
+     - 4.64
+     - 6.48
+   * - S21 ripple, 26 to 30 GHz (own row, dB)
+     - at most 1
+     - 0.27
+     - 0.78
+     - 0.50
+   * - common-mode K, 1 to 100 GHz (own row)
+     - at least 1
+     - 8.61
+     - 7.25
+     - 10.11
+   * - common-mode ring ratio (own row)
+     - at most 0.5
+     - 0.013
+     - 0.014
+     - 0.011
+   * - calibrated code (closest code)
+     -
+     - 13 (13)
+     - 12 (12)
+     - 20 (20)
+   * - calibration error (LSB)
+     - at most 1
+     - 0
+     - 0
+     - 0
+   * - code margin (own row, LSB)
+     - at least 2
+     - 13
+     - 12
+     - 11
+   * - power (mW)
+     -
+     - 16.9
+     - 13.9
+     - 20.0
+
+Every row is met, but the goal sits at its limit: the low crossing is 1.4998 dB below tt
+(14.942 against 13.442 dB), so a change of a few thousandths of a dB fails it. Both crossings
+keep the code of their paired neighbours (12 and 20), because the MIM corner does not reach the
+bias. The stages' budget of 1.0 dB at fixed gm is not met. The attempts to meet it are in the
+design notes (Gain with the rppd and MIM corners parted).
+
 Crossings of make crossings on the retuned circuit
 --------------------------------------------------
 
@@ -243,7 +345,8 @@ Crossings of make crossings
 The figures of this section and of the Whole circuit and Blocks sections below come from the
 earlier crossings, in the runs described here, before CI ran any crossing. Since then slow_cold has
 left ``make crossings``, because it is a locked corner, and the target runs the other three
-points below. It now names its configuration driver28_crossings_extra, so that its run folder and
+points below. It also runs the two paired crossings that CI ran before rppd and MIM were
+parted, npn_fast_rc_slow_cold_1v14 and npn_slow_rc_fast_hot_1v14. It now names its configuration driver28_crossings_extra, so that its run folder and
 pending keys stay apart from those of the CI configuration.
 
 .. list-table:: Crossings

@@ -552,6 +552,137 @@ Block decks on the wrong wiring
   extraction of the redrawn core, and with it the stage bench gives the extracted core's S21 and
   hold within 0.05 dB (12.88 and 12.86 dB, +0.67/-1.07 and +0.63/-1.06 dB).
 
+Gain with the rppd and MIM corners parted
+-----------------------------------------
+
+rppd and cap_cmim are separate layers in the PDK, and the locked corners and the first crossing
+sweep moved them together. Parted, on the stage bench of commit a9ec869 (``python3
+crossing_sweep.py parted``), the gain at fixed gm moves by +1.19 dB at
+npn_fast_r_slow_c_fast_cold_1v14 and by -1.59 dB at npn_slow_r_fast_c_slow_hot_1v14, against a
+budget of 1.0 dB for the stages. The sweep and its split by part are in the block bench document
+(Stage gain with the rppd and MIM corners parted). The MIM part is 0.36 dB, and 80 % of it is
+T1's tuning cap XCcb. The npn part (1.40 dB) and the rppd part (-0.84 dB) are larger, and the
+worst points take all of them at their worst ends.
+
+To see where the rppd part comes from, ``python3 mim_split.py --rppd 0.9`` shortens one group
+of rppd units by 10 % at a time at tt (the heads do not scale, so a group moves by a little
+less than the corner). Change of S21 at 28 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group shortened by 10 %
+     - input (dB)
+     - stage 1 (dB)
+     - stage 2 (dB)
+     - S21 (dB)
+   * - stage-1 feedback (XRfp, XRfn)
+     - -0.28
+     - -0.18
+     - +0.00
+     - -0.46
+   * - stage-2 emitters
+     - +0.02
+     - -0.12
+     - +0.52
+     - +0.42
+   * - stage-2 feedback (XRfp, XRfn)
+     - +0.06
+     - -0.26
+     - -0.18
+     - -0.37
+   * - stage-1 emitters
+     - -0.12
+     - +0.36
+     - +0.00
+     - +0.24
+   * - replica emitters
+     - +0.04
+     - -0.11
+     - -0.15
+     - -0.22
+   * - X2 emitters and ballasts
+     - -0.11
+     - +0.33
+     - -0.00
+     - +0.22
+   * - stage-1 load (XRc)
+     - +0.05
+     - -0.21
+     - +0.00
+     - -0.16
+   * - X1 emitter and ballasts
+     - +0.04
+     - -0.13
+     - +0.00
+     - -0.09
+   * - stage-2 shunt (XRc)
+     - -0.01
+     - +0.02
+     - -0.08
+     - -0.06
+
+The two feedback pairs carry most of the rppd part. The emitter and mirror groups work through
+the stage currents (stage 1 rises by 5.3 % with its own emitters shortened and by 4.8 % with
+X2's), and they already cancel about two thirds of it. The other groups move S21 by less than
+0.01 dB.
+
+A scan of single changes (each transformer winding, both feedback resistors, both shunts, the
+stage-1 and stage-2 emitter resistors, X2's resistors and the coupling of each transformer, by
+10 to 20 % each way) moved the spread between the worst points by 0.24 dB at most. Every change
+that narrowed it also moved a tank off the centre that both matches need. The three attempts
+below were run on the stage bench and ``passband.sp`` (``tune.py``, five locked corners, neut
+0.8, 1.0 and 1.2). None was kept, so the circuit stays at commit a9ec869.
+
+Attempt 1, T1 tuned by its secondary instead of XCcb
+  XCcb was removed and T1's secondary raised from 384 to 560 pH, which brings Sdd11 back to
+  -12.1 dB at tt. The MIM part falls from 0.36 to 0.09 dB, but the rppd part grows from -0.84 to
+  -1.02 dB and the npn part from 1.40 to 1.48 dB, and the worst points stay at +1.18 and
+  -1.59 dB (S21 15.65 dB at tt, worst Sdd11 -11.3 dB, ripple 0.97 dB). XCcb was a fixed share
+  of the base node's capacitance, and without it Cpi and the feedback's loading set more of the
+  resonance. Not kept.
+
+Attempt 2, output tank tuned by T3 instead of XCc2
+  XCc2 was cut to about 0.4 fF. Alone that gave +1.08 and -1.47 dB, but Sdd22 rose to -9.5 dB
+  and the ripple to 1.18 dB. With T3's primary raised from 482 to 520 pH, Sdd22 is back at
+  -12.0 dB and the worst points at +1.16 and -1.55 dB (ripple 0.97 dB). The gain hold follows
+  where the output tank is centred, not the MIM in it. Not kept.
+
+Attempt 3, stage 2 below the replica's density, with a search
+  Stage 2's emitter units were narrowed to 2.8 um (171 ohm, the replica's kept at
+  126 ohm), so stage 2 runs below the replica's density and its current rises with the npn
+  emitter resistance. X2's units (748 ohm), both feedback resistors (stage 1 449 ohm, stage 2
+  341 ohm), T1's primary (550 pH) and T2 (457 and 219 pH) were then set by a coordinate
+  search that weighed the worst points against both matches (at most -11.8 dB), the ripple
+  (0.85 dB) and K. Its best point gives +1.11 and -1.50 dB with S21 of 14.32 dB at tt, worst
+  Sdd11 -11.6 dB, Sdd22 -13.2 dB, ripple 0.92 dB and K 3.78, and stage 1 at 1.83 mA a half. It
+  gains 0.09 dB of hold for 0.78 dB of S21 and a ripple that the whole circuit reads about
+  0.1 dB higher than the block deck. Not kept.
+
+The best figure is therefore -1.50 dB (attempt 3), and 1.0 dB was not reached. With these
+levers the hold trades against the centring of the matches and the ripple at about one for
+one, as the first retune found (Gain at the crossings with gm held). Holding to 1.0 dB needs a
+stage whose gain does not follow the feedback resistors' absolute value, or a stage current
+that follows rppd and the npn corner by several times the 5 % the mirrors give now.
+
+Whole circuit at the parted crossings
+  The two worst points replace the paired crossings in driver28_crossings, and the paired ones
+  moved to ``make crossings``. ``signoff sim signoff/driver28_crossings.toml function`` and
+  ``rf`` at tt and at both points (``--samples 0``, circuit and layout of commit a9ec869,
+  extracted core, the DAC of that commit) give 14.94, 16.43 and 13.44 dB after calibration,
+  so +1.49 and -1.50 dB against tt, at the same codes as the paired crossings (12 and 20). The
+  goal crossing_hold_db is met by 0.0002 dB. Every other row is met, with S21 at least
+  13.51 dB and Sdd11 at most -10.90 dB (Crossings of the ranges document). Against the stage
+  bench (+1.19 and -1.59 dB) the whole circuit reads the high point 0.30 dB higher and the low
+  point 0.09 dB higher. The stage bench's ideal loop has no DAC step, and at these codes a step
+  moves the gain by 0.3 to 0.5 dB.
+
+Crossing runs without the logic
+  The first ``signoff sim`` of the function bench in a fresh worktree stopped at every corner
+  because ``build/rtl/calibration_sar_cosim.vvp`` was missing. The function and rf benches need
+  ``make rtl`` first, as ``make calibrate`` and ``make crossings`` do through their rtl
+  prerequisite.
+
 Bias and calibration
 --------------------
 

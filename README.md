@@ -99,8 +99,9 @@ passive corners part, and the corner hold fell from 0.87 to 0.65 dB. The S11 own
 schematic figure in brackets, because the bracketed column runs at neut 1.0 alone and the row
 is worst at neut 0.8. Power at tt is 16.9 mW against 17.5 mW before.
 
-At the two worst crossings of the ranges (driver28_crossings, chosen by the stage sweep of the
-block bench document, section Stage gain at the crossings of the ranges), on the same circuit:
+At the two worst crossings of the ranges with rppd and MIM moving together (the crossings of
+driver28_crossings until they were parted, chosen by the stage sweep of the block bench document,
+section Stage gain at the crossings of the ranges), on the same circuit:
 
 | row | limit | tt | npn_fast_rc_slow_cold_1v14 | npn_slow_rc_fast_hot_1v14 | status |
 | --- | --- | --- | --- | --- | --- |
@@ -120,6 +121,14 @@ block bench document, section Stage gain at the crossings of the ranges), on the
 | power (mW) | | 16.9 | 13.9 | 20.0 | |
 
 Before the retune the same configuration gave +2.18 and -1.92 dB at these crossings.
+
+rppd and cap_cmim have separate corners in the kit, so driver28_crossings now runs the worst
+point of each sign with them parted, npn_fast_r_slow_c_fast_cold_1v14 and
+npn_slow_r_fast_c_slow_hot_1v14 (block bench document, Stage gain with the rppd and MIM corners
+parted). `signoff sim` of its function and rf benches on the same circuit gives +1.49 and
+-1.50 dB against tt, at the goal's limit of 1.5 dB, and meets every other row there (S21 at
+least 13.51 dB, S11 at most -10.90 dB). The figures are in the Crossings of the ranges
+document.
 
 Under mismatch (8 fixed seeds at each corner listed) the same run gives:
 
