@@ -629,8 +629,10 @@ X2's), and they already cancel about two thirds of it. The other groups move S21
 
 A scan of single changes (each transformer winding, both feedback resistors, both shunts, the
 stage-1 and stage-2 emitter resistors, X2's resistors and the coupling of each transformer, by
-10 to 20 % each way) moved the spread between the worst points by 0.24 dB at most. Every change
-that narrowed it also moved a tank off the centre that both matches need. The three attempts
+10 to 20 % each way) moved the spread between the worst points by 0.24 dB at most. Stage 2's
+emitter units alone at 2.5 um (about 190 ohm, the replica's kept) narrowed it by 0.42 dB, but
+S21 at tt fell by 2.2 dB to 12.89 dB. Every change that narrowed the spread at a smaller cost
+also moved a tank off the centre that both matches need. The three attempts
 below were run on the stage bench and ``passband.sp`` (``tune.py``, five locked corners, neut
 0.8, 1.0 and 1.2). None was kept, so the circuit stays at commit a9ec869.
 
