@@ -7,7 +7,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 corner=${1:?usage: gain_mismatch.sh CORNER [GROUP ...]}
 shift
-groups=${*:-all replica mirror stage1 stage2 neut dac sense passives}
+groups=${*:-all replica x1 x2 stage1 stage2 neut dac sense passives}
 seeds=${SEEDS:-1 2 3 4 5 6 7 8}
 jobs=${JOBS:-3}
 build=$root/build/blocks/gain_mismatch/$corner
@@ -24,7 +24,8 @@ prepare() {
             if (cell == "input_stage" && name ~ /^XQ1|^XRe1/) return "stage1"
             if (cell == "output_stage" && name ~ /^XQ2|^XRe2/) return "stage2"
             if (cell == "output_stage" && name ~ /^XQ3|^XRe3/) return "replica"
-            if (name ~ /^XX[12]|^XRx[12]/) return "mirror"
+            if (name ~ /^XX1|^XRx1/) return "x1"
+            if (name ~ /^XX2|^XRx2/) return "x2"
             if (name ~ /^XN/) return "neut"
             if (cell == "bias_dac") return "dac"
             if (cell == "strongarm") return "comparator"
@@ -51,8 +52,11 @@ run() {
     dir=$build/$group/seed$seed
     prepare "$group" "$dir"
     python3 "$root/benches/corner.py" "$corner" --seed "$seed" > "$dir/corner.spice"
+    # A singular matrix that gmin stepping then solved is only a warning, as in tune.py. It
+    # shows on the sense and reference strings at some codes of the sweep.
     if ! (cd "$dir" && PDK=ihp-sg13g2 ngspice -b gain_mismatch.sp > log.txt 2>&1) \
-        || grep -qiE "^error|fatal|singular|timestep too small" "$dir/log.txt" \
+        || grep -qiE "^error|fatal|timestep too small" "$dir/log.txt" \
+        || ! awk '/singular matrix/ { open = 1 } /gmin stepping completed/ { open = 0 } END { exit open }' "$dir/log.txt" \
         || ! grep -q "^figure s21_28_db" "$dir/log.txt"; then
         echo "$group seed $seed: ngspice failed, see $dir/log.txt" >&2
         return 1
@@ -88,7 +92,8 @@ done | awk '
     END {
       for (i = 1; i <= count; i++) {
         g = name[i]; mean = sum[g] / n[g]
-        sigma = n[g] > 1 ? sqrt((square[g] - n[g] * mean * mean) / (n[g] - 1)) : 0
+        spread = n[g] > 1 ? (square[g] - n[g] * mean * mean) / (n[g] - 1) : 0
+        sigma = spread > 0 ? sqrt(spread) : 0
         printf "%-9s min %.2f max %.2f sigma %.2f |%s | codes%s\n", g, low[g], high[g], sigma, gain[g], code[g]
       } }'
 exit $status
