@@ -62,12 +62,18 @@ XRc cp cn vss rppd w=2u l=3.85u  ; 535 ohm load
 XCcb bp bn cap_cmim w=5.65u l=5.65u  ; tunes T1 for the input match
 
 * bias mirror
-* One X1 device at more than twice the stage density with a smaller drop. Stage 1 then
-* rises with the npn emitter resistance and falls with the rppd sheet resistance, as its
-* gain needs.
-XX11 x1 x1b x1e vss npn13G2 Nx=1  ; 0.5 mA, one emitter against 16 in the stage
-XRx11 x1e vss vss rppd w=14u l=1.58u  ; 34 ohm, sets stage 1 at 1.77 mA a half
-XRbx x1 x1b vss rppd w=1u l=5.88u  ; 8 ballasts for 8 times the current, equal base drop
+* X1 runs at more than twice the stage density with a smaller drop. Stage 1 then rises with
+* the npn emitter resistance and falls with the rppd sheet resistance, as its gain needs. The
+* kit draws one area factor an instance, so X1 is four instances to average it.
+XX11 x1 x1b x1e1 vss npn13G2 Nx=1  ; four emitters at 0.5 mA, each its own area draw
+XX12 x1 x1b x1e2 vss npn13G2 Nx=1
+XX13 x1 x1b x1e3 vss npn13G2 Nx=1
+XX14 x1 x1b x1e4 vss npn13G2 Nx=1
+XRx11 x1e1 vss vss rppd w=14u l=1.58u  ; 34 ohm each
+XRx12 x1e2 vss vss rppd w=14u l=1.58u
+XRx13 x1e3 vss vss rppd w=14u l=1.58u
+XRx14 x1e4 vss vss rppd w=14u l=1.58u
+XRbx x1 x1b vss rppd w=1u l=5.88u m=4  ; equal base drop
 XRbl x1 ct vss rppd w=1u l=5.88u m=8  ; ballast, 8 units in parallel
 
 * centre-tap damping

@@ -43,7 +43,7 @@ Rlpf err lpf 1meg
 Clpf lpf 0 1u
 Gdac 0 dac lpf 0 1m
 Vdac2 dac x2 0
-Fdac1 0 x1 Vdac2 1
+Fdac1 0 x1 Vdac2 4  ; the X1 array is four times the X2 array
 
 * a start near the balance, because the loop's operating point can fail from zero
 .nodeset v(x1)=0.85 v(x2)=0.81 v(lpf)=0.5
