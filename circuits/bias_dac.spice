@@ -40,28 +40,28 @@ XMcebp ce_b ce_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 * which matches separate units. Each array and each bit is its own instance.
 
 * array x1 sources
-XM1base s1b bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m={base_units} as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM1b0 s10 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=1 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM1b1 s11 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM1b2 s12 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=4 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM1b3 s13 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=8 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM1b4 s14 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=16 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM1half s1h bias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; half unit
+XM1base s1b bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m={4*base_units} as=6.8p ad=3.8p ps=41.4u pd=20.8u
+XM1b0 s10 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=4 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+XM1b1 s11 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=8 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+XM1b2 s12 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=16 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+XM1b3 s13 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=32 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+XM1b4 s14 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=64 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+XM1half s1h bias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=4 as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; half unit
 
 * array x1 switches, 4u per unit keeps the drop near 20 mV at slow_cold
-XM1sbase x1 vss s1b vdd sg13_lv_pmos w=4u l=0.13u m={base_units} as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; always on, copies the drop
-XM1s0 x1 d0_n s10 vdd sg13_lv_pmos w=4u l=0.13u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1s1 x1 d1_n s11 vdd sg13_lv_pmos w=4u l=0.13u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1s2 x1 d2_n s12 vdd sg13_lv_pmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1s3 x1 d3_n s13 vdd sg13_lv_pmos w=4u l=0.13u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1s4 x1 d4_n s14 vdd sg13_lv_pmos w=4u l=0.13u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1sh x1 ce_b s1h vdd sg13_lv_pmos w=4u l=0.13u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; on while compare_enable is low
-XM1d0 vss d0_b s10 vdd sg13_lv_pmos w=4u l=0.13u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1d1 vss d1_b s11 vdd sg13_lv_pmos w=4u l=0.13u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1d2 vss d2_b s12 vdd sg13_lv_pmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1d3 vss d3_b s13 vdd sg13_lv_pmos w=4u l=0.13u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1d4 vss d4_b s14 vdd sg13_lv_pmos w=4u l=0.13u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1dh vss ce_n s1h vdd sg13_lv_pmos w=4u l=0.13u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1sbase x1 vss s1b vdd sg13_lv_pmos w=4u l=0.13u m={4*base_units} as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; always on, copies the drop
+XM1s0 x1 d0_n s10 vdd sg13_lv_pmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1s1 x1 d1_n s11 vdd sg13_lv_pmos w=4u l=0.13u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1s2 x1 d2_n s12 vdd sg13_lv_pmos w=4u l=0.13u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1s3 x1 d3_n s13 vdd sg13_lv_pmos w=4u l=0.13u m=32 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1s4 x1 d4_n s14 vdd sg13_lv_pmos w=4u l=0.13u m=64 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1sh x1 ce_b s1h vdd sg13_lv_pmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; on while compare_enable is low
+XM1d0 vss d0_b s10 vdd sg13_lv_pmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1d1 vss d1_b s11 vdd sg13_lv_pmos w=4u l=0.13u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1d2 vss d2_b s12 vdd sg13_lv_pmos w=4u l=0.13u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1d3 vss d3_b s13 vdd sg13_lv_pmos w=4u l=0.13u m=32 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1d4 vss d4_b s14 vdd sg13_lv_pmos w=4u l=0.13u m=64 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1dh vss ce_n s1h vdd sg13_lv_pmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * array x2 sources
 XM2base s2b bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m={base_units} as=6.8p ad=3.8p ps=41.4u pd=20.8u
