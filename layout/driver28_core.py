@@ -8,7 +8,8 @@ OUTPUT = os.environ.get("CORE_GDS", "build/layout/driver28_core.gds")
 # stage 1
 Q1_HALF = 8               # Nx=1 devices a half
 N1_NX = (3, 3)            # neutralization devices a side
-MIRROR1 = 1
+MIRROR1 = 4
+MIRROR1_BASE = 4          # Rbx units in parallel, half on each side
 BALLAST1 = 8
 EMITTER1 = ("2.22u", "1.58u")
 MIRROR1_EMITTER = ("14u", "1.58u")
@@ -52,7 +53,7 @@ TRACK = 0.4               # RF tracks
 BAND_TRACK = 0.8
 TRACK_SPACE = 2.0
 COLUMN = 0.6
-GAP = 6.7                 # centre gap for the base crossing, one Nx=1 device wide for X1
+GAP = 6.7                 # centre gap for the base crossing
 ROW_OFFSET = 3.6          # device row from the base-track centre line
 BASE_TRACK = 1.3          # base track from that line
 COLLECTOR_TRACK = 2.4     # collector track from its row
@@ -72,6 +73,7 @@ DROP = 2.0                # half width of the TopVia1 drop in each join
 RUN = 2.0                 # unbypassed emitter joins, TopMetal1 runs from the centre line
 RUN_STEP = 2.5            # n join outside the p join
 CENTRE_RISER = 2.0        # base and collector risers of the centre device
+SHUNT_PITCH = 2.5         # stacked base resistors at the band ends
 SPINE = 6.0               # vss spines on Metal4 at both sides
 
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
@@ -165,6 +167,7 @@ NETS = {
     "a": ("cp", "bp", "vss"), "b": ("cn", "bn", "vss"),
     "na": ("cn", "bp", "bp"), "nb": ("cp", "bn", "bn"),
     "x": ("x", "xb", "xe"), "r": ("rc", "rb", "re"),
+    "m": ("x", "xb", None),
 }
 
 
@@ -215,7 +218,7 @@ def draw_stage(ym, half, neut, aux, bypass, emitter_sizes, centre_reach=0.0, cen
     link = link_of(neut)
 
     geometry = {"collector": {}, "risers": [], "base_reach": {}, "rows": y_rows, "straps": {}, "rails": {},
-                "emitters": {}}
+                "emitters": {}, "reach": {}}
     base_columns = {key: [] for key in base_track_of}
     edges = []
     risers = {}
@@ -248,7 +251,7 @@ def draw_stage(ym, half, neut, aux, bypass, emitter_sizes, centre_reach=0.0, cen
                 # under the row and go on down to the band.
                 via_array(M2, emitter.left, emitter.bottom, emitter.right, emitter.top)
                 rect(M3, emitter.left, emitter.bottom, emitter.right, emitter.top)
-                units.append((emitter.center().x, emitter_sizes[role]))
+                units.append((emitter.center().x, emitter_sizes[role], 0))
                 jog = box.bottom - 0.6
                 reach = microns(emitter_sizes[role][0]) / 2 + 0.9
                 for pin, net, way in ((base, base_net, -1), (collector, collector_net, 1)):
@@ -258,11 +261,14 @@ def draw_stage(ym, half, neut, aux, bypass, emitter_sizes, centre_reach=0.0, cen
                     rect(M3, x - 0.4, jog - 0.4, x + 0.4, pin.center().y + 0.4)
                     rect(M3, min(x, way * reach) - 0.4, jog - 0.4, max(x, way * reach) + 0.4, jog + 0.4)
                     geometry["risers"].append((net, way * reach, jog))
-            elif role in ("x", "r"):
+            elif role in ("x", "r", "m"):
                 # Mirror and replica devices at the row ends take stubs out to Metal3 risers, one
                 # riser a net and side. The stubs of the inner devices of a group run over the
-                # pins of the outer ones, which carry the same nets.
+                # pins of the outer ones, which carry the same nets. X1 devices ("m") keep their
+                # emitters apart, each on its own resistor.
                 for pin, net in ((collector, collector_net), (base, base_net), (emitter, emitter_net)):
+                    if net is None:
+                        continue
                     if (side, net) not in risers:
                         x = side * (ARRAY_REACH + RISER_START + next_riser[side] * RISER_PITCH)
                         risers[(side, net)] = x
@@ -280,7 +286,7 @@ def draw_stage(ym, half, neut, aux, bypass, emitter_sizes, centre_reach=0.0, cen
                 end = middle + side * (EMITTER_SHIFT + 0.4)
                 rect(M3, min(middle - side * 0.925, end), y - 0.785, max(middle - side * 0.925, end), y + 0.77)
                 via_array(M2, emitter.left, emitter.bottom, emitter.right, emitter.top)
-                units.append((middle + side * EMITTER_SHIFT, emitter_sizes[role]))
+                units.append((middle + side * EMITTER_SHIFT, emitter_sizes[role], 90 if role == "m" else 0))
             elif role in ("a", "b"):
                 middle = collector.center().x
                 column(middle, collector.top if not upper else collector.bottom, c_high if upper else c_low, c_low, c_high)
@@ -291,7 +297,7 @@ def draw_stage(ym, half, neut, aux, bypass, emitter_sizes, centre_reach=0.0, cen
                 base_columns[(side, base_net)].append(middle)
                 strap[side].append(box)
                 geometry["emitters"].setdefault((row_name, side), []).append(emitter.center().x)
-                units.append((emitter.center().x + side * EMITTER_SHIFT, emitter_sizes["stage"]))
+                units.append((emitter.center().x + side * EMITTER_SHIFT, emitter_sizes["stage"], 0))
                 via_array(M2, emitter.left, emitter.bottom, emitter.right, emitter.top)
                 via_array(M3, emitter.left, emitter.bottom, emitter.right, emitter.top)
             else:
@@ -322,11 +328,14 @@ def draw_stage(ym, half, neut, aux, bypass, emitter_sizes, centre_reach=0.0, cen
             geometry["straps"][(row_name, side)] = (left, right)
 
         # emitter resistors in a row outside the collector track, vss rail beyond them
-        outer_pads = [emitter_resistor(size, x, y, s) for x, size in units]
-        low = min(pad.bottom for pad in outer_pads) - (0 if upper else 1.0)
-        high = max(pad.top for pad in outer_pads) + (1.0 if upper else 0)
+        outer_pads = [emitter_resistor(size, x, y, s, rotation) for x, size, rotation in units]
+        flat = [pad for pad, unit in zip(outer_pads, units) if not unit[2]]
+        low = min(pad.bottom for pad in flat) - (0 if upper else 1.0)
+        high = max(pad.top for pad in flat) + (1.0 if upper else 0)
         rect(M4, -SPINE_X, low, SPINE_X, high)
         geometry["rails"][row_name] = (low, high)
+        geometry["reach"][row_name] = (min(low, min(pad.bottom for pad in outer_pads) - 1.0),
+                                       max(high, max(pad.top for pad in outer_pads) + 1.0))
 
         # collector tracks, p on the left in the upper row and on the right in the lower row
         for side in (-1, 1):
@@ -373,7 +382,7 @@ def draw_stage(ym, half, neut, aux, bypass, emitter_sizes, centre_reach=0.0, cen
     rect(M4, -link - 0.4, bottom_low, -link + 0.4, y_upper - 0.9)
 
     geometry["left"], geometry["right"] = min(edges), max(edges)
-    geometry["top"], geometry["bottom"] = geometry["rails"]["upper"][1], geometry["rails"]["lower"][0]
+    geometry["top"], geometry["bottom"] = geometry["reach"]["upper"][1], geometry["reach"]["lower"][0]
     if bypass:
         plate_top, plate_bottom = bypass_units(geometry, ym, neut, half, aux_count(aux), bypass)
         geometry["top"] = max(plate_top, geometry["top"])
@@ -498,14 +507,39 @@ def bypass_units(geometry, ym, neut, half, aux, bypass):
     return plate_top, 2 * ym - plate_top
 
 
-def emitter_resistor(size, x, y, s):
+def emitter_resistor(size, x, y, s, rotation=0):
     """One emitter unit centred at x beside the row at y (s = 1 above it); returns its vss pad."""
     width, length = microns(size[0]), microns(size[1])
+    if rotation:
+        return standing_resistor(size, x, y, s)
     body = y + EMITTER_ROW if s > 0 else y - EMITTER_ROW - length
     bottom, top_pad = resistor(size, x - width / 2, body)
     inner, outer = (bottom, top_pad) if s > 0 else (top_pad, bottom)
     stack(inner.left, inner.bottom, inner.right, inner.top, M1, M3)
     rect(M3, x - 0.4, min(y, inner.center().y), x + 0.4, max(y, inner.center().y))
+    stack(outer.left, outer.bottom, outer.right, outer.top, M1, M4)
+    return outer
+
+
+def standing_resistor(size, x, y, s):
+    """A wide emitter unit turned across the row, its emitter pad at x; returns its vss pad.
+
+    The unit is wider than a device pitch, so it stands on its side, reaches away from the row
+    and lies outwards from x. Its vss pad is stacked to Metal4, where it meets the row's rail."""
+    width, length = microns(size[0]), microns(size[1])
+    side = 1 if x > 0 else -1
+    cell = pcell("rppd", w=size[0], l=size[1], b=0)
+    turn = db.DCplxTrans(1, 90, False, 0, 0)
+    body = shapes_of(cell, (128, 0), turn)[0]
+    terminals = sorted(pins(cell, M1, turn), key=lambda pin: pin.center().x)
+    near = terminals[0] if side > 0 else terminals[-1]
+    left = x - (near.center().x - body.left)
+    bottom = y + EMITTER_ROW if s > 0 else y - EMITTER_ROW - width
+    pads = resistor(size, left, bottom, 90)
+    inner, outer = (pads[0], pads[1]) if side > 0 else (pads[1], pads[0])
+    stack(inner.left, inner.bottom, inner.right, inner.top, M1, M3)
+    end = inner.top if s < 0 else inner.bottom
+    rect(M3, x - 0.4, min(y, end), x + 0.4, max(y, end))
     stack(outer.left, outer.bottom, outer.right, outer.top, M1, M4)
     return outer
 
@@ -683,11 +717,13 @@ def bias_band(geometry, y_top, ballasts, nets, shunts, ct_name):
     rect(M2, -reach, ct_low, reach, ct_high)
     label(M2, ct_name, -reach + 0.5, (ct_low + ct_high) / 2)
 
-    # mirror and replica base resistors lie flat at the ends of the band
+    # mirror and replica base resistors lie flat at the ends of the band, stacked downwards
+    level = {-1: 0, 1: 0}
     for net, side in shunts:
         length = microns(BALLAST[1])
         x = reach + 2.0 if side > 0 else -reach - 2.0 - length
-        pads = resistor(BALLAST, x, body_top - microns(BALLAST[0]), 90)
+        pads = resistor(BALLAST, x, body_top - microns(BALLAST[0]) - level[side] * SHUNT_PITCH, 90)
+        level[side] += 1
         near, far = (pads[1], pads[0]) if side < 0 else (pads[0], pads[1])
         tie(near, x_low, x_high)
         tie(far, *tracks[net])
@@ -741,14 +777,13 @@ def row_ends(role, count):
     return ([role] * (count - count // 2), [role] * (count // 2))
 
 
-# The mirrors sit in the lower rows, next to the bands their risers land on. X1 is one device
-# in the centre gap of stage 1, between the p and n halves, where its risers drop straight to
-# the band. X2 and the replica are split evenly between the two ends of their rows, so both
-# halves of stage 2 see the same neighbours.
-assert MIRROR1 == 1, "X1 is drawn as one device in the centre gap"
-STAGE1_AUX = {"upper": ([], []), "lower": ([], [])}
+# The mirrors sit in the lower rows, next to the bands their risers land on. X1, X2 and the
+# replica are split evenly between the two ends of their rows, so both halves of each stage
+# see the same neighbours and each group has its centroid on the centre line.
+assert MIRROR1 % 2 == 0 and MIRROR1_BASE % 2 == 0, "X1 and its base resistors are split between the row ends"
+STAGE1_AUX = {"upper": ([], []), "lower": row_ends("m", MIRROR1)}
 STAGE2_AUX = {"upper": row_ends("r", REPLICA), "lower": row_ends("x", MIRROR2)}
-STAGE1_EMITTERS = {"stage": EMITTER1, "x": MIRROR1_EMITTER}
+STAGE1_EMITTERS = {"stage": EMITTER1, "m": MIRROR1_EMITTER}
 STAGE2_EMITTERS = {"stage": EMITTER2, "x": MIRROR2_EMITTER, "r": REPLICA_EMITTER}
 ARRAY_REACH = max(half_width(Q1_HALF // 2, N1_NX, aux_count(STAGE1_AUX)), half_width(Q2_HALF // 2, N2_NX, aux_count(STAGE2_AUX)))
 RISER_REACH = ARRAY_REACH + RISER_START + (RISERS - 1) * RISER_PITCH + 0.4
@@ -762,7 +797,7 @@ SPINE_X = max(RISER_REACH + 1.6, FEEDBACK2_REACH + 1.0) + 2.0 + SPINE / 2
 # stage 1
 ym1 = 0.0
 rc1_reach = microns(RC1[1]) / 2 - 0.2
-stage1 = draw_stage(ym1, Q1_HALF // 2, N1_NX, STAGE1_AUX, CE1, STAGE1_EMITTERS, rc1_reach, centre_role="x")
+stage1 = draw_stage(ym1, Q1_HALF // 2, N1_NX, STAGE1_AUX, CE1, STAGE1_EMITTERS, rc1_reach)
 stage_ports(stage1, {"bp": "b1p", "bn": "b1n", "cp": "c1p", "cn": "c1n"})
 collector_shunt(stage1, RC1)
 feedback(stage1, RF1, CF1, max(-stage1["left"], stage1["right"]) + FEEDBACK_CLEAR, ARRAY_REACH + RISER_START - 1.0)
@@ -777,7 +812,7 @@ rect(M5, plate.right - 0.5, upper_low, plate.right + 2.6, upper_high)
 stack(plate.right + 0.8, upper_low, plate.right + 2.6, upper_high, M2, M5)
 
 band1_top = stage1["bottom"] - 3.0
-band1, rail1 = bias_band(stage1, band1_top, BALLAST1, ["xb", "x"], [("xb", -1)], "ct1")
+band1, rail1 = bias_band(stage1, band1_top, BALLAST1, ["xb", "x"], [("xb", -1), ("xb", 1)] * (MIRROR1_BASE // 2), "ct1")
 label(M2, "x1", -ARRAY_REACH, sum(band1["x"]) / 2)
 
 # stage 2
