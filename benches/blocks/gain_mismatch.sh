@@ -73,7 +73,8 @@ for group in $groups; do
     for seed in $seeds; do echo "$group $seed"; done
 done | xargs -P "$jobs" -L 1 sh -c 'GAIN_MISMATCH_RUN="$0 $1" sh "'"$here"'/gain_mismatch.sh" "'"$corner"'"' || status=1
 
-# table: group, then gain and closest code of each seed, min, max and sample sigma of the gain
+# table: group, then gain and closest code of each seed, min, max and sample sigma of the gain;
+# a seed whose run gave no gain is left out
 for group in $groups; do
     for seed in $seeds; do
         log=$build/$group/seed$seed/log.txt
@@ -81,7 +82,7 @@ for group in $groups; do
         awk -v group="$group" -v seed="$seed" '
             /^figure s21_28_db/ { gain = $4 }
             /^figure best_code/ { code = $4 }
-            END { print group, seed, gain, code }' "$log"
+            END { if (gain != "") print group, seed, gain, code }' "$log"
     done
 done | awk '
     { gain[$1] = gain[$1] " " sprintf("%.2f", $3); code[$1] = code[$1] " " $4
