@@ -56,6 +56,9 @@ let ihalf1 = 8*@q.xcore.xstage1.xq1a1.qnpn13g2[ic]
 let ihalf2 = 16*@q.xcore.xstage2.xq2a1.qnpn13g2[ic]
 let rep_ratio = irep/(5*@iref[dc])
 let dac_ua = 1e6*abs(i(vdac2))
+let x2_headroom = v(vdd)-v(x2)
+let replica_vcb = v(xcore.xstage2.rc)-v(xcore.xstage2.rb)
+let stage2_vcb = v(c2p)-v(b2p)
 print irep ihalf1 ihalf2 rep_ratio v(x1) v(x2) dac_ua
 ac lin 1 28g 28g
 let vb1 = v(b1p)-v(b1n)
@@ -68,6 +71,11 @@ let s21_28 = db(2*vout)
 print input_28 stage1_28 stage2_28 s21_28
 echo "figure dac_ua = $&op1.dac_ua"
 echo "figure rep_ratio = $&op1.rep_ratio"
+echo "figure ihalf1 = $&op1.ihalf1"
+echo "figure ihalf2 = $&op1.ihalf2"
+echo "figure x2_headroom = $&op1.x2_headroom"
+echo "figure replica_vcb = $&op1.replica_vcb"
+echo "figure stage2_vcb = $&op1.stage2_vcb"
 echo "figure input_28 = $&input_28"
 echo "figure stage1_28 = $&stage1_28"
 echo "figure stage2_28 = $&stage2_28"
