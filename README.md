@@ -13,7 +13,7 @@ gm/(1 + gm re), and the npn corner moves the emitter resistance re by 27 %, whil
 follows the rppd corner. So the gain is held where the npn and passive corners part, too. Stage
 1's emitters are bypassed differentially at 28 GHz, while stage 2's are not, so stage 2's gain is
 the port load over its emitter resistors and falls with the rppd corner where stage 1's rises.
-Mirror X1 is one device at more than twice the stage-1 density and X2 six devices at a third of
+Mirror X1 is four devices at more than twice the stage-1 density and X2 six devices at a third of
 the replica's, so stage 1's current rises with re and falls with the rppd sheet resistance, as its
 gain needs. Stage 1 takes its input resistance from collector-to-base rppd feedback (low noise),
 stage 2's collector-to-base feedback, a light collector shunt and a small collector cap set the
@@ -28,7 +28,7 @@ output match, and T2 and T3 are stagger-tuned for a flat passband from 26 to 30 
                       |    Rf 396 ohm c-b        |
                ballast Rb1                ballast Rb2   replica Q3 (2 x Nx=1, Re 126 ohm), collector through Rrep
                       |                          |          |
-  bias_dac ==> mirror X1 (1 x Nx=1, 34 ohm) ==> mirror X2 (6 x Nx=1, 805 ohm)   sense ----+
+  bias_dac ==> mirror X1 (4 x Nx=1, 34 ohm) ==> mirror X2 (6 x Nx=1, 805 ohm)   sense ----+
   (code[4:0], half-unit cell after the search)                                          |--> strongarm --> replica_high
                        vdd -- Rref (5 rppd units) -- iref (bench sink) -----------------+          |
                                                                                                  calibration_sar (clk from the bench)
