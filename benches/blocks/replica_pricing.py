@@ -35,43 +35,46 @@ def drop(text, millivolts):
     return re.sub(r"^(XRx2\d x2e vss vss rppd) w=1u l=2.83u", rf"\1 w=1u l={length:.2f}u", text, flags=re.M)
 
 
-def more_replica(text, instances=4):
-    """The replica in 4 instances and each output half in 32, at today's density and drop.
+def more_replica(text, instances):
+    """The replica in more instances and each output half in eight times as many, at today's
+    density and drop.
 
-    Rrep, the replica base resistor and the stage-2 ballast take parallel units, so the
-    balance and every base drop stay where they are. T3, the feedback and the collector
-    network are not retuned."""
-    scale = instances // 2
+    Rrep, the replica base resistor and the stage-2 ballast are scaled, so the balance and
+    every base drop stay where they are, and the neutralization keeps 13 of 16 emitters. T3,
+    the feedback and the collector network are not retuned."""
+    half = 8 * instances
+    extra = round(13 * instances / 2) - 13
+    first = {}
+    for source in text.splitlines():
+        match = re.match(r"^(XQ2[ab]|XRe2[ab]|XQ3|XRe3)1 (.*)$", source)
+        if match:
+            first[match.group(1)] = match.group(2).split(";")[0].rstrip()
     lines = []
     for line in text.splitlines():
         lines.append(line)
-        match = re.match(r"^(XQ2[ab]|XRe2[ab])(\d+) (.*)$", line)
-        if match and match.group(2) == "16":
-            prefix = match.group(1)
-            for index in range(17, 16 * scale + 1):
-                for source in text.splitlines():
-                    if source.startswith(f"{prefix}1 "):
-                        body = source.split(" ", 1)[1].split(";")[0].rstrip()
-                lines.append(f"{prefix}{index} {body}")
-        match = re.match(r"^(XQ3|XRe3)2 (.*)$", line)
+        match = re.match(r"^(XQ2[ab]|XRe2[ab])16 ", line)
         if match:
-            for index in range(3, instances + 1):
-                lines.append(f"{match.group(1)}{index} {match.group(2).split(';')[0].rstrip()}")
-        match = re.match(r"^(XN2[ab])([12]) (.*)$", line)
+            lines += [f"{match.group(1)}{index} {first[match.group(1)]}" for index in range(17, half + 1)]
+        match = re.match(r"^(XQ3|XRe3)2 ", line)
         if match:
-            for copy in range(1, scale):
-                lines.append(f"{match.group(1)}{int(match.group(2)) + 2 * copy} {match.group(3).split(';')[0].rstrip()}")
+            lines += [f"{match.group(1)}{index} {first[match.group(1)]}" for index in range(3, instances + 1)]
+        match = re.match(r"^(XN2[ab])2 (\S+) (\S+) (\S+) (\S+) npn13G2", line)
+        if match and extra:
+            nodes = " ".join(match.groups()[1:])
+            lines.append(f"{match.group(1)}3 {nodes} npn13G2 Nx={extra // 2}")
+            lines.append(f"{match.group(1)}4 {nodes} npn13G2 Nx={extra - extra // 2}")
     text = "\n".join(lines) + "\n"
-    text = text.replace("XRbl x2 ct vss rppd w=1u l=5.88u m=16", f"XRbl x2 ct vss rppd w=1u l=5.88u m={16 * scale}")
-    text = re.sub(r"^(XRrb x2 rb vss rppd w=1u l=5.88u)", rf"\1 m={scale}", text, flags=re.M)
-    return re.sub(r"^(XRrep vdd rc vss rppd w=2u l=2.81u)", rf"\1 m={scale}", text, flags=re.M)
+    text = text.replace("XRbl x2 ct vss rppd w=1u l=5.88u m=16", f"XRbl x2 ct vss rppd w=1u l=5.88u m={half}")
+    text = re.sub(r"^XRrb x2 rb vss rppd w=1u", f"XRrb x2 rb vss rppd w={instances / 2:g}u", text, flags=re.M)
+    return re.sub(r"^XRrep vdd rc vss rppd w=2u", f"XRrep vdd rc vss rppd w={instances:g}u", text, flags=re.M)
 
 
 VARIANTS = {
     "today": lambda text: text,
     "drop48": lambda text: drop(text, 48),
     "drop64": lambda text: drop(text, 64),
-    "replica4": more_replica,
+    "replica3": lambda text: more_replica(text, 3),
+    "replica4": lambda text: more_replica(text, 4),
 }
 
 
