@@ -444,8 +444,10 @@ nominal values.
      - instances
    * - replica
      - XQ31, XQ32 and their emitter resistors
-   * - mirror
-     - XX11, XX12, XX21, XX22 and their emitter resistors
+   * - x1
+     - the X1 devices (XX1*) and their emitter resistors (XRx1*)
+   * - x2
+     - the X2 devices (XX2*) and their emitter resistors (XRx2*)
    * - stage1, stage2
      - the active halves and their emitter resistors
    * - neut
@@ -716,6 +718,404 @@ header so that the res, cap and hbt corners can differ.
 The two crossings of transistors against passives miss the 1.5 dB window (2.28 dB below and
 1.62 dB above tt). The design notes (Gain at the crossings of the ranges) give the cause and
 what was tried.
+
+X1 as four instances
+~~~~~~~~~~~~~~~~~~~~
+
+The kit draws one area factor (sigma 10 %) for each npn13G2 instance, whatever its Nx. X1 was a
+single instance, so its area error went straight into the stage-1 current. X1 is now four
+instances at the same density (0.5 mA each), each with its own 34 ohm emitter resistor, and
+Rbx is four units in parallel for the same base drop. The X1 DAC array has to deliver four
+times its former current. For these runs the array and its switches were simply made four
+times larger in a commit of its own, which the DAC that follows iref replaces. The block
+decks drive X1 from their ideal loop with four times the X2 current.
+
+The group ``mirror`` of ``gain_mismatch.sh`` is now split into ``x1`` and ``x2``. The earlier
+tables above ran with one group for both. One run takes about 3 s, so all ten groups at one
+corner take about 80 s with ``JOBS=3``. The breakdown was run with ``JOBS=3 sh
+benches/blocks/gain_mismatch.sh CORNER`` on commit e545f72 (one X1 instance) and with
+``JOBS=2`` on commit c2a6beb (four instances, with the temporary DAC). The table gives the
+sample sigma of the gain over seeds 1 to 8 in dB.
+
+.. list-table:: Gain sigma (dB) by group, seeds 1 to 8, one X1 instance against four
+   :header-rows: 1
+
+   * - group
+     - tt, one
+     - slow_hot, one
+     - fast_cold, one
+     - tt, four
+     - slow_hot, four
+     - fast_cold, four
+   * - all
+     - 0.22
+     - 0.23
+     - 0.20
+     - 0.24
+     - 0.19
+     - 0.30
+   * - replica
+     - 0.27
+     - 0.20
+     - 0.38
+     - 0.19
+     - 0.20
+     - 0.38
+   * - x1
+     - 0.23
+     - 0.21
+     - 0.24
+     - 0.07
+     - 0.07
+     - 0.08
+   * - x2
+     - 0.02
+     - 0.02
+     - 0.02
+     - 0.02
+     - 0.02
+     - 0.02
+   * - stage1
+     - 0.06
+     - 0.05
+     - 0.07
+     - 0.06
+     - 0.05
+     - 0.07
+   * - stage2
+     - 0.06
+     - 0.04
+     - 0.07
+     - 0.06
+     - 0.04
+     - 0.07
+   * - neut
+     - 0.05
+     - 0.05
+     - 0.05
+     - 0.05
+     - 0.05 (7 seeds)
+     - 0.05
+   * - dac
+     - 0.06
+     - 0.06
+     - 0.07
+     - 0.06
+     - 0.05
+     - 0.06
+   * - sense
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - passives
+     - 0.02
+     - 0.02
+     - 0.02
+     - 0.02
+     - 0.02
+     - 0.02
+
+
+The x1 row falls from 0.21 to 0.24 dB to 0.07 or 0.08 dB. Four draws halve the sigma on
+average, and eight seeds are few, so the third seen here is partly luck. Every other group stays
+where it was, apart from two effects of the sampling. The replica row at tt fell from 0.27 to
+0.19 dB only because seed 6 now calibrates to code 13 instead of 12, as the nominal operating
+point moved slightly. The ``all`` rows take other draws with three more instances, so they are
+a new sample, not the old seeds with X1 averaged. Added in quadrature, the group rows after the
+change give 0.24 dB at tt and 0.41 dB at fast_cold, where the replica's code step alone gives
+0.38 dB. One run at slow_hot (group neut, seed 5) had no operating point at code 0 and is left
+out of its row.
+
+The stage bench (``sh benches/blocks/stage_corners.sh stage_gain.sp``) shows that stage 1
+keeps its current and its direction over the corners. At the split points the npn corner or the
+passive corner moves alone (tt otherwise, 1.2 V, 27 C).
+
+.. list-table:: Stage-1 current a half (mA), stage_gain.sp with the ideal loop
+   :header-rows: 1
+
+   * - corner
+     - one X1 instance
+     - four X1 instances
+   * - tt
+     - 1.774
+     - 1.783
+   * - slow_cold
+     - 1.472
+     - 1.481
+   * - slow_hot
+     - 2.118
+     - 2.146
+   * - fast_cold
+     - 1.511
+     - 1.514
+   * - fast_hot
+     - 2.174
+     - 2.182
+   * - slow npn, typical passives
+     - 1.854
+     - 1.871
+   * - fast npn, typical passives
+     - 1.701
+     - 1.706
+   * - typical npn, slow passives
+     - 1.682
+     - 1.690
+   * - typical npn, fast passives
+     - 1.882
+     - 1.891
+
+
+Stage 1 carries 0.2 to 1.3 % more than before, because the base current of its 16 devices,
+which the X1 array supplies too, is now a smaller share of that array's current. It still
+rises with the npn emitter resistance and falls with the rppd sheet resistance, and it gains
+0.03 dB at tt on the same wiring. The run at slow_hot after the change reports a singular
+matrix that gmin stepping solved, so ``stage_corners.sh`` marks it failed. Its loop sits at the
+balance (the replica at 0.998 of five times iref), so its figures are used.
+
+The power with the real DAC at the closest code (``tune.py --deck gain_mismatch.sp``, no
+mismatch, before on a copy of the circuits of e545f72) is:
+
+.. list-table:: Supply power (mW), real DAC at the closest code
+   :header-rows: 1
+
+   * - corner
+     - closest code
+     - one X1 instance
+     - four X1 instances
+   * - tt
+     - 13
+     - 17.02
+     - 20.50
+   * - slow_cold
+     - 16
+     - 13.74
+     - 16.28
+   * - slow_hot
+     - 23
+     - 18.59
+     - 21.35
+   * - fast_cold
+     - 7
+     - 16.43
+     - 21.27
+   * - fast_hot
+     - 12
+     - 22.39
+     - 27.27
+
+
+X1's own current costs 1.8 mW at tt (1.5 mA more at 1.2 V), as planned. The other 1.7 mW is the
+DAC itself. Every bit that is off dumps its current to vss, so a four times larger X1 array
+draws four times its whole current (37.5 units) whatever the code. At fast_cold,
+where the code is lowest and the unit largest, the cost is 4.8 mW. Power at tt stays within the
+specification's 30 mW. A DAC that follows iref and steers only the X1 current it needs would
+save most of that 1.7 mW.
+
+On the block decks with the new stage-1 wiring (``make passband``, first plan), S21 is 14.45 to
+15.51 dB over the five corners at neut 1.0, the worst S11 is -12.3 dB and the worst S22
+-12.2 dB over neut 0.8 to 1.2, and the ripple is at most 0.57 dB at neut 1.0 and 0.87 dB over
+all three. ``tune.py --deck core_compression.sp --corners tt`` gives an OP1dB of -2.94 dBm,
+against -3.04 dBm for the circuit of e545f72 on the same deck.
+
+The whole circuit ran with ``signoff sim signoff/driver28.toml function --corner CORNER
+--samples 8 --out build/sim/CORNER`` (the CI draw) and once more with ``--seed 101`` (a second
+draw), on the extracted core, for the circuit of e545f72 (in a copy of that tree) and for that
+of c2a6beb (four X1 instances and the temporary DAC). The gain is the function bench's gain
+after calibration, and the codes are the calibrated codes.
+
+.. list-table:: Function bench, 8 samples a corner, one X1 instance (e545f72) against four (c2a6beb)
+   :header-rows: 1
+
+   * - corner
+     - draw
+     - gain, one (dB)
+     - sigma, one (dB)
+     - codes, one
+     - gain, four (dB)
+     - sigma, four (dB)
+     - codes, four
+   * - tt
+     - CI
+     - 14.35 to 16.35
+     - 0.54
+     - 12 to 16
+     - 14.86 to 15.58
+     - 0.23
+     - 13 to 15
+   * - tt
+     - seed 101
+     - 14.45 to 15.53
+     - 0.37
+     - 12 to 14
+     - 14.57 to 15.46
+     - 0.30
+     - 12 to 14
+   * - slow_hot
+     - CI
+     - 13.65 to 15.34
+     - 0.47
+     - 21 to 26
+     - 14.11 to 14.73
+     - 0.22
+     - 22 to 25
+   * - slow_hot
+     - seed 101
+     - 13.80 to 14.66 (7 seeds)
+     - 0.33
+     - 22 to 24
+     - 14.14 to 14.68 (7 seeds)
+     - 0.19
+     - 21 to 24
+   * - fast_cold
+     - CI
+     - 14.70 to 16.93
+     - 0.63
+     - 6 to 9
+     - 15.19 to 15.95
+     - 0.24
+     - 7 to 8
+   * - fast_cold
+     - seed 101
+     - 14.63 to 15.76
+     - 0.43
+     - 6 to 7
+     - 15.06 to 15.65
+     - 0.19
+     - 6 to 7
+
+
+With four X1 instances every seed of both draws lies inside the gain_mismatch window (13.44 to
+16.44 dB), and the sigma is 0.19 to 0.30 dB against 0.33 to 0.63 dB with one. Seed 3 of the CI
+draw at fast_cold, which missed the window at 16.93 dB, now gives 15.43 dB. The 0.25 dB aim is
+met by five of the six draws. tt with the second draw is at 0.30 dB. Eight seeds give a sigma
+only to about 25 %, and the DAC is still today's 5-bit array with its coarse step, so one code
+moves the gain by 0.3 to 0.5 dB and the calibrated code may sit one LSB from the closest code.
+Both add to these figures, and a DAC that follows iref with a finer step will change them.
+Sample 6 of the second draw at slow_hot stopped in the calibration transient with "timestep
+too small" at 57 ns (a stage-1 device of the extracted core) and gave no gain, as sample 8 of
+that draw did with one instance, so both of those rows are from 7 seeds. The nominal runs gave 14.97, 14.58 and 15.53 dB at tt, slow_hot and fast_cold,
+at 20.4, 22.0 and 21.2 mW.
+
+The replica's share, priced
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The replica is two instances at the stage-2 density and drop. Its area errors move the code and
+both stage currents together (about 3 % of current sigma), and at fast_cold its row is the
+largest. Two levers were priced with ``python3 benches/blocks/replica_pricing.py`` (commit 45f32ce
+for the replica instances, 795f998 for the drops, whose code is the same in both). The script writes changed copies of output_stage into ``build/`` and runs the stage
+bench (ideal loop, extracted wiring), ``core_compression.sp`` at tt, ``gain_mismatch.sp`` at tt
+(real DAC at the closest code, for the power) and ``gain_mismatch.sh`` with the replica group
+alone at tt (seeds 1 to 8). Nothing in ``circuits/`` was changed for it.
+
+(a) A larger emitter drop in the replica and stage 2, 48 or 64 mV (189 or 252 ohm, the rppd
+1.58u long and 2.53u or 1.90u wide). X2's resistors are longer by the same drop (3.57u and
+4.31u), so the DAC current and stage 1 stay where they are.
+
+(b) Three or four replica instances and eight times as many devices a half (24 or 32), at
+today's density and drop. Rrep, Rrb and the stage-2 ballast are scaled, so the balance and the
+base drops hold, and the neutralization keeps 13 of 16 emitters. T3, the stage-2 feedback, the
+collector shunt and the collector cap were not retuned, and the wiring file still holds the
+16-device wiring.
+
+.. list-table:: Replica levers on the block decks (replica_pricing.py)
+   :header-rows: 1
+
+   * - variant
+     - S21 tt (dB)
+     - S21 npn_fast_rc_slow_cold_1v14 (dB)
+     - S21 npn_slow_rc_fast_hot_1v14 (dB)
+     - replica Vcb, slow_cold (mV)
+     - replica Vcb, npn_fast_rc_slow_cold_1v14 (mV)
+     - stage-2 Vcb, slow_cold (mV)
+     - vdd minus x2, slow_cold (mV)
+     - power tt (mW)
+     - OP1dB tt (dBm)
+     - replica group sigma tt (dB)
+   * - today (32 mV, 2 replica instances)
+     - 15.13
+     - 15.94
+     - 13.93
+     - 65
+     - 80
+     - 238
+     - 246
+     - 20.5
+     - -2.94
+     - 0.19
+   * - (a) 48 mV
+     - 13.57
+     - 14.23
+     - 12.52
+     - 50
+     - 66
+     - 224
+     - 231
+     - 20.4
+     - -4.00
+     - 0.17
+   * - (a) 64 mV
+     - 12.25
+     - 12.80
+     - 11.31
+     - 36
+     - 51
+     - 210
+     - 217
+     - 21.2
+     - -4.87
+     - 0.16
+   * - (b) 3 replica instances, 24 a half
+     - 17.17
+     - 18.27
+     - 15.70
+     - 64
+     - 80
+     - 234
+     - 246
+     - 26.5
+     - -0.62
+     - 0.16
+   * - (b) 4 replica instances, 32 a half
+     - 17.68
+     - 18.94
+     - 16.07
+     - 64
+     - 79
+     - 229
+     - 245
+     - 31.6
+     - -0.01
+     - 0.11
+
+
+The headroom columns are at 1.14 V and -20 C. vdd minus x2 is the compliance left to the X2
+DAC array, and the replica's collector-to-base voltage is its margin before saturation. The
+stage bench reads S21 and the crossing hold about 0.15 dB wider than the whole circuit.
+
+A larger drop costs what the review expected. S21 at tt falls by 1.6 dB at 48 mV and by 2.9 dB
+at 64 mV, which puts tt below the 13.5 dB budget at 64 mV and the npn_slow_rc_fast_hot crossing
+at 11.3 dB. OP1dB falls to -4.00 and -4.87 dBm, below the stretch row's -3 dBm already at
+48 mV, because less gain follows stage 1, which compresses first. The replica's
+collector-to-base voltage at slow_cold falls from 65 mV to 50 and 36 mV. Its share of the gain
+sigma at tt moves only from 0.19 to 0.17 and 0.16 dB, because at tt that share is mostly the
+closest code stepping by one LSB (the row takes two or three values).
+
+More replica instances lose no headroom. Four take the replica's share to 0.11 dB, and
+stage 2 at twice the current raises S21 by 2.6 dB and OP1dB to -0.01 dBm before any retune,
+but the power at tt is 31.6 mW, above the specification's 30 mW (of the 11.1 mW added, 9.6 mW
+is stage 2 and 0.6 mW the replica). Three take the share to 0.16 dB for 6.0 mW, so the tt
+power is 26.5 mW, and S21 rises by 2.0 dB and OP1dB to -0.62 dBm.
+
+We recommend (b) with three replica instances and 24 devices a half. It keeps S21, OP1dB and
+the headroom, and it stays within 30 mW at tt with 3.5 mW to spare even with the temporary X1
+array, which dumps 1.7 mW at tt that a DAC following iref need not. The output network has to
+be retuned for the larger stage 2 before it is built. It should be built once the new DAC is
+in and only if gain_mismatch on it still shows more than 0.25 dB, because a finer code step
+removes part of what the replica row now shows. (a) is ruled out by the OP1dB row, and four
+replica instances by the power row.
 
 Passband on the extracted wiring
 --------------------------------

@@ -552,6 +552,54 @@ Block decks on the wrong wiring
   extraction of the redrawn core, and with it the stage bench gives the extracted core's S21 and
   hold within 0.05 dB (12.88 and 12.86 dB, +0.67/-1.07 and +0.63/-1.06 dB).
 
+Gain under mismatch with X1 as four instances
+  X1 as one instance at a 17 mV drop carried about 6 % of current sigma into stage 1. As four
+  instances (block bench document, X1 as four instances) its share of the gain sigma fell from
+  0.21 to 0.24 dB to 0.07 or 0.08 dB on the block bench. In the whole circuit (function bench,
+  8 samples at tt, slow_hot and fast_cold, the CI draw and seed 101) the sigma is 0.19 to
+  0.30 dB against 0.33 to 0.63 dB with one instance, and every seed is inside the gain_mismatch
+  window, seed 3 at fast_cold included. tt with seed 101 (0.30 dB) still misses the 0.25 dB aim.
+  What is left is mostly the replica and the coarse step of today's DAC.
+
+Solved singular matrix counted as a failed run
+  The first breakdown at slow_hot marked 16 of its 80 runs as failed, and one at fast_cold.
+  Each log held a singular-matrix warning on the sense or reference string during the code
+  sweep, which dynamic gmin stepping then solved, and every figure was there. The check of
+  ``gain_mismatch.sh`` now fails a run only when a singular matrix stays unsolved, as
+  ``tune.py`` does. The table had counted those seeds anyway, so no figure changed.
+
+Seed without an operating point in the breakdown
+  After the change, group neut seed 5 at slow_hot stopped at code 0 of the DC sweep with
+  "timestep too small" after both gmin steppings failed. The table printed its gain as 0 and a
+  sigma of 5.12 dB. The table now leaves out a seed whose run gave no gain, so that row is
+  from 7 seeds. The deck was not changed for it.
+
+X1 power above the estimate
+  Four X1 instances were expected to cost 1.8 mW at tt. With the X1 array and its switches
+  made four times larger, the supply rose by 3.5 mW at tt and 4.8 mW at fast_cold, because the
+  array dumps the current of every bit that is off to vss, so it draws four times its whole
+  current at every code. The tt power is 20.5 mW, within 30 mW. The DAC that follows iref
+  should steer only the current X1 needs.
+
+Larger emitter drop in the replica and stage 2
+  Priced on the block decks at 48 and 64 mV (block bench document, The replica's share, priced). It
+  costs 1.6 and 2.9 dB of S21 at tt and takes OP1dB to -4.00 and -4.87 dBm, below the stretch
+  row's -3 dBm, while the replica's share of the gain sigma at tt moves only from 0.19 to 0.17
+  and 0.16 dB. It was not built.
+
+Calibration transient stopped on one sample
+  With four X1 instances, sample 6 of the second draw (seed 101) at slow_hot stopped in the
+  calibration transient at 57 ns with "timestep too small" on a stage-1 device of the
+  extracted core, and the function bench gave no gain for it. The circuit with one X1
+  instance stopped the same way on sample 8 of that draw (at 56.5 ns), so the failure is not
+  new. The other 47 samples ran. No option was changed for it.
+
+Four replica instances over the power row
+  Priced on the block decks with 32 devices a half at today's density. The replica's share of
+  the gain sigma at tt falls from 0.19 to 0.11 dB with no loss of S21, OP1dB or headroom, but
+  the power at tt is 31.6 mW, above 30 mW. Three instances and 24 devices a half (26.5 mW,
+  0.16 dB) are the recommended form. Neither was built.
+
 Bias and calibration
 --------------------
 
@@ -1476,6 +1524,86 @@ Planted fault out of context
   held ``MIRROR2 = 2`` and the constants had moved down by two lines. The context now holds
   ``MIRROR2 = 6`` at line 20. The header and the change (N2_NX from (6, 7) to (6, 6)) are as
   before, and LVS catches it (12 emitters a side in the layout against 13).
+
+X1 drawn as four devices
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+X1 is now four npn13G2 instances with an emitter resistor each (block bench document, X1 as
+four instances). They sit two at each end of the stage-1 lower row, as X2 and the replica do in
+stage 2, so their centroid is on the stage-1 centre line and the p and n halves have the same
+neighbours. Their collector and base stubs run out to the risers of the x and xb band tracks,
+and their emitters stay apart, each on its own resistor. The centre gap of the lower row is
+empty again. Rbx is four units, two flat at each end of the stage-1 band, stacked 2.5 um apart.
+No dummies were added, as the row ends of stage 2 have none either.
+
+An X1 emitter unit (14u by 1.58u) is twice as wide as the device pitch of 6.7 um, so it cannot
+lie in the emitter row. Each unit stands on its side below its device, with its emitter pad
+under the device's own strap and its vss pad stacked to Metal4, where it meets the row's rail.
+It reaches 14 um down, and the stage-1 band moved down with it. The wider lower row also widened
+the Ce1 units, which are therefore shorter, so the core shrank from 289.76 by 266.86 um
+(77,325 um2) to 289.76 by 258.05 um (74,773 um2).
+
+``signoff run signoff/driver28_core.toml`` on commit 72ea07c ends in SIGNOFF PASS (DRC, LVS,
+pex, the S21 and balance rows and the planted fault). The wiring is 1001 fF. The core's S21 at
+28 GHz is 15.11, 14.57, 14.39, 15.52 and 15.40 dB at tt, slow_cold, slow_hot, fast_cold and
+fast_hot. The balance row's worst pair is still c2 at 4.31 %, which the drawing did not touch.
+The stage-1 totals of extracted coupling capacitance (fF, the balance bench's sums) moved as
+follows. The earlier figures come from ``signoff run --only pex`` on the drawing of commit
+e545f72.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - p before
+     - n before
+     - p
+     - n
+     - difference (%)
+   * - b1
+     - 28.05
+     - 28.68
+     - 29.72
+     - 30.09
+     - 1.22
+   * - c1
+     - 19.51
+     - 18.84
+     - 20.88
+     - 20.21
+     - 3.23
+   * - e1
+     - 87.1 (mean)
+     - 87.1 (mean)
+     - 101.60
+     - 101.58
+     - 0.02
+
+The feedback of each half moved out with the wider lower row, so the collector and base tracks
+out to it are 13.4 um longer, and the X1 stubs now run under its cap. b1 and c1 gain about
+1.5 fF a side. e1 gains about 14.5 fF a side from the wider bypass units, whose plates now also
+cover the X1 devices. The stage-1 lines
+of ``benches/blocks/wiring.spice`` now hold these figures. The stage-2 nets are as before.
+
+Failures met drawing X1 as four devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Emitter nets of the earlier drawing unnamed
+  ``signoff run --only pex`` on the drawing of e545f72 gave a netlist without the internal net
+  names, since only LVS names them, so the emitter totals of that drawing could not be read.
+  The e1 figure before is the mean in the block-deck wiring file, which came from that
+  drawing.
+
+Planted fault one line off
+  The new constant MIRROR1_BASE moved the context of the fault patch down one line. The patch
+  still applied with an offset, but its hunk now starts at line 21. The slip itself (N2_NX as
+  (6, 6)) is unchanged and LVS still catches it.
+
+Stage-2 block-deck wiring older than the drawing
+  Both extractions (e545f72 and this one) give 37.01 and 35.42 fF on c2p and c2n, while the
+  wiring file holds 33.5 fF a side from an earlier rf run. The stage-2 lines were left for the
+  retune that owns them. ``gain_mismatch.sp`` carries its own, still older wiring (18.5 fF on
+  each base of stage 1) instead of including the wiring file.
 
 Planted fault
 ~~~~~~~~~~~~~
