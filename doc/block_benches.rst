@@ -1004,11 +1004,12 @@ The replica's share, priced
 
 The replica is two instances at the stage-2 density and drop. Its area errors move the code and
 both stage currents together (about 3 % of current sigma), and at fast_cold its row is the
-largest. Two levers were priced with ``python3 benches/blocks/replica_pricing.py`` (commit 45f32ce
-for the replica instances, 795f998 for the drops, whose code is the same in both). The script writes changed copies of output_stage into ``build/`` and runs the stage
-bench (ideal loop, extracted wiring), ``core_compression.sp`` at tt, ``gain_mismatch.sp`` at tt
-(real DAC at the closest code, for the power) and ``gain_mismatch.sh`` with the replica group
-alone at tt (seeds 1 to 8). Nothing in ``circuits/`` was changed for it.
+largest. Two levers were priced with ``python3 benches/blocks/replica_pricing.py`` (commit
+45f32ce for the replica instances, 795f998 for the drops, whose code is the same in both). The
+script writes changed copies of output_stage into ``build/`` and runs the stage bench (ideal
+loop, extracted wiring), ``core_compression.sp`` at tt, ``gain_mismatch.sp`` at tt (real DAC
+at the closest code, for the power) and ``gain_mismatch.sh`` with the replica group alone at tt
+(seeds 1 to 8). Nothing in ``circuits/`` was changed for it.
 
 (a) A larger emitter drop in the replica and stage 2, 48 or 64 mV (189 or 252 ohm, the rppd
 1.58u long and 2.53u or 1.90u wide). X2's resistors are longer by the same drop (3.57u and
