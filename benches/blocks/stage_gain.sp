@@ -44,7 +44,7 @@ Rlpf err lpf 1meg
 Clpf lpf 0 1u
 Gdac 0 dac lpf 0 1m
 Vdac2 dac x2 0
-Fdac1 0 x1 Vdac2 1
+Fdac1 0 x1 Vdac2 4  ; the X1 array is four times the X2 array
 
 * a start near the balance, because the loop's operating point can fail from zero
 .nodeset v(x1)=0.85 v(x2)=0.81 v(lpf)=0.5
@@ -57,6 +57,9 @@ let ihalf1 = 8*@q.xcore.xstage1.xq1a1.qnpn13g2[ic]
 let ihalf2 = 16*@q.xcore.xstage2.xq2a1.qnpn13g2[ic]
 let rep_ratio = irep/(5*@iref[dc])
 let dac_ua = 1e6*abs(i(vdac2))
+let x2_headroom = v(vdd)-v(x2)
+let replica_vcb = v(xcore.xstage2.rc)-v(xcore.xstage2.rb)
+let stage2_vcb = v(c2p)-v(b2p)
 print irep ihalf1 ihalf2 rep_ratio v(x1) v(x2) dac_ua
 ac lin 1 28g 28g
 let vb1 = v(b1p)-v(b1n)
@@ -70,6 +73,10 @@ print input_28 stage1_28 stage2_28 s21_28
 echo "figure dac_ua = $&op1.dac_ua"
 echo "figure rep_ratio = $&op1.rep_ratio"
 echo "figure ihalf1 = $&op1.ihalf1"
+echo "figure ihalf2 = $&op1.ihalf2"
+echo "figure x2_headroom = $&op1.x2_headroom"
+echo "figure replica_vcb = $&op1.replica_vcb"
+echo "figure stage2_vcb = $&op1.stage2_vcb"
 echo "figure input_28 = $&input_28"
 echo "figure stage1_28 = $&stage1_28"
 echo "figure stage2_28 = $&stage2_28"
