@@ -1,14 +1,39 @@
-* bias_dac: 5-bit current-steering DAC feeding both bias mirror references
+* bias_dac: 5-bit current-steering DAC feeding both bias mirror references, unit a copy of iref
 
-.subckt bias_dac d0 d1 d2 d3 d4 compare_enable x1 x2 vdd vss
+.subckt bias_dac d0 d1 d2 d3 d4 compare_enable x1 x2 iref ref vdd vss
 
-* unit cell W=20u L=0.5u gives Iu near 26 uA at tt, base_units sets N0
-.param base_units=6
-.param ref_length=26.5u
+* The unit is near an eighth of iref and tt sits near code 16, so a code moves the DAC current by
+* about 2.3 % there. base_units sets code 0.
+.param base_units=27
+* X1 array over X2 array at every code; every X1 source and switch is scaled by it
+.param x1_ratio=1
 
-* reference
-XMref bias bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u  ; two units, diode, halves the bias node impedance
-XRref bias vss vss rppd w=0.5u l={ref_length}                                          ; sets Iu
+* iref diode and its copy into Rref
+* Both sit under one PMOS cascode gate at the same drain voltage, so the copy does not follow
+* the sink's gate voltage. The copy sets the loop's target one for one and the loop cannot see
+* its error, so each pair is large (144 um2 PMOS, 320 um2 NMOS) to keep the copy within 0.5 % of
+* current sigma.
+XMdiode diode iref vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=8 as=8.48p ad=6.08p ps=50.1u pd=33.5u  ; eight unit cells scaled by 2 in W and L
+XMdiode_cascode iref pcascode diode vdd sg13_lv_pmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XMcopy copy_top bias vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=8 as=8.48p ad=6.08p ps=50.1u pd=33.5u  ; as the diode
+XMcopy_cascode copy pcascode copy_top vdd sg13_lv_pmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.4u pd=16.8u
+
+* The array gates are about 20 pF, so a small resistor is enough for the filter and the bias
+* still settles within the 150 ns from the end of the supply ramp to the first decision.
+XRfilter iref bias vss rppd w=2u l=3.5u  ; about 500 ohm
+XCfilter bias vdd cap_cmim w=36.5u l=36.5u  ; 2 pF
+
+* NMOS sink of the copy, Rref's bottom on the output cascode
+XMsink1 sink1 copy vss vss sg13_lv_nmos w=40u l=8u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; 320 um2, gm/Id near 6
+XMsink2 sink2 copy vss vss sg13_lv_nmos w=40u l=8u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+XMcascode1 copy ncascode sink1 vss sg13_lv_nmos w=48u l=1u ng=4 as=12.7p ad=9.12p ps=74.5u pd=49.5u
+XMcascode2 ref ncascode sink2 vss sg13_lv_nmos w=48u l=1u ng=4 as=12.7p ad=9.12p ps=74.5u pd=49.5u
+
+* cascode gates, each from a quarter of iref
+XMnbias ncascode bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; a quarter of iref
+XMnbias_diode ncascode ncascode vss vss sg13_lv_nmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; both sink drains 0.1 to 0.15 V below the copy gate
+XMpbias pcascode copy vss vss sg13_lv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; a quarter of the sink
+XMpbias_diode pcascode pcascode vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; diode and copy drains 0.15 to 0.2 V below vdd
 
 * input inverters
 XMd0n d0_n d0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -36,41 +61,43 @@ XMcep ce_n compare_enable vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps
 XMcebn ce_b ce_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMcebp ce_b ce_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* The arrays use m for the binary weights. The kit scales a MOS mismatch sigma by 1/sqrt(m),
-* which matches separate units. Each array and each bit is its own instance.
+* Each bit and each array is its own instance, because the kit scales a MOS mismatch sigma
+* by 1/sqrt(m) and m copies share one draw.
 
+* Unit cell W=16u L=1u at about 11 uA, gm/Id 12 to 15. It stays in saturation down to about
+* 0.2 V between vdd and X2 at 1.14 V and -20 C, and is large enough to keep the copy pair small.
 * array x1 sources
-XM1base s1b bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m={base_units} as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM1b0 s10 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=1 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM1b1 s11 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM1b2 s12 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=4 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM1b3 s13 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=8 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM1b4 s14 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=16 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM1half s1h bias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; half unit
+XM1base s1b bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m={x1_ratio*base_units} as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; always on, sets code 0
+XM1b0 s10 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m={x1_ratio*1} as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM1b1 s11 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m={x1_ratio*2} as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM1b2 s12 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m={x1_ratio*4} as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM1b3 s13 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m={x1_ratio*8} as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM1b4 s14 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m={x1_ratio*16} as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM1half s1h bias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m={x1_ratio} as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; half unit
 
-* array x1 switches, 4u per unit keeps the drop near 20 mV at slow_cold
-XM1sbase x1 vss s1b vdd sg13_lv_pmos w=4u l=0.13u m={base_units} as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; always on, copies the drop
-XM1s0 x1 d0_n s10 vdd sg13_lv_pmos w=4u l=0.13u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1s1 x1 d1_n s11 vdd sg13_lv_pmos w=4u l=0.13u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1s2 x1 d2_n s12 vdd sg13_lv_pmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1s3 x1 d3_n s13 vdd sg13_lv_pmos w=4u l=0.13u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1s4 x1 d4_n s14 vdd sg13_lv_pmos w=4u l=0.13u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1sh x1 ce_b s1h vdd sg13_lv_pmos w=4u l=0.13u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; on while compare_enable is low
-XM1d0 vss d0_b s10 vdd sg13_lv_pmos w=4u l=0.13u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1d1 vss d1_b s11 vdd sg13_lv_pmos w=4u l=0.13u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1d2 vss d2_b s12 vdd sg13_lv_pmos w=4u l=0.13u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1d3 vss d3_b s13 vdd sg13_lv_pmos w=4u l=0.13u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1d4 vss d4_b s14 vdd sg13_lv_pmos w=4u l=0.13u m=16 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1dh vss ce_n s1h vdd sg13_lv_pmos w=4u l=0.13u m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* array x1 switches
+XM1sbase x1 vss s1b vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*base_units} as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; always on, copies the drop
+XM1s0 x1 d0_n s10 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*1} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1s1 x1 d1_n s11 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*2} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1s2 x1 d2_n s12 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*4} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1s3 x1 d3_n s13 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*8} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1s4 x1 d4_n s14 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*16} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1sh x1 ce_b s1h vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio} as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; on while compare_enable is low
+XM1d0 vss d0_b s10 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*1} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1d1 vss d1_b s11 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*2} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1d2 vss d2_b s12 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*4} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1d3 vss d3_b s13 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*8} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1d4 vss d4_b s14 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*16} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM1dh vss ce_n s1h vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio} as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * array x2 sources
-XM2base s2b bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m={base_units} as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM2b0 s20 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=1 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM2b1 s21 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM2b2 s22 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=4 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM2b3 s23 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=8 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM2b4 s24 bias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=16 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XM2half s2h bias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u  ; half unit
+XM2base s2b bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m={base_units} as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM2b0 s20 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=1 as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM2b1 s21 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM2b2 s22 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM2b3 s23 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=8 as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM2b4 s24 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=16 as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM2half s2h bias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; half unit
 
 * array x2 switches
 XM2sbase x2 vss s2b vdd sg13_lv_pmos w=4u l=0.13u m={base_units} as=1.36p ad=1.36p ps=8.68u pd=8.68u
