@@ -26,23 +26,24 @@ rd3 g3 d3 100
 rd4 g4 d4 100
 rce gce ce 100
 
-xdac d0 d1 d2 d3 d4 ce x1 x2 vdd_dac 0 bias_dac
+* the PTAT sink on the DAC's iref pin, its copy on the core's ref
+iiref dac_iref 0 {iref}
+xdac d0 d1 d2 d3 d4 ce x1 x2 dac_iref ref vdd_dac 0 bias_dac
 
 * ammeters
 vmeter1 x1 m1 0
 vmeter2 x2 m2 0
 
-* the core with its transformers as the load, 100 ohm ports, reference sink on ref
+* the core with its transformers as the load, 100 ohm ports
 xt1 in_p in_n 0 b1p b1n ct1 transformer lp=500p ls=480p k=0.8
 xt2 c1p c1n vdd b2p b2n ct2 transformer lp=400p ls=400p k=0.7
 xt3 c2p c2n vdd out_p out_n 0 transformer lp=400p ls=300p k=0.7
 xcore b1p b1n ct1 c1p c1n b2p b2n ct2 c2p c2n m1 m2 sense ref vdd 0 driver28_core
 rin in_p in_n 100
 rout out_p out_n 100
-iref ref 0 {iref}
 
 .control
-save i(vmeter1) i(vmeter2) i(vdac) v(x1) v(x2)
+save i(vmeter1) i(vmeter2) i(vdac) v(x1) v(x2) v(vdd) v(ref) v(dac_iref)
 tran 0.5n 6.4u
 
 * sample each code at the end of its step and at 50 ns
@@ -95,5 +96,11 @@ echo "figure dnl_worst_lsb = $&dnl_worst"
 echo "figure x1_x2_mismatch_worst = $&mismatch_worst"
 echo "figure current_code0 = $&i_min"
 echo "figure current_code31 = $&i_max"
+let unit_ratio = unit / @iiref[dc]
+let array_ratio = ix1_all[16] / ix2_all[16]
+meas tran pin find v(dac_iref) at=98e-9
+echo "figure unit_over_iref = $&unit_ratio"
+echo "figure x1_over_x2_code16 = $&array_ratio"
+echo "figure iref_pin = $&pin"
 .endc
 .end

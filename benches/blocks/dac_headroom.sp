@@ -13,7 +13,10 @@ vce ce 0 {vdd}
 vx1 x1 0 0.8
 vx2 x2 0 0.8
 
-xdac d0 d1 d2 d3 d4 ce x1 x2 vdd 0 bias_dac
+* PTAT sink on iref, the copy through a 2 kohm Rref
+iiref iref 0 {iref}
+rref vdd ref 2k
+xdac d0 d1 d2 d3 d4 ce x1 x2 iref ref vdd 0 bias_dac
 
 .control
 * full scale draws the largest switch drop

@@ -57,7 +57,7 @@ set noaskquit
 
 * closest code, a tie goes to the lower code
 dc vcode 0 31 1
-let distance = abs(v(iref) - v(xdut.sense))
+let distance = abs(v(xdut.ref) - v(xdut.sense))
 let best = 0
 let index = 1
 while index < 32

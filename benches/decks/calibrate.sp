@@ -47,7 +47,7 @@ cdone done 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vsup) i(vsup) v(rf_out_p) v(rf_out_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(compare_enable) v(done) v(xdut.sense) v(iref) v(replica_high)
+save v(vsup) i(vsup) v(rf_out_p) v(rf_out_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(compare_enable) v(done) v(xdut.sense) v(xdut.ref) v(iref) v(replica_high)
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 wrdata supply.txt v(vsup) i(vsup)
 wrdata logic.txt v(code4) v(code3) v(code2) v(code1) v(code0) v(compare_enable) v(done) v(replica_high)

@@ -29,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 dc vcode 0 31 1
 let replica_drop = v(vdd) - v(xdut.sense)
-let reference_drop = v(vdd) - v(iref)
+let reference_drop = v(vdd) - v(xdut.ref)
 wrdata sweep.txt replica_drop reference_drop
 .endc
 .end

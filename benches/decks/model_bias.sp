@@ -13,7 +13,7 @@ vdac vdd_dac 0 {vdd}
 vcore vdd_core 0 {vdd}
 vcollector1 vdd_collector1 0 {vdd}
 vcollector2 vdd_collector2 0 {vdd}
-iiref ref 0 {iref}
+iiref iref 0 {iref}
 
 * the swept code drives the DAC input pins as logic levels
 vcode code 0 0
@@ -24,9 +24,10 @@ bcode1 code1 0 v={vdd * (floor(v(code) / 2) - 2 * floor(v(code) / 4))}
 bcode0 code0 0 v={vdd * (floor(v(code)) - 2 * floor(v(code) / 2))}
 vce compare_enable 0 {vdd}
 
-xdac code0 code1 code2 code3 code4 compare_enable dac_x1 dac_x2 vdd_dac 0 bias_dac
+xdac code0 code1 code2 code3 code4 compare_enable dac_x1 dac_x2 iref dac_ref vdd_dac 0 bias_dac
 vmeter1 dac_x1 x1 0
 vmeter2 dac_x2 x2 0
+vmeterref ref dac_ref 0
 
 * signal path, 100 ohm differential at both ports
 rsp rf_in_p 0 50
@@ -49,10 +50,11 @@ let dac_x1 = i(vmeter1)
 let dac_x2 = i(vmeter2)
 let stage1 = -i(vcollector1)
 let stage2 = -i(vcollector2)
-let replica = -i(vcore) - @iiref[dc]
+let reference = i(vmeterref)
+let replica = -i(vcore) - reference
 let replica_drop = v(vdd_core) - v(sense)
 let reference_drop = v(vdd_core) - v(ref)
-wrdata bias_search.txt dac_x1 dac_x2 stage1 stage2 replica replica_drop reference_drop
+wrdata bias_search.txt dac_x1 dac_x2 stage1 stage2 replica replica_drop reference_drop reference
 
 alter vce dc=0
 dc vcode 0 31 1
@@ -60,9 +62,10 @@ let dac_x1 = i(vmeter1)
 let dac_x2 = i(vmeter2)
 let stage1 = -i(vcollector1)
 let stage2 = -i(vcollector2)
-let replica = -i(vcore) - @iiref[dc]
+let reference = i(vmeterref)
+let replica = -i(vcore) - reference
 let replica_drop = v(vdd_core) - v(sense)
 let reference_drop = v(vdd_core) - v(ref)
-wrdata bias_held.txt dac_x1 dac_x2 stage1 stage2 replica replica_drop reference_drop
+wrdata bias_held.txt dac_x1 dac_x2 stage1 stage2 replica replica_drop reference_drop reference
 .endc
 .end
