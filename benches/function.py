@@ -60,6 +60,7 @@ def run(bench):
         best = calibration.closest_code(np.round(codes), sweep["replica_drop"], float(np.mean(reference)))
         error = calibration.calibration_error_lsb(code, best)
         margin = calibration.code_margin(best)
+        step = calibration.code_step_percent(np.round(codes), sweep["replica_drop"], float(np.mean(reference)), best)
     except MeasureError as failure:
         raise BenchError(f"function at {bench.corner}: {failure}") from None
 
@@ -68,6 +69,7 @@ def run(bench):
     figure("best_code", best)
     figure("cal_error_lsb", error)
     figure("code_margin", margin)
+    figure("code_step_pct", step)
     figure("power_search_mw", search_mw)
     figure("power_held_mw", held_mw)
     figure("power_mw", max(search_mw, held_mw))

@@ -48,3 +48,25 @@ def code_margin(best_code):
     """Distance of the closest code from the nearer end of the range (0 or 31)."""
     code = _code(best_code, "closest code")
     return min(code, FULL_SCALE - code)
+
+
+def code_step_percent(codes, drops, reference, closest):
+    """Replica drop step from the closest code to the next code, in percent of the reference drop.
+
+    At code 31 the step down to code 30 is taken, since there is no next code.
+    """
+    codes = finite_array(codes, "codes", minimum_length=2)
+    drops = finite_array(drops, "replica drops", minimum_length=2)
+    if codes.ndim != 1 or codes.shape != drops.shape:
+        raise MeasureError(f"codes {codes.shape} and replica drops {drops.shape} do not pair up")
+    codes = np.array([_code(code, "swept code") for code in codes])
+    if len(set(codes.tolist())) != len(codes):
+        raise MeasureError("the sweep repeats a code")
+    reference = finite_number(reference, "reference drop", positive=True)
+    closest = _code(closest, "closest code")
+    following = closest + 1 if closest < FULL_SCALE else closest - 1
+    for code in (closest, following):
+        if code not in codes:
+            raise MeasureError(f"the sweep has no code {code}")
+    step = drops[codes == following][0] - drops[codes == closest][0]
+    return float(100 * abs(step) / reference)

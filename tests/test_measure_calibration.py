@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.calibration import calibration_error_lsb, closest_code, code_margin
+from measure.calibration import calibration_error_lsb, closest_code, code_margin, code_step_percent
 
 CODES = np.arange(32)
 UNIT = 18e-6
@@ -68,3 +68,43 @@ def test_codes_must_be_whole_and_in_range(code):
         code_margin(code)
     with pytest.raises(MeasureError):
         calibration_error_lsb(code, 12)
+
+
+def test_code_step_of_a_dac_sweep():
+    # 40 units at code 12, so a code is 2.5 % of the drop there
+    drops = 0.2 * (28.5 + CODES) / 40.5
+    assert code_step_percent(CODES, drops, 0.2, 12) == pytest.approx(100 / 40.5, rel=1e-9)
+    assert code_step_percent(CODES, drops, 0.1, 12) == pytest.approx(200 / 40.5, rel=1e-9)
+
+
+def test_code_step_at_the_top_code_looks_down():
+    drops = 0.01 * CODES + 0.1
+    assert code_step_percent(CODES, drops, 0.4, 31) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_step_in_both_orders(order):
+    codes = np.array([7, 8, 9, 10])[::order]
+    drops = np.array([0.180, 0.184, 0.190, 0.194])[::order]
+    assert code_step_percent(codes, drops, 0.2, 8) == pytest.approx(3.0)
+    assert code_step_percent(codes, drops, 0.2, 7) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize(
+    "codes, drops, reference, closest",
+    [
+        ([7, 8], [0.18, 0.184], 0.2, 8),
+        ([7, 9], [0.18, 0.19], 0.2, 7),
+        ([7, 8, 9], [0.18, 0.184], 0.2, 7),
+        ([7, 8, 9], [0.18, np.nan, 0.19], 0.2, 7),
+        ([7, 8, 9], [0.18, 0.184, 0.19], 0, 7),
+        ([7, 8, 9], [0.18, 0.184, 0.19], -0.2, 7),
+        ([7, 8, 9], [0.18, 0.184, 0.19], None, 7),
+        ([7, 8, 9], [0.18, 0.184, 0.19], 0.2, None),
+        ([7, 7, 9], [0.18, 0.184, 0.19], 0.2, 7),
+        (None, [0.18, 0.184], 0.2, 7),
+    ],
+)
+def test_code_step_rejects_bad_input(codes, drops, reference, closest):
+    with pytest.raises(MeasureError):
+        code_step_percent(codes, drops, reference, closest)
