@@ -9,14 +9,10 @@
 .param x1_ratio=1
 
 * iref diode and its copy into Rref
-* Both sit under one PMOS cascode gate at the same drain voltage, so the copy does not follow
-* the sink's gate voltage. The copy sets the loop's target one for one and the loop cannot see
-* its error, so each pair is large (144 um2 PMOS, 320 um2 NMOS) to keep the copy within 0.5 % of
-* current sigma.
-XMdiode diode iref vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=8 as=8.48p ad=6.08p ps=50.1u pd=33.5u  ; eight unit cells scaled by 2 in W and L
-XMdiode_cascode iref pcascode diode vdd sg13_lv_pmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XMcopy copy_top bias vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=8 as=8.48p ad=6.08p ps=50.1u pd=33.5u  ; as the diode
-XMcopy_cascode copy pcascode copy_top vdd sg13_lv_pmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.4u pd=16.8u
+* The copy sets the loop's target one for one and the loop cannot see its error, so both are
+* large (512 um2 each) and long, which keeps the copy within 0.5 % of current sigma.
+XMdiode iref iref vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=8 as=8.48p ad=6.08p ps=50.1u pd=33.5u  ; eight unit cells scaled by 2 in W and L
+XMcopy copy bias vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=8 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 
 * The array gates are about 20 pF, so a small resistor is enough for the filter and the bias
 * still settles within the 150 ns from the end of the supply ramp to the first decision.
@@ -29,11 +25,9 @@ XMsink2 sink2 copy vss vss sg13_lv_nmos w=40u l=8u ng=4 as=10.6p ad=7.6p ps=62.1
 XMcascode1 copy ncascode sink1 vss sg13_lv_nmos w=48u l=1u ng=4 as=12.7p ad=9.12p ps=74.5u pd=49.5u
 XMcascode2 ref ncascode sink2 vss sg13_lv_nmos w=48u l=1u ng=4 as=12.7p ad=9.12p ps=74.5u pd=49.5u
 
-* cascode gates, each from a quarter of iref
-XMnbias ncascode bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; a quarter of iref
+* output cascode gate from a quarter of iref
+XMnbias ncascode bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 XMnbias_diode ncascode ncascode vss vss sg13_lv_nmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; both sink drains 0.1 to 0.15 V below the copy gate
-XMpbias pcascode copy vss vss sg13_lv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; a quarter of the sink
-XMpbias_diode pcascode pcascode vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; diode and copy drains 0.15 to 0.2 V below vdd
 
 * input inverters
 XMd0n d0_n d0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
