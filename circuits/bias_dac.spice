@@ -2,17 +2,29 @@
 
 .subckt bias_dac d0 d1 d2 d3 d4 compare_enable x1 x2 iref ref vdd vss
 
-* The unit is near an eighth of iref and tt sits near code 16, so a code moves the DAC current by
-* about 2.3 % there. base_units sets code 0.
-.param base_units=27
+* The unit is near 0.09 of iref. The replica drop grows faster than the DAC current, so a code
+* moves it by about 2.3 % of the reference drop with tt near code 16. base_units sets code 0.
+.param base_units=43
 * X1 array over X2 array at every code; every X1 source and switch is scaled by it
 .param x1_ratio=1
 
 * iref diode and its copy into Rref
-* The copy sets the loop's target one for one and the loop cannot see its error, so both are
-* large (512 um2 each) and long, which keeps the copy within 0.5 % of current sigma.
-XMdiode iref iref vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=8 as=8.48p ad=6.08p ps=50.1u pd=33.5u  ; eight unit cells scaled by 2 in W and L
-XMcopy copy bias vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=8 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+* The copy sets the loop's target one for one and the loop cannot see its error. The PMOS pair
+* (512 um2 each) and the NMOS sink pair (320 um2 each) keep it within 0.5 % of current sigma.
+XMdiode iref iref vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=8 as=8.48p ad=6.08p ps=50.1u pd=33.5u  ; W/L 128, unit cells at W/L 12
+XMcopy copy_top bias vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=8 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XMcopy_cascode copy cascode_gate copy_top vdd sg13_lv_pmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.4u pd=16.8u
+
+* The follower puts the copy's cascode gate about one PMOS Vsg below the iref pin, so the copy
+* sees near the diode's Vsd and the copy ratio stays within 0.8 % over the corners. Without it
+* the copy's drain sat 0.3 V lower and the copy ran 2.6 % high at fast_cold.
+XMfollow vdd iref cascode_gate vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMfollow_sink cascode_gate copy vss vss sg13_lv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; a quarter of the sink
+
+* The follower only pulls the cascode gate up. Left without a pull-down, the gate kept its
+* charge from the ramp, the copy cascode stayed off and the copy was near 1 % of iref until
+* 300 ns. The leak brings the copy within 0.1 % of its final value by the first decision.
+XMleak cascode_gate vdd vss vss sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * The array gates are about 20 pF, so a small resistor is enough for the filter and the bias
 * still settles within the 150 ns from the end of the supply ramp to the first decision.
@@ -58,16 +70,16 @@ XMcebp ce_b ce_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 * Each bit and each array is its own instance, because the kit scales a MOS mismatch sigma
 * by 1/sqrt(m) and m copies share one draw.
 
-* Unit cell W=16u L=1u at about 11 uA, gm/Id 12 to 15. It stays in saturation down to about
-* 0.2 V between vdd and X2 at 1.14 V and -20 C, and is large enough to keep the copy pair small.
+* Unit cell W=12u L=1u at 7 to 11 uA, gm/Id 12 to 15. It stays in saturation down to about
+* 0.2 V between vdd and X2 at 1.14 V and -20 C.
 * array x1 sources
-XM1base s1b bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m={x1_ratio*base_units} as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; always on, sets code 0
-XM1b0 s10 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m={x1_ratio*1} as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM1b1 s11 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m={x1_ratio*2} as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM1b2 s12 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m={x1_ratio*4} as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM1b3 s13 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m={x1_ratio*8} as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM1b4 s14 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m={x1_ratio*16} as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM1half s1h bias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m={x1_ratio} as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; half unit
+XM1base s1b bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m={x1_ratio*base_units} as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; always on, sets code 0
+XM1b0 s10 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m={x1_ratio*1} as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM1b1 s11 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m={x1_ratio*2} as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM1b2 s12 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m={x1_ratio*4} as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM1b3 s13 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m={x1_ratio*8} as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM1b4 s14 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m={x1_ratio*16} as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XM1half s1h bias vdd vdd sg13_lv_pmos w=6u l=1u ng=1 m={x1_ratio} as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; half unit
 
 * array x1 switches
 XM1sbase x1 vss s1b vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*base_units} as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; always on, copies the drop
@@ -85,13 +97,13 @@ XM1d4 vss d4_b s14 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*16} as=1.36p ad=1.3
 XM1dh vss ce_n s1h vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio} as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * array x2 sources
-XM2base s2b bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m={base_units} as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM2b0 s20 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=1 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM2b1 s21 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM2b2 s22 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM2b3 s23 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=8 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM2b4 s24 bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=16 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM2half s2h bias vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; half unit
+XM2base s2b bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m={base_units} as=4.08p ad=2.28p ps=25.4u pd=12.8u
+XM2b0 s20 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m=1 as=4.08p ad=2.28p ps=25.4u pd=12.8u
+XM2b1 s21 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
+XM2b2 s22 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m=4 as=4.08p ad=2.28p ps=25.4u pd=12.8u
+XM2b3 s23 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m=8 as=4.08p ad=2.28p ps=25.4u pd=12.8u
+XM2b4 s24 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m=16 as=4.08p ad=2.28p ps=25.4u pd=12.8u
+XM2half s2h bias vdd vdd sg13_lv_pmos w=6u l=1u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; half unit
 
 * array x2 switches
 XM2sbase x2 vss s2b vdd sg13_lv_pmos w=4u l=0.13u m={base_units} as=1.36p ad=1.36p ps=8.68u pd=8.68u
