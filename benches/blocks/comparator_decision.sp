@@ -24,11 +24,11 @@ rln rf_out_n 0 50
 
 * code pins held at the code closest to balance, found by the sweep below
 vcode code 0 0
-bcode4 code4 0 v={vdd * (floor(v(code) / 16) - 2 * floor(v(code) / 32))}
-bcode3 code3 0 v={vdd * (floor(v(code) / 8) - 2 * floor(v(code) / 16))}
-bcode2 code2 0 v={vdd * (floor(v(code) / 4) - 2 * floor(v(code) / 8))}
-bcode1 code1 0 v={vdd * (floor(v(code) / 2) - 2 * floor(v(code) / 4))}
-bcode0 code0 0 v={vdd * (floor(v(code)) - 2 * floor(v(code) / 2))}
+bcode4 code4 0 v={vdd * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))}
+bcode3 code3 0 v={vdd * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))}
+bcode2 code2 0 v={vdd * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))}
+bcode1 code1 0 v={vdd * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))}
+bcode0 code0 0 v={vdd * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))}
 
 * clock 10 MHz through 50 ohm, first rising edge at 100 ns
 vclock clock_source 0 pulse(0 {vdd} 100n 100p 100p {50n-100p} 100n)
@@ -38,24 +38,26 @@ rclock clock_source clk 50
 venable enable_source 0 pwl(0 {vdd} 660n {vdd} 660.1n 0)
 renable enable_source compare_enable 100
 
-* The reference sink sets sense minus ref. Its balance and step currents are set from the
-* operating point below, so the difference at the comparator is +-half at every corner.
-* Sign at the six decisions: + - - + + -, then + + with compare_enable low.
-vbalance balance 0 {iref}
+* The DAC copies iref into Rref, so moving iref would move both sides. A small bench current
+* drawn from the core's ref node sets sense minus ref instead. Its balance and step currents
+* are set from the operating points below, so the difference at the comparator is +-half at
+* every corner. Sign at the six decisions: + - - + + -, then + + with compare_enable low.
+iiref iref 0 {iref}
+vbalance balance 0 0
 vstep step 0 0
 vpattern pattern 0 pwl(0 1 150n 1 150.1n -1 350n -1 350.1n 1 550n 1 550.1n -1 650n -1 650.1n 1)
-biref iref 0 i=v(balance)+v(step)*v(pattern)
+bshift xdut.ref 0 i=v(balance)+v(step)*v(pattern)
 
 xdut rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 iref clk code0 code1 code2 code3 code4 compare_enable replica_high driver28
 cbridge replica_high 0 5f
 
 .control
-save v(vdd) v(replica_high) v(xdut.sense) v(iref) v(clk) v(balance)
+save v(vdd) v(replica_high) v(xdut.sense) v(xdut.ref) v(clk) v(balance)
 
 * code closest to balance with the PTAT reference
 dc vcode 0 31 1
 let replica_drop = v(vdd) - v(xdut.sense)
-let reference_drop = v(vdd) - v(iref)
+let reference_drop = v(vdd) - v(xdut.ref)
 let gap = abs(replica_drop - reference_drop)
 let best = 0
 let index = 1
@@ -83,12 +85,21 @@ set code_value = "$&best"
 reset
 alter vcode dc=$code_value
 
-* reference currents for sense minus ref of exactly +-half
+* Rref from the ref node's move under 1 uA of bench current, then the currents for sense minus
+* ref of exactly +-half
 op
 let drop = v(vdd) - v(xdut.sense)
-let string = (v(vdd) - v(iref)) / v(balance)
-let balance_current = drop / string
+let reference_drop = v(vdd) - v(xdut.ref)
+set drop_value = "$&drop"
+set reference_value = "$&reference_drop"
+reset
+alter vcode dc=$code_value
+alter vbalance dc=1e-6
+op
+let string = (v(vdd) - v(xdut.ref) - $reference_value) / 1e-6
+let balance_current = ($drop_value - $reference_value) / string
 let step_current = half / string
+echo "reference_string = $&string"
 set balance_value = "$&balance_current"
 set step_value = "$&step_current"
 reset
@@ -122,7 +133,7 @@ while cycle < 8
   meas tran v_decide find v(replica_high) at=$&t_decide
   meas tran v_hold find v(replica_high) at=$&t_hold
   meas tran v_sense find v(xdut.sense) at=$&t_input
-  meas tran v_ref find v(iref) at=$&t_input
+  meas tran v_ref find v(xdut.ref) at=$&t_input
   let difference = v_sense - v_ref
   let wanted = expected[cycle]
   let decided = v_decide > threshold

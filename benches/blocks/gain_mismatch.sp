@@ -27,11 +27,11 @@ rln rf_out_n 0 50
 
 * code as logic levels, search cells as after calibration
 vcode code 0 0
-bcode4 code4 0 v={vdd * (floor(v(code) / 16) - 2 * floor(v(code) / 32))}
-bcode3 code3 0 v={vdd * (floor(v(code) / 8) - 2 * floor(v(code) / 16))}
-bcode2 code2 0 v={vdd * (floor(v(code) / 4) - 2 * floor(v(code) / 8))}
-bcode1 code1 0 v={vdd * (floor(v(code) / 2) - 2 * floor(v(code) / 4))}
-bcode0 code0 0 v={vdd * (floor(v(code)) - 2 * floor(v(code) / 2))}
+bcode4 code4 0 v={vdd * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))}
+bcode3 code3 0 v={vdd * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))}
+bcode2 code2 0 v={vdd * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))}
+bcode1 code1 0 v={vdd * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))}
+bcode0 code0 0 v={vdd * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))}
 vce compare_enable 0 0
 
 xdut rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 iref clk code0 code1 code2 code3 code4 compare_enable replica_high driver28

@@ -17,11 +17,11 @@ iiref iref 0 {iref}
 
 * the swept code drives the DAC input pins as logic levels
 vcode code 0 0
-bcode4 code4 0 v={vdd * (floor(v(code) / 16) - 2 * floor(v(code) / 32))}
-bcode3 code3 0 v={vdd * (floor(v(code) / 8) - 2 * floor(v(code) / 16))}
-bcode2 code2 0 v={vdd * (floor(v(code) / 4) - 2 * floor(v(code) / 8))}
-bcode1 code1 0 v={vdd * (floor(v(code) / 2) - 2 * floor(v(code) / 4))}
-bcode0 code0 0 v={vdd * (floor(v(code)) - 2 * floor(v(code) / 2))}
+bcode4 code4 0 v={vdd * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))}
+bcode3 code3 0 v={vdd * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))}
+bcode2 code2 0 v={vdd * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))}
+bcode1 code1 0 v={vdd * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))}
+bcode0 code0 0 v={vdd * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))}
 vce compare_enable 0 {vdd}
 
 xdac code0 code1 code2 code3 code4 compare_enable dac_x1 dac_x2 iref dac_ref vdd_dac 0 bias_dac
@@ -51,10 +51,11 @@ let dac_x2 = i(vmeter2)
 let stage1 = -i(vcollector1)
 let stage2 = -i(vcollector2)
 let reference = i(vmeterref)
+let pin = v(iref)
 let replica = -i(vcore) - reference
 let replica_drop = v(vdd_core) - v(sense)
 let reference_drop = v(vdd_core) - v(ref)
-wrdata bias_search.txt dac_x1 dac_x2 stage1 stage2 replica replica_drop reference_drop reference
+wrdata bias_search.txt dac_x1 dac_x2 stage1 stage2 replica replica_drop reference_drop reference pin
 
 alter vce dc=0
 dc vcode 0 31 1
@@ -63,9 +64,10 @@ let dac_x2 = i(vmeter2)
 let stage1 = -i(vcollector1)
 let stage2 = -i(vcollector2)
 let reference = i(vmeterref)
+let pin = v(iref)
 let replica = -i(vcore) - reference
 let replica_drop = v(vdd_core) - v(sense)
 let reference_drop = v(vdd_core) - v(ref)
-wrdata bias_held.txt dac_x1 dac_x2 stage1 stage2 replica replica_drop reference_drop reference
+wrdata bias_held.txt dac_x1 dac_x2 stage1 stage2 replica replica_drop reference_drop reference pin
 .endc
 .end
