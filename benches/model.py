@@ -60,8 +60,10 @@ def bias_sweep(bench):
     near = np.abs(codes - closest) <= NEAR_CODES
     both = {name: np.concatenate([search[name][near], held[name][near]]) for name in search}
 
+    # The unit and Rref's current are fitted as ratios to iref, since the DAC copies both from it.
+    reference_current = float(np.mean(held["reference"]))
     values = {
-        "dac_unit_current": unit,
+        "dac_unit_ratio": unit / bench.iref,
         "dac_base_units": base,
         "dac_half_cell": half,
         "dac_array_ratio": array_ratio,
@@ -69,13 +71,15 @@ def bias_sweep(bench):
         "mirror2_ratio": model_fit.current_ratio(both["dac_x2"], both["stage2"]),
         "replica_ratio": model_fit.current_ratio(both["dac_x2"], both["replica"]),
         "sense_resistance": model_fit.current_ratio(both["replica"], both["replica_drop"]),
-        "reference_resistance": reference_drop / bench.iref,
+        "copy_ratio": reference_current / bench.iref,
+        "reference_resistance": reference_drop / reference_current,
     }
     operating = {
         "closest": closest,
         "x1": float(held["dac_x1"][codes == closest][0]),
         "x2": float(held["dac_x2"][codes == closest][0]),
         "reference_drop": reference_drop,
+        "pin": float(np.mean(held["pin"])),
     }
     say("transistors", f"bias sweep: unit current {unit * 1e6:.3f} uA, {base:.3f} base units, half cell "
         f"{half:.3f} units, closest code {closest} after calibration with iref alone")
@@ -208,13 +212,15 @@ def run(bench):
         raise BenchError(f"model at {bench.corner}: {failure}") from None
 
     figure("transistor_dac_zero_code_units", values["dac_base_units"])
-    figure("transistor_dac_unit_current_ua", values["dac_unit_current"] * 1e6)
+    figure("transistor_dac_unit_current_ua", values["dac_unit_ratio"] * bench.iref * 1e6)
+    figure("transistor_dac_unit_ratio", values["dac_unit_ratio"])
+    figure("transistor_copy_ratio", values["copy_ratio"])
     figure("transistor_replica_ratio", values["replica_ratio"])
     figure("transistor_comparator_offset_mv", values["comparator_offset"] * 1e3)
 
-    # The calibration deck keeps 1 Mohm from the iref pin to ground, so its sink carries that
-    # current too. Without it the model sits one code lower at slow_hot.
-    iref = bench.iref + (bench.vdd - operating["reference_drop"]) / iref_shunt_ohms()
+    # The calibration deck keeps 1 Mohm from the iref pin to ground, so the pin carries that
+    # current too. Without it the model sat one code lower at slow_hot.
+    iref = bench.iref + operating["pin"] / iref_shunt_ohms()
     model_code, model_gain = run_model(bench, params, iref)
     say("model", f"calibrated to code {model_code}, 28 GHz gain {model_gain:.3f} dB")
     figure("model_code", model_code)

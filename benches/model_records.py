@@ -114,8 +114,8 @@ class Model:
 def drops(params, code, iref, half_on=True):
     """(replica drop, reference drop) of the model's equations at one code."""
     units = params["dac_base_units"] + code + (params["dac_half_cell"] if half_on else 0.0)
-    replica = params["dac_unit_current"] * units * params["replica_ratio"] * params["sense_resistance"]
-    return replica, iref * params["reference_resistance"]
+    replica = params["dac_unit_ratio"] * iref * units * params["replica_ratio"] * params["sense_resistance"]
+    return replica, params["copy_ratio"] * iref * params["reference_resistance"]
 
 
 def closest_code(params, iref):
@@ -239,21 +239,20 @@ def cases(jobs):
     iref = ptat(27)
     nominal = model.run(params, iref)
 
-    # reference currents that no code can balance, half below code 0 and half above code 31
-    lowest = drops(params, 0, 1.0, half_on=False)[0] / params["reference_resistance"]
-    highest = drops(params, 31, 1.0, half_on=False)[0] / params["reference_resistance"]
+    # The DAC and Rref both follow iref, so no iref is out of range. Without iref both drops are
+    # zero and the comparator's offset decides every bit: a negative offset keeps every bit.
+    absent = 31 if params["comparator_offset"] < 0 else 0
     runs = {
         "nominal": (nominal, {"code": nominal["code"], "done": 1}),
         "reset at 420 ns for 100 ns": (model.run(params, iref, "+reset_pulse=420", stop_ns=1600),
                                        {"code": nominal["code"], "done": 1}),
         "clock stopped at 430 ns": (model.run(params, iref, "+clock_stop=430", stop_ns=1600),
                                     {"done": 0, "compare_enable": 1}),
-        f"iref {0.5 * lowest * 1e6:.1f} uA": (model.run(params, 0.5 * lowest), {"code": 0, "done": 1}),
-        f"iref {1.5 * highest * 1e6:.1f} uA": (model.run(params, 1.5 * highest), {"code": 31, "done": 1}),
+        "iref absent when rst_n rises": (model.run(params, 0.0), {"code": absent, "done": 1}),
     }
 
     failures = 0
-    lines = [f"model: codes 0 to 31 balance iref from {lowest * 1e6:.1f} to {highest * 1e6:.1f} uA"]
+    lines = [f"model: closest code {closest_code(params, iref)} at any iref, offset {params['comparator_offset'] * 1e3:.3f} mV"]
     for name, (result, expected) in runs.items():
         wrong = {key: result[key] for key, value in expected.items() if result[key] != value}
         failures += bool(wrong)

@@ -5,11 +5,13 @@
 
 `timescale 1ns / 1ps
 
-// Iu (N0 + code) in each array, plus the half-unit cell while compare_enable is low
+// Iu (N0 + code) in each array, plus the half-unit cell while compare_enable is low. The unit
+// is a copy of iref, so it is given as its ratio to iref.
 module driver28_model_dac (
     input  logic [4:0] code,
     input  logic       compare_enable,
-    input  real        unit_current,
+    input  real        iref,
+    input  real        unit_ratio,
     input  real        base_units,
     input  real        half_cell,
     input  real        array_ratio,
@@ -20,7 +22,7 @@ module driver28_model_dac (
   real units;
 
   assign units = base_units + real'(code) + (compare_enable ? 0.0 : half_cell);
-  assign current_x2 = unit_current * units;
+  assign current_x2 = unit_ratio * iref * units;
   assign current_x1 = array_ratio * current_x2;
 
 endmodule
@@ -94,7 +96,7 @@ module driver28_model (
 );
 
   // parameters, from the file
-  real dac_unit_current;
+  real dac_unit_ratio;
   real dac_base_units;
   real dac_half_cell;
   real dac_array_ratio;
@@ -102,6 +104,7 @@ module driver28_model (
   real mirror2_ratio;
   real replica_ratio;
   real sense_resistance;
+  real copy_ratio;
   real reference_resistance;
   real comparator_offset;
   real transformer1_gain_db;
@@ -122,6 +125,7 @@ module driver28_model (
   real replica_current;
   real stage1_gain;
   real stage2_gain;
+  real reference_current;
 
   string params_path;
   string name;
@@ -129,7 +133,7 @@ module driver28_model (
   integer file;
   integer count;
   integer index;
-  logic [18:0] loaded;
+  logic [19:0] loaded;
 
   initial begin
     if (!$value$plusargs("params=%s", params_path)) begin
@@ -156,8 +160,8 @@ module driver28_model (
         $display("model error: %s has no number in %s", name, params_path);
         $fatal(1);
       end
-      if (name == "dac_unit_current") begin
-        dac_unit_current = value;
+      if (name == "dac_unit_ratio") begin
+        dac_unit_ratio = value;
         index = 0;
       end else if (name == "dac_base_units") begin
         dac_base_units = value;
@@ -213,6 +217,9 @@ module driver28_model (
       end else if (name == "stage2_slope_db_per_decade") begin
         stage2_slope_db_per_decade = value;
         index = 18;
+      end else if (name == "copy_ratio") begin
+        copy_ratio = value;
+        index = 19;
       end else begin
         $display("model error: unknown parameter %s in %s", name, params_path);
         $fatal(1);
@@ -228,7 +235,7 @@ module driver28_model (
     // Every parameter must be set. A missing one would leave a real at zero and the model
     // would still calibrate to some code.
     if (!(&loaded)) begin
-      $display("model error: %0d of 19 parameters in %s", $countones(loaded), params_path);
+      $display("model error: %0d of 20 parameters in %s", $countones(loaded), params_path);
       $fatal(1);
     end
   end
@@ -237,7 +244,8 @@ module driver28_model (
   driver28_model_dac dac (
       .code(code),
       .compare_enable(compare_enable),
-      .unit_current(dac_unit_current),
+      .iref(iref),
+      .unit_ratio(dac_unit_ratio),
       .base_units(dac_base_units),
       .half_cell(dac_half_cell),
       .array_ratio(dac_array_ratio),
@@ -270,8 +278,11 @@ module driver28_model (
       .drop(replica_drop)
   );
 
+  // Rref carries the DAC's copy of iref
+  assign reference_current = copy_ratio * iref;
+
   driver28_model_drop reference (
-      .current(iref),
+      .current(reference_current),
       .resistance(reference_resistance),
       .drop(reference_drop)
   );

@@ -29,8 +29,8 @@ def run(image, *plusargs):
 def reference_code(params, iref):
     """Closest code after calibration, by hand from the same parameters."""
     units = params["dac_base_units"] + params["dac_half_cell"]
-    target = iref * params["reference_resistance"]
-    per_unit = params["dac_unit_current"] * params["replica_ratio"] * params["sense_resistance"]
+    target = params["copy_ratio"] * iref * params["reference_resistance"]
+    per_unit = params["dac_unit_ratio"] * iref * params["replica_ratio"] * params["sense_resistance"]
     return min(range(32), key=lambda code: abs((units + code) * per_unit - target))
 
 
@@ -48,20 +48,28 @@ def test_typical_start_up(image):
     assert status == 0
     assert found["done"] == "1" and found["compare_enable"] == "0"
     assert int(found["code"]) == reference_code(params(), 100e-6)
-    assert 16.5 < float(found["gain_db"]) < 19.0
+    assert 13.5 < float(found["gain_db"]) < 16.5
 
 
-@pytest.mark.parametrize("iref, code", [(20e-6, 0), (250e-6, 31)])
-def test_reference_outside_the_range_ends_at_a_rail(image, iref, code):
-    status, found = run(image, f"+params={PARAMS}", f"+iref={iref}")
-    assert status == 0
-    assert int(found["code"]) == code
+def test_absent_reference_leaves_the_offset_to_decide(image):
+    status, found = run(image, f"+params={PARAMS}", "+iref=0")
+    assert status == 0 and found["done"] == "1"
+    assert int(found["code"]) == (31 if params()["comparator_offset"] < 0 else 0)
 
 
-def test_more_reference_current_gives_a_higher_code(image):
-    _, low = run(image, f"+params={PARAMS}", "+iref=90e-6")
-    _, high = run(image, f"+params={PARAMS}", "+iref=110e-6")
-    assert int(low["code"]) < int(high["code"])
+def test_code_follows_the_ratios_not_iref(image):
+    _, low = run(image, f"+params={PARAMS}", "+iref=84e-6")
+    _, high = run(image, f"+params={PARAMS}", "+iref=119e-6")
+    assert int(low["code"]) == int(high["code"]) == reference_code(params(), 100e-6)
+
+
+def test_larger_copy_ratio_gives_a_higher_code(image, tmp_path):
+    raised = tmp_path / "raised.txt"
+    raised.write_text(re.sub(r"(?m)^copy_ratio (\S+)$", lambda match: f"copy_ratio {1.1 * float(match.group(1)):.6g}",
+                             PARAMS.read_text()))
+    _, nominal = run(image, f"+params={PARAMS}", "+iref=100e-6")
+    _, higher = run(image, f"+params={raised}", "+iref=100e-6")
+    assert int(higher["code"]) > int(nominal["code"])
 
 
 def test_missing_parameter_fails(image, tmp_path):
@@ -71,7 +79,7 @@ def test_missing_parameter_fails(image, tmp_path):
     assert status != 0 and "code" not in found
 
 
-@pytest.mark.parametrize("text", ["dac_unit_current twenty\n", "no_such_parameter 1\n", "mirror1_ratio 8\n"])
+@pytest.mark.parametrize("text", ["dac_unit_ratio twenty\n", "no_such_parameter 1\n", "mirror1_ratio 8\n"])
 def test_garbled_parameter_fails(image, tmp_path, text):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(PARAMS.read_text() + text)

@@ -20,7 +20,8 @@ module logic_test;
   real reference_drop;
 
   // model parameters that set the comparator threshold
-  real unit_current;
+  real unit_ratio;
+  real copy_ratio;
   real base_units;
   real half_cell;
   real replica_ratio;
@@ -86,10 +87,12 @@ module logic_test;
   endfunction
 
   // Replica current against the reference at one code during the search, where the half-unit
-  // cell is off: replica_high when Iu (N0 + code) k Rsense > iref Rref - offset.
-  function automatic real threshold_code(real reference);
-    return (reference * reference_resistance - comparator_offset)
-           / (unit_current * replica_ratio * sense_resistance) - base_units;
+  // cell is off: replica_high when Iu (N0 + code) k Rsense > c iref Rref - offset, with Iu a
+  // ratio of iref. iref then scales both sides, so the comparator offset is the lever that moves
+  // the threshold here. The testbench writes it into the model.
+  function automatic real threshold_code(real offset);
+    return (copy_ratio * iref * reference_resistance - offset)
+           / (unit_ratio * iref * replica_ratio * sense_resistance) - base_units;
   endfunction
 
   function automatic bit decision(int trial, real reference);
@@ -103,10 +106,10 @@ module logic_test;
     return $rtoi($floor(threshold));
   endfunction
 
-  // iref that puts the threshold at a given code position
-  function automatic real iref_for(real position);
-    return ((position + base_units) * unit_current * replica_ratio * sense_resistance + comparator_offset)
-           / reference_resistance;
+  // comparator offset that puts the threshold at a given code position
+  function automatic real offset_for(real position);
+    return copy_ratio * iref * reference_resistance
+           - (position + base_units) * unit_ratio * iref * replica_ratio * sense_resistance;
   endfunction
 
   function automatic bit close(real measured, real wanted);
@@ -134,7 +137,7 @@ module logic_test;
   // Reset is released in the high phase (10 ns after a rising edge) or in the low phase (60 ns).
   // Released in the high phase, the first update takes the decision made on code 10000 in reset.
   task automatic start_search(real reference, string label, real release_delay = 10.0);
-    iref = reference;
+    model.comparator_offset = reference;
     rst_n = 1'b0;
     @(posedge clk);
     #1 check_reset_state(label);
@@ -170,10 +173,10 @@ module logic_test;
     if (code !== expected_code(reference))
       fail($sformatf("%s: calibrated code %0d, equations give %0d (threshold %0.3f)", label, code,
                      expected_code(reference), threshold_code(reference)));
-    if (!close(reference_drop, reference * reference_resistance))
+    if (!close(reference_drop, copy_ratio * iref * reference_resistance))
       fail($sformatf("%s: reference_drop %g V against %g V", label, reference_drop,
-                     reference * reference_resistance));
-    if (!close(replica_drop, unit_current * (base_units + code + half_cell) * replica_ratio * sense_resistance))
+                     copy_ratio * iref * reference_resistance));
+    if (!close(replica_drop, unit_ratio * iref * (base_units + code + half_cell) * replica_ratio * sense_resistance))
       fail($sformatf("%s: replica_drop %g V after the search does not follow the code", label, replica_drop));
 
     // code held after done
@@ -196,7 +199,8 @@ module logic_test;
     #1 rst_n = 1'b0;
 
     if (!$value$plusargs("params=%s", path)) $fatal(1, "logic_test: no +params=PATH given");
-    unit_current = read_parameter(path, "dac_unit_current");
+    unit_ratio = read_parameter(path, "dac_unit_ratio");
+    copy_ratio = read_parameter(path, "copy_ratio");
     base_units = read_parameter(path, "dac_base_units");
     half_cell = read_parameter(path, "dac_half_cell");
     replica_ratio = read_parameter(path, "replica_ratio");
@@ -206,41 +210,44 @@ module logic_test;
 
     // threshold between codes, from below code 0 to above code 31
     for (int position = -3; position <= 34; position++)
-      calibrate(iref_for(position + 0.5), $sformatf("threshold %0.1f", position + 0.5), position % 2 ? 60.0 : 10.0);
+      calibrate(offset_for(position + 0.5), $sformatf("threshold %0.1f", position + 0.5), position % 2 ? 60.0 : 10.0);
 
     // close to either side of a code boundary
-    calibrate(iref_for(12.02), "threshold 12.02");
-    calibrate(iref_for(12.98), "threshold 12.98");
-    calibrate(iref_for(0.02), "threshold 0.02");
-    calibrate(iref_for(30.98), "threshold 30.98");
+    calibrate(offset_for(12.02), "threshold 12.02");
+    calibrate(offset_for(12.98), "threshold 12.98");
+    calibrate(offset_for(0.02), "threshold 0.02");
+    calibrate(offset_for(30.98), "threshold 30.98");
 
-    // the PTAT reference at 27, -20 and 85 C
-    calibrate(100e-6, "iref 100 uA");
-    calibrate(84.34e-6, "iref 84.34 uA");
-    calibrate(119.32e-6, "iref 119.32 uA");
+    // the PTAT reference at -20 and 85 C with the fitted offset, then back to 27 C
+    iref = 84.34e-6;
+    calibrate(comparator_offset, "iref 84.34 uA");
+    iref = 119.32e-6;
+    calibrate(comparator_offset, "iref 119.32 uA");
+    iref = 100e-6;
+    calibrate(comparator_offset, "iref 100 uA");
 
-    // reset in the middle of a search, then a full search at another iref
-    start_search(iref_for(27.5), "reset in search");
+    // reset in the middle of a search, then a full search at another threshold
+    start_search(offset_for(27.5), "reset in search");
     repeat (2) @(negedge clk);
     #20 rst_n = 1'b0;
     #1 check_reset_state("reset in search");
-    iref = iref_for(5.5);
+    model.comparator_offset = offset_for(5.5);
     @(posedge clk);
     #10 rst_n = 1'b1;
-    finish_search(iref_for(5.5), "search after reset");
+    finish_search(offset_for(5.5), "search after reset");
 
     // a second calibration after done, without and with a reset
-    calibrate(iref_for(20.5), "first calibration");
-    iref = iref_for(9.5);
+    calibrate(offset_for(20.5), "first calibration");
+    model.comparator_offset = offset_for(9.5);
     repeat (HOLD_CYCLES) @(posedge clk);
     if (code !== 20 || done !== 1'b1) fail($sformatf("code %0d moved after done without a reset", code));
-    calibrate(iref_for(9.5), "second calibration");
+    calibrate(offset_for(9.5), "second calibration");
 
     // clock held low and high in the middle of a search
-    start_search(iref_for(17.5), "clock held low");
-    finish_search(iref_for(17.5), "clock held low", 2, 1'b0);
-    start_search(iref_for(14.5), "clock held high");
-    finish_search(iref_for(14.5), "clock held high", 3, 1'b1);
+    start_search(offset_for(17.5), "clock held low");
+    finish_search(offset_for(17.5), "clock held low", 2, 1'b0);
+    start_search(offset_for(14.5), "clock held high");
+    finish_search(offset_for(14.5), "clock held high", 3, 1'b1);
 
     $display("logic_test: %0d searches", searches);
     $display("failures = %0d", failures);
