@@ -21,8 +21,18 @@ NEAR_CODES = 3
 # mirror reference currents of the stage runs, relative to those at the closest code
 BIAS_STEPS = (0.85, 1.0, 1.15)
 
+# X1 array over X2 array, a parameter of bias_dac
+X1_RATIO = re.compile(r"(?im)^\.param\s+x1_ratio\s*=\s*(\d+(?:\.\d+)?)\s*$")
+
 # resistor beside the reference sink in the calibration deck, read from the deck itself
 IREF_SHUNT = re.compile(r"(?im)^riref\s+iref\s+0\s+(\d+(?:\.\d+)?)(meg|k)?\s*$")
+
+
+def x1_ratio(bench):
+    found = X1_RATIO.findall(bench.netlist.read_text())
+    if len(found) != 1:
+        raise BenchError("model: the netlist has no single '.param x1_ratio=N' in bias_dac")
+    return float(found[0])
 
 
 def iref_shunt_ohms():
@@ -212,6 +222,7 @@ def run(bench):
         raise BenchError(f"model at {bench.corner}: {failure}") from None
 
     figure("transistor_dac_zero_code_units", values["dac_base_units"])
+    figure("transistor_dac_array_match", values["dac_array_ratio"] / x1_ratio(bench))
     figure("transistor_dac_unit_current_ua", values["dac_unit_ratio"] * bench.iref * 1e6)
     figure("transistor_dac_unit_ratio", values["dac_unit_ratio"])
     figure("transistor_copy_ratio", values["copy_ratio"])

@@ -15,7 +15,7 @@ XMdiode iref iref vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=8 as=8.48p ad=6.08p ps=
 XMcopy copy_top bias vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=8 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XMcopy_cascode copy cascode_gate copy_top vdd sg13_lv_pmos w=16u l=1u ng=2 m=4 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 
-* The follower puts the copy's cascode gate about one PMOS Vsg below the iref pin, so the copy
+* The follower puts the copy's cascode gate one NMOS Vgs below the iref pin, so the copy
 * sees near the diode's Vsd and the copy ratio stays within 0.8 % over the corners. Without it
 * the copy's drain sat 0.3 V lower and the copy ran 2.6 % high at fast_cold.
 XMfollow vdd iref cascode_gate vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u

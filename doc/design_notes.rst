@@ -1562,3 +1562,45 @@ Model one code below the transistors at slow_hot
 Model parameters not read in Icarus
   A ``case`` over the parameter name, a string, compiled and then failed at run time in
   Icarus 13 ("operand width mismatch"). The reader compares the names in an ``if`` chain.
+
+Bias DAC that follows iref
+--------------------------
+
+Calibrated to code 3 at tt: the copy held off after the ramp
+  The first cut put both the iref diode and its copy under PMOS cascodes whose gate came from a
+  quarter of the copy itself. After the supply ramp that gate sat near vdd, iref found no path
+  into the diode, and the copy into Rref was about 3 % of iref until 300 ns (a start-up transient
+  of bias_dac alone, tt). The reference drop was then far too small during the search, and the
+  function bench at tt ended on code 3. A leak on the cascode gate made it start, but the same
+  loop left the code sweep's DC operating point unsolved ("Transient op failed, timestep too
+  small", function bench at tt on the extracted core). The diode is now a plain diode on the
+  pin, and only the copy has a cascode, whose gate comes from a source follower on the pin.
+
+Copy 2.6 % high at fast_cold without its cascode
+  With a plain PMOS copy, its drain sits at the NMOS sink's gate (0.44 to 0.61 V) while the
+  diode's drain is at the pin (0.62 to 0.85 V), and the copy ratio ran from 1.003 at slow_hot to
+  1.026 at fast_cold (DC operating point of bias_dac with a 2 kohm load at the five corners). The
+  follower puts the copy's cascode gate one NMOS Vgs below the pin, so the copy's drain comes
+  within about 0.1 V of the diode's, and the ratio is now 0.993 to 1.008. A pull-down on the
+  follower's output was needed too. Without it the gate kept its charge from the ramp and the
+  copy stayed near 1 % of iref until 300 ns.
+
+Copy sigma 0.53 % with DAC-sized unit cells
+  With the diode and the copy at nine unit cells (144 um2 each) the copy had 0.46 % of current
+  sigma at tt and 0.53 % at fast_cold (40 separate bias_dac instances in one run, mismatch
+  models, seed 1). The PMOS pair runs at gm/Id of 12 to 15, which the array's headroom needs,
+  so only area helps. Both now use cells of twice the width and length (512 um2 each), and the
+  NMOS sink pair is 320 um2 at gm/Id near 6.
+
+Code step 3.1 % at tt with an eighth of iref as the unit
+  27 base units of about an eighth of iref put tt at code 17, but the replica drop grows faster
+  than the DAC current, so its step over the reference drop rose from 2.7 % at code 0 to 3.2 %
+  at code 30 (function bench at tt, code sweep). The unit cell is now 12 um wide instead of 16,
+  the unit about 0.085 of iref, with 43 base units, and the step at the closest code is 2.4 %
+  at tt.
+
+Code sweep with codes 1 and 2 equal at fast_cold
+  The code sweep's decoders took floor() of the swept code. Points that needed gmin stepping
+  left v(code) a few nV below the whole number, so a bit dropped and pairs of codes gave the same
+  replica drop (code step 4.8 % at fast_cold, function bench). The decoders in every deck that
+  sweeps the code now add half a code before floor().
