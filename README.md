@@ -30,7 +30,7 @@ output match, and T2 and T3 are stagger-tuned for a flat passband from 26 to 30 
                       |                          |          |
   bias_dac ==> mirror X1 (1 x Nx=1, 34 ohm) ==> mirror X2 (6 x Nx=1, 805 ohm)   sense ----+
   (code[4:0], half-unit cell after the search)                                          |--> strongarm --> replica_high
-                       vdd -- Rref (5 rppd units) -- iref (bench sink) -----------------+          |
+       vdd -- Rref (5 rppd units) -- ref -- copy of iref in bias_dac --------------------+          |
                                                                                                  calibration_sar (clk from the bench)
                                                                                                       |
                                                                                           code[4:0], compare_enable, done
@@ -51,7 +51,7 @@ for sign-off.
 | rf_in_p, rf_in_n | in | 100 ohm differential input (T1 primary) |
 | rf_out_p, rf_out_n | out | 100 ohm differential output (T3 secondary, centre tap on vss) |
 | vdd, vss | supply | 1.14 to 1.26 V |
-| iref | in | PTAT reference current sunk by the host, 100 uA at 27 C |
+| iref | in | PTAT reference current sunk by the host, 100 uA at 27 C; the DAC's live bias, so it must be present before rst_n rises and stay on; the pin sits one PMOS Vsg below vdd (@PIN@ V at 1.14 V and -20 C) |
 | clk | in | calibration clock, 10 MHz |
 | code0 .. code4 | in | DAC code from calibration_sar |
 | compare_enable | in | high during the search: clocks the comparator and turns the half-unit cells off |
@@ -188,7 +188,7 @@ solver, which factors the extracted core's matrix about 14 times faster than the
 `make model-temperature`, `make model-mismatch` and `make model-cases` run the records that use
 the behavioural model: the calibrated code and gain from -20 to 85 C at three supplies, the
 calibration over 500 mismatch draws, and start-up with a reset or a stopped clock during the
-search or with iref out of range (Behavioural model document). `make reset-test`, `make
+search or with iref absent when rst_n rises (Behavioural model document). `make reset-test`, `make
 logic-test` and `make flow` run the logic benches into build/.
 
 `make blocks` runs the block benches that carry the design (stage gain at fixed gm over the
