@@ -16,14 +16,14 @@ XMcp clock clk_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.
 
 * input pair and tail
 XMtail tail clock vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; weak, keeps the pair gain high
-XMinp node_p inp tail vss sg13_lv_nmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u  ; 60 um2 for 0.7 mV pair sigma
-XMinn node_n inn tail vss sg13_lv_nmos w=60u l=1u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u
+XMinp node_p inp tail vss sg13_lv_nmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u  ; 240 um2, 0.30 mV of offset sigma from the pair alone
+XMinn node_n inn tail vss sg13_lv_nmos w=120u l=2u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u
 
 * regenerative latch
-XMnp left right node_p vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; 4 um2, second offset term
-XMnn right left node_n vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XMpp left right vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2 um2
-XMpn right left vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMnp left right node_p vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u  ; 64 um2, second offset term
+XMnn right left node_n vss sg13_lv_nmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XMpp left right vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; 32 um2
+XMpn right left vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 
 * precharge while the clock is low
 XMprel left clock vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -11,9 +11,9 @@
 * noise deck keeps SPARSE because KLU breaks .noise
 .options method=gear reltol=1e-4 klu
 
-* smallest LSB at the sense input: 7.87 mV at slow_devices_fast_passives, from the code sweep of the
-* function bench at the crossings (make crossings); half of it, rounded down
-.param half=3.9m
+* smallest LSB at the sense input: 3.76 mV at fast_cold, from the code sweeps of the function bench
+* at the five corners and the two crossings of CI; half of it, rounded down
+.param half=1.8m
 .csparam half={half}
 
 vsupply vdd 0 {vdd}
