@@ -6,7 +6,7 @@ targets of the Makefile, and are not part of CI. The stage files carry no wire l
 of the core add the extracted wiring of the drawn core as lumped capacitors. The figures were
 made while the circuit changed, so each section says which circuit and run gave it. The stage
 gain and core S-parameter figures come from the retuned circuit before the stage-2 feedback, and
-the DAC figures from ``make blocks`` on the first whole circuit, before the emitter degeneration.
+the DAC figures from the DAC whose unit follows iref (section Bias DAC).
 The comparator figures come from ``run_bias_blocks.sh
 comparator`` and ``make comparator-offset`` after its benches moved onto the core's strings. The
 mismatch, passband, compression and noise figures come from the runs named in their sections.
@@ -255,62 +255,215 @@ to 30 GHz (slow_hot). The whole-circuit rf bench gives the signed-off values of 
 Bias DAC
 --------
 
+The DAC unit is a copy of iref. The bench's sink draws iref out of the iref pin through a PMOS
+diode inside the IP, and every unit of both arrays is a PMOS copy of that diode, so the code
+only has to span the mirror, npn and mismatch part of the loop and not the DAC's own reference.
+Rref (the five-unit string of the core, port ``ref``) carries a second copy of iref, pulled
+down by an NMOS mirror, so its drop from vdd is what it was when iref flowed through it
+directly. The comparator compares sense with the core's ref node.
+
+.. list-table:: bias_dac devices
+   :header-rows: 1
+
+   * - devices
+     - size
+     - why
+   * - unit cell (every source of both arrays)
+     - W=12u L=1u, two fingers
+     - about 0.085 of iref (7 to 10 uA), gm/Id 12 to 15, in saturation down to about 0.2 V
+       between vdd and X2
+   * - base units
+     - 43 a array, one instance
+     - tt near code 16, and a code near 2.3 % of the reference drop
+   * - half-unit cell
+     - W=6u L=1u
+     - on only while compare_enable is low, as before
+   * - iref diode, and the copy into Rref
+     - W=32u L=2u, four fingers, m=8 (512 um2 each)
+     - the copy sets the loop's target one for one, so its PMOS pair is large
+   * - copy cascode and its follower
+     - PMOS W=16u L=1u m=4; NMOS follower W=1.5u L=1u with a quarter of iref and a W=1u L=5u
+       pull-down
+     - the copy's drain within about 0.1 V of the diode's, so the copy ratio stays within 0.8 %
+   * - NMOS sink pair and its cascodes
+     - W=40u L=8u (320 um2 each, gm/Id near 6); cascodes W=48u L=1u, gate from a quarter of iref
+     - the sink at the same drain voltage on both sides, the ref node cascoded against the supply
+   * - bias filter
+     - rppd of about 500 ohm and a 2 pF cap_cmim, with about 20 pF of array gates
+     - settles to 0.1 % by the first decision, 150 ns after the supply ramp
+   * - switches
+     - W=4u L=0.13u a unit, as before
+     - X1 array and its switches scaled by ``x1_ratio`` (1 today)
+
+Every bit and each array is its own instance, since the kit divides a MOS mismatch sigma by
+sqrt(m) and m copies share one draw. The X1 array is written with ``x1_ratio`` multiplying every
+m of its sources and switches. It is 1 against today's one-device X1 and becomes 4 once X1 is four
+devices, when the X1 array must deliver four times the X2 array's current.
+
+iref is now the DAC's live bias. It must be present before rst_n rises and stay on, because
+without it both drops are near zero and the comparator's offset decides every bit (the model's
+case "iref absent when rst_n rises"). The pin sits one PMOS Vsg below vdd: 0.615 V at slow_cold
+(1.14 V and -20 C), the lowest of the five corners, and 0.73 V at tt
+(``run_bias_blocks.sh dac``, figure ``iref_pin``).
+
 ``benches/blocks/dac_code.sp`` steps the code through 0 to 31 with the half-unit cell off and
 then on (printed as codes 32 to 63), every 100 ns. The load is the core itself with its three
-transformers, so each array drives its real mirror reference and ballast. ``dac_headroom.sp``
-moves the output node from 0.80 to 0.95 V.
+transformers, so each array drives its real mirror reference and ballast, and the DAC's copy
+of iref feeds the core's Rref. ``dac_headroom.sp`` moves the output node from 0.80 to 0.95 V at
+full scale. The table comes from ``sh benches/blocks/run_bias_blocks.sh dac`` on the circuit
+of commit f702b4a.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - unit current (uA)
+     - unit (uA)
+     - unit over iref
      - code 0 (uA)
      - code 31 (uA)
      - half-unit cell (LSB)
      - worst DNL (LSB)
+     - X2 node (V)
      - current at 0.95 V over 0.80 V
+     - iref pin (V)
    * - tt
-     - 25.7
-     - 157
-     - 955
-     - 0.502
-     - 0.009
-     - 0.961
-   * - slow_cold
-     - 19.3
-     - 118
-     - 715
-     - 0.503
-     - 0.013
-     - 0.945
-   * - slow_hot
-     - 21.1
-     - 129
-     - 784
-     - 0.502
-     - 0.010
-     - 0.947
-   * - fast_cold
-     - 32.0
-     - 195
-     - 1187
-     - 0.502
-     - 0.008
-     - 0.966
-   * - fast_hot
-     - 33.9
-     - 206
-     - 1256
-     - 0.502
+     - 8.54
+     - 0.0854
+     - 374
+     - 639
+     - 0.551
      - 0.007
-     - 0.972
+     - 0.825 to 0.876
+     - 0.976
+     - 0.729
+   * - slow_cold
+     - 6.89
+     - 0.0817
+     - 304
+     - 518
+     - 0.562
+     - 0.012
+     - 0.869 to 0.913
+     - 0.964
+     - 0.619
+   * - slow_hot
+     - 10.23
+     - 0.0857
+     - 451
+     - 768
+     - 0.546
+     - 0.013
+     - 0.795 to 0.859
+     - 0.958
+     - 0.630
+   * - fast_cold
+     - 7.16
+     - 0.0849
+     - 312
+     - 534
+     - 0.559
+     - 0.005
+     - 0.851 to 0.891
+     - 0.978
+     - 0.835
+   * - fast_hot
+     - 10.57
+     - 0.0885
+     - 460
+     - 788
+     - 0.541
+     - 0.005
+     - 0.770 to 0.828
+     - 0.982
+     - 0.850
 
-The two arrays agree within 0.031% at every code. 50 ns after a code change the current is
-within 1.2% of an LSB of its final value (slow_hot is the worst). The mirror node sits between
-0.72 and 0.88 V over all codes and corners, below the 0.95 V of the headroom sweep, where the
-current is 3 to 6% lower than at 0.80 V. The loop absorbs that because it trims the current
-that flows.
+The unit moves only 0.082 to 0.089 of iref over the corners, against 18.6 to 33.2 uA of the
+first DAC, so the codes now span only the loop's own part. The tightest headroom is at
+slow_cold, where X2 reaches 0.913 V, 0.227 V below vdd. There the current is 3.6 % lower at
+0.95 V than at 0.80 V, and the loop absorbs that because it trims the current that flows. The
+two arrays agree within 0.41 % at every code (slow_cold is the worst), a systematic difference
+of the two mirror nodes. 50 ns after a code change the current is within 0.035 LSB of its final
+value, except for the step from code 31 to code 0 with the half-unit cells turning on (0.38 to
+0.57 LSB), which is larger than any step of the search. The half-unit cell is 0.54 to 0.56 of a
+unit, against 0.50 for the first DAC, because it has one finger where the unit has two.
+
+The copy into Rref was checked on its own: 40 separate bias_dac instances in one DC run with the
+kit's mismatch models (seed 1) give 0.25 % of current sigma at tt and 0.31 % at fast_cold,
+within the 0.5 % that the loop's target can take. Its systematic ratio over the corners (DC
+operating point of bias_dac with a 2 kohm load) is 0.993 at slow_hot to 1.008 at fast_cold. The
+model bench fits it as its own parameter (``copy_ratio``).
+
+On the whole circuit, ``signoff sim signoff/driver28.toml function --corner C --samples 0 --out
+build/sim/C`` on the circuit of commit f702b4a with the extracted core gives the table below.
+slow_hot, fast_cold and fast_hot ran with the decks of commit 7e5378c, whose code decoders add
+half a code (design notes, Bias DAC that follows iref). tt and slow_cold ran before it, and their
+code sweeps were checked to have no dropped bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - calibrated code (closest)
+     - calibration error (LSB)
+     - code margin (LSB)
+     - code step (%)
+     - LSB at sense (mV)
+     - gain (dB)
+     - power (mW)
+   * - tt
+     - 15 (15)
+     - 0
+     - 15
+     - 2.39
+     - 4.79
+     - 15.08
+     - 16.67
+   * - slow_cold
+     - 16 (16)
+     - 0
+     - 15
+     - 2.27
+     - 4.16
+     - 14.45
+     - 13.76
+   * - slow_hot
+     - 15 (15)
+     - 0
+     - 15
+     - 2.26
+     - 5.88
+     - 14.24
+     - 18.64
+   * - fast_cold
+     - 16 (16)
+     - 0
+     - 15
+     - 2.43
+     - 3.76
+     - 15.55
+     - 15.71
+   * - fast_hot
+     - 14 (14)
+     - 0
+     - 14
+     - 2.47
+     - 5.44
+     - 15.39
+     - 21.13
+
+The codes now span 14 to 16 over the corners, against 7 to 23 with the first DAC, and a code
+moves the replica drop by 2.26 to 2.47 % of the reference drop. The step grows slowly with the
+code (2.2 % at code 0 and 2.5 % at code 31 at tt), because the replica current rises a little
+faster than the DAC current. The gain against tt is -0.84 dB at slow_hot and +0.47 dB at
+fast_cold.
+
+With 8 mismatch seeds at fast_cold (``signoff sim signoff/driver28.toml function --corner
+fast_cold --samples 8``, same circuit) the codes are 12 to 22, the code step 2.37 to 2.52 %, the
+code margin at least 8 and the calibration error at most 1 LSB. The gain is 14.82 to 16.59 dB.
+Seed 3 calibrated to code 22 against a closest code of 23 and gives 16.59 dB, above the 16.44 dB
+of gain_mismatch. Its closest code is 7 codes above the nominal one, so its gain comes from the
+mismatch of the npn instances (Gain under mismatch, below) and not from the DAC step, which the
+code step row now holds to 2.4 %.
 
 Comparator
 ----------

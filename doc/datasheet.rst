@@ -41,8 +41,11 @@ Ports
      - 1.14 to 1.26 V
    * - iref
      - input
-     - PTAT reference current, sunk by the host, 100 uA at 27 C. It flows from vdd through the
-       reference resistor inside the IP.
+     - PTAT reference current, sunk by the host, 100 uA at 27 C. It flows from vdd through a
+       PMOS diode inside the IP, whose copies set the bias DAC's unit and the current in the
+       reference resistor. It is the DAC's live bias, so it must be present before rst_n rises
+       and stay on. The pin sits one PMOS Vsg below vdd, 0.62 V at 1.14 V and -20 C (slow_cold,
+       the lowest of the five corners), and the host's sink must hold its current there.
    * - clk
      - input
      - calibration clock, 10 MHz
@@ -536,10 +539,9 @@ Icarus with no unknown output, its self-checking testbench around the model with
 and the stock OpenROAD flow on ihp-sg13g2 with no routing violation and positive setup and hold
 slack at slow and fast with a 5% derate (Calibration logic document).
 
-If iref lies outside the range that codes 0 to 31 can balance (about 20 to 227 uA at typical,
-from the replica's drop against the reference drop over the function bench's code sweep at tt),
-the search ends at code 0 or 31 with done high, and nothing else tells the host. A host that
-needs to know can read code[4:0] and treat 0 or 31 as out of range.
+Both the DAC unit and the reference drop follow iref, so no value of iref is out of range for
+the code. Without iref both drops are near zero and the comparator's offset decides every bit,
+so the search ends at code 0 or 31 with done high, and nothing else tells the host.
 
 Open items
 ----------

@@ -1604,3 +1604,11 @@ Code sweep with codes 1 and 2 equal at fast_cold
   left v(code) a few nV below the whole number, so a bit dropped and pairs of codes gave the same
   replica drop (code step 4.8 % at fast_cold, function bench). The decoders in every deck that
   sweeps the code now add half a code before floor().
+
+Comparator offset too large for the finer LSB
+  The new DAC's smallest LSB at the sense input is 3.76 mV (fast_cold), so the decision row
+  tests 1.8 mV. The first StrongARM's offset sigma was 1.253 mV over 32 seeds at tt, and 3 sigma
+  was twice that. A first resize, the input pair from 60 to 240 um2 and the latch pairs from 4
+  and 2 um2 to 16 and 8 um2, gave 0.77 mV of sigma (24 separate comparators fed through 2 kohm,
+  tt, seed 1). The pair alone gives 0.30 mV, so the latch carried most of the rest. With latch
+  pairs of 64 and 32 um2 the same run (16 comparators) gives 0.57 mV, and 3 sigma is 1.71 mV.

@@ -71,11 +71,12 @@ The DAC's x2 array carries
 
 .. math::
 
-   I_{x2} = I_u \left(N_0 + \mathrm{code} + h\,\overline{\mathrm{compare\_enable}}\right),
+   I_{x2} = u\,i_{ref} \left(N_0 + \mathrm{code} + h\,\overline{\mathrm{compare\_enable}}\right),
    \qquad I_{x1} = a\,I_{x2}
 
-where N0 is the number of base units (six are drawn in ``circuits/bias_dac.spice``) and h the
-half-unit cell that is on only while compare_enable is low. The mirrors and the replica multiply
+where the unit u iref is a copy of iref, N0 is the number of base units (43 are drawn in
+``circuits/bias_dac.spice``) and h the half-unit cell that is on only while compare_enable is
+low. The mirrors and the replica multiply
 their reference current by a ratio:
 
 .. math::
@@ -91,7 +92,8 @@ the DAC step. The model bench fits each ratio as a line through the origin over 
 and three codes each side, which puts the fitted current a few percent off at the ends of that
 span, and the model lands on the transistors' code at every corner all the same (README,
 Results). The drops are
-``replica_drop`` = Rsense Irep and ``reference_drop`` = Rref iref. On each rising clock edge while
+``replica_drop`` = Rsense Irep and ``reference_drop`` = Rref c iref, where c is the copy ratio of
+the DAC's copy of iref into Rref. On each rising clock edge while
 compare_enable is high the comparator sets
 
 .. math::
@@ -126,41 +128,46 @@ Parameters
      - symbol
      - taken from
      - tt
-   * - dac_unit_current
-     - Iu
-     - slope of a least-squares line through the x2 current against code, search state
-     - 25.34 uA
+   * - dac_unit_ratio
+     - u
+     - slope of a least-squares line through the x2 current against code, search state, over
+       iref
+     - 0.0854
    * - dac_base_units
      - N0
-     - intercept of that line at code 0, over Iu
-     - 6.284
+     - intercept of that line at code 0, over the slope
+     - 43.78
    * - dac_half_cell
      - h
-     - mean x2 current after the search minus during it, over Iu
-     - 0.501
+     - mean x2 current after the search minus during it, over the slope
+     - 0.500
    * - dac_array_ratio
      - a
      - x1 current over x2 current, line through the origin over the 32 codes
-     - 0.988
+     - 0.9985
    * - mirror1_ratio
      - m1
      - stage-1 collector current over x1 current, both states, codes within 3 of the closest
-     - 7.978
+     - 7.035
    * - mirror2_ratio
      - m2
      - stage-2 collector current over x2 current, same codes
-     - 15.86
+     - 15.92
    * - replica_ratio
      - r
      - replica current over x2 current, same codes
-     - 0.983
+     - 0.987
    * - sense_resistance
      - Rsense
      - replica drop over replica current, same codes
      - 398.1 ohm
+   * - copy_ratio
+     - c
+     - mean current into the DAC's ref pin after the search, over iref
+     - 1.0011
    * - reference_resistance
      - Rref
-     - mean reference drop over iref
+     - mean reference drop over that current
      - 1991 ohm
    * - comparator_offset
      - Vos
@@ -169,34 +176,35 @@ Parameters
    * - transformer1_gain_db
      - T1
      - 20 log10 of 2 v(b1) over the EMF, stage runs at the closest code
-     - 0.66 dB
+     - 1.32 dB
    * - stage1_gain_db, stage1_nominal_current
      - G10, I10
      - v(c1) over v(b1), at m1 times the x1 current of the closest code
-     - 12.05 dB, 3.98 mA
+     - 10.38 dB, 3.56 mA
    * - stage1_slope_db_per_decade
      - S1
      - least-squares slope of S21 against log10 of the x1 current at 0.85, 1 and 1.15 of it
-     - 9.54 dB
+     - 8.04 dB
    * - transformer2_gain_db
      - T2
      - v(b2) over v(c1)
-     - -8.44 dB
+     - -4.01 dB
    * - stage2_gain_db, stage2_nominal_current
      - G20, I20
      - v(c2) over v(b2), at m2 times the x2 current of the closest code
-     - 16.77 dB, 7.97 mA
+     - 10.57 dB, 8.07 mA
    * - stage2_slope_db_per_decade
      - S2
      - as S1, with the x2 current stepped
-     - 13.90 dB
+     - 9.64 dB
    * - transformer3_gain_db
      - T3
      - v(out) over v(c2)
-     - -3.32 dB
+     - -3.16 dB
 
 The typical file as the model bench wrote it is kept in ``tests/cases/model_params_tt.txt``,
-where the tests of the model use it.
+where the tests of the model use it. The tt column is that file, from ``signoff sim
+signoff/driver28.toml model --corner tt --samples 0`` on the circuit of commit f702b4a.
 
 The model bench
 ---------------
