@@ -2,7 +2,7 @@
 
 .subckt bias_dac d0 d1 d2 d3 d4 compare_enable x1 x2 iref ref vdd vss
 
-* The unit is near 0.09 of iref. The replica drop grows faster than the DAC current, so a code
+* The unit is about 0.085 of iref. The replica drop grows faster than the DAC current, so a code
 * moves it by about 2.3 % of the reference drop with tt near code 16. base_units sets code 0.
 .param base_units=43
 * X1 array over X2 array at every code; every X1 source and switch is scaled by it
@@ -39,7 +39,7 @@ XMcascode2 ref ncascode sink2 vss sg13_lv_nmos w=48u l=1u ng=4 as=12.7p ad=9.12p
 
 * output cascode gate from a quarter of iref
 XMnbias ncascode bias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XMnbias_diode ncascode ncascode vss vss sg13_lv_nmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; both sink drains 0.1 to 0.15 V below the copy gate
+XMnbias_diode ncascode ncascode vss vss sg13_lv_nmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; both sink drains about 0.17 V below the copy gate
 
 * input inverters
 XMd0n d0_n d0 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -389,7 +389,7 @@ unit, against 0.50 for the first DAC, because it has one finger where the unit h
 
 The copy into Rref was checked on its own: 40 separate bias_dac instances in one DC run with the
 kit's mismatch models (seed 1) give 0.25 % of current sigma at tt and 0.31 % at fast_cold,
-within the 0.5 % that the loop's target can take. Its systematic ratio over the corners (DC
+inside the 0.5 % that the hold budget gives it. Its systematic ratio over the corners (DC
 operating point of bias_dac with a 2 kohm load) is 0.993 at slow_hot to 1.008 at fast_cold. The
 model bench fits it as its own parameter (``copy_ratio``).
 
