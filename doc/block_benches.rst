@@ -394,10 +394,8 @@ operating point of bias_dac with a 2 kohm load) is 0.993 at slow_hot to 1.008 at
 model bench fits it as its own parameter (``copy_ratio``).
 
 On the whole circuit, ``signoff sim signoff/driver28.toml function --corner C --samples 0 --out
-build/sim/C`` on the circuit of commit f702b4a with the extracted core gives the table below.
-slow_hot, fast_cold and fast_hot ran with the decks of commit 7e5378c, whose code decoders add
-half a code (design notes, Bias DAC that follows iref). tt and slow_cold ran before it, and their
-code sweeps were checked to have no dropped bit.
+build/final/C`` on the circuit of commit 7c89c2e with the extracted core gives the table below.
+The same runs on commit f702b4a, before the comparator was resized, gave the same codes and gains.
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +423,7 @@ code sweeps were checked to have no dropped bit.
      - 2.27
      - 4.16
      - 14.45
-     - 13.76
+     - 13.79
    * - slow_hot
      - 15 (15)
      - 0
@@ -441,7 +439,7 @@ code sweeps were checked to have no dropped bit.
      - 2.43
      - 3.76
      - 15.55
-     - 15.71
+     - 15.77
    * - fast_hot
      - 14 (14)
      - 0
@@ -472,20 +470,33 @@ Both comparator benches instantiate the whole ``driver28`` top, so the StrongARM
 own networks: Rrep and the four series units on the sense side, the five-unit Rref string on the
 reference side, the replica's collector and both 2 pF hold capacitors. The code pins are held at
 the code whose replica drop is closest to the reference drop (a DC sweep of the 32 codes with the
-PTAT iref), and the bench's reference sink then sets sense minus ref. Its current is computed from
-the operating point at that code, so the difference at the comparator inputs is exact at every
-corner and under mismatch. Each bench also prints the difference it measured at the inputs just
-before the clock edge.
+PTAT iref). The DAC copies iref into Rref, so moving iref would move both inputs. A small bench
+current drawn from the core's ref node (the flattened node ``xdut.ref``) sets sense minus ref
+instead. Rref is read from the move of the ref node under 1 uA of that current, and the balance
+and step currents follow from the operating point at the held code, so the difference at the
+comparator inputs is exact at every corner and under mismatch. Each bench also prints the
+difference it measured at the inputs just before the clock edge.
 
-``benches/blocks/comparator_decision.sp`` decides at plus and minus 3.9 mV, half of the smallest LSB
-at the sense input (7.87 mV with slow transistors and fast passives, from the code sweep of the
-function bench at the crossings), in the
-pattern + - - + + -, and then checks that replica_high holds for two more cycles once
-compare_enable is low. The same deck is the ``comparator`` bench of the sign-off configuration,
-whose own row ``comparator_decisions`` allows no wrong decision. A run takes about 15 s. The
-table below was run at plus and minus 4.0 mV, before the row moved to 3.9 mV.
+The smallest LSB at the sense input is now 3.76 mV, at fast_cold. The other corners give 4.16 to
+5.88 mV and the CI crossings npn_fast_rc_slow_cold_1v14 and npn_slow_rc_fast_hot_1v14 give 4.59
+and 4.65 mV (the function bench's code sweeps, section Bias DAC, and ``signoff sim
+signoff/driver28_crossings.toml function --corner C --samples 0`` on commit f702b4a, codes 13
+and 19 with 15.79 and 13.80 dB). ``benches/blocks/comparator_decision.sp``
+decides at plus and minus 1.8 mV, half of that rounded down, in the pattern + - - + + -, and then
+checks that replica_high holds for two more cycles once compare_enable is low. The same deck is
+the ``comparator`` bench of the sign-off configuration, whose own row ``comparator_decisions``
+allows no wrong decision.
 
-.. list-table:: ``run_bias_blocks.sh comparator``, five corners
+The first StrongARM had 1.253 mV of offset sigma over 32 seeds, so 3 sigma (3.76 mV) was twice
+half the new LSB. Its input pair went from 60 to 240 um2 (W=120u L=2u) and its latch pairs from
+4 and 2 um2 to 64 and 32 um2. The 2 pF hold capacitors and the equal 2 kohm feeds are unchanged,
+so the kickback stays common mode. Sixteen separate comparators fed through 2 kohm in one run
+(mismatch models at tt, seed 1, a 0.25 mV staircase) gave 0.57 mV of sigma with the new sizes,
+of which 0.30 mV comes from the pair alone (every other MOS with ``mm_ok=0``). The larger latch
+regenerates more slowly: the rising decision now takes 13 to 21 ns against 2.5 to 4.1 ns, inside the
+45 ns before the bench reads it and the 50 ns before the SAR's falling edge.
+
+.. list-table:: ``run_bias_blocks.sh comparator``, five corners, resized StrongARM (commit 7c89c2e)
    :header-rows: 1
 
    * - corner
@@ -495,73 +506,79 @@ table below was run at plus and minus 4.0 mV, before the row moved to 3.9 mV.
      - smallest difference (mV)
      - rising decision delay (ns)
    * - tt
-     - 13
-     - 10.06
+     - 15
+     - 4.74
      - 0
-     - 3.991
-     - 3.22
+     - 1.800
+     - 16.6
    * - slow_cold
-     - 16
-     - 8.06
+     - 17
+     - 4.13
      - 0
-     - 3.991
-     - 3.65
+     - 1.798
+     - 16.4
    * - slow_hot
-     - 24
-     - 8.51
+     - 16
+     - 5.86
      - 0
-     - 3.989
-     - 4.07
+     - 1.793
+     - 21.0
    * - fast_cold
-     - 7
-     - 11.75
+     - 16
+     - 3.70
      - 0
-     - 3.992
-     - 2.51
+     - 1.798
+     - 13.2
    * - fast_hot
-     - 11
-     - 12.30
+     - 15
+     - 5.40
      - 0
-     - 3.990
-     - 3.17
+     - 1.795
+     - 18.1
 
-``signoff sim signoff/driver28.toml comparator`` gave the same figures at each of the five
-corners. The LSB column is the local slope of the replica drop at the held code, from the bench's
-own sweep.
+At fast_hot the bench's DC sweep of the codes stopped at code 24 ("timestep too small" at a
+stage-1 npn13G2), after it had passed the balance. The held code, the decisions and their
+figures are those of the rest of the run, and the block runner flags the run as failed. The LSB
+column is the local slope of the replica drop at the held code, from the bench's own sweep.
 
 ``benches/blocks/comparator_offset.sp`` finds the input offset under mismatch in two staircases
 of 16 decisions, each one transient. The first steps sense minus ref from -15 to +15 mV in 2 mV
 steps, and the second steps through the 2 mV interval that holds the crossing in 0.133 mV steps.
 The offset is the midpoint of the two measured differences around the last change of decision.
-``make comparator-offset`` runs it at tt for seeds 1 to 32 in about 30 minutes on one core.
+The same seeds as ``make comparator-offset`` (tt, seeds 1 to 32) ran on the resized StrongARM,
+two at a time:
 
-.. list-table:: ``make comparator-offset``, tt, seeds 1 to 32 (mV)
+.. list-table:: comparator offset at tt, seeds 1 to 32, resized StrongARM (mV)
    :header-rows: 1
 
    * - seeds
      - offsets
    * - 1 to 8
-     - -0.810, -0.410, 0.257, 0.258, -0.010, 1.456, -2.010, 0.656
+     - 0.136, 0.535, 0.799, 0.135, 0.532, 0.667, none, 1.334
    * - 9 to 16
-     - 2.123, -0.544, -0.543, 0.390, 1.589, -0.144, 0.255, 0.656
+     - -0.133, -0.268, -0.134, 0.130, 1.333, -0.535, 1.200, 1.068
    * - 17 to 24
-     - 0.923, 0.389, -2.277, -1.210, -2.144, -1.877, -0.810, 0.522
+     - 0.932, -0.403, -0.132, -0.000, none, 0.265, 0.135, 1.865
    * - 25 to 32
-     - -0.409, 0.123, -3.477, 0.789, -0.011, -1.744, -1.478, 0.657
+     - -0.136, 0.400, 0.933, 0.668, -0.668, none, 0.933, -0.133
 
-The mean is -0.277 mV, the sample sigma 1.253 mV and the standard error of the mean 0.221 mV.
-The mean lies 1.3 standard errors from zero, so these runs show no systematic offset, and
-``circuits/strongarm.spice`` is unchanged. The 0.93 mV mean of the earlier bench (one 2 kohm
-rppd a side, seeds 1 to 8) is not reproduced. Its seeds drew other values, because the whole top
-holds many more devices. The worst seed (27, -3.48 mV) is 0.35 of the 10.06 mV LSB at tt and
-0.44 of the smallest LSB, and 3 sigma (3.76 mV) is just below the 3.9 mV of half the smallest LSB.
+Three seeds gave no offset. ngspice aborted during the code sweep of seeds 7 and 30 ("malloc():
+smallbin double linked list corrupted"), and the fine staircase of seed 21 stopped with
+"timestep too small" at X1. Over the other 29 seeds the mean is +0.395 mV, the sample sigma
+0.631 mV and the standard error of the mean 0.117 mV, and the worst seed (24) is +1.865 mV. The
+sigma is half that of the first StrongARM (1.253 mV), and 3 sigma (1.89 mV) equals half the
+smallest LSB (1.88 mV) within the uncertainty of 29 seeds, so the resize reaches the limit but
+leaves no margin. The mean lies 3.4 standard errors from zero, and the standalone run above gave
++0.38 mV as well, so the resized comparator has a mean offset of about +0.4 mV under mismatch
+that the first one did not show. Without mismatch it reads -0.1 mV (model bench, tt). The cause
+is not known yet (design notes, Comparator offset too large for the finer LSB).
 
 The ``comparator_decisions`` row guards the planted fault
 ``tests/faults/comparator_ref_hold_cap.patch``, which drops the 2 pF hold capacitor from the
 reference input. The kickback then no longer stays common mode, and replica_high never rose.
-The faulted copy made 10 wrong decisions at each of the five corners (the ``faults`` check of
-``signoff run signoff/driver28.toml --only faults``, stopped once it had run the faulted row,
-because it then reruns every row on a clean copy).
+The faulted copy made 10 wrong decisions at each of the five corners with the first StrongARM
+(the ``faults`` check of ``signoff run signoff/driver28.toml --only faults``). It was not rerun on
+the resized one.
 
 Calibration logic
 -----------------

@@ -1612,3 +1612,16 @@ Comparator offset too large for the finer LSB
   and 2 um2 to 16 and 8 um2, gave 0.77 mV of sigma (24 separate comparators fed through 2 kohm,
   tt, seed 1). The pair alone gives 0.30 mV, so the latch carried most of the rest. With latch
   pairs of 64 and 32 um2 the same run (16 comparators) gives 0.57 mV, and 3 sigma is 1.71 mV.
+
+  Over 29 seeds of the whole top at tt the resized StrongARM gives 0.631 mV of sigma, so 3
+  sigma (1.89 mV) sits at half the smallest LSB (1.88 mV) with no margin, and a mean of
+  +0.395 mV, 3.4 standard errors from zero. The first StrongARM's mean was not significant.
+  Without mismatch the model bench's staircase reads -0.1 mV, its resolution, so the mean comes
+  with the mismatch models and not from a memory of the last decision. The precharge devices
+  and the buffers on left and right kept their first sizes and are the next to look at. Not
+  fixed yet.
+
+Offset bench lost three seeds
+  ngspice aborted in the code sweep of seeds 7 and 30 ("malloc(): smallbin double linked list
+  corrupted"), and the fine staircase of seed 21 stopped with "timestep too small" at X1
+  (``benches/blocks/comparator_offset.sp``, tt). The statistics above leave them out. Not fixed.

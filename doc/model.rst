@@ -248,7 +248,7 @@ the machine.
 Agreement at the five corners
 -----------------------------
 
-.. list-table:: ``signoff run signoff/driver28.toml --only spec,faults``, commit 94aaffc, extracted core
+.. list-table:: ``signoff sim signoff/driver28.toml model --corner C --samples 0``, commit 7c89c2e, extracted core
    :header-rows: 1
 
    * - corner
@@ -257,94 +257,111 @@ Agreement at the five corners
      - model gain (dB)
      - transistor gain (dB)
      - gain_error_db
+     - dac_unit_ratio
+     - copy_ratio
+     - array match
    * - tt
-     - 13
-     - 13
-     - 17.675
-     - 17.703
-     - 0.028
+     - 15
+     - 15
+     - 15.148
+     - 15.147
+     - 0.001
+     - 0.0854
+     - 1.0011
+     - 0.9985
    * - slow_cold
+     - 17
      - 16
-     - 16
-     - 17.276
-     - 17.310
-     - 0.034
+     - 14.657
+     - 14.538
+     - 0.119
+     - 0.0817
+     - 0.9967
+     - 0.9977
    * - slow_hot
-     - 24
-     - 24
-     - 17.188
-     - 17.157
-     - 0.032
+     - 15
+     - 15
+     - 14.302
+     - 14.302
+     - 0.000
+     - 0.0857
+     - 0.9933
+     - 0.9976
    * - fast_cold
-     - 7
-     - 7
-     - 18.542
-     - 18.571
-     - 0.029
+     - 16
+     - 16
+     - 15.635
+     - 15.635
+     - 0.000
+     - 0.0849
+     - 1.0078
+     - 0.9987
    * - fast_hot
-     - 11
-     - 11
-     - 17.847
-     - 17.865
-     - 0.018
+     - 14
+     - 14
+     - 15.449
+     - 15.448
+     - 0.001
+     - 0.0886
+     - 1.0074
+     - 0.9989
 
-The row model_agreement asks for at most 1 dB. The codes agree at every corner, and what is left
-is the DAC's small curvature and the log-linear gain law between the stage runs. Before the model
-was given the 1 Mohm current, it calibrated to code 23 at slow_hot against the transistors' 24,
-and the error was 0.28 dB, because one code moves the gain by about 0.3 dB.
+The row model_agreement asks for at most 1 dB. The unit ratio moves only 0.082 to 0.089 over
+the corners and the copy ratio 0.993 to 1.008, and what is left is the DAC's small curvature and
+the log-linear gain law between the stage runs. Before the model was given the 1 Mohm current,
+it calibrated to code 23 at slow_hot against the transistors' 24 on the first DAC, and the error
+was 0.28 dB, because one code moved the gain by about 0.3 dB then.
 
-The DAC zero-code row and its planted fault
--------------------------------------------
+The DAC array match row and its planted fault
+---------------------------------------------
 
-The own row dac_zero_code holds the model bench's N0 between 5.7 and 6.9 units. The line through
-the sweep meets code 0 at 6.21 (fast_hot) to 6.40 (slow_cold) over the five corners, above the
-six base units drawn, because the cells' output conductance tilts the line. The planted fault
-``tests/faults/dac_x2_base_unit.patch`` gives the x2 array's base source m=5 instead of
-m={base_units}. The run above caught it at every corner.
+The planted fault ``tests/faults/dac_x2_base_unit.patch`` gives the x2 array's base source
+m=42 instead of m={base_units}, one base unit of 43 missing, a slip that is easy to make when the
+array is redrawn. With 43 base units the intercept N0 of the line through the sweep no longer
+guards it well: it lies at 43.56 (fast_hot) to 44.19 (slow_cold) over the five corners, because
+the cells' output conductance tilts the line, and the fault moves it to 42.54 to 43.15, only 0.41
+units below the lowest clean value. The own row dac_array_match therefore reads the x1 current
+over the x2 current during the search, a line through the origin over the 32 codes, divided by
+``x1_ratio`` so that it stays near 1 when the X1 array is scaled. Clean, it lies at 0.9976 to
+0.9989. With the fault it is 1.0142 to 1.0156, because the missing unit is 1.4 to 2.3 % of the x2
+current over the codes. The window is 0.990 to 1.006.
 
-.. list-table:: The planted DAC fault in the same run
+.. list-table:: ``signoff sim signoff/driver28.toml model --corner C --samples 0`` with and without the planted fault, circuit of commit f702b4a, bench's transistor part left out for the faulted copy
    :header-rows: 1
 
    * - corner
-     - N0 (LSB)
-     - model code
-     - model gain (dB)
-     - transistor code
-     - gain_error_db
+     - N0, clean
+     - N0, fault
+     - array match, clean
+     - array match, fault
    * - tt
-     - 5.26
-     - 14
-     - 17.835
-     - 14
-     - 0.067
+     - 43.78
+     - 42.75
+     - 0.9985
+     - 1.0152
    * - slow_cold
-     - 5.36
-     - 17
-     - 17.433
-     - 17
-     - 0.043
+     - 44.19
+     - 43.15
+     - 0.9977
+     - 1.0142
    * - slow_hot
-     - 5.24
-     - 25
-     - 17.344
-     - 25
-     - 0.067
+     - 44.12
+     - 43.08
+     - 0.9976
+     - 1.0142
    * - fast_cold
-     - 5.27
-     - 8
-     - 18.700
-     - 8
-     - 0.161
+     - 43.60
+     - 42.58
+     - 0.9987
+     - 1.0155
    * - fast_hot
-     - 5.20
-     - 12
-     - 18.012
-     - 12
-     - 0.082
+     - 43.56
+     - 42.54
+     - 0.9989
+     - 1.0156
 
-The slip moves the model's code up by one at every corner and its gain by 0.16 dB. The
-row model_agreement alone would not see it, because the model and the transistors move
-together.
+The row model_agreement alone would not see the slip, because the model and the transistors
+move together.
 
 Records
 -------
@@ -354,7 +371,9 @@ make targets, outside CI, and take their block runs through ``signoff sim`` with
 transistor part left out (``MODEL_BENCH_BLOCKS_ONLY=1``). The figures below come from the three
 targets run on commit c0eb8aa, with three block runs at a time, before the retune of the stages.
 The temperature record was run again on the retuned circuit (commit e8d5e60); its figures are
-given beside the first. The mismatch and start-up records were not run again.
+given beside the first. The start-up record was run again on the DAC that follows iref
+(commit 7c89c2e), and the temperature and mismatch records were not, because their parameter
+files predate ``dac_unit_ratio`` and ``copy_ratio``.
 
 Temperature and supply
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -495,7 +514,7 @@ Start-up cases
 
 ``make model-cases`` runs the model at tt and writes ``build/model/cases.txt``.
 
-.. list-table:: ``make model-cases``, tt parameters
+.. list-table:: ``make model-cases``, tt parameters, commit 7c89c2e
    :header-rows: 1
 
    * - case
@@ -503,28 +522,24 @@ Start-up cases
      - done
      - what the user sees
    * - normal start-up
-     - 13
+     - 15
      - 1
      - done rises at 700 ns with the closest code
    * - reset low from 420 to 520 ns, in the middle of the search
-     - 13
+     - 15
      - 1
      - the search restarts at code 16 and finishes 300 ns later with the same code
    * - clock stopped at 430 ns, after two decisions
      - 12
      - 0
-     - done stays low, compare_enable stays high, the code is the trial code (12, 0.8 dB
+     - done stays low, compare_enable stays high, the code is the trial code (12, 0.47 dB
        below the calibrated gain) and the half-unit cells stay off
-   * - iref 15.7 uA, half the lowest that code 0 balances
-     - 0
-     - 1
-     - done rises as usual with code 0
-   * - iref 278.7 uA, 1.5 times the highest that code 31 balances
+   * - iref absent when rst_n rises
      - 31
      - 1
-     - done rises as usual with code 31
+     - done rises as usual with code 31 and the amplifier has no bias
 
-Codes 0 to 31 balance iref from 31.3 to 185.8 uA at tt. Outside that range the search ends at a
-rail and nothing flags it, so a host that needs to know must compare the code with 0 and 31.
-The gains at the rails (6.8 and 24.3 dB) are extrapolations of the stage law far beyond the
-plus and minus 15% that its runs cover, and mean only that the gain falls or rises steeply.
+The DAC unit and Rref's current both follow iref, so the closest code (15 at tt) is the same at
+any iref, and no iref is out of range. Without iref both drops are zero and the comparator's
+offset decides every bit. The typical offset is -0.1 mV, so replica_high never rises and the
+search keeps every bit. This is why iref must be present before rst_n rises.
