@@ -6,10 +6,10 @@
 .include $ROOT/circuits/strongarm.spice
 .include $ROOT/circuits/driver28_core.spice
 .include $ROOT/circuits/driver28.spice
-* KLU: on the extracted core it factors the matrix about 14 times faster than SPARSE 1.3 with the same
-* time points and the same gain to six digits (design notes, Run time on the extracted core); the
-* noise deck keeps SPARSE because KLU breaks .noise
-.options method=gear reltol=1e-4 klu
+* SPARSE rather than KLU here: with KLU the DC code sweep found no operating point at code 24 at
+* fast_hot on the extracted core ("timestep too small" in the transient operating point). The
+* run then takes about 100 s instead of 30 s.
+.options method=gear reltol=1e-4
 
 * smallest LSB at the sense input: 3.76 mV at fast_cold, from the code sweeps of the function bench
 * at the five corners and the two crossings of CI; half of it, rounded down
