@@ -6,7 +6,7 @@ targets of the Makefile, and are not part of CI. The stage files carry no wire l
 of the core add the extracted wiring of the drawn core as lumped capacitors. The figures were
 made while the circuit changed, so each section says which circuit and run gave it. The stage
 gain and core S-parameter figures come from the retuned circuit before the stage-2 feedback, and
-the DAC figures from ``make blocks`` on the first whole circuit, before the emitter degeneration.
+the DAC figures from the DAC whose unit follows iref (section Bias DAC).
 The comparator figures come from ``run_bias_blocks.sh
 comparator`` and ``make comparator-offset`` after its benches moved onto the core's strings. The
 mismatch, passband, compression and noise figures come from the runs named in their sections.
@@ -517,62 +517,213 @@ to 30 GHz (slow_hot). The whole-circuit rf bench gives the signed-off values of 
 Bias DAC
 --------
 
+The DAC unit is a copy of iref. The bench's sink draws iref out of the iref pin through a PMOS
+diode inside the IP, and every unit of both arrays is a PMOS copy of that diode, so the code
+only has to span the mirror, npn and mismatch part of the loop and not the DAC's own reference.
+Rref (the five-unit string of the core, port ``ref``) carries a second copy of iref, pulled
+down by an NMOS mirror, so its drop from vdd is what it was when iref flowed through it
+directly. The comparator compares sense with the core's ref node.
+
+.. list-table:: bias_dac devices
+   :header-rows: 1
+
+   * - devices
+     - size
+     - why
+   * - unit cell (every source of both arrays)
+     - W=12u L=1u, two fingers
+     - about 0.085 of iref (7 to 10 uA), gm/Id 12 to 15, in saturation down to about 0.2 V
+       between vdd and X2
+   * - base units
+     - 43 a array, one instance
+     - tt near code 16, and a code near 2.3 % of the reference drop
+   * - half-unit cell
+     - W=6u L=1u
+     - on only while compare_enable is low, as before
+   * - iref diode, and the copy into Rref
+     - W=32u L=2u, four fingers, m=8 (512 um2 each)
+     - the copy sets the loop's target one for one, so its PMOS pair is large
+   * - copy cascode and its follower
+     - PMOS W=16u L=1u m=4; NMOS follower W=1.5u L=1u with a quarter of iref and a W=1u L=5u
+       pull-down
+     - the copy's drain within about 0.1 V of the diode's, so the copy ratio stays within 0.8 %
+   * - NMOS sink pair and its cascodes
+     - W=40u L=8u (320 um2 each, gm/Id near 6); cascodes W=48u L=1u, gate from a quarter of iref
+     - the sink at the same drain voltage on both sides, the ref node cascoded against the supply
+   * - bias filter
+     - rppd of about 500 ohm and a 2 pF cap_cmim, with about 20 pF of array gates
+     - settles to 0.1 % by the first decision, 150 ns after the supply ramp
+   * - switches
+     - W=4u L=0.13u a unit, as before
+     - X1 array and its switches scaled by ``x1_ratio`` (1 today)
+
+Every bit and each array is its own instance, since the kit divides a MOS mismatch sigma by
+sqrt(m) and m copies share one draw. The X1 array is written with ``x1_ratio`` multiplying every
+m of its sources and switches. It is 1 against today's one-device X1 and becomes 4 once X1 is four
+devices, when the X1 array must deliver four times the X2 array's current.
+
+iref is now the DAC's live bias. It must be present before rst_n rises and stay on, because
+without it both drops are near zero and the comparator's offset decides every bit (the model's
+case "iref absent when rst_n rises"). The pin sits one PMOS Vsg below vdd: 0.615 V at slow_cold
+(1.14 V and -20 C), the lowest of the five corners, and 0.73 V at tt
+(``run_bias_blocks.sh dac``, figure ``iref_pin``).
+
 ``benches/blocks/dac_code.sp`` steps the code through 0 to 31 with the half-unit cell off and
 then on (printed as codes 32 to 63), every 100 ns. The load is the core itself with its three
-transformers, so each array drives its real mirror reference and ballast. ``dac_headroom.sp``
-moves the output node from 0.80 to 0.95 V.
+transformers, so each array drives its real mirror reference and ballast, and the DAC's copy
+of iref feeds the core's Rref. ``dac_headroom.sp`` moves the output node from 0.80 to 0.95 V at
+full scale. The table comes from ``sh benches/blocks/run_bias_blocks.sh dac`` on the circuit
+of commit f702b4a.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - unit current (uA)
+     - unit (uA)
+     - unit over iref
      - code 0 (uA)
      - code 31 (uA)
      - half-unit cell (LSB)
      - worst DNL (LSB)
+     - X2 node (V)
      - current at 0.95 V over 0.80 V
+     - iref pin (V)
    * - tt
-     - 25.7
-     - 157
-     - 955
-     - 0.502
-     - 0.009
-     - 0.961
-   * - slow_cold
-     - 19.3
-     - 118
-     - 715
-     - 0.503
-     - 0.013
-     - 0.945
-   * - slow_hot
-     - 21.1
-     - 129
-     - 784
-     - 0.502
-     - 0.010
-     - 0.947
-   * - fast_cold
-     - 32.0
-     - 195
-     - 1187
-     - 0.502
-     - 0.008
-     - 0.966
-   * - fast_hot
-     - 33.9
-     - 206
-     - 1256
-     - 0.502
+     - 8.54
+     - 0.0854
+     - 374
+     - 639
+     - 0.551
      - 0.007
-     - 0.972
+     - 0.825 to 0.876
+     - 0.976
+     - 0.729
+   * - slow_cold
+     - 6.89
+     - 0.0817
+     - 304
+     - 518
+     - 0.562
+     - 0.012
+     - 0.869 to 0.913
+     - 0.964
+     - 0.619
+   * - slow_hot
+     - 10.23
+     - 0.0857
+     - 451
+     - 768
+     - 0.546
+     - 0.013
+     - 0.795 to 0.859
+     - 0.958
+     - 0.630
+   * - fast_cold
+     - 7.16
+     - 0.0849
+     - 312
+     - 534
+     - 0.559
+     - 0.005
+     - 0.851 to 0.891
+     - 0.978
+     - 0.835
+   * - fast_hot
+     - 10.57
+     - 0.0885
+     - 460
+     - 788
+     - 0.541
+     - 0.005
+     - 0.770 to 0.828
+     - 0.982
+     - 0.850
 
-The two arrays agree within 0.031% at every code. 50 ns after a code change the current is
-within 1.2% of an LSB of its final value (slow_hot is the worst). The mirror node sits between
-0.72 and 0.88 V over all codes and corners, below the 0.95 V of the headroom sweep, where the
-current is 3 to 6% lower than at 0.80 V. The loop absorbs that because it trims the current
-that flows.
+The unit moves only 0.082 to 0.089 of iref over the corners, against 18.6 to 33.2 uA of the
+first DAC, so the codes now span only the loop's own part. The tightest headroom is at
+slow_cold, where X2 reaches 0.913 V, 0.227 V below vdd. There the current is 3.6 % lower at
+0.95 V than at 0.80 V, and the loop absorbs that because it trims the current that flows. The
+two arrays agree within 0.41 % at every code (slow_cold is the worst), a systematic difference
+of the two mirror nodes. 50 ns after a code change the current is within 0.035 LSB of its final
+value, except for the step from code 31 to code 0 with the half-unit cells turning on (0.38 to
+0.57 LSB), which is larger than any step of the search. The half-unit cell is 0.54 to 0.56 of a
+unit, against 0.50 for the first DAC, because it has one finger where the unit has two.
+
+The copy into Rref was checked on its own: 40 separate bias_dac instances in one DC run with the
+kit's mismatch models (seed 1) give 0.25 % of current sigma at tt and 0.31 % at fast_cold,
+inside the 0.5 % that the hold budget gives it. Its systematic ratio over the corners (DC
+operating point of bias_dac with a 2 kohm load) is 0.993 at slow_hot to 1.008 at fast_cold. The
+model bench fits it as its own parameter (``copy_ratio``).
+
+On the whole circuit, ``signoff sim signoff/driver28.toml function --corner C --samples 0 --out
+build/final/C`` on the circuit of commit 7c89c2e with the extracted core gives the table below.
+The same runs on commit f702b4a, before the comparator was resized, gave the same codes and gains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - calibrated code (closest)
+     - calibration error (LSB)
+     - code margin (LSB)
+     - code step (%)
+     - LSB at sense (mV)
+     - gain (dB)
+     - power (mW)
+   * - tt
+     - 15 (15)
+     - 0
+     - 15
+     - 2.39
+     - 4.79
+     - 15.08
+     - 16.67
+   * - slow_cold
+     - 16 (16)
+     - 0
+     - 15
+     - 2.27
+     - 4.16
+     - 14.45
+     - 13.79
+   * - slow_hot
+     - 15 (15)
+     - 0
+     - 15
+     - 2.26
+     - 5.88
+     - 14.24
+     - 18.64
+   * - fast_cold
+     - 16 (16)
+     - 0
+     - 15
+     - 2.43
+     - 3.76
+     - 15.55
+     - 15.77
+   * - fast_hot
+     - 14 (14)
+     - 0
+     - 14
+     - 2.47
+     - 5.44
+     - 15.39
+     - 21.13
+
+The codes now span 14 to 16 over the corners, against 7 to 23 with the first DAC, and a code
+moves the replica drop by 2.26 to 2.47 % of the reference drop. The step grows slowly with the
+code (2.2 % at code 0 and 2.5 % at code 31 at tt), because the replica current rises a little
+faster than the DAC current. The gain against tt is -0.84 dB at slow_hot and +0.47 dB at
+fast_cold.
+
+With 8 mismatch seeds at fast_cold (``signoff sim signoff/driver28.toml function --corner
+fast_cold --samples 8``, same circuit) the codes are 12 to 22, the code step 2.37 to 2.52 %, the
+code margin at least 8 and the calibration error at most 1 LSB. The gain is 14.82 to 16.59 dB.
+Seed 3 calibrated to code 22 against a closest code of 23 and gives 16.59 dB, above the 16.44 dB
+of gain_mismatch. Its closest code is 7 codes above the nominal one, so its gain comes from the
+mismatch of the npn instances (Gain under mismatch, below) and not from the DAC step, which the
+code step row now holds to 2.4 %.
 
 Comparator
 ----------
@@ -581,20 +732,33 @@ Both comparator benches instantiate the whole ``driver28`` top, so the StrongARM
 own networks: Rrep and the four series units on the sense side, the five-unit Rref string on the
 reference side, the replica's collector and both 2 pF hold capacitors. The code pins are held at
 the code whose replica drop is closest to the reference drop (a DC sweep of the 32 codes with the
-PTAT iref), and the bench's reference sink then sets sense minus ref. Its current is computed from
-the operating point at that code, so the difference at the comparator inputs is exact at every
-corner and under mismatch. Each bench also prints the difference it measured at the inputs just
-before the clock edge.
+PTAT iref). The DAC copies iref into Rref, so moving iref would move both inputs. A small bench
+current drawn from the core's ref node (the flattened node ``xdut.ref``) sets sense minus ref
+instead. Rref is read from the move of the ref node under 1 uA of that current, and the balance
+and step currents follow from the operating point at the held code, so the difference at the
+comparator inputs is exact at every corner and under mismatch. Each bench also prints the
+difference it measured at the inputs just before the clock edge.
 
-``benches/blocks/comparator_decision.sp`` decides at plus and minus 3.9 mV, half of the smallest LSB
-at the sense input (7.87 mV with slow transistors and fast passives, from the code sweep of the
-function bench at the crossings), in the
-pattern + - - + + -, and then checks that replica_high holds for two more cycles once
-compare_enable is low. The same deck is the ``comparator`` bench of the sign-off configuration,
-whose own row ``comparator_decisions`` allows no wrong decision. A run takes about 15 s. The
-table below was run at plus and minus 4.0 mV, before the row moved to 3.9 mV.
+The smallest LSB at the sense input is now 3.76 mV, at fast_cold. The other corners give 4.16 to
+5.88 mV and the CI crossings npn_fast_rc_slow_cold_1v14 and npn_slow_rc_fast_hot_1v14 give 4.59
+and 4.65 mV (the function bench's code sweeps, section Bias DAC, and ``signoff sim
+signoff/driver28_crossings.toml function --corner C --samples 0`` on commit f702b4a, codes 13
+and 19 with 15.79 and 13.80 dB). ``benches/blocks/comparator_decision.sp``
+decides at plus and minus 1.8 mV, half of that rounded down, in the pattern + - - + + -, and then
+checks that replica_high holds for two more cycles once compare_enable is low. The same deck is
+the ``comparator`` bench of the sign-off configuration, whose own row ``comparator_decisions``
+allows no wrong decision.
 
-.. list-table:: ``run_bias_blocks.sh comparator``, five corners
+The first StrongARM had 1.253 mV of offset sigma over 32 seeds, so 3 sigma (3.76 mV) was twice
+half the new LSB. Its input pair went from 60 to 240 um2 (W=120u L=2u) and its latch pairs from
+4 and 2 um2 to 64 and 32 um2. The 2 pF hold capacitors and the equal 2 kohm feeds are unchanged,
+so the kickback stays common mode. Sixteen separate comparators fed through 2 kohm in one run
+(mismatch models at tt, seed 1, a 0.25 mV staircase) gave 0.57 mV of sigma with the new sizes,
+of which 0.30 mV comes from the pair alone (every other MOS with ``mm_ok=0``). The larger latch
+regenerates more slowly: the rising decision now takes 13 to 21 ns against 2.5 to 4.1 ns, inside the
+45 ns before the bench reads it and the 50 ns before the SAR's falling edge.
+
+.. list-table:: ``run_bias_blocks.sh comparator``, five corners, resized StrongARM (commit 7c89c2e)
    :header-rows: 1
 
    * - corner
@@ -604,73 +768,79 @@ table below was run at plus and minus 4.0 mV, before the row moved to 3.9 mV.
      - smallest difference (mV)
      - rising decision delay (ns)
    * - tt
-     - 13
-     - 10.06
+     - 15
+     - 4.74
      - 0
-     - 3.991
-     - 3.22
+     - 1.800
+     - 16.6
    * - slow_cold
-     - 16
-     - 8.06
+     - 17
+     - 4.13
      - 0
-     - 3.991
-     - 3.65
+     - 1.798
+     - 16.4
    * - slow_hot
-     - 24
-     - 8.51
+     - 16
+     - 5.86
      - 0
-     - 3.989
-     - 4.07
+     - 1.793
+     - 21.0
    * - fast_cold
-     - 7
-     - 11.75
+     - 16
+     - 3.70
      - 0
-     - 3.992
-     - 2.51
+     - 1.798
+     - 13.2
    * - fast_hot
-     - 11
-     - 12.30
+     - 15
+     - 5.40
      - 0
-     - 3.990
-     - 3.17
+     - 1.795
+     - 18.1
 
-``signoff sim signoff/driver28.toml comparator`` gave the same figures at each of the five
-corners. The LSB column is the local slope of the replica drop at the held code, from the bench's
-own sweep.
+At fast_hot the bench's DC sweep of the codes stopped at code 24 ("timestep too small" at a
+stage-1 npn13G2), after it had passed the balance. The held code, the decisions and their
+figures are those of the rest of the run, and the block runner flags the run as failed. The LSB
+column is the local slope of the replica drop at the held code, from the bench's own sweep.
 
 ``benches/blocks/comparator_offset.sp`` finds the input offset under mismatch in two staircases
 of 16 decisions, each one transient. The first steps sense minus ref from -15 to +15 mV in 2 mV
 steps, and the second steps through the 2 mV interval that holds the crossing in 0.133 mV steps.
 The offset is the midpoint of the two measured differences around the last change of decision.
-``make comparator-offset`` runs it at tt for seeds 1 to 32 in about 30 minutes on one core.
+The same seeds as ``make comparator-offset`` (tt, seeds 1 to 32) ran on the resized StrongARM,
+two at a time:
 
-.. list-table:: ``make comparator-offset``, tt, seeds 1 to 32 (mV)
+.. list-table:: comparator offset at tt, seeds 1 to 32, resized StrongARM (mV)
    :header-rows: 1
 
    * - seeds
      - offsets
    * - 1 to 8
-     - -0.810, -0.410, 0.257, 0.258, -0.010, 1.456, -2.010, 0.656
+     - 0.136, 0.535, 0.799, 0.135, 0.532, 0.667, none, 1.334
    * - 9 to 16
-     - 2.123, -0.544, -0.543, 0.390, 1.589, -0.144, 0.255, 0.656
+     - -0.133, -0.268, -0.134, 0.130, 1.333, -0.535, 1.200, 1.068
    * - 17 to 24
-     - 0.923, 0.389, -2.277, -1.210, -2.144, -1.877, -0.810, 0.522
+     - 0.932, -0.403, -0.132, -0.000, none, 0.265, 0.135, 1.865
    * - 25 to 32
-     - -0.409, 0.123, -3.477, 0.789, -0.011, -1.744, -1.478, 0.657
+     - -0.136, 0.400, 0.933, 0.668, -0.668, none, 0.933, -0.133
 
-The mean is -0.277 mV, the sample sigma 1.253 mV and the standard error of the mean 0.221 mV.
-The mean lies 1.3 standard errors from zero, so these runs show no systematic offset, and
-``circuits/strongarm.spice`` is unchanged. The 0.93 mV mean of the earlier bench (one 2 kohm
-rppd a side, seeds 1 to 8) is not reproduced. Its seeds drew other values, because the whole top
-holds many more devices. The worst seed (27, -3.48 mV) is 0.35 of the 10.06 mV LSB at tt and
-0.44 of the smallest LSB, and 3 sigma (3.76 mV) is just below the 3.9 mV of half the smallest LSB.
+Three seeds gave no offset. ngspice aborted during the code sweep of seeds 7 and 30 ("malloc():
+smallbin double linked list corrupted"), and the fine staircase of seed 21 stopped with
+"timestep too small" at X1. Over the other 29 seeds the mean is +0.395 mV, the sample sigma
+0.631 mV and the standard error of the mean 0.117 mV, and the worst seed (24) is +1.865 mV. The
+sigma is half that of the first StrongARM (1.253 mV), and 3 sigma (1.89 mV) equals half the
+smallest LSB (1.88 mV) within the uncertainty of 29 seeds, so the resize reaches the limit but
+leaves no margin. The mean lies 3.4 standard errors from zero, and the standalone run above gave
++0.38 mV as well, so the resized comparator has a mean offset of about +0.4 mV under mismatch
+that the first one did not show. Without mismatch it reads -0.1 mV (model bench, tt). The cause
+is not known yet (design notes, Comparator offset too large for the finer LSB).
 
 The ``comparator_decisions`` row guards the planted fault
 ``tests/faults/comparator_ref_hold_cap.patch``, which drops the 2 pF hold capacitor from the
 reference input. The kickback then no longer stays common mode, and replica_high never rose.
-The faulted copy made 10 wrong decisions at each of the five corners (the ``faults`` check of
-``signoff run signoff/driver28.toml --only faults``, stopped once it had run the faulted row,
-because it then reruns every row on a clean copy).
+The faulted copy made 10 wrong decisions at each of the five corners with the first StrongARM
+(the ``faults`` check of ``signoff run signoff/driver28.toml --only faults``). It was not rerun on
+the resized one.
 
 Calibration logic
 -----------------

@@ -13,20 +13,21 @@ vdac vdd_dac 0 {vdd}
 vcore vdd_core 0 {vdd}
 vcollector1 vdd_collector1 0 {vdd}
 vcollector2 vdd_collector2 0 {vdd}
-iiref ref 0 {iref}
+iiref iref 0 {iref}
 
 * the swept code drives the DAC input pins as logic levels
 vcode code 0 0
-bcode4 code4 0 v={vdd * (floor(v(code) / 16) - 2 * floor(v(code) / 32))}
-bcode3 code3 0 v={vdd * (floor(v(code) / 8) - 2 * floor(v(code) / 16))}
-bcode2 code2 0 v={vdd * (floor(v(code) / 4) - 2 * floor(v(code) / 8))}
-bcode1 code1 0 v={vdd * (floor(v(code) / 2) - 2 * floor(v(code) / 4))}
-bcode0 code0 0 v={vdd * (floor(v(code)) - 2 * floor(v(code) / 2))}
+bcode4 code4 0 v={vdd * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))}
+bcode3 code3 0 v={vdd * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))}
+bcode2 code2 0 v={vdd * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))}
+bcode1 code1 0 v={vdd * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))}
+bcode0 code0 0 v={vdd * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))}
 vce compare_enable 0 {vdd}
 
-xdac code0 code1 code2 code3 code4 compare_enable dac_x1 dac_x2 vdd_dac 0 bias_dac
+xdac code0 code1 code2 code3 code4 compare_enable dac_x1 dac_x2 iref dac_ref vdd_dac 0 bias_dac
 vmeter1 dac_x1 x1 0
 vmeter2 dac_x2 x2 0
+vmeterref ref dac_ref 0
 
 * signal path, 100 ohm differential at both ports
 rsp rf_in_p 0 50
@@ -49,10 +50,12 @@ let dac_x1 = i(vmeter1)
 let dac_x2 = i(vmeter2)
 let stage1 = -i(vcollector1)
 let stage2 = -i(vcollector2)
-let replica = -i(vcore) - @iiref[dc]
+let reference = i(vmeterref)
+let pin = v(iref)
+let replica = -i(vcore) - reference
 let replica_drop = v(vdd_core) - v(sense)
 let reference_drop = v(vdd_core) - v(ref)
-wrdata bias_search.txt dac_x1 dac_x2 stage1 stage2 replica replica_drop reference_drop
+wrdata bias_search.txt dac_x1 dac_x2 stage1 stage2 replica replica_drop reference_drop reference pin
 
 alter vce dc=0
 dc vcode 0 31 1
@@ -60,9 +63,11 @@ let dac_x1 = i(vmeter1)
 let dac_x2 = i(vmeter2)
 let stage1 = -i(vcollector1)
 let stage2 = -i(vcollector2)
-let replica = -i(vcore) - @iiref[dc]
+let reference = i(vmeterref)
+let pin = v(iref)
+let replica = -i(vcore) - reference
 let replica_drop = v(vdd_core) - v(sense)
 let reference_drop = v(vdd_core) - v(ref)
-wrdata bias_held.txt dac_x1 dac_x2 stage1 stage2 replica replica_drop reference_drop
+wrdata bias_held.txt dac_x1 dac_x2 stage1 stage2 replica replica_drop reference_drop reference pin
 .endc
 .end
