@@ -270,7 +270,7 @@ directly. The comparator compares sense with the core's ref node.
      - why
    * - unit cell (every source of both arrays)
      - W=12u L=1u, two fingers
-     - about 0.085 of iref (7 to 10 uA), gm/Id 12 to 15, in saturation down to about 0.2 V
+     - about 0.085 of iref (6.9 to 10.6 uA), gm/Id 12 to 15, in saturation down to about 0.2 V
        between vdd and X2
    * - base units
      - 43 a array, one instance
@@ -302,7 +302,7 @@ devices, when the X1 array must deliver four times the X2 array's current.
 
 iref is now the DAC's live bias. It must be present before rst_n rises and stay on, because
 without it both drops are near zero and the comparator's offset decides every bit (the model's
-case "iref absent when rst_n rises"). The pin sits one PMOS Vsg below vdd: 0.615 V at slow_cold
+case "iref absent when rst_n rises"). The pin sits one PMOS Vsg below vdd: 0.619 V at slow_cold
 (1.14 V and -20 C), the lowest of the five corners, and 0.73 V at tt
 (``run_bias_blocks.sh dac``, figure ``iref_pin``).
 
@@ -456,7 +456,8 @@ faster than the DAC current. The gain against tt is -0.84 dB at slow_hot and +0.
 fast_cold.
 
 With 8 mismatch seeds at fast_cold (``signoff sim signoff/driver28.toml function --corner
-fast_cold --samples 8``, same circuit) the codes are 12 to 22, the code step 2.37 to 2.52 %, the
+fast_cold --samples 8``, commit 7c89c2e, and the same figures on commit f702b4a) the codes are
+12 to 22, the code step 2.37 to 2.52 %, the
 code margin at least 8 and the calibration error at most 1 LSB. The gain is 14.82 to 16.59 dB.
 Seed 3 calibrated to code 22 against a closest code of 23 and gives 16.59 dB, above the 16.44 dB
 of gain_mismatch. Its closest code is 7 codes above the nominal one, so its gain comes from the
@@ -536,10 +537,13 @@ regenerates more slowly: the rising decision now takes 13 to 21 ns against 2.5 t
      - 1.795
      - 18.1
 
-At fast_hot the bench's DC sweep of the codes stopped at code 24 ("timestep too small" at a
-stage-1 npn13G2), after it had passed the balance. The held code, the decisions and their
-figures are those of the rest of the run, and the block runner flags the run as failed. The LSB
-column is the local slope of the replica drop at the held code, from the bench's own sweep.
+These runs used KLU. At fast_hot the DC sweep of the codes then stopped at code 24 ("timestep
+too small" at a stage-1 npn13G2), after it had passed the balance, so the fast_hot figures come
+from the rest of that run. The deck now uses SPARSE (design notes, Comparator bench without an
+operating point at fast_hot), and ``signoff sim signoff/driver28.toml comparator`` on it gives
+no wrong decision at any of the five corners (commit efac448). The LSB column is the local
+slope of the replica drop at the held code, from the
+bench's own sweep.
 
 ``benches/blocks/comparator_offset.sp`` finds the input offset under mismatch in two staircases
 of 16 decisions, each one transient. The first steps sense minus ref from -15 to +15 mV in 2 mV

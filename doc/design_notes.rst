@@ -1625,3 +1625,18 @@ Offset bench lost three seeds
   ngspice aborted in the code sweep of seeds 7 and 30 ("malloc(): smallbin double linked list
   corrupted"), and the fine staircase of seed 21 stopped with "timestep too small" at X1
   (``benches/blocks/comparator_offset.sp``, tt). The statistics above leave them out. Not fixed.
+
+Gain under mismatch with the finer step
+  The DAC that follows iref is the fifth design run against gain_mismatch. With 8 seeds at
+  fast_cold (function bench, commit 7c89c2e) the code step is 2.37 to 2.52 %, and seed 3 still
+  gives 16.59 dB against at most 16.44 dB. It calibrated to code 22 against a closest code of 23,
+  and its closest code lies 7 codes above the nominal 16, so what is left is that seed's npn
+  mismatch (X1 and the replica, as in the review's breakdown) and not the DAC step. The other
+  seeds give 14.82 to 16.07 dB. Not fixed here.
+
+Comparator bench without an operating point at fast_hot
+  With the new DAC and StrongARM the decision deck's DC sweep of the codes stopped at code 24 at
+  fast_hot ("Transient op failed, timestep too small" at a stage-1 npn13G2), and ``signoff sim
+  signoff/driver28.toml comparator --corner fast_hot`` left comparator_decisions unmeasured. The
+  same run without KLU converged at every code and gave no wrong decision, so the deck now uses
+  SPARSE and takes about 100 s instead of 30 s.
