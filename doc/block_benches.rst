@@ -542,8 +542,7 @@ too small" at a stage-1 npn13G2), after it had passed the balance, so the fast_h
 from the rest of that run. The deck now uses SPARSE (design notes, Comparator bench without an
 operating point at fast_hot), and ``signoff sim signoff/driver28.toml comparator`` on it gives
 no wrong decision at any of the five corners (commit efac448). The LSB column is the local
-slope of the replica drop at the held code, from the
-bench's own sweep.
+slope of the replica drop at the held code, from the bench's own sweep.
 
 ``benches/blocks/comparator_offset.sp`` finds the input offset under mismatch in two staircases
 of 16 decisions, each one transient. The first steps sense minus ref from -15 to +15 mV in 2 mV
