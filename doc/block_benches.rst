@@ -580,8 +580,9 @@ The ``comparator_decisions`` row guards the planted fault
 ``tests/faults/comparator_ref_hold_cap.patch``, which drops the 2 pF hold capacitor from the
 reference input. The kickback then no longer stays common mode, and replica_high never rose.
 The faulted copy made 10 wrong decisions at each of the five corners with the first StrongARM
-(the ``faults`` check of ``signoff run signoff/driver28.toml --only faults``). It was not rerun on
-the resized one.
+(the ``faults`` check of ``signoff run signoff/driver28.toml --only faults``). On the resized
+StrongARM a patched copy of commit efac448 made 10 wrong decisions at tt and at fast_cold
+(``signoff sim signoff/driver28.toml comparator``). The other three corners were not run.
 
 Calibration logic
 -----------------
