@@ -26,9 +26,10 @@ XMfollow_sink cascode_gate copy vss vss sg13_lv_nmos w=10u l=8u as=3.4p ad=3.4p 
 * 300 ns. The leak brings the copy within 0.1 % of its final value by the first decision.
 XMleak cascode_gate vdd vss vss sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* The array gates are about 20 pF, so a small resistor is enough for the filter and the bias
-* still settles within the 150 ns from the end of the supply ramp to the first decision.
-XRfilter iref bias vss rppd w=2u l=3.5u  ; about 500 ohm
+* The X1 array at four times raised the gate load about threefold, and the diode's 1/gm with
+* it already filters the pin. At 500 ohm the bias still lagged at the first decision, 150 ns
+* after the ramp, and tt held one code above the closest; at 70 ohm it settles in time.
+XRfilter iref bias vss rppd w=4u l=1u  ; about 70 ohm
 XCfilter bias vdd cap_cmim w=36.5u l=36.5u  ; 2 pF
 
 * NMOS sink of the copy, Rref's bottom on the output cascode
