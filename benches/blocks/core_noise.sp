@@ -8,7 +8,7 @@
 * transformer choice, tuning and loading
 .param lp1=500p ls1=384p k1=0.8
 .param lp2=415p ls2=199p k2=0.784
-.param lp3=482p ls3=450p k3=0.8
+.param lp3=470p ls3=450p k3=0.8
 .include tuning.spice
 
 * neutralization scaling

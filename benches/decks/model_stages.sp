@@ -6,7 +6,7 @@
 * transformer choice, as in the top
 .param lp1=500p ls1=384p k1=0.8
 .param lp2=415p ls2=199p k2=0.784
-.param lp3=482p ls3=450p k3=0.8
+.param lp3=470p ls3=450p k3=0.8
 
 * supply through the bond wire
 vsup vsup 0 {vdd}
