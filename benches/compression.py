@@ -11,7 +11,9 @@ from measure import MeasureError, compression, waves
 POWERS_DBM = [-40 + 2 * step for step in range(23)]
 SOURCE_OHM = 100.0
 LOAD_OHM = 100.0
-TONE_START = 60e-9
+# The DAC bias follows iref through the diode and its filter, about 30 ns of time constant, so
+# the tone waits 240 ns after the ramp; at 60 ns the gain still rose by 0.9 dB over the first levels.
+TONE_START = 250e-9
 LEVEL = 1e-9
 EDGE = 20e-12
 
@@ -27,7 +29,7 @@ def run(bench):
         points += [f"{start + EDGE:.6g} {emf:.6g}", f"{start + LEVEL:.6g} {emf:.6g}"]
     stop = TONE_START + len(POWERS_DBM) * LEVEL
     # The tone's steps are set by the trapezoidal truncation error, so the step limit only has to
-    # pass the 60 ns of settling: at tt a 1 ns limit gave every level within 0.02 dB of a 2 ps one.
+    # pass the settling: at tt a 1 ns limit gave every level within 0.02 dB of a 2 ps one.
     bench.deck("compression.sp", "compression", CODE=harness.code_sources(code, bench.vdd),
                ENVELOPE=" ".join(points), TSTOP=f"{stop:.6g}", TMAX="1n")
 
