@@ -360,6 +360,71 @@ sweep both before and after.
      - -0.41
      - -1.55
 
+On the merged circuit (four X1 devices, the DAC that follows iref and T3's primary at 470 pH,
+commit b182e0d) the same sweep gives tt 15.16 dB and the changes below, beside those of commit
+a9ec869. The worst points stay the same, at +1.16 and -1.53 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - S21 before (dB)
+     - S21 after (dB)
+   * - npn_slow_r_slow_c_slow_cold_1v14
+     - -0.50
+     - -0.47
+   * - npn_slow_r_slow_c_slow_hot_1v14
+     - -0.72
+     - -0.66
+   * - npn_slow_r_slow_c_fast_cold_1v14
+     - -0.10
+     - -0.09
+   * - npn_slow_r_slow_c_fast_hot_1v14
+     - -0.32
+     - -0.27
+   * - npn_slow_r_fast_c_slow_cold_1v14
+     - -1.36
+     - -1.34
+   * - npn_slow_r_fast_c_slow_hot_1v14
+     - -1.59
+     - -1.53
+   * - npn_slow_r_fast_c_fast_cold_1v14
+     - -1.01
+     - -1.00
+   * - npn_slow_r_fast_c_fast_hot_1v14
+     - -1.23
+     - -1.19
+   * - npn_fast_r_slow_c_slow_cold_1v14
+     - +0.82
+     - +0.80
+   * - npn_fast_r_slow_c_slow_hot_1v14
+     - +0.69
+     - +0.68
+   * - npn_fast_r_slow_c_fast_cold_1v14
+     - +1.19
+     - +1.16
+   * - npn_fast_r_slow_c_fast_hot_1v14
+     - +1.07
+     - +1.05
+   * - npn_fast_r_fast_c_slow_cold_1v14
+     - +0.06
+     - +0.03
+   * - npn_fast_r_fast_c_slow_hot_1v14
+     - -0.09
+     - -0.10
+   * - npn_fast_r_fast_c_fast_cold_1v14
+     - +0.39
+     - +0.35
+   * - npn_fast_r_fast_c_fast_hot_1v14
+     - +0.25
+     - +0.23
+   * - npn_fast_r_slow_c_fast_cold_1v26
+     - +1.18
+     - +1.15
+   * - npn_slow_r_fast_c_slow_hot_1v26
+     - -1.55
+     - -1.50
+
 The worst points are npn_fast_r_slow_c_fast_cold_1v14 (+1.19 dB) and
 npn_slow_r_fast_c_slow_hot_1v14 (-1.59 dB), so both miss the 1.0 dB budget, and the low one
 also the 1.5 dB of the whole hold before quantization. The 1.26 V ends lie within 0.04 dB of

@@ -9,11 +9,12 @@ search sets the current DAC that biases both stages, so that a one-eighth replic
 half runs at the current density of a PTAT reference current. Holding that density holds gm over
 process, supply and temperature. The second stage's emitters are left unbypassed and the bias
 mirrors run at unequal densities, so the gain also holds where the transistor and passive
-corners part. Gain figures are quoted after calibration.
+corners part. The DAC's unit is a copy of the reference current, so one code moves the replica
+by about 2.4 % at every corner. Gain figures are quoted after calibration.
 
 The drawn core holds both stages, their neutralization devices, emitter resistors and the first
 stage's bypass, the bias mirrors, the replica, the sense and reference resistors and the
-decoupling. It is 289.8 um by 266.9 um (77325 um2). The three transformers are lumped models with a Q of 12
+decoupling. It is 289.8 um by 258.1 um (74773 um2). The three transformers are lumped models with a Q of 12
 outside the core, because the kit has no inductor model for sign-off.
 
 .. figure:: figures/driver28_core.png

@@ -1,8 +1,35 @@
 Design notes
 ============
 
-Each failure met while building the first whole circuit, with its cause and fix. Figures
-name the deck and corner that gave them.
+The design as it stands
+-----------------------
+
+driver28 is two transformer-coupled pseudo-differential npn13G2 stages, each neutralized by
+inactive npn13G2 devices cross-connected from base to the opposite collector. Stage 1 has 8
+Nx=1 devices a half on 216 ohm emitter resistors, bypassed differentially at 28 GHz, and takes
+its input resistance from 396 ohm collector-to-base feedback. Stage 2 has 16 devices a half on
+126 ohm resistors, left unbypassed, so its gain is the port load over the emitter resistors and
+falls with the rppd corner where stage 1's rises. T1 (500 and 384 pH), T2 (415 and 199 pH) and
+T3 (470 and 450 pH) are lumped models with a Q of 12.
+
+The bias comes from a 5-bit binary-weighted PMOS DAC with 43 base units and a half-unit cell
+that is on only after the search. Its unit is a copy of iref (about 0.085 of it), taken from a
+PMOS diode that the iref pin's sink draws through, so the code spans only the mirror, npn and
+mismatch part and one code moves the replica drop by 2.3 to 2.5 %. Rref carries a cascoded
+copy of iref (PMOS pair of 512 um2, NMOS sink pair of 320 um2), so its drop from vdd is iref
+times Rref as before. The X2 array feeds six X2 devices at a third of the replica's density,
+and the X1 array, four times larger, feeds four X1 devices at more than twice the stage-1
+density, so stage 1's current rises with the npn emitter resistance and falls with the rppd
+sheet resistance. A one-eighth replica of an output half (two devices) runs through Rrep, and a
+StrongARM with a 240 um2 input pair compares its drop with Rref's. calibration_sar searches at
+10 MHz and holds the code.
+
+The gain hold has three terms. With gm held, the stages move by +1.16 and -1.53 dB at the worst
+points where the npn, rppd and MIM corners part, against a budget of 1.0 dB, and by -0.66 to
++0.35 dB at the locked corners (stage bench and passband deck, commit b182e0d). The DAC step adds at most half a step, about 0.09 dB. Mismatch
+gives a gain sigma near 0.2 dB, mostly from the replica's two devices. The sections below keep
+each failure met on the way, with its cause and fix, and each figure names the deck and corner
+or the run that gave it.
 
 RF path
 -------
@@ -735,6 +762,58 @@ Four replica instances over the power row
   the gain sigma at tt falls from 0.19 to 0.11 dB with no loss of S21, OP1dB or headroom, but
   the power at tt is 31.6 mW, above 30 mW. Three instances and 24 devices a half (26.5 mW,
   0.16 dB) are the recommended form. Neither was built.
+
+Merging the hold budget
+-----------------------
+
+The finer DAC, the four X1 devices and the parted crossings were built apart on block decks and
+then merged. The whole circuit then showed the failures below. Each figure comes from ``signoff
+sim`` on the merged circuit, extracted core.
+
+tt held one code above the closest
+  With the X1 array at four times the X2 array, tt calibrated to code 16 against a closest code
+  of 15 (15.24 dB), and slow_hot did the same. The four-times array roughly triples the load on
+  the DAC bias, and with the 500 ohm filter resistor the bias still lagged iref at the first
+  decision, 150 ns after the supply ramp, so the MSB trial ran low. The filter resistor is now
+  about 70 ohm. The diode's own 1/gm with the gate load keeps a filter on the pin, and tt holds
+  code 15 (15.11 dB).
+
+Ripple above 1 dB at slow_hot with neut 0.8
+  The first whole ``signoff run`` of the merged circuit gave a ripple of 1.020 dB there (S21
+  falling from 14.63 dB at 26 GHz to 13.61 dB at 30 GHz), against 0.98 dB before the merge. The
+  passband deck with its fixed neutralization capacitances reads 0.87 dB at worst, so it could
+  not choose the fix. Four single changes ran on the rf bench at slow_hot and neut 0.8 (T2's
+  primary 405 pH, T1's secondary 375 pH, T3's primary 470 pH, T2's coupling 0.79) and gave
+  0.988, 0.974, 0.932 and 1.036 dB. T3's primary is now 470 pH. At the five corners and three
+  neutralization scales the rf rows then hold with a ripple of at most 0.93 dB, Sdd11 at most
+  -11.36 dB and Sdd22 at most -11.35 dB.
+
+Compression bench gave no figure
+  The power sweep stopped with "gain at the lowest powers spreads by 0.90 dB". The deck ramps
+  the supply and iref in 10 ns and started the tone at 60 ns, and the DAC bias now follows iref
+  through the diode and its filter (about 30 ns of time constant), so the gain was still
+  rising over the first levels. The tone now starts at 250 ns, and OP1dB is -2.92 dBm at tt.
+
+Corner hold with the finer step
+  The locked gain hold is 0.79 dB (slow_hot against tt), against 0.65 dB with the coarse DAC.
+  With gm held the stages give -0.66 dB at slow_hot, so the coarse DAC's rounding had happened
+  to favour that corner by about 0.15 dB. The new step rounds within about 0.09 dB. The copy of
+  iref into Rref runs 0.993 to 0.997 of iref at the slow corners and 1.007 to 1.008 at the fast
+  ones (model bench), which adds about 0.06 dB each way. The hold stays inside the limit of
+  1.5 dB, and the 0.65 dB of the earlier circuit is listed as missed.
+
+Fourth scan at the parted crossings
+  On the merged circuit the crossing goal reads 1.67 dB (tt 15.11 dB, the low point
+  13.44 dB), above its limit of 1.5 dB. Two more levers ran on the stage bench
+  (``crossing_sweep.py parted``, tt plus 18 points). X1's emitter units at half their
+  resistance with the X1 array at five times X2's gave +1.12 and -1.50 dB (S21 15.33 dB at
+  tt), against +1.18 and -1.56 dB. T1's secondary at 320, 300 and 280 pH, which moves the
+  input tank above 28 GHz so that slow devices and slow MIM pull it back into the band, gave
+  +0.95/-1.38, +0.87/-1.31 and +0.84/-1.23 dB, but on the passband deck at the five corners
+  300 pH takes Sdd11 to -6.7 dB and the ripple to 1.57 dB, and with T1's primary or coupling
+  moved too Sdd11 stays above -10 dB. The input tank is the largest single part of the hold
+  at these points (-0.78 and +0.80 dB of the base voltage), and it cannot move without the
+  input match. Neither lever was kept.
 
 Bias and calibration
 --------------------

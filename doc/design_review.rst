@@ -4,9 +4,10 @@ Design review
 The plan was reviewed twice, once before design work (R1 to R8) and once more while the
 first circuit was built (S1 to S3). The first whole circuit was then reviewed in turn (V1 to V6),
 and so was the change that answered it (W1 to W3). The drawn core and the plan beyond the
-specification were reviewed last (X1 to X6, Y1 to Y5), with the change that answered them (Z1 to
-Z7). Every finding below came with a failing case, and its
-fix went into the plan or the circuit. No limit of the specification was eased.
+specification were reviewed next (X1 to X6, Y1 to Y5), with the change that answered them (Z1 to
+Z7), and the retuned stages and the hold budget last (H1 to H5, K1 to K5, L1 to L7). Every
+finding below came with a failing case, and its fix went into the plan or the circuit, or it is
+listed as open. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -357,3 +358,151 @@ at least 6.1 and common-mode K at least 4.3 over the five corners, 16 crossings 
 neutralization scales, a positive stage-2 input resistance from 1 to 60 GHz with the emitters
 unbypassed, balance codes of 9 to 26 at the corners, the stage-1 current sigma (4.8 % against
 6.1 % before, 200 seeds at tt) and a noise figure of 5.1 dB on the block deck.
+
+Review of the retuned stages and of the hold budget
+---------------------------------------------------
+
+The retuned stages were reviewed once they landed (H1 to H5), and so was the plan that gave the
+gain hold a budget for each term (K1 to K5). The change that answered them, a DAC unit that
+follows iref, X1 as four devices and the crossings with rppd and MIM parted, was given as a
+plan to one more reviewer who had no part in it, before it was merged (L1 to L7). That reviewer
+worked the plan through with small decks of its own. The figures in the last column come from
+the clean-clone CI run of commit b182e0d unless another run is named, and its results are in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - H1
+     - serious
+     - rppd and cap_cmim have separate corners in the PDK and every run paired them. Parted, the
+       calibrated gain moved +1.49 and -1.50 dB from tt at the paired crossings' codes.
+     - The stage sweep with gm held parts npn, rppd and MIM at both temperature ends. T1's
+       tuning cap carries 80 % of the MIM part, the two feedback pairs most of the rppd part.
+       Three retune attempts and a fourth scan did not reach the 1.0 dB budget (design notes,
+       Gain with the rppd and MIM corners parted, Merging the hold budget). The worst parted
+       point of each sign replaced the paired crossings in driver28_crossings.
+     - ``make crossing-sweep``: +1.16 and -1.53 dB with gm held. Goal crossing_hold_db: 1.67 dB
+       against 1.5 dB, listed in signoff/pending.
+   * - H2
+     - serious
+     - The DAC unit followed the supply and rppd, so the codes spanned 7 to 23 and one code at
+       fast_cold moved the gain by about 0.5 dB. Seed 3 at fast_cold sat 1.99 dB above typical.
+     - The unit is a copy of iref (43 base units, about 0.085 of iref a unit), so every corner
+       calibrates to code 14 to 16.
+     - Rows code_step and code_step_mismatch (at most 3 %): 2.26 to 2.54 %. Row gain_mismatch:
+       met at every seed.
+   * - H3
+     - serious
+     - A gain sigma of 0.37 dB under mismatch, mostly from X1 (one device) and the replica
+       (two).
+     - X1 as four devices at the same density, each on its own 34 ohm resistor. The X1 group
+       fell from 0.23 to 0.07 dB on the breakdown. The replica's share was priced and not built.
+     - ``make gain-mismatch`` (block bench document, Gain under mismatch). Function bench sigma
+       0.20 to 0.22 dB over 8 seeds at tt, slow_hot and fast_cold, and the second draw in the
+       README.
+   * - H4
+     - moderate
+     - OP1dB had 0.08 dB of margin on the stretch row.
+     - X1's change keeps stage 1 at 1.78 mA a half. The compression tone now waits for the DAC
+       bias to settle.
+     - Stretch row compression: -2.92 dBm at tt.
+   * - H5
+     - moderate
+     - The same commit took twice as long on another machine.
+     - A time for each configuration, measured on the clean clone and recorded in the README.
+     - The times that .ci/run prints.
+   * - K1
+     - serious
+     - A larger emitter drop in stage 2 costs about 3.7 dB of S21; more replica devices double
+       the output half's current.
+     - X1 first. On the block decks a 48 mV drop costs 1.6 dB of S21 and takes OP1dB to
+       -4.0 dBm; three replica devices with 24 a half give 26.5 mW at tt, untuned. Neither was
+       built.
+     - Block bench document, The replica's share, priced; row power: 19.0 mW at tt.
+   * - K2
+     - serious
+     - A copy of iref in the target enters the gain one for one, about 2.4 % of current sigma
+       with DAC-sized devices.
+     - A 512 um2 PMOS pair and a 320 um2 NMOS sink pair, both cascoded, give 0.25 % at tt and
+       0.31 % at fast_cold (40 instances, one DC run). The model carries the copy ratio.
+     - Row model_agreement: at most 0.12 dB at every corner.
+   * - K3
+     - moderate
+     - iref becomes the DAC's live bias: its pin falls to about 0.6 V, and without iref the
+       comparator's offset decides every bit.
+     - The pin sits at 0.62 V at 1.14 V and -20 C, and iref must be present before rst_n rises
+       and stay on (datasheet, Ports). Without iref the search ends at code 31.
+     - ``make model-cases`` (Behavioural model document).
+   * - K4
+     - moderate
+     - A finer step shrinks the LSB at the comparator to about 4 mV.
+     - The smallest LSB is 3.76 mV at fast_cold, so comparator_decisions tests 1.8 mV. The
+       input pair is 240 um2 and the latch pairs 64 and 32 um2, for an offset sigma of
+       0.63 mV (32 seeds at tt).
+     - Row comparator_decisions: 0 wrong decisions at every corner. Its planted fault is caught.
+   * - K5
+     - moderate
+     - With 43 base units the intercept of the DAC line moves by only 0.41 units between a
+       clean array and one with a base unit missing.
+     - Own row dac_array_match replaces dac_zero_code: X1 over X2 array current at one code,
+       over x1_ratio, 0.990 to 1.006. Clean it reads 0.9976 to 0.9989, with the fault 1.0142
+       to 1.0156. The fault stays one X2 base unit missing.
+     - Fault tests/faults/dac_x2_base_unit.patch caught by dac_array_match.
+   * - L1
+     - moderate
+     - Only the copy chain's output was cascoded. The PMOS copy's drain sat about 0.3 V below
+       the diode's, and its ratio ran 1.018 to 1.058 over the corners.
+     - The copy is cascoded too, its gate one NMOS Vgs below the pin through a follower, with a
+       leak so that it starts.
+     - Model bench copy_ratio: 0.993 to 1.008 over the corners.
+   * - L2
+     - moderate
+     - Devices near 60 um2 give about 1 % of copy sigma, twice the budget.
+     - 512 and 320 um2, as in K2.
+     - The copy chain's sigma from 40 instances (block bench document, Bias DAC).
+   * - L3
+     - moderate
+     - The comparator's sigma was 1.25 mV, and about 1 mV of it came from the latch pairs, so
+       resizing the input pair alone could not reach half the new LSB.
+     - The latch pairs were scaled with the input pair. 3 sigma (1.89 mV) now equals half the
+       smallest LSB with no margin, and the mean of +0.40 mV is not explained.
+     - ``make comparator-offset``; row calibration_mismatch (at most 1 LSB) at every seed.
+   * - L4
+     - moderate
+     - The block decks drove X1 with the X2 current, so stage 1 would have run at a third of
+       its current with four X1 devices.
+     - Every block deck drives X1 with four times the X2 current, as the DAC's x1_ratio does.
+     - The stage bench's ihalf1: 1.78 mA a half at tt.
+   * - L5
+     - moderate
+     - X1 alone cannot reach a sigma of 0.25 dB while the replica gives 0.27 to 0.38 dB.
+     - With the finer step the CI draw gives 0.20 to 0.22 dB. The replica change stays priced
+       and not built.
+     - Row gain_mismatch; the second draw in the README.
+   * - L6
+     - minor
+     - The orders took their corners from the paired crossings that the parted ones replace,
+       and a ratio row set at x1_ratio 1 would fail at 4.
+     - The smallest LSB was taken over the five corners and the crossings, and dac_array_match
+       divides by x1_ratio.
+     - Rows comparator_decisions and dac_array_match in the CI run.
+   * - L7
+     - minor
+     - The DAC gate filter had no bound, and the array's gates already give a time constant
+       of about 11 ns.
+     - Found on the merged circuit: with the X1 array at four times, 500 ohm left tt one code
+       high. The filter resistor is about 70 ohm (design notes, Merging the hold budget).
+     - Row calibration: 0 LSB at every corner.
+
+The reviewer of the plan also found these to hold: the X1 lines keep stage 1 within 0.2 to
+1.3 % of its earlier current with vdd - x1 at 0.235 V at slow_cold, power rises by about
+1.8 mW, the iref pin sits at 0.62 V at 1.14 V and -20 C, the corners move the needed code by
+about one and mismatch by about five, scaling a cap's w and l by the square root of 1.1
+reproduces the MIM corner, and the copy chain needs no start-up circuit.

@@ -6,10 +6,11 @@
 .include $ROOT/circuits/strongarm.spice
 .include $ROOT/circuits/driver28_core.spice
 .include $ROOT/circuits/driver28.spice
-* SPARSE rather than KLU here: with KLU the DC code sweep found no operating point at code 24 at
-* fast_hot on the extracted core ("timestep too small" in the transient operating point). The
-* run then takes about 100 s instead of 30 s.
-.options method=gear reltol=1e-4
+* KLU: on the circuit of commit b182e0d the DC code sweep solves at every code on the extracted
+* core, at the five corners and with the hold-cap fault, and a run takes about 30 s instead of
+* 70 to 100 s on SPARSE with the same balance codes and decisions. On the DAC of commit 7c89c2e
+* KLU found no operating point at code 24 at fast_hot, so a new DAC needs this checked again.
+.options method=gear reltol=1e-4 klu
 
 * smallest LSB at the sense input: 3.76 mV at fast_cold, from the code sweeps of the function bench
 * at the five corners and the two crossings of CI; half of it, rounded down

@@ -25,7 +25,9 @@ vce compare_enable 0 0
 
 xdut rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 iref clk code0 code1 code2 code3 code4 compare_enable replica_high driver28
 
-.options method=gear reltol=1e-4
+* KLU: on the extracted core the sweep takes 4.5 s against 17 s on SPARSE at tt, with the same
+* drops within 0.01 mV at the corners and seeds of the CI run of commit b182e0d
+.options method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -39,7 +39,9 @@ xt3 c2p c2n vdd_collector2 rf_out_p rf_out_n 0 transformer lp={lp3} ls={ls3} k={
 rlp rf_out_p 0 50
 rln rf_out_n 0 50
 
-.options method=gear reltol=1e-4
+* KLU: on the extracted core the bias sweep takes 7 to 15 s against about 180 s on SPARSE, with
+* every current and drop within 1e-7 of it at the five corners of the CI run of commit b182e0d
+.options method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames

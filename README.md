@@ -5,7 +5,8 @@ mmWave transceiver, designed at transistor level on IHP SG13G2. Two transformer-
 pseudo-differential npn13G2 stages with cross-coupled neutralization give the gain. At start-up a
 SAR search sets a 5-bit current DAC that biases both stages, so that a one-eighth replica of an
 output half runs at the current density of a PTAT reference. Holding that density holds gm over
-temperature. Every stage, mirror and replica device has its own rppd emitter resistor, so the
+temperature. The DAC's unit is itself a copy of the reference current, so the code only has to
+cover the mirrors, the npn corner and mismatch, and one code moves the replica by about 2.4 %. Every stage, mirror and replica device has its own rppd emitter resistor, so the
 stage currents follow resistor ratios rather than the area mismatch of a few devices.
 
 Holding the current is not the same as holding the gain: at fixed current a stage's gain follows
@@ -21,7 +22,7 @@ output match, and T2 and T3 are stagger-tuned for a flat passband from 26 to 30 
 
 ```
             T1                  T2                   T3
- rf_in ==[500p:384p]==+==[Q1 neut]==[415p:199p]==+==[Q2 neut]==[482p:450p]== rf_out   100 ohm diff
+ rf_in ==[500p:384p]==+==[Q1 neut]==[415p:199p]==+==[Q2 neut]==[470p:450p]== rf_out   100 ohm diff
                      ct1   8 x Nx=1 a half      ct2   16 x Nx=1 a half
                       |    Re 216 ohm each,      |    Re 126 ohm each, unbypassed
                       |    bypassed              |    Rf 376 ohm c-b, Rc 1.40 kohm, Cc 10 fF
@@ -29,7 +30,8 @@ output match, and T2 and T3 are stagger-tuned for a flat passband from 26 to 30 
                ballast Rb1                ballast Rb2   replica Q3 (2 x Nx=1, Re 126 ohm), collector through Rrep
                       |                          |          |
   bias_dac ==> mirror X1 (4 x Nx=1, 34 ohm) ==> mirror X2 (6 x Nx=1, 805 ohm)   sense ----+
-  (code[4:0], half-unit cell after the search)                                          |--> strongarm --> replica_high
+  (code[4:0], 43 base units, half-unit cell after the search)                           |--> strongarm --> replica_high
+  (unit copied from the iref pin's PMOS diode)                                          |          |
        vdd -- Rref (5 rppd units) -- ref -- copy of iref in bias_dac --------------------+          |
                                                                                                  calibration_sar (clk from the bench)
                                                                                                       |
