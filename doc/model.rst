@@ -248,7 +248,7 @@ the machine.
 Agreement at the five corners
 -----------------------------
 
-.. list-table:: ``signoff sim signoff/driver28.toml model --corner C --samples 0``, commit 7c89c2e, extracted core
+.. list-table:: ``signoff run signoff/driver28.toml``, model bench, clean-clone CI run of commit b182e0d, extracted core
    :header-rows: 1
 
    * - corner
@@ -263,8 +263,8 @@ Agreement at the five corners
    * - tt
      - 15
      - 15
-     - 15.148
-     - 15.147
+     - 15.224
+     - 15.224
      - 0.001
      - 0.0854
      - 1.0011
@@ -272,26 +272,26 @@ Agreement at the five corners
    * - slow_cold
      - 17
      - 16
-     - 14.657
-     - 14.538
+     - 14.758
+     - 14.639
      - 0.119
      - 0.0817
      - 0.9967
-     - 0.9977
+     - 0.9975
    * - slow_hot
      - 15
      - 15
-     - 14.302
-     - 14.302
+     - 14.437
+     - 14.437
      - 0.000
      - 0.0857
      - 0.9933
-     - 0.9976
+     - 0.9974
    * - fast_cold
      - 16
      - 16
-     - 15.635
-     - 15.635
+     - 15.675
+     - 15.674
      - 0.000
      - 0.0849
      - 1.0078
@@ -299,12 +299,12 @@ Agreement at the five corners
    * - fast_hot
      - 14
      - 14
-     - 15.449
-     - 15.448
+     - 15.501
+     - 15.500
      - 0.001
      - 0.0886
      - 1.0074
-     - 0.9989
+     - 0.9988
 
 The row model_agreement asks for at most 1 dB. The unit ratio moves only 0.082 to 0.089 over
 the corners and the copy ratio 0.993 to 1.008, and what is left is the DAC's small curvature and

@@ -23,13 +23,7 @@ def closest_code(codes, currents, target):
 
     A tie goes to the lower code.
     """
-    codes = finite_array(codes, "codes", minimum_length=2)
-    currents = finite_array(currents, "replica currents", minimum_length=2)
-    if codes.ndim != 1 or codes.shape != currents.shape:
-        raise MeasureError(f"codes {codes.shape} and replica currents {currents.shape} do not pair up")
-    codes = np.array([_code(code, "swept code") for code in codes])
-    if len(set(codes.tolist())) != len(codes):
-        raise MeasureError("the sweep repeats a code")
+    codes, currents = _sweep(codes, currents, "replica currents")
     if np.any(currents <= 0):
         raise MeasureError("replica currents must be positive")
     target = finite_number(target, "reference target", positive=True)
@@ -55,13 +49,7 @@ def code_step_percent(codes, drops, reference, closest):
 
     At code 31 the step down to code 30 is taken, since there is no next code.
     """
-    codes = finite_array(codes, "codes", minimum_length=2)
-    drops = finite_array(drops, "replica drops", minimum_length=2)
-    if codes.ndim != 1 or codes.shape != drops.shape:
-        raise MeasureError(f"codes {codes.shape} and replica drops {drops.shape} do not pair up")
-    codes = np.array([_code(code, "swept code") for code in codes])
-    if len(set(codes.tolist())) != len(codes):
-        raise MeasureError("the sweep repeats a code")
+    codes, drops = _sweep(codes, drops, "replica drops")
     reference = finite_number(reference, "reference drop", positive=True)
     closest = _code(closest, "closest code")
     following = closest + 1 if closest < FULL_SCALE else closest - 1
@@ -70,3 +58,15 @@ def code_step_percent(codes, drops, reference, closest):
             raise MeasureError(f"the sweep has no code {code}")
     step = drops[codes == following][0] - drops[codes == closest][0]
     return float(100 * abs(step) / reference)
+
+
+def _sweep(codes, values, what):
+    """Swept codes and one value a code, checked: same length, whole codes, none repeated."""
+    codes = finite_array(codes, "codes", minimum_length=2)
+    values = finite_array(values, what, minimum_length=2)
+    if codes.ndim != 1 or codes.shape != values.shape:
+        raise MeasureError(f"codes {codes.shape} and {what} {values.shape} do not pair up")
+    codes = np.array([_code(code, "swept code") for code in codes])
+    if len(set(codes.tolist())) != len(codes):
+        raise MeasureError("the sweep repeats a code")
+    return codes, values

@@ -30,7 +30,7 @@ RPPD = {
     "stage-1 emitters": ("input_stage", r"XRe1"),
     "stage-1 feedback": ("input_stage", r"XRf[pn]$"),
     "stage-1 load": ("input_stage", r"XRc$"),
-    "X1 emitter and ballasts": ("input_stage", r"XR(x11|bx|bl)$"),
+    "X1 emitter and ballasts": ("input_stage", r"XR(x1\d|bx|bl)$"),
     "stage-2 emitters": ("output_stage", r"XRe2"),
     "replica emitters": ("output_stage", r"XRe3"),
     "stage-2 feedback": ("output_stage", r"XRf[pn]$"),

@@ -65,109 +65,110 @@ holds the code and drops compare_enable.
 
 ## Results
 
-The extracted figures below come from `signoff run signoff/driver28.toml` and `signoff run
-signoff/driver28_crossings.toml` on the circuit and layout of commit e8d5e60, with the core
-drawn and extracted (capacitance only) and every other block on its schematic. The figures in
-brackets come from `signoff sim signoff/driver28.toml rf --schematic` on the same circuit at
-neut 1.0, which simulates the core's schematic with no wiring at all. The RF path was tuned on
-the extracted wiring, so the schematic misses the passband and match rows. Worst values are
-taken over neut 0.8, 1.0 and 1.2 where a row runs at all three.
+The figures below come from the clean-clone CI run of commit b182e0d (`signoff run` of
+signoff/driver28.toml and signoff/driver28_crossings.toml), with the core drawn and extracted
+(capacitance only) and the bias DAC, the comparator and the transformers on their schematics.
+Worst values are taken over neut 0.8, 1.0 and 1.2 where a row runs at all three. The
+schematic-only figures of the earlier circuit were not rerun on this one.
 
 | row | limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| S21 at 28 GHz (dB) | at least 11 | 15.01 (14.12) | 14.70 (14.02) | 14.36 (13.75) | 15.60 (14.48) | 15.55 (14.51) | met |
-| gain hold against tt (dB) | at most 1.5 | | -0.31 (-0.10) | -0.65 (-0.37) | +0.59 (+0.37) | +0.54 (+0.40) | met |
-| S11, 26 to 30 GHz, neut 1.0 (dB) | at most -6 | -14.2 (-8.8) | -12.4 (-9.5) | -12.5 (-10.5) | -13.9 (-7.8) | -14.7 (-8.3) | met |
-| S12 at 28 GHz (dB) | at most -25 | -36.2 (-36.4) | -36.8 (-36.7) | -36.9 (-36.7) | -35.6 (-36.2) | -35.7 (-36.2) | met |
-| K, 1 to 60 GHz, neut 0.8 to 1.2 (neut 1.0) | above 1 | 4.24 (5.24) | 4.38 (5.70) | 4.66 (6.10) | 3.93 (4.62) | 4.02 (4.74) | met |
-| S11, 26 to 30 GHz (own row, dB) | at most -10 | -13.2 | -11.4 | -11.4 | -13.7 | -14.5 | met |
-| S22, 26 to 30 GHz (own row, dB) | at most -10 | -12.9 (-7.7) | -10.7 (-8.3) | -10.6 (-8.8) | -14.2 (-7.1) | -14.8 (-7.3) | met |
-| S21 ripple, 26 to 30 GHz (own row, dB) | at most 1 | 0.56 (1.61) | 0.84 (1.27) | 0.98 (1.06) | 0.74 (1.94) | 0.67 (1.79) | met |
-| common-mode K, 1 to 100 GHz (own row) | at least 1 | 8.42 | 8.72 | 9.31 | 7.47 | 7.82 | met |
-| common-mode ring ratio at the stage nodes (own row) | at most 0.5 | 0.014 | 0.016 | 0.014 | 0.011 | 0.011 | met |
-| gain in transient after calibration (dB) | at least 11 | 14.94 | 14.61 | 14.30 | 15.51 | 15.50 | met |
-| calibrated code (closest code) | | 13 (13) | 16 (16) | 23 (23) | 7 (7) | 12 (12) | |
+| S21 at 28 GHz (dB) | at least 11 | 15.22 | 14.64 | 14.44 | 15.67 | 15.50 | met |
+| gain hold against tt (dB) | at most 1.5 |  | -0.58 | -0.79 | +0.45 | +0.28 | met |
+| S11, 26 to 30 GHz, neut 1.0 (dB) | at most -6 | -14.2 | -12.4 | -12.5 | -14.5 | -15.2 | met |
+| S12 at 28 GHz (dB) | at most -25 | -36.1 | -36.6 | -36.8 | -35.6 | -35.6 | met |
+| K, 1 to 60 GHz, neut 0.8 to 1.2 | above 1 | 4.15 | 4.37 | 4.61 | 3.89 | 4.01 | met |
+| S11, 26 to 30 GHz (own row, dB) | at most -10 | -13.2 | -11.4 | -11.4 | -14.1 | -14.8 | met |
+| S22, 26 to 30 GHz (own row, dB) | at most -10 | -13.8 | -11.5 | -11.4 | -13.0 | -13.5 | met |
+| S21 ripple, 26 to 30 GHz (own row, dB) | at most 1 | 0.60 | 0.78 | 0.93 | 0.79 | 0.73 | met |
+| common-mode K, 1 to 100 GHz (own row) | at least 1 | 8.02 | 8.51 | 9.01 | 7.20 | 7.54 | met |
+| common-mode ring ratio at the stage nodes (own row) | at most 0.5 | 0.015 | 0.018 | 0.016 | 0.013 | 0.012 | met |
+| gain in transient after calibration (dB) | at least 11 | 15.15 | 14.56 | 14.37 | 15.59 | 15.45 | met |
+| calibrated code (closest code) |  | 15 (15) | 16 (16) | 15 (15) | 16 (16) | 14 (14) |  |
 | calibration error (LSB) | at most 1 | 0 | 0 | 0 | 0 | 0 | met |
-| code margin from codes 0 and 31 (own row, LSB) | at least 2 | 13 | 15 | 8 | 7 | 12 | met |
-| power (mW) | at most 30 at tt | 16.9 | 15.5 | 18.6 | 16.4 | 22.4 | met |
-| comparator wrong decisions at plus and minus 3.9 mV (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| noise figure at 28 GHz, .noise estimate (dB) | at most 6, stretch | 4.87 | | | | | met |
-| OP1dB at 28 GHz (dBm) | at least -3, stretch | -2.92 | | | | | met |
-| model gain after calibration against the transistors, absolute (dB) | at most 1 | 0.007 | 0.008 | 0.012 | 0.030 | 0.001 | met |
-| DAC current at code 0 in units of its step (own row, LSB) | 5.7 to 6.9 | 6.43 | 6.59 | 6.36 | 6.50 | 6.33 | met |
+| code margin from codes 0 and 31 (own row, LSB) | at least 2 | 15 | 15 | 15 | 15 | 14 | met |
+| code step at the closest code (own row, % of the reference drop) | at most 3 | 2.39 | 2.27 | 2.26 | 2.43 | 2.47 | met |
+| power (mW) | at most 30 at tt | 19.0 | 15.5 | 21.4 | 17.7 | 24.2 | met |
+| comparator wrong decisions at plus and minus 1.8 mV (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| noise figure at 28 GHz, .noise estimate (dB) | at most 6, stretch | 4.83 |  |  |  |  | met |
+| OP1dB at 28 GHz (dBm) | at least -3, stretch | -2.92 |  |  |  |  | met |
+| model gain after calibration against the transistors, absolute (dB) | at most 1 | 0.001 | 0.119 | 0.000 | 0.000 | 0.001 | met |
+| X1 over X2 array current over x1_ratio (own row) | 0.990 to 1.006 | 0.9985 | 0.9975 | 0.9974 | 0.9987 | 0.9988 | met |
 
-The retune spent 2.7 dB of S21 at tt (17.70 dB before) to hold the gain where the transistor and
-passive corners part, and the corner hold fell from 0.87 to 0.65 dB. The S11 own row has no
-schematic figure in brackets, because the bracketed column runs at neut 1.0 alone and the row
-is worst at neut 0.8. Power at tt is 16.9 mW against 17.5 mW before.
 
-At the two worst crossings of the ranges with rppd and MIM moving together (the crossings of
-driver28_crossings until they were parted, chosen by the stage sweep of the block bench document,
-section Stage gain at the crossings of the ranges), on the same circuit:
+The DAC's unit now follows iref, so every corner calibrates to code 14 to 16 and one code moves
+the replica drop by 2.3 to 2.5 % (it moved it by up to 10 % at fast_cold before). X1 is four
+devices, which takes the tt power from 16.9 to 19.0 mW. The gain hold is 0.79 dB at slow_hot,
+against 0.65 dB with the coarse DAC, whose rounding had happened to favour that corner (design
+notes, Merging the hold budget). The iref copy into Rref runs 0.993 to 1.008 of iref over the
+corners, from the model bench.
 
-| row | limit | tt | npn_fast_rc_slow_cold_1v14 | npn_slow_rc_fast_hot_1v14 | status |
+### Crossings
+
+driver28_crossings runs tt and the worst point of each sign of the stage sweep with gm held and
+the npn, rppd and MIM corners parted (block bench document, Stage gain with the rppd and MIM
+corners parted). The rf rows run at neut 1.0 there.
+
+| row | limit | tt | npn_fast_r_slow_c_fast_cold_1v14 | npn_slow_r_fast_c_slow_hot_1v14 | status |
 | --- | --- | --- | --- | --- | --- |
-| gain in transient after calibration (dB) | at least 11 | 14.94 | 16.01 | 13.85 | met |
-| gain against tt, goal crossing_hold_db (dB) | at most 1.5 | | +1.06 | -1.09 | met |
-| S21 at 28 GHz (dB) | at least 11 | 15.01 | 16.11 | 13.92 | met |
-| S11, 26 to 30 GHz (dB), also the own row at -10 | at most -6 | -14.2 | -11.8 | -17.3 | met |
-| S22, 26 to 30 GHz (own row, dB) | at most -10 | -14.4 | -12.7 | -13.5 | met |
-| S12 at 28 GHz (dB) | at most -25 | -36.2 | -36.9 | -35.7 | met |
-| K, 1 to 60 GHz, neut 1.0 | above 1 | 5.49 | 5.04 | 6.07 | met |
-| S21 ripple, 26 to 30 GHz (own row, dB) | at most 1 | 0.27 | 0.49 | 0.36 | met |
-| common-mode K, 1 to 100 GHz (own row) | at least 1 | 8.61 | 7.30 | 10.00 | met |
-| common-mode ring ratio (own row) | at most 0.5 | 0.013 | 0.017 | 0.009 | met |
-| calibrated code (closest code) | | 13 (13) | 12 (12) | 20 (20) | |
+| gain in transient after calibration (dB) | at least 11 | 15.15 | 16.26 | 13.52 | met |
+| gain against tt, goal crossing_hold_db (dB) | at most 1.5 | | +1.11 | -1.64 | missed, pending |
+| S21 at 28 GHz (dB) | at least 11 | 15.22 | 16.37 | 13.59 | met |
+| S11, 26 to 30 GHz (dB), also the own row at -10 | at most -6 | -14.2 | -11.1 | -13.0 | met |
+| S22, 26 to 30 GHz (own row, dB) | at most -10 | -15.3 | -11.3 | -13.3 | met |
+| S12 at 28 GHz (dB) | at most -25 | -36.1 | -36.4 | -36.0 | met |
+| K, 1 to 60 GHz, neut 1.0 | above 1 | 5.37 | 4.65 | 6.41 | met |
+| S21 ripple, 26 to 30 GHz (own row, dB) | at most 1 | 0.29 | 0.85 | 0.46 | met |
+| common-mode K, 1 to 100 GHz (own row) | at least 1 | 8.26 | 7.26 | 9.62 | met |
+| common-mode ring ratio (own row) | at most 0.5 | 0.015 | 0.016 | 0.013 | met |
+| calibrated code (closest code) | | 15 (15) | 13 (13) | 19 (19) | |
 | calibration error (LSB) | at most 1 | 0 | 0 | 0 | met |
-| code margin (own row, LSB) | at least 2 | 13 | 12 | 11 | met |
-| power (mW) | | 16.9 | 13.9 | 20.0 | |
+| code margin (own row, LSB) | at least 2 | 15 | 13 | 12 | met |
+| power (mW) | | 19.0 | 14.8 | 22.0 | |
 
-Before the retune the same configuration gave +2.18 and -1.92 dB at these crossings.
+The goal is missed by 0.14 dB at the low point. With gm held the stages give +1.16 and
+-1.53 dB at these points, against the budget of 1.0 dB for that term, and three recorded
+attempts and a fourth scan did not close it (design notes, Gain with the rppd and MIM corners
+parted, and Merging the hold budget). It is listed in `signoff/pending`. The paired crossings
+that CI ran before are now in `make crossings`.
 
-rppd and cap_cmim have separate corners in the kit, so driver28_crossings now runs the worst
-point of each sign with them parted, npn_fast_r_slow_c_fast_cold_1v14 and
-npn_slow_r_fast_c_slow_hot_1v14 (block bench document, Stage gain with the rppd and MIM corners
-parted). `signoff sim` of its function and rf benches on the same circuit gives +1.49 and
--1.50 dB against tt, at the goal's limit of 1.5 dB, and meets every other row there (S21 at
-least 13.51 dB, S11 at most -10.90 dB). The figures are in the Crossings of the ranges
-document.
+### Mismatch
 
-Under mismatch (8 fixed seeds at each corner listed) the same run gives:
+Each row under mismatch runs 8 fixed seeds at each corner listed. The CI draw below is from the
+same run. The own row gain_mismatch asks each seed to lie within 1.5 dB of the nominal typical
+gain, 15.15 dB (13.65 to 16.65 dB), and holds at every seed.
 
-| corner | gain (dB) | calibration error (LSB) | code margin (LSB) | power (mW) |
-| --- | --- | --- | --- | --- |
-| tt | 14.35 to 16.35 | 0 to 1 | | 16.2 to 22.0 |
-| slow_hot | 13.65 to 15.34 | | 5 or more | 17.4 to 20.4 |
-| fast_cold | 14.70 to 16.93 | | 6 or more | 16.3 to 19.9 |
+| corner | draw | gain (dB) | sigma (dB) | calibration error (LSB) | code margin (LSB) | code step (%) | power (mW) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | CI | 14.83 to 15.53 | 0.224 | 0 to 1 | 12 or more | at most 2.44 | 18.3 to 20.2 |
+| slow_hot | CI | 14.15 to 14.75 | 0.204 | 0 to 1 | 12 or more | at most 2.32 | 20.7 to 22.6 |
+| fast_cold | CI | 15.28 to 15.85 | 0.204 | 0 to 1 | 12 or more | at most 2.54 | 16.4 to 17.8 |
+SECONDDRAW
+The sigma aimed at is 0.25 dB. What is left comes mostly from the replica's two devices; X1 as
+four devices took its share from 0.23 to 0.07 dB (block bench document, Gain under mismatch).
 
-The own row gain_mismatch asks each seed to lie within 1.5 dB of the nominal typical gain
-(14.94 dB, so 13.44 to 16.44 dB). It holds at tt and slow_hot and for seven seeds at fast_cold.
-Seed 3 at fast_cold gives 16.93 dB: it calibrated to code 9 against a closest code of 8, which
-the calibration row allows, and at fast_cold, where the codes are lowest, a code moves the gain
-by about 0.5 dB. It is listed in `signoff/pending`. Calibration under mismatch runs at tt alone,
-and the code margin under mismatch at slow_hot and fast_cold.
+### Core, model and logic
 
 The core's own configuration, `signoff run signoff/driver28_core.toml`, passes DRC, LVS, its S21
-row (the core between the three transformers at a fixed bias, 14.33 to 15.50 dB over the five
-corners) and its balance row (the worst p to n difference of extracted capacitance over the
-stage nets is 4.3 %, against 5 %), and its planted layout fault is caught. The core is now
-77,325 um2.
+row (the core between the three transformers at a fixed bias, 14.39 to 15.52 dB over the five
+corners) and its balance row (worst p to n difference of extracted capacitance over the stage
+nets 4.3 %, against 5 %), and its planted layout fault is caught. The core is 74,773 um2.
 
-The model, logic and flow rows come from the same run of driver28: the model bench takes its
-parameters from block runs at each corner, runs the real-number model in Icarus and compares its
-gain after calibration with the transistors' S21 at their own calibrated code (Behavioural model
-document). The calibration logic runs once at tt (Calibration logic document). The reset test in
-Icarus finds no unknown output, the self-checking testbench around the model has no failure,
-and the stock OpenROAD flow routes calibration_sar on ihp-sg13g2 with no violation. Timed at a
-10 ns clock (a tenth of the 100 ns of the bench) with a 5% derate, the setup slack is 0.729 ns
-at slow and 1.349 ns at fast, and the hold slack 0.374 and 0.128 ns. The three planted faults of
-this configuration are caught: the comparator's missing hold capacitor by the comparator row, a
-DAC base unit missing by the DAC zero-code row, and a SAR that ends one decision early by the
-logic testbench.
+The model bench takes its parameters from block runs at each corner, now with the DAC unit and
+Rref's current as ratios to iref, runs the real-number model in Icarus and compares its gain
+after calibration with the transistors' at their own calibrated code (Behavioural model
+document); it agrees within 0.12 dB, and at slow_cold the model lands one code higher. The
+reset test in Icarus finds no unknown output, the self-checking testbench around the model has
+no failure, and the stock OpenROAD flow routes calibration_sar on ihp-sg13g2 with no violation.
+Timed at a 10 ns clock with a 5% derate, the setup slack is 0.729 ns at slow and 1.349 ns at
+fast, and the hold slack 0.374 and 0.128 ns. The three planted faults of driver28 are caught:
+the comparator's missing hold capacitor by the comparator row, an X2 DAC base unit missing by
+the DAC array match row, and a SAR that ends one decision early by the logic testbench.
 
-Still open, and listed in `signoff/pending`: the gain under mismatch at fast_cold. A whole
-`signoff run` of driver28 therefore ends SIGNOFF OPEN, while driver28_crossings and
-driver28_core end SIGNOFF PASS.
+Still open, and listed in `signoff/pending`: the crossing goal, and two bars of the gain hold
+budget that are not signoff rows (the stages at fixed gm within 1.0 dB, and the corner hold of
+0.65 dB of the earlier circuit). driver28 and driver28_core end SIGNOFF PASS, and
+driver28_crossings ends SIGNOFF OPEN.
 
 ## Using it
 
