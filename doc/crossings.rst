@@ -51,7 +51,7 @@ sign at these two, and their 1.26 V ends lie within 0.04 dB of them.
      - 1.14
      - -20
      - 84.34
-     - +1.19
+     - +1.19 at a9ec869, +1.16 at b182e0d
    * - npn_slow_r_fast_c_slow_hot_1v14
      - ss
      - wcs
@@ -60,7 +60,7 @@ sign at these two, and their 1.26 V ends lie within 0.04 dB of them.
      - 1.14
      - 85
      - 119.32
-     - -1.59
+     - -1.59 at a9ec869, -1.53 at b182e0d
 
 The two crossings that CI ran before moved rppd and MIM together. They are now corners of
 ``make crossings`` (npn_fast_rc_slow_cold_1v14 and npn_slow_rc_fast_hot_1v14), and the
@@ -80,6 +80,16 @@ own rows for code margin, ripple, input and output match (at most -10 dB each), 
 common-mode ringing. The rf bench runs at neut 1.0 here. The main configuration runs K, the
 common-mode rows, the ripple and both match rows at neut 0.8, 1.0 and 1.2 at the locked corners.
 The crossings run with no mismatch samples.
+
+On the merged circuit with four X1 devices, the DAC that follows iref and T3's primary at 470 pH,
+the clean-clone CI run of commit b182e0d (145 s for this configuration) gives 15.15, 16.26 and
+13.52 dB after calibration at tt and at the two parted points, +1.11 and -1.64 dB, each at its
+closest code (15, 13 and 19). The goal misses its 1.5 dB by 0.14 dB at the low point, and it is
+listed as open. Every other row is met there: S21 at least 13.59 dB, S11 at most -11.08 dB, S22 at
+most -11.27 dB, S12 at most -36.04 dB, K at least 4.65, ripple at most 0.85 dB, common-mode K at
+least 7.26, calibration error 0 LSB and code margin at least 12 (driver28 overview, Results).
+With the coarse DAC of commit a9ec869 the same points read +1.49 and -1.50 dB, because the held
+codes then favoured the low point. With gm held the stage bench gives +1.16 and -1.53 dB there.
 
 Before is the first run of the configuration, on the circuit and layout of commit 4ebf7a1 (105 s
 of wall time with 3 cores on a shared machine). After is the run on the retuned circuit of commit
