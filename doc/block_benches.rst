@@ -616,16 +616,17 @@ directly. The comparator compares sense with the core's ref node.
      - W=40u L=8u (320 um2 each, gm/Id near 6); cascodes W=48u L=1u, gate from a quarter of iref
      - the sink at the same drain voltage on both sides, the ref node cascoded against the supply
    * - bias filter
-     - rppd of about 500 ohm and a 2 pF cap_cmim, with about 20 pF of array gates
-     - settles to 0.1 % by the first decision, 150 ns after the supply ramp
+     - rppd of about 70 ohm and a 2 pF cap_cmim, with the array gates
+     - settles by the first decision, 150 ns after the supply ramp, with the X1 array at four
+       times (500 ohm did with the array at one time, and held tt one code high at four)
    * - switches
      - W=4u L=0.13u a unit, as before
-     - X1 array and its switches scaled by ``x1_ratio`` (1 today)
+     - X1 array and its switches scaled by ``x1_ratio`` (4, for the four X1 devices)
 
 Every bit and each array is its own instance, since the kit divides a MOS mismatch sigma by
 sqrt(m) and m copies share one draw. The X1 array is written with ``x1_ratio`` multiplying every
-m of its sources and switches. It is 1 against today's one-device X1 and becomes 4 once X1 is four
-devices, when the X1 array must deliver four times the X2 array's current.
+m of its sources and switches. It was 1 against the one-device X1 of the runs below and is 4
+with the four X1 devices, whose array delivers four times the X2 array's current.
 
 iref is now the DAC's live bias. It must be present before rst_n rises and stay on, because
 without it both drops are near zero and the comparator's offset decides every bit (the model's
@@ -790,6 +791,13 @@ Seed 3 calibrated to code 22 against a closest code of 23 and gives 16.59 dB, ab
 of gain_mismatch. Its closest code is 7 codes above the nominal one, so its gain comes from the
 mismatch of the npn instances (Gain under mismatch, below) and not from the DAC step, which the
 code step row now holds to 2.4 %.
+
+The runs above had ``x1_ratio`` at 1 and one X1 device. On the merged circuit (four X1 devices,
+``x1_ratio`` at 4, the filter at about 70 ohm and T3's primary at 470 pH) the clean-clone CI run
+of commit b182e0d gives codes 15, 16, 15, 16 and 14 at tt, slow_cold, slow_hot, fast_cold and
+fast_hot, each the closest code, code steps of 2.26 to 2.47 %, and with 8 seeds at tt, slow_hot
+and fast_cold code steps of at most 2.54 %, calibration errors of at most 1 LSB and every seed
+inside gain_mismatch (driver28 overview, Results).
 
 Comparator
 ----------
