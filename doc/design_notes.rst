@@ -825,6 +825,16 @@ CI time above its budget
   calibration transient takes 85 to 110 s with eight runs at a time, against about 60 s on
   commit a9ec869, which was not broken down further. The budget is listed as missed.
 
+ngspice aborted in one bias sweep of the temperature record
+  The first ``make model-temperature`` on commit f0cce04 stopped at 1.26 V and 85 C, where the
+  model bench's bias sweep ended with "malloc(): unsorted double linked list corrupted" after
+  13 rounds of dynamic gmin stepping. The same deck ran to the end when it was run again, on
+  KLU and on SPARSE, with the same currents. The comparator's offset bench met the same abort on
+  SPARSE at two seeds (Comparator benches and crossings, below), so we take it for a fault of
+  this ngspice in gmin stepping rather than of the solver. The record was run again, and no
+  option was changed for it. In CI such an abort fails its row, as any check that cannot run
+  does.
+
 Bias and calibration
 --------------------
 
