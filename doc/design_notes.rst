@@ -830,7 +830,7 @@ ngspice aborted in one bias sweep of the temperature record
   model bench's bias sweep ended with "malloc(): unsorted double linked list corrupted" after
   13 rounds of dynamic gmin stepping. The same deck ran to the end when it was run again, on
   KLU and on SPARSE, with the same currents. The comparator's offset bench met the same abort on
-  SPARSE at two seeds (Comparator benches and crossings, below), so we take it for a fault of
+  SPARSE at two seeds (Bias DAC that follows iref, below), so we take it for a fault of
   this ngspice in gmin stepping rather than of the solver. The record was run again, and no
   option was changed for it. In CI such an abort fails its row, as any check that cannot run
   does.
