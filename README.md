@@ -143,9 +143,17 @@ gain, 15.15 dB (13.65 to 16.65 dB), and holds at every seed.
 | tt | CI | 14.83 to 15.53 | 0.224 | 0 to 1 | 12 or more | at most 2.44 | 18.3 to 20.2 |
 | slow_hot | CI | 14.15 to 14.75 | 0.204 | 0 to 1 | 12 or more | at most 2.32 | 20.7 to 22.6 |
 | fast_cold | CI | 15.28 to 15.85 | 0.204 | 0 to 1 | 12 or more | at most 2.54 | 16.4 to 17.8 |
-SECONDDRAW
-The sigma aimed at is 0.25 dB. What is left comes mostly from the replica's two devices; X1 as
-four devices took its share from 0.23 to 0.07 dB (block bench document, Gain under mismatch).
+| tt | seed 101 | 14.77 to 15.48 | 0.278 | 0 to 1 | 10 or more | at most 2.53 | 18.1 to 20.1 |
+| slow_hot | seed 101 | 14.00 to 14.65 | 0.265 | 0 to 1 | 10 or more | at most 2.40 | 20.3 to 22.5 |
+| fast_cold | seed 101 | 15.13 to 15.93 | 0.299 | 0 | 10 or more | at most 2.52 | 16.2 to 17.7 |
+
+The second draw comes from `signoff sim signoff/driver28.toml function --corner
+tt,slow_hot,fast_cold --samples 8 --seed 101` on commit f0cce04. Every seed of both draws lies
+inside gain_mismatch and meets code_step, code margin and the calibration row. The sigma aimed at
+is 0.25 dB: the CI draw meets it at each corner and the second draw misses it at each (0.265 to
+0.299 dB), so the aim is listed in `signoff/pending`.What is left comes mostly from the replica's two devices. X1 as four devices took its share
+from 0.23 to 0.07 dB, and a larger replica was priced and not built (block bench document, Gain
+under mismatch).
 
 ### Core, model and logic
 
