@@ -825,15 +825,17 @@ CI time above its budget
   calibration transient takes 85 to 110 s with eight runs at a time, against about 60 s on
   commit a9ec869, which was not broken down further. The budget is listed as missed.
 
-ngspice aborted in one bias sweep of the temperature record
-  The first ``make model-temperature`` on commit f0cce04 stopped at 1.26 V and 85 C, where the
-  model bench's bias sweep ended with "malloc(): unsorted double linked list corrupted" after
-  13 rounds of dynamic gmin stepping. The same deck ran to the end when it was run again, on
-  KLU and on SPARSE, with the same currents. The comparator's offset bench met the same abort on
-  SPARSE at two seeds (Bias DAC that follows iref, below), so we take it for a fault of
-  this ngspice in gmin stepping rather than of the solver. The record was run again, and no
-  option was changed for it. In CI such an abort fails its row, as any check that cannot run
-  does.
+ngspice aborted in the model bench's bias sweep on KLU
+  With the bias sweep on KLU, ``make model-temperature`` stopped at 1.26 V and 85 C in three
+  runs out of three, and ``make model-mismatch`` at seed 3 in two out of two, each with
+  "malloc(): unsorted double linked list corrupted" after rounds of dynamic gmin stepping. The
+  same decks copied out of the flow ran through on both solvers, and the five corners of two
+  clean-clone CI runs never aborted. On SPARSE the temperature record ran through at that
+  point. The bias sweep is back on SPARSE, which gives up most of the time KLU had saved in the
+  model bench (CI time above its budget). The code sweep and the comparator deck stay on KLU,
+  since neither aborted in about 90 runs. The comparator's offset bench once met the same
+  abort on SPARSE (Bias DAC that follows iref, below), so SPARSE is not immune either, and an
+  abort in CI fails its row as any check that cannot run does.
 
 Bias and calibration
 --------------------

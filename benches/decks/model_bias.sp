@@ -39,9 +39,11 @@ xt3 c2p c2n vdd_collector2 rf_out_p rf_out_n 0 transformer lp={lp3} ls={ls3} k={
 rlp rf_out_p 0 50
 rln rf_out_n 0 50
 
-* KLU: on the extracted core the bias sweep takes 7 to 15 s against about 180 s on SPARSE, with
-* every current and drop within 1e-7 of it at the five corners of the CI run of commit b182e0d
-.options method=gear reltol=1e-4 klu
+* SPARSE, although KLU ran this sweep in 7 to 15 s against about 180 s with every current within
+* 1e-7 at the five corners: with KLU ngspice aborted ("malloc(): unsorted double linked list
+* corrupted") after gmin stepping at 1.26 V and 85 C in each of three temperature records and at
+* seed 3 of the mismatch record, where SPARSE runs through
+.options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames

@@ -201,7 +201,7 @@ build/layout/driver28_core.gds and `make figures` redraws its picture. `make sig
 `signoff run` on every configuration in `signoff/`, and CI (`.ci/run`) does that after building
 the logic and the layout and running the tests, and prints the time of each configuration. Only
 a run whose last line is SIGNOFF PASS is signed off. While anything in `signoff/pending` is
-open, the run ends SIGNOFF OPEN. A whole CI run on a clean clone of commit f0cce04 with 8 cores and an empty HOME took 1260 s: the sign-off of driver28 took 1084 s (856 s of rows and 227 s of planted faults), driver28_core 26 s and driver28_crossings 130 s, against budgets of about 450, 30 and 120 s and about 900 s for the whole. driver28 is over its budget. Its 29 function runs (five corners and 8 mismatch seeds at three corners) take 100 to 150 s each with eight at a time, because the calibration transient now takes 85 to 110 s against about 60 s on commit a9ec869, and its 20 rf runs take 65 to 85 s each. KLU in the code sweep, the model bench's bias sweep and the comparator deck took the model bench from up to 240 s to 107 s a corner and the comparator from 100 to 36 s, and the faults from 298 to 227 s, but the function runs set the time of the rows. The budget is listed in `signoff/pending`. The whole-circuit transients run on ngspice's KLU
+open, the run ends SIGNOFF OPEN. A whole CI run on a clean clone of commit f0cce04 with 8 cores and an empty HOME took 1260 s: the sign-off of driver28 took 1084 s (856 s of rows and 227 s of planted faults), driver28_core 26 s and driver28_crossings 130 s, against budgets of about 450, 30 and 120 s and about 900 s for the whole. driver28 is over its budget. Its 29 function runs (five corners and 8 mismatch seeds at three corners) take 100 to 150 s each with eight at a time, because the calibration transient now takes 85 to 110 s against about 60 s on commit a9ec869, and its 20 rf runs take 65 to 85 s each. KLU in the code sweep, the model bench's bias sweep and the comparator deck took the model bench from up to 240 s to 107 s a corner, the comparator from 100 to 36 s and the faults from 298 to 227 s, but the function runs set the time of the rows. The bias sweep went back to SPARSE after that run, because ngspice aborted in it on KLU at two points of the model records (design notes, ngspice aborted in the model bench's bias sweep on KLU). The budget is listed in `signoff/pending`. The whole-circuit transients run on ngspice's KLU
 solver, which factors the extracted core's matrix about 14 times faster than the default one
 (design notes, Run time on the extracted core). Each whole-circuit bench has 45 minutes.
 
