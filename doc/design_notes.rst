@@ -818,9 +818,10 @@ Fourth scan at the parted crossings
 CI time above its budget
   The clean-clone CI run of commit b182e0d took 1349 s, driver28 1159 s of it, against about
   450 s. The model bench's DC bias sweep took about 180 s a corner on SPARSE, the comparator
-  deck 70 to 100 s, and the function bench's code sweep 17 s of each run. All three now run on
-  KLU with the same figures (within 1e-7 of the currents and drops, and the same balance codes
-  and decisions, rerun from the run folders of that CI run). The clean-clone run of commit
+  deck 70 to 100 s, and the function bench's code sweep 17 s of each run. All three ran on KLU
+  with the same figures (within 1e-7 of the currents and drops, and the same balance codes and
+  decisions, rerun from the run folders of that CI run), and the bias sweep later went back to
+  SPARSE (next note). The clean-clone run of commit
   f0cce04 then took 1260 s, driver28 1084 s. The function runs set the time of the rows: their
   calibration transient takes 85 to 110 s with eight runs at a time, against about 60 s on
   commit a9ec869, which was not broken down further. The budget is listed as missed.
