@@ -506,12 +506,11 @@ The behavioural model gives the calibrated code and the 28 GHz gain from -20 to 
 and ``make datasheet-temperature`` plots it into ``doc/figures/driver28_temperature.png``. The
 model takes its parameters from block runs at typical process at each supply and at -20, 27 and
 85 C, interpolated between them (Behavioural model document). From the run of
-``make model-temperature`` on the circuit of commit e8d5e60, the code climbs from 12 to 19 at
-1.14 V, from 11 to 16 at 1.20 V and from 9 to 15 at 1.26 V, and the gain stays within 14.82 to
-15.38 dB. The sawtooth is the code step: between steps the PTAT reference rises while the code
-holds, and each new code takes about 0.3 dB back. The five corners above are the points
-simulated on transistors, and one more check point at 1.20 V and 50 C agrees with the model
-within 0.01 dB (15.235 dB on transistors, 15.243 dB from the model).
+``make model-temperature`` on the circuit of commit f0cce04 with the model bench's bias sweep on
+SPARSE, the code moves from 17 to 15 at 1.14 V, from 16 to 15 at 1.20 V and from 16 to 14 at
+1.26 V over -20 to 85 C, and the gain stays within 15.07 to 15.33 dB. The DAC's unit follows the
+PTAT reference, so the code no longer climbs with temperature. It falls by one or two codes for
+what the mirrors and the replica do with temperature, and each code step takes about 0.1 dB.
 
 .. figure:: figures/driver28_temperature.png
    :width: 60%

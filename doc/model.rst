@@ -372,8 +372,12 @@ transistor part left out (``MODEL_BENCH_BLOCKS_ONLY=1``). The figures below come
 targets run on commit c0eb8aa, with three block runs at a time, before the retune of the stages.
 The temperature record was run again on the retuned circuit (commit e8d5e60); its figures are
 given beside the first. The start-up record was run again on the DAC that follows iref
-(commit 7c89c2e), and the temperature and mismatch records were not, because their parameter
-files predate ``dac_unit_ratio`` and ``copy_ratio``.
+(commit 7c89c2e). The temperature record was run once more on the circuit of commit f0cce04
+with four X1 devices and the DAC that follows iref: the code moves from 17 to 15 at 1.14 V, from
+16 to 15 at 1.20 V and from 16 to 14 at 1.26 V over -20 to 85 C, and the gain stays within
+15.07 to 15.33 dB (the datasheet's plot). With the bias sweep on KLU that run stopped three
+times at 1.26 V and 85 C with an ngspice abort, and it ran through with the sweep on SPARSE,
+where the deck now is (design notes, ngspice aborted in the model bench's bias sweep on KLU).
 
 Temperature and supply
 ~~~~~~~~~~~~~~~~~~~~~~
