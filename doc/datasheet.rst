@@ -575,4 +575,7 @@ The items below are open in the pending list, so the run of driver28_crossings e
   (above);
 * two bars of the gain hold budget that are not signoff rows: the stages at fixed gm within
   1.0 dB at the parted points (+1.16 and -1.53 dB), and the corner hold of 0.65 dB of the
-  earlier circuit (0.79 dB now, against the limit of 1.5 dB).
+  earlier circuit (0.79 dB now, against the limit of 1.5 dB);
+* the gain sigma under mismatch aimed at 0.25 dB, met by the CI draw (0.20 to 0.22 dB) and
+  missed by a second draw of seed 101 (0.27 to 0.30 dB), with every seed of both inside the
+  window.

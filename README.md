@@ -173,9 +173,9 @@ fast, and the hold slack 0.374 and 0.128 ns. The three planted faults of driver2
 the comparator's missing hold capacitor by the comparator row, an X2 DAC base unit missing by
 the DAC array match row, and a SAR that ends one decision early by the logic testbench.
 
-Still open, and listed in `signoff/pending`: the crossing goal, and two bars of the gain hold
-budget that are not signoff rows (the stages at fixed gm within 1.0 dB, and the corner hold of
-0.65 dB of the earlier circuit). driver28 and driver28_core end SIGNOFF PASS, and
+Still open, and listed in `signoff/pending`: the crossing goal, and four budgets that are not
+signoff rows (the stages at fixed gm within 1.0 dB, the corner hold of 0.65 dB of the earlier
+circuit, a gain sigma of 0.25 dB in the second draw, and the CI time). driver28 and driver28_core end SIGNOFF PASS, and
 driver28_crossings ends SIGNOFF OPEN.
 
 ## Using it
