@@ -513,6 +513,48 @@ window most often, and it says the window is also left at slow_hot and, rarely, 
 8 whole-circuit seeds have not shown. The model holds no mismatch of the stage devices
 themselves (their fT and Cbc).
 
+The figures above are from the circuit of commit c0eb8aa. ``make model-mismatch`` was run again
+on the circuit of commit f0cce04 (four X1 devices, the DAC that follows iref, the bias sweep on
+SPARSE). Over the 8 seeds of the block runs the ratio sigmas are now 1.78 to 1.81 % for mirror 1,
+3.21 to 3.85 % for mirror 2 and 3.30 to 3.79 % for the replica, since X1 is four devices and the
+copy of iref is drawn with the loop. The model's nominal typical gain is 15.169 dB.
+
+.. list-table:: ``make model-mismatch``, 500 draws a corner, circuit of commit f0cce04
+   :header-rows: 1
+
+   * - corner
+     - codes
+     - calibration error 0 / 1 / more (LSB)
+     - gain (dB)
+     - gain sigma (dB)
+     - draws beyond 1.5 dB of the typical gain
+   * - tt
+     - 8 to 22
+     - 368 / 132 / 0
+     - 14.53 to 15.88
+     - 0.193
+     - 0
+   * - slow_hot
+     - 9 to 21
+     - 392 / 108 / 0
+     - 13.89 to 15.06
+     - 0.193
+     - 0
+   * - fast_cold
+     - 10 to 24
+     - 312 / 185 / 3
+     - 15.05 to 16.23
+     - 0.214
+     - 0
+
+No draw leaves the gain_mismatch window now. The record still draws the comparator offset with
+the sigma of 1.253 mV measured before the StrongARM was resized, against 0.631 mV after it
+(Block benches, Comparator), so its calibration errors are pessimistic. With the finer step a
+code is worth about 0.1 dB, so the three draws of 2 LSB at fast_cold move the gain by about
+0.2 dB and stay inside the window. The model's gain sigma (0.19 to 0.21 dB) lies below both
+whole-circuit draws (0.20 to 0.30 dB, driver28 overview, Results), because the model holds no
+mismatch of the stage devices themselves.
+
 Start-up cases
 ~~~~~~~~~~~~~~
 
