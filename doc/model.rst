@@ -516,8 +516,9 @@ themselves (their fT and Cbc).
 The figures above are from the circuit of commit c0eb8aa. ``make model-mismatch`` was run again
 on the circuit of commit f0cce04 (four X1 devices, the DAC that follows iref, the bias sweep on
 SPARSE). Over the 8 seeds of the block runs the ratio sigmas are now 1.78 to 1.81 % for mirror 1,
-3.21 to 3.85 % for mirror 2 and 3.30 to 3.79 % for the replica, since X1 is four devices and the
-copy of iref is drawn with the loop. The model's nominal typical gain is 15.169 dB.
+3.21 to 3.85 % for mirror 2 and 3.30 to 3.79 % for the replica, against 2.72 to 2.95, 4.31 to
+4.74 and 7.15 to 7.62 % on commit c0eb8aa, whose stages and mirrors were sized differently. The
+model's nominal typical gain is 15.169 dB.
 
 .. list-table:: ``make model-mismatch``, 500 draws a corner, circuit of commit f0cce04
    :header-rows: 1
@@ -551,9 +552,10 @@ No draw leaves the gain_mismatch window now. The record still draws the comparat
 the sigma of 1.253 mV measured before the StrongARM was resized, against 0.631 mV after it
 (Block benches, Comparator), so its calibration errors are pessimistic. With the finer step a
 code is worth about 0.1 dB, so the three draws of 2 LSB at fast_cold move the gain by about
-0.2 dB and stay inside the window. The model's gain sigma (0.19 to 0.21 dB) lies below both
-whole-circuit draws (0.20 to 0.30 dB, driver28 overview, Results), because the model holds no
-mismatch of the stage devices themselves.
+0.2 dB and stay inside the window. The model's gain sigma (0.19 to 0.21 dB) is close to that of
+the CI draw on the whole circuit (0.20 to 0.22 dB) and below that of the second draw (0.27 to
+0.30 dB, driver28 overview, Results). The model holds no mismatch of the stage devices
+themselves.
 
 Start-up cases
 ~~~~~~~~~~~~~~
