@@ -56,8 +56,12 @@ def code_step_percent(codes, drops, reference, closest):
     for code in (closest, following):
         if code not in codes:
             raise MeasureError(f"the sweep has no code {code}")
-    step = drops[codes == following][0] - drops[codes == closest][0]
-    return float(100 * abs(step) / reference)
+    upper, lower = max(closest, following), min(closest, following)
+    step = drops[codes == upper][0] - drops[codes == lower][0]
+    # A drop that falls as the code rises is a broken DAC, not a small step.
+    if step <= 0:
+        raise MeasureError(f"the replica drop does not rise from code {lower} to code {upper}")
+    return float(100 * step / reference)
 
 
 def _sweep(codes, values, what):

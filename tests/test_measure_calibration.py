@@ -82,6 +82,13 @@ def test_code_step_at_the_top_code_looks_down():
     assert code_step_percent(CODES, drops, 0.4, 31) == pytest.approx(2.5)
 
 
+@pytest.mark.parametrize("closest", [8, 31])
+def test_code_step_fails_on_a_falling_drop(closest):
+    drops = 0.4 - 0.01 * CODES
+    with pytest.raises(MeasureError):
+        code_step_percent(CODES, drops, 0.2, closest)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_code_step_in_both_orders(order):
     codes = np.array([7, 8, 9, 10])[::order]
