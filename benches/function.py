@@ -14,7 +14,11 @@ from measure import MeasureError, calibration, waves
 SEARCH = (250e-9, 700e-9)
 HELD = (720e-9, 760e-9)
 TONE_START = 760e-9
-TONE_STOP = 763e-9
+
+# The tone settles within 0.5 ns. On the circuit of commit f0cce04 the gain over 0.5 to 1 ns of
+# the tone and over 2 to 3 ns agreed within 0.001 dB at tt, slow_hot and fast_cold, and the tone
+# was more than half of the run's time points, so it lasts 1.5 ns and is read over its last 1 ns.
+TONE_STOP = 761.5e-9
 TONE_HZ = 28e9
 SOURCE_OHM = 100.0
 TONE_DBM = -30.0

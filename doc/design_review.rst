@@ -69,7 +69,7 @@ listed as open. No limit of the specification was eased.
      - moderate
      - CPU time. A 28 GHz tone over a 2 us transient at a 1.8 ps step is about a million
        points and some 6 minutes a run.
-     - The function transient is under 1 us and the tone lasts the last 3 ns only.
+     - The function transient is under 1 us and the tone lasts the last 1.5 ns only.
      - The function bench prints its own run time (bench_seconds).
    * - R8
      - moderate
