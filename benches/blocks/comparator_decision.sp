@@ -10,7 +10,7 @@
 * core, at the five corners and with the hold-cap fault, and a run takes about 30 s instead of
 * 70 to 100 s on SPARSE with the same balance codes and decisions. On the DAC of commit 7c89c2e
 * KLU found no operating point at code 24 at fast_hot, so a new DAC needs this checked again.
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4 klu rshunt=1e12
 
 * smallest LSB at the sense input: 3.76 mV at fast_cold, from the code sweeps of the function bench
 * at the five corners and the two crossings of CI; half of it, rounded down

@@ -43,7 +43,7 @@ cdone done 0 5f
 * KLU: on the extracted core it factors the matrix about 14 times faster than SPARSE 1.3 with the same
 * time points and the same gain to six digits (design notes, Run time on the extracted core); the
 * noise deck keeps SPARSE because KLU breaks .noise
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -27,7 +27,10 @@ xdut rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 iref clk code0 code1 code2 code3 co
 
 * KLU: on the extracted core the sweep takes 4.5 s against 17 s on SPARSE at tt, with the same
 * drops within 0.01 mV at the corners and seeds of the CI run of commit b182e0d
-.options method=gear reltol=1e-4 klu
+* rshunt: with the drawn DAC's merged extraction, KLU found no operating point at code 0 (tt), while
+* SPARSE did. 1e12 ohm from every node to ground lets KLU converge, costs 1 pA a node, and gave the
+* same code sweep as SPARSE within 0.1 uV.
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

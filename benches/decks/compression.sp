@@ -30,7 +30,7 @@ xdut rf_in_p rf_in_n rf_out_p rf_out_n vdd 0 iref clk code0 code1 code2 code3 co
 * the tone's own size sets, which read as 0.28 dB of false gain expansion from -40 to -30 dBm;
 * trap holds the gain within 0.02 dB over those levels (design notes, Compression bench gave no
 * figure on the extracted core). The code and clock are held, so no latch switches here.
-.options method=trap reltol=1e-4 klu
+.options method=trap reltol=1e-4 klu rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -36,7 +36,7 @@ ikc2n 0 xdut.c2n pwl(0 0 50p 0 55p {kick} 60p 0)
 * KLU: on the extracted core it factors the matrix about 14 times faster than SPARSE 1.3 with the same
 * time points and the same gain to six digits (design notes, Run time on the extracted core); the
 * noise deck keeps SPARSE because KLU breaks .noise
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

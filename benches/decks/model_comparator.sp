@@ -22,7 +22,7 @@ renable enable_source enable 100
 xcomparator inp inn clk enable replica_high vdd 0 strongarm
 cload replica_high 0 5f
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
