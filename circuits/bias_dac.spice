@@ -5,7 +5,8 @@
 * The unit is about 0.085 of iref. The replica drop grows faster than the DAC current, so a code
 * moves it by about 2.3 % of the reference drop with tt near code 16. base_units sets code 0.
 .param base_units=43
-* X1 array over X2 array at every code, four for the four X1 devices; every X1 source and switch is scaled by it
+* X1 array over X2 array at every code, four for the four X1 devices. The X1 lines below are
+* written out at four times, so they must follow it by hand.
 .param x1_ratio=4
 
 * iref diode and its copy into Rref
@@ -74,28 +75,31 @@ XMcebp ce_b ce_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 * Unit cell W=12u L=1u at 7 to 11 uA, gm/Id 12 to 15. It stays in saturation down to about
 * 0.2 V between vdd and X2 at 1.14 V and -20 C.
 * array x1 sources
-XM1base s1b bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m={x1_ratio*base_units} as=5.44p ad=3.04p ps=33.4u pd=16.8u  ; always on, sets code 0
-XM1b0 s10 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m={x1_ratio*1} as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM1b1 s11 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m={x1_ratio*2} as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM1b2 s12 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m={x1_ratio*4} as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM1b3 s13 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m={x1_ratio*8} as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM1b4 s14 bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m={x1_ratio*16} as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XM1half s1h bias vdd vdd sg13_lv_pmos w=6u l=1u ng=1 m={x1_ratio} as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; half unit
+* An X1 unit is four X2 units in one device (the same 6 um fingers, four times as many), so m
+* counts the drawn X1 units. The layout splits each X1 unit around its X2 unit. The junction
+* areas are four times those of the earlier m={x1_ratio*...} lines, so the circuit is unchanged.
+XM1base s1b bias vdd vdd sg13_lv_pmos w=48u l=1u ng=8 m={base_units} as=21.76p ad=12.16p ps=133.6u pd=67.2u  ; always on, sets code 0
+XM1b0 s10 bias vdd vdd sg13_lv_pmos w=48u l=1u ng=8 m=1 as=21.76p ad=12.16p ps=133.6u pd=67.2u
+XM1b1 s11 bias vdd vdd sg13_lv_pmos w=48u l=1u ng=8 m=2 as=21.76p ad=12.16p ps=133.6u pd=67.2u
+XM1b2 s12 bias vdd vdd sg13_lv_pmos w=48u l=1u ng=8 m=4 as=21.76p ad=12.16p ps=133.6u pd=67.2u
+XM1b3 s13 bias vdd vdd sg13_lv_pmos w=48u l=1u ng=8 m=8 as=21.76p ad=12.16p ps=133.6u pd=67.2u
+XM1b4 s14 bias vdd vdd sg13_lv_pmos w=48u l=1u ng=8 m=16 as=21.76p ad=12.16p ps=133.6u pd=67.2u
+XM1half s1h bias vdd vdd sg13_lv_pmos w=24u l=1u ng=4 m=1 as=8.16p ad=8.16p ps=50.72u pd=50.72u  ; half unit
 
-* array x1 switches
-XM1sbase x1 vss s1b vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*base_units} as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; always on, copies the drop
-XM1s0 x1 d0_n s10 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*1} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1s1 x1 d1_n s11 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*2} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1s2 x1 d2_n s12 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*4} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1s3 x1 d3_n s13 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*8} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1s4 x1 d4_n s14 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*16} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1sh x1 ce_b s1h vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio} as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; on while compare_enable is low
-XM1d0 vss d0_b s10 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*1} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1d1 vss d1_b s11 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*2} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1d2 vss d2_b s12 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*4} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1d3 vss d3_b s13 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*8} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1d4 vss d4_b s14 vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio*16} as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM1dh vss ce_n s1h vdd sg13_lv_pmos w=4u l=0.13u m={x1_ratio} as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* array x1 switches, four X2 switches in one device
+XM1sbase x1 vss s1b vdd sg13_lv_pmos w=16u l=0.13u ng=4 m={base_units} as=5.44p ad=5.44p ps=34.72u pd=34.72u  ; always on, copies the drop
+XM1s0 x1 d0_n s10 vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XM1s1 x1 d1_n s11 vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=2 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XM1s2 x1 d2_n s12 vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XM1s3 x1 d3_n s13 vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=8 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XM1s4 x1 d4_n s14 vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=16 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XM1sh x1 ce_b s1h vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 as=5.44p ad=5.44p ps=34.72u pd=34.72u  ; on while compare_enable is low
+XM1d0 vss d0_b s10 vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XM1d1 vss d1_b s11 vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=2 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XM1d2 vss d2_b s12 vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XM1d3 vss d3_b s13 vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=8 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XM1d4 vss d4_b s14 vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=16 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XM1dh vss ce_n s1h vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 as=5.44p ad=5.44p ps=34.72u pd=34.72u
 
 * array x2 sources
 XM2base s2b bias vdd vdd sg13_lv_pmos w=12u l=1u ng=2 m={base_units} as=4.08p ad=2.28p ps=25.4u pd=12.8u
