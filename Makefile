@@ -21,6 +21,7 @@ test: rtl
 layout:
 	@mkdir -p build/layout
 	$(KLAYOUT) -r layout/driver28_core.py
+	$(KLAYOUT) -r layout/bias_dac.py
 
 # layout picture for the documentation
 figures: layout
@@ -44,6 +45,10 @@ signoff: rtl layout
 
 # the drawn core, when its GDS is missing or older than its script or circuits
 build/layout/driver28_core.gds: layout/driver28_core.py circuits/input_stage.spice circuits/output_stage.spice circuits/driver28_core.spice
+	$(MAKE) layout
+
+# the drawn bias DAC, when its GDS is missing or older than its script or circuit
+build/layout/bias_dac.gds: layout/bias_dac.py circuits/bias_dac.spice
 	$(MAKE) layout
 
 # The main job: calibrate and amplify at the nominal typical corner, without mismatch samples.
