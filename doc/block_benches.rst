@@ -9,7 +9,8 @@ gain and core S-parameter figures come from the retuned circuit before the stage
 the DAC figures from the DAC whose unit follows iref (section Bias DAC).
 The comparator figures come from ``run_bias_blocks.sh
 comparator`` and ``make comparator-offset`` after its benches moved onto the core's strings. The
-mismatch, passband, compression and noise figures come from the runs named in their sections.
+mismatch, passband, compression and noise figures and those of the drawn DAC come from the
+runs named in their sections.
 T2 was set last (500 and 105 pH) on the extracted core itself, after these runs. Run folders are
 under ``build/blocks`` and ``build/work_bias``.
 
@@ -798,6 +799,63 @@ of commit b182e0d gives codes 15, 16, 15, 16 and 14 at tt, slow_cold, slow_hot, 
 fast_hot, each the closest code, code steps of 2.26 to 2.47 %, and with 8 seeds at tt, slow_hot
 and fast_cold code steps of at most 2.54 %, calibration errors of at most 1 LSB and every seed
 inside gain_mismatch (driver28 overview, Results).
+
+Drawn bias DAC
+--------------
+
+The drawn DAC has a row of its own, dac_zero_code: the X2 current at code 0 in units of its own
+code step. ``benches/blocks/dac_zero_code.sp`` sweeps the codes 0 to 31 at DC with
+compare_enable high, so the half-unit cells are off, and fits a least-squares line through the
+X2 current. The load is the core's schematic with its transformers, so x1 and x2 drive the X1
+and X2 mirror inputs. The row asks for 43.0 to 44.7 units, since 43 base units are drawn and
+the output conductance of the cells lifts the intercept by a fraction of a unit.
+
+The extracted figures come from ``signoff run signoff/bias_dac.toml -j 3`` on commit 9819ffe,
+which ends in SIGNOFF PASS, and the schematic figures from ``signoff sim
+signoff/bias_dac.toml dac --schematic`` on the same commit. ``lsb`` is the fitted code step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - zero code, extracted (units)
+     - zero code, schematic (units)
+     - step, extracted (uA)
+     - step, schematic (uA)
+   * - tt
+     - 43.7797
+     - 43.7798
+     - 8.5444
+     - 8.5443
+   * - slow_cold
+     - 44.1911
+     - 44.1911
+     - 6.8935
+     - 6.8935
+   * - slow_hot
+     - 44.1236
+     - 44.1235
+     - 10.228
+     - 10.228
+   * - fast_cold
+     - 43.5995
+     - 43.6000
+     - 7.1601
+     - 7.1600
+   * - fast_hot
+     - 43.5588
+     - 43.5594
+     - 10.566
+     - 10.566
+
+The extracted block differs from its schematic by at most 0.0006 units, because the
+extraction adds only wiring capacitance and the row is a DC figure. The same run passes DRC
+and LVS (78 devices and 12 ports match, after Magic's one device a finger is merged), and its
+planted fault, the half-unit pair drawn at L=0.5u, is caught by LVS. It took 200 s on this
+machine (DRC 30 s, LVS 12 s, the row 177 s and the fault 22 s), with another worker's three
+ngspice runs on the same cores, where about 30 s was aimed at. The five sweeps took 18 to
+122 s each (fast_hot the longest), because every Newton iteration loads the 1,442 extracted
+MOS devices (design notes, Zero-code sweep that did not finish).
 
 Comparator
 ----------

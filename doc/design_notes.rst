@@ -1850,6 +1850,102 @@ Planted fault
 Nx=6 twice a side instead of Nx=6 and Nx=7 (the Nx=7 pair is in the lower row). ``signoff run signoff/driver28_core.toml`` reports
 it caught by LVS (13 emitters a side in the schematic, 12 in the layout).
 
+Bias DAC drawn
+~~~~~~~~~~~~~~
+
+``layout/bias_dac.py`` draws bias_dac with the kit's PCells (pmos, nmos, ntap1, ptap1, rppd,
+cmim) and writes ``build/layout/bias_dac.gds`` (``make layout``). The block is 321.4 um wide
+and 187.4 um high (60,213 um2), most of it the unit array of 247.5 by 152.4 um.
+
+The unit array has six rows of 15 slots at a pitch of 16.5 um, with rows 25.4 um apart. Each
+slot holds one PMOS of ten 6 um fingers at L=1u, four X1 fingers, the two fingers of the X2
+unit and four more X1 fingers, all with their sources on vdd. So an X1 unit and its X2 unit
+share a centroid, and the X1 array tracks the X2 array slot by slot. The half-unit slot has
+four X1 fingers and the single X2 finger at its end. The switches stand right above their
+source in the same slot. A bit slot has one PMOS of ten 4 um fingers at L=0.13u that holds the
+X1 switch and dump switch (four fingers each) and the X2 pair (one finger each), with the
+source nodes on the strips between them. A poly bar on the source side joins the gates towards
+the outputs (d_n), and one on the channel side the dump gates (d_b). A base slot has two switch
+devices (four fingers and one) with their gates on vss.
+
+Each slot has a partner reflected through the centre of the array that holds the same bit,
+so every bit has its centroid at the centre. The map is written out in the script (``UPPER``
+for the upper half). There are 76 slots for 43 base units, 31 bit units and the half-unit
+slot, so one slot holds a dummy. It is the partner of the odd base unit, and b0 and the
+half-unit slot are each other's partners, one on each side of the hole. The middle seven
+slots of rows 2 and 3 are left out, and the iref diodes and their copies fill that hole.
+
+Every row has an ntap strip, the bias rail on Metal1 along the source gates, a vdd bar on
+Metal2 over the sources, and x1, x2 and vss bars on Metal2 over the switches. Above the
+switches a channel carries the 13 gate nets on Metal2 and the 14 source-to-switch nodes (s1b
+to s2h) on Metal4, and each slot rises to it on up to four Metal3 risers (its X1 and X2 source node
+and its two gate bars). So all units of a bit sit on one node, as in the schematic. Metal3
+buses at the left join the rows: vdd, bias, x1, x2, vss, the 12 gate nets and the 14 source
+nodes. x1, x2 and vss also have buses at the right, because the hole breaks their bars in
+rows 2 and 3. Every row ends in a two-finger dummy on each side, and rows 2 and 3 also have
+one on each side of the hole. A dummy's gates, drains and sources are all on vdd.
+
+The diodes and copies (W=32u L=2u, four fingers, eight of each) lie in two lines, ABBAABBA in
+row 2 and BAABBAAB in row 3, centred on the array, so diode and copy share one centroid at the
+centre of the array too. The copy cascodes sit at the line ends and the cascode bias devices
+(XMnbias) at the outer ends of the lower line. The copies and XMnbias take their gates from the
+row's bias rail, and the diodes and cascodes take bars above the active. Metal3 links join the
+two lines across the channel between them.
+
+The NMOS part sits under the array centre. The sink pair is one device of eight 10 um fingers
+at L=8u with the drains ABBA, and the two output cascodes stand above it. The follower, its
+sink, the leak and the filter rppd (one body) are on the left, the cascode bias diode on the
+right, with ptap strips above and below. Five Metal5 drops bring bias, iref, copy, ncascode
+and cascode_gate down from the diode block. The 2 pF filter cap is one cmim over rows 4 and 5,
+its bottom plate on vdd and its top plate on the bias rail of row 5. The twelve input
+inverters stand in a row at the bottom left, and a fan of Metal2 tracks takes their outputs to
+the gate buses.
+
+The schematic writes each X1 source and switch as one device four X2 units wide (W=48u ng=8
+for a source, W=16u ng=4 for a switch), so its m counts the drawn X1 units (43 base units
+instead of 172). The fingers, the currents, the total width and the junction areas are those
+of the earlier lines. The zero-code deck gives the same figures on both forms to six digits
+(tt, schematic).
+
+Magic extracts one device a finger, 1,442 MOS in all (1,410 of them PMOS). The whole-circuit
+benches still take bias_dac from its schematic.
+
+``signoff run signoff/bias_dac.toml -j 3`` on commit 9819ffe ends in SIGNOFF PASS. DRC finds no
+violation, LVS matches 78 devices and 12 ports, the zero-code row reads 43.56 to 44.19 units
+at the five corners, and the planted fault (the half-unit pair drawn at L=0.5u) is caught by
+LVS. The figures are in the block bench document (Drawn bias DAC).
+
+Failures met drawing the bias DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Half the diodes and copies
+  The first drawing had a hole of seven slots in one row of a five-row array, and the diode
+  line in it held four diodes and four copies. LVS found XMdiode and XMcopy at W=128 against
+  the schematic's 256 (m=8). Sixteen devices of 9.8 um do not fit one row of the hole, so the
+  array became six rows of 15 slots with a hole two rows high, one line in each. That also
+  leaves one dummy slot instead of three.
+
+Switch gate bar narrower than its contact
+  The gate bar of a one-finger switch was as wide as the finger (0.13 um), and DRC found 86
+  contacts outside poly (Cnt.g). Gate bars are now at least 0.4 um wide.
+
+Cascode gate in two pieces
+  The Metal2 run of the cascode gate ended at the Metal5 drop and missed the drain of the
+  follower's sink, which lay beyond it, and LVS found cascode_gate split. The run now spans
+  every point on it.
+
+Zero-code sweep that did not finish
+  The first deck stepped the code in binary order. On the extracted block each Newton
+  iteration loads 1,442 PSP devices (about 16 ms), and a code that turns a bit off often fails
+  its sweep point, so ngspice solves it again as a whole operating point (about 390 iterations
+  on the schematic, against about 10 for a code that only turns bits on). The first whole run
+  gave no value at fast_cold and fast_hot within 2 minutes. With KLU and noopiter the binary
+  sweep took 40 to 135 s a corner, and at fast_hot ngspice still stopped at code 20 in one run
+  (timestep too small at a stage-1 npn13G2) and finished in another. Sub-steps on the falling
+  bits and two half steps (bits off, then on) also stopped at fast_hot at some setting. The
+  deck now visits the codes in Gray order, one bit a step, which ran through at the five
+  corners, and the bench has 6 minutes.
+
 Comparator benches and crossings
 --------------------------------
 

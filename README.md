@@ -162,6 +162,13 @@ row (the core between the three transformers at a fixed bias, 14.39 to 15.52 dB 
 corners) and its balance row (worst p to n difference of extracted capacitance over the stage
 nets 4.3 %, against 5 %), and its planted layout fault is caught. The core is 74,773 um2.
 
+The bias DAC is drawn too (layout/bias_dac.py, 60,213 um2), with its unit sources in a
+common-centroid array around the iref diodes and their copies. Its own configuration, `signoff
+run signoff/bias_dac.toml`, passes DRC, LVS and its zero-code row (43.56 to 44.19 units of its
+own step over the five corners, against 43.0 to 44.7), and its planted layout fault is caught
+(run on commit 9819ffe, 200 s with `-j 3`). The whole-circuit benches still simulate bias_dac
+on its schematic.
+
 The model bench takes its parameters from block runs at each corner, now with the DAC unit and
 Rref's current as ratios to iref, runs the real-number model in Icarus and compares its gain
 after calibration with the transistors' at their own calibrated code (Behavioural model
@@ -196,8 +203,9 @@ by printing the calibrated code, the closest code of the sweep, the calibration 
 at 28 GHz and the supply power. `make test` runs the tests of the project's own measurements.
 `make datasheet` plots the datasheet's curves (doc/datasheet.rst) from the run folders of a
 whole `signoff run` (`RUNS=` names another run folder), and `make datasheet-temperature` plots
-the model's gain and code against temperature. `make layout` draws the core into
-build/layout/driver28_core.gds and `make figures` redraws its picture. `make signoff` runs
+the model's gain and code against temperature. `make layout` draws the core and the bias DAC
+into build/layout/driver28_core.gds and build/layout/bias_dac.gds, and `make figures` redraws
+the core's picture. `make signoff` runs
 `signoff run` on every configuration in `signoff/`, and CI (`.ci/run`) does that after building
 the logic and the layout and running the tests, and prints the time of each configuration. Only
 a run whose last line is SIGNOFF PASS is signed off. While anything in `signoff/pending` is
@@ -226,13 +234,13 @@ documents under doc/.
 | folder | contents |
 | --- | --- |
 | circuits/ | one SPICE subcircuit a block: transformer, input_stage, output_stage, driver28_core, bias_dac, strongarm, driver28 |
-| layout/ | the klayout.db script that draws driver28_core, its picture script and the core's S21 deck |
+| layout/ | the klayout.db scripts that draw driver28_core and bias_dac, the core's picture script and its S21 deck |
 | tools/ | set-up, the datasheet's plot generator and the main job's summary |
 | rtl/ | calibration_sar and its d_cosim wrapper |
 | model/ | the real-number model of the amplifier and its loop, and its start-up testbench |
 | flow/ | the OpenROAD flow of calibration_sar: configuration, SDC, run and timing scripts |
 | benches/ | whole-circuit command benches (function, rf, noise, compression, model, and the core's balance), their decks, the model records, the logic tests, the block benches with their shared lumped wiring, the crossing sweep and the configuration of the crossings outside CI |
 | measure/ | the project's measurements: S-parameters, K, mixed mode, NF, compression, tone gain, code sweep, model fits, flow reports, level power, p to n balance of extracted capacitance |
-| signoff/ | the sign-off configurations (driver28, driver28_crossings for the two worst crossings of the ranges, and driver28_core for the drawn core), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (driver28, driver28_crossings for the two worst crossings of the ranges, driver28_core for the drawn core and bias_dac for the drawn DAC), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, block bench results, crossings, the behavioural model, the calibration logic, figures |
 | tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
