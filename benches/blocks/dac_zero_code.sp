@@ -5,8 +5,9 @@
 .include $ROOT/circuits/driver28_core.spice
 .include $ROOT/circuits/bias_dac.spice
 * KLU gives the same figures as SPARSE on the extracted block (within 0.0002 units at the five
-* corners), and SPARSE had not finished the sweep at tt after 320 s. With noopiter the first
-* operating point starts at once with gmin stepping, 199 iterations against 393 (schematic, tt).
+* corners), and SPARSE had not finished the sweep at tt after 320 s. noopiter starts the first
+* operating point with gmin stepping: with KLU it took 199 iterations, against 393 with neither
+* (schematic, tt).
 .options method=gear reltol=1e-4 klu noopiter
 
 * supplies, the DAC on its own source
