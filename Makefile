@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 
-.PHONY: all setup rtl test layout figures datasheet datasheet-temperature signoff calibrate blocks crossing-sweep mim-split gain-mismatch comparator-offset crossings passband core-noise reset-test logic-test flow model-temperature model-mismatch model-cases clean
+.PHONY: all setup rtl test layout merged figures datasheet datasheet-temperature signoff calibrate blocks crossing-sweep mim-split gain-mismatch comparator-offset crossings passband core-noise reset-test logic-test flow model-temperature model-mismatch model-cases clean
 
 all: rtl layout test
 
@@ -23,10 +23,20 @@ layout:
 	$(KLAYOUT) -r layout/driver28_core.py
 	$(KLAYOUT) -r layout/bias_dac.py
 
-# layout picture for the documentation
+# Magic's extraction of the drawn DAC and comparator with parallel MOS fingers merged, the netlist
+# that the whole-circuit benches simulate
+MERGED := bias_dac strongarm
+merged: layout
+	@mkdir -p build/merged
+	@for cell in $(MERGED); do \
+		signoff extract -D merged= signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) tools/merge_parallel.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
+# layout pictures for the documentation
 figures: layout
 	@mkdir -p doc/figures
-	$(KLAYOUT) -r layout/driver28_core_png.py
+	$(KLAYOUT) -r layout/pictures.py
 
 # datasheet plots from the run folder of a whole signoff run of driver28
 RUNS ?= build/signoff/driver28
@@ -40,7 +50,7 @@ MODEL_TEMPERATURE ?= build/model/temperature.csv
 datasheet-temperature:
 	$(PYTHON) tools/datasheet.py temperature $(MODEL_TEMPERATURE)
 
-signoff: rtl layout
+signoff: rtl merged
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 # the drawn core, when its GDS is missing or older than its script or circuits
@@ -52,7 +62,7 @@ build/layout/bias_dac.gds: layout/bias_dac.py circuits/bias_dac.spice
 	$(MAKE) layout
 
 # The main job: calibrate and amplify at the nominal typical corner, without mismatch samples.
-calibrate: rtl build/layout/driver28_core.gds
+calibrate: rtl merged
 	signoff sim signoff/driver28.toml function --corner tt --samples 0 --out build/calibrate
 	$(PYTHON) tools/calibrate_report.py build/calibrate/spec/function/tt/command.log
 
@@ -95,7 +105,7 @@ CROSSINGS_JOBS ?= 2
 CROSSINGS := fast_hot_low_supply slow_devices_fast_passives fast_devices_slow_passives \
 	npn_fast_rc_slow_cold_1v14 npn_slow_rc_fast_hot_1v14
 
-crossings: rtl layout
+crossings: rtl merged
 	@mkdir -p build/crossings
 	-sh benches/blocks/stage_corners.sh stage_gain.sp $(CROSSINGS) 2>&1 | tee build/crossings/stage_gain.log
 	-sh benches/blocks/run_bias_blocks.sh dac_code $(CROSSINGS) 2>&1 | tee build/crossings/dac_code.log
@@ -123,13 +133,13 @@ flow:
 # run in CI. Results are recorded in doc/model.rst.
 MODEL_JOBS ?= 3
 
-model-temperature: rtl layout
+model-temperature: rtl merged
 	$(PYTHON) benches/model_records.py temperature -j $(MODEL_JOBS)
 
-model-mismatch: rtl layout
+model-mismatch: rtl merged
 	$(PYTHON) benches/model_records.py mismatch -j $(MODEL_JOBS)
 
-model-cases: rtl layout
+model-cases: rtl merged
 	$(PYTHON) benches/model_records.py cases -j $(MODEL_JOBS)
 
 clean:

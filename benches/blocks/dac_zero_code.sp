@@ -8,7 +8,8 @@
 * corners), and SPARSE had not finished the sweep at tt after 320 s. noopiter starts the first
 * operating point with gmin stepping: with KLU it took 199 iterations, against 393 with neither
 * (schematic, tt).
-.options method=gear reltol=1e-4 klu noopiter
+* rshunt as in the code sweep deck, for the merged extraction
+.options method=gear reltol=1e-4 klu noopiter rshunt=1e12
 
 * supplies, the DAC on its own source
 vsupply vdd 0 {vdd}
