@@ -21,6 +21,7 @@ test: rtl
 layout:
 	@mkdir -p build/layout
 	$(KLAYOUT) -r layout/driver28_core.py
+	$(KLAYOUT) -r layout/strongarm.py
 
 # layout picture for the documentation
 figures: layout
@@ -44,6 +45,9 @@ signoff: rtl layout
 
 # the drawn core, when its GDS is missing or older than its script or circuits
 build/layout/driver28_core.gds: layout/driver28_core.py circuits/input_stage.spice circuits/output_stage.spice circuits/driver28_core.spice
+	$(MAKE) layout
+
+build/layout/strongarm.gds: layout/strongarm.py circuits/strongarm.spice
 	$(MAKE) layout
 
 # The main job: calibrate and amplify at the nominal typical corner, without mismatch samples.
