@@ -280,7 +280,8 @@ latch_p_width = active_width(LATCH_P)
 precharge_width = active_width(PRECHARGE)
 precharge_height = microns(PRECHARGE[0])
 column_x = LATCH_GAP / 2 + latch_width / 2
-channel = {"clock": Y_LATCH_P + 1.0, "left": Y_LATCH_P + 1.9, "right": Y_LATCH_P + 2.8}
+# The clock track runs between the two cross-over tracks, so that it couples alike into both.
+channel = {"left": Y_LATCH_P + 1.0, "clock": Y_LATCH_P + 1.9, "right": Y_LATCH_P + 2.8}
 s_bar = (Y_LATCH_N_TOP + 0.35, Y_LATCH_N_TOP + 0.75)
 outer_x = column_x + latch_width / 2 + 0.4 + precharge_width / 2   # node precharge, under its drop
 drop_x = outer_x + precharge_width / 2 - 0.15
