@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 
-.PHONY: all setup rtl test layout figures datasheet datasheet-temperature signoff calibrate blocks crossing-sweep mim-split gain-mismatch comparator-offset crossings passband core-noise reset-test logic-test flow model-temperature model-mismatch model-cases clean
+.PHONY: all setup rtl test layout figures datasheet datasheet-temperature signoff calibrate blocks crossing-sweep mim-split gain-mismatch comparator-offset comparator-block crossings passband core-noise reset-test logic-test flow model-temperature model-mismatch model-cases clean
 
 all: rtl layout test
 
@@ -87,6 +87,22 @@ gain-mismatch:
 # comparator offset at tt over 32 fixed seeds, mean and sample sigma; not run in CI
 comparator-offset:
 	sh benches/blocks/run_bias_blocks.sh offset 32
+
+# The drawn strongarm alone on its schematic and on its extraction: the decision row without
+# mismatch and with its four seeds at every corner, the offset without mismatch at every
+# corner, over 16 seeds at tt and over the row's four seeds at the other corners. Not run in CI.
+BLOCK_JOBS ?= 2
+BLOCK_CORNERS := slow_cold,slow_hot,fast_cold,fast_hot
+comparator-block: build/layout/strongarm.gds
+	@for netlist in schematic extracted; do \
+	  flag=$$([ $$netlist = schematic ] && echo --schematic); \
+	  out=build/comparator_block/$$netlist; \
+	  signoff sim signoff/strongarm.toml decisions -j $(BLOCK_JOBS) $$flag --samples 0 --out $$out/decisions_nominal || exit 1; \
+	  signoff sim signoff/strongarm.toml decisions -j $(BLOCK_JOBS) $$flag --out $$out/decisions_seeds || exit 1; \
+	  signoff sim benches/comparator_block.toml offset -j $(BLOCK_JOBS) $$flag --samples 0 --out $$out/offset_nominal || exit 1; \
+	  signoff sim benches/comparator_block.toml offset -j $(BLOCK_JOBS) $$flag --corner tt --samples 16 --out $$out/offset_tt || exit 1; \
+	  signoff sim benches/comparator_block.toml offset -j $(BLOCK_JOBS) $$flag --corner $(BLOCK_CORNERS) --samples 4 --out $$out/offset_corners || exit 1; \
+	done
 
 # Each block's shortest bench and the whole-circuit benches at the crossings of the ranges that
 # CI leaves out. A failing step must not stop the others, so every step runs and keeps its log.
