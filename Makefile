@@ -90,18 +90,19 @@ comparator-offset:
 
 # The drawn strongarm alone on its schematic and on its extraction: the decision row without
 # mismatch and with its four seeds at every corner, the offset without mismatch at every
-# corner, over 16 seeds at tt and over the row's four seeds at the other corners. Not run in CI.
+# corner, over 16 seeds at tt and over the row's four seeds at the other corners. A missed row
+# must not stop the other steps. Not run in CI.
 BLOCK_JOBS ?= 2
 BLOCK_CORNERS := slow_cold,slow_hot,fast_cold,fast_hot
 comparator-block: build/layout/strongarm.gds
 	@for netlist in schematic extracted; do \
 	  flag=$$([ $$netlist = schematic ] && echo --schematic); \
 	  out=build/comparator_block/$$netlist; \
-	  signoff sim signoff/strongarm.toml decisions -j $(BLOCK_JOBS) $$flag --samples 0 --out $$out/decisions_nominal || exit 1; \
-	  signoff sim signoff/strongarm.toml decisions -j $(BLOCK_JOBS) $$flag --out $$out/decisions_seeds || exit 1; \
-	  signoff sim benches/comparator_block.toml offset -j $(BLOCK_JOBS) $$flag --samples 0 --out $$out/offset_nominal || exit 1; \
-	  signoff sim benches/comparator_block.toml offset -j $(BLOCK_JOBS) $$flag --corner tt --samples 16 --out $$out/offset_tt || exit 1; \
-	  signoff sim benches/comparator_block.toml offset -j $(BLOCK_JOBS) $$flag --corner $(BLOCK_CORNERS) --samples 4 --out $$out/offset_corners || exit 1; \
+	  signoff sim signoff/strongarm.toml decisions -j $(BLOCK_JOBS) $$flag --samples 0 --out $$out/decisions_nominal; \
+	  signoff sim signoff/strongarm.toml decisions -j $(BLOCK_JOBS) $$flag --out $$out/decisions_seeds; \
+	  signoff sim benches/comparator_block.toml offset -j $(BLOCK_JOBS) $$flag --samples 0 --out $$out/offset_nominal; \
+	  signoff sim benches/comparator_block.toml offset -j $(BLOCK_JOBS) $$flag --corner tt --samples 16 --out $$out/offset_tt; \
+	  signoff sim benches/comparator_block.toml offset -j $(BLOCK_JOBS) $$flag --corner $(BLOCK_CORNERS) --samples 4 --out $$out/offset_corners; \
 	done
 
 # Each block's shortest bench and the whole-circuit benches at the crossings of the ranges that

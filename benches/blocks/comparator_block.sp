@@ -49,10 +49,11 @@ cload out 0 5f
 save v(vdd) v(out) v(sense) v(ref) v(clk)
 tran 1n 900n
 
-* Rising decision of the second cycle, clock edge to out at half supply. The measure prints
-* its figure only when out rose.
+* Rising decision of the second cycle, clock edge to out at half supply. The latch starts
+* metastable, so both edges are looked for after the first decision. The measure prints its
+* figure only when out rose.
 let threshold = v(vdd)[0] / 2
-meas tran delay trig v(clk) val=$&threshold rise=2 targ v(out) val=$&threshold rise=1
+meas tran delay trig v(clk) val=$&threshold td=150n rise=1 targ v(out) val=$&threshold td=150n rise=1
 
 * the decisions are read from the waveforms on a 1 ns grid, so none can be left unmeasured
 linearize v(vdd) v(out) v(sense) v(ref)
