@@ -24,6 +24,8 @@ AXIS_GAP = 4.0            # between the two inner pair units, room for the tail 
 LATCH_GAP = 2.0           # between the latch halves, room for the clock
 CHANNEL = 3.6             # between the latch rows
 LOGIC_GAP = 4.6           # between the logic rows
+LOGIC_PITCH = 1.6
+DRIVER_CLEAR = 0.2        # more room beside the clock driver's wider PMOS, for pSD.b
 CAP_GAP = 3.0             # between the hold caps' bottom plates
 
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
@@ -138,7 +140,7 @@ class Mos:
     def middle(self):
         return (self.left + self.right) / 2
 
-    def drain(self, index, y1=None, y2=None):
+    def lift(self, index, y1=None, y2=None):
         """Via1 up the whole stripe and a Metal2 strip over it, stretched to y1 and y2."""
         x = self.stripes[index]
         via_array(M1, x - STRIPE / 2, self.bottom, x + STRIPE / 2, self.top)
@@ -238,7 +240,7 @@ for role, unit, left_half in units:
             unit.extend(index, tail_bar[0])
         else:
             low = node_tracks[role] - 0.2
-            x = unit.drain(index, y1=low)
+            x = unit.lift(index, y1=low)
             via_array(M2, x - STRIPE / 2, low, x + STRIPE / 2, node_tracks[role] + 0.2)
     y = gate_tracks[role]
     rect(M1, unit.middle - 0.5, unit.gate_low, unit.middle + 0.5, y + TRACK / 2)
@@ -263,7 +265,7 @@ tail_device = Mos("nmos", TAIL, -0.84, Y_PAIR - 2.2, "bottom")
 tail_device.extend(1, tail_bar[1])
 ptap_strip = (Y_PAIR - 3.8, Y_PAIR - 3.2)
 ptap(-VSS_SPINE[1], ptap_strip[0], VSS_SPINE[1], ptap_strip[1])
-source_x = tail_device.drain(0, y1=ptap_strip[0] + 0.1)
+source_x = tail_device.lift(0, y1=ptap_strip[0] + 0.1)
 via_array(M1, source_x - STRIPE / 2, ptap_strip[0] + 0.1, source_x + STRIPE / 2, ptap_strip[1] - 0.1)
 tail_gate = sum(tail_device.gate) / 2
 pad(0, tail_gate, M1, M4)
@@ -286,14 +288,13 @@ s_bar = (Y_LATCH_N_TOP + 0.35, Y_LATCH_N_TOP + 0.75)
 outer_x = column_x + latch_width / 2 + 0.4 + precharge_width / 2   # node precharge, under its drop
 drop_x = outer_x + precharge_width / 2 - 0.15
 gate_pad_x = column_x + 1.5                        # cross-coupled gates, outwards of the drain strip
-logic_pitch = 1.6
-DRIVER_CLEAR = 0.2        # extra room on each side of the clock driver's wider PMOS, for pSD.b
-logic_reach = 5 * logic_pitch + DRIVER_CLEAR + 0.255   # left and right drops to the logic buffers
+logic_reach = 5 * LOGIC_PITCH + DRIVER_CLEAR + 0.255   # left and right drops to the logic buffers
 
-for side, own, other, node, role in ((-1, "left", "right", "node_p", "A"), (1, "right", "left", "node_n", "B")):
+for side, own, other, role in ((-1, "left", "right", "A"), (1, "right", "left", "B")):
     x_c = side * column_x
 
-    # NMOS, sources up to its node track
+    # NMOS, sources up to its node track from the two inner stripes. The outer stripe stays
+    # on Metal1, because a pair drain passes down beside it to node_n.
     n = Mos("nmos", LATCH_N, x_c - latch_width / 2, Y_LATCH_N, "bottom")
     for index in (0, 2, 4):
         n.extend(index, s_bar[1])
@@ -307,14 +308,14 @@ for side, own, other, node, role in ((-1, "left", "right", "node_p", "A"), (1, "
 
     # drains on a Metal2 bar across the NMOS, down the middle to the PMOS
     for index in (1, 3):
-        n.drain(index)
+        n.lift(index)
     middle = (n.bottom + n.top) / 2
     rect(M2, n.stripes[1] - STRIPE / 2, middle - 0.3, n.stripes[3] + STRIPE / 2, middle + 0.3)
 
     p = Mos("pmos", LATCH_P, x_c - latch_p_width / 2, Y_LATCH_P - microns(LATCH_P[0]) / LATCH_P[2], "top")
     for index in (0, 2):
         p.extend(index, Y_VDD[1])
-    p.drain(1, y2=middle + 0.3)
+    p.lift(1, y2=middle + 0.3)
     track = channel[own]
     via_array(M2, x_c - STRIPE / 2, track - 0.2, x_c + STRIPE / 2, track + 0.2)
 
@@ -331,7 +332,7 @@ for side, own, other, node, role in ((-1, "left", "right", "node_p", "A"), (1, "
     inner = Mos("pmos", PRECHARGE, x - precharge_width / 2, Y_LATCH_P - precharge_height, "top")
     drain, source = (1, 0) if side < 0 else (0, 1)
     inner.extend(source, Y_VDD[1])
-    dx = inner.drain(drain)
+    dx = inner.lift(drain)
     y = Y_LATCH_P - precharge_height / 2
     rect(M2, min(dx, x_c), y - 0.3, max(dx, x_c), y + 0.3)
     pad(inner.stripes[source], channel["clock"], M1, M3)
@@ -342,7 +343,7 @@ for side, own, other, node, role in ((-1, "left", "right", "node_p", "A"), (1, "
     outer = Mos("pmos", PRECHARGE, x - precharge_width / 2, Y_LATCH_P - precharge_height, "top")
     drain, source = (0, 1) if side < 0 else (1, 0)
     outer.extend(source, Y_VDD[1])
-    dx = outer.drain(drain, y2=node_tracks[role] + 0.2)
+    dx = outer.lift(drain, y2=node_tracks[role] + 0.2)
     via_array(M2, dx - STRIPE / 2, node_tracks[role] - 0.2, dx + STRIPE / 2, node_tracks[role] + 0.2)
     pad(outer.stripes[source], channel["clock"], M1, M3)
     rect(M1, outer.left, outer.gate_low, outer.right, channel["clock"] + PAD / 2)
@@ -379,7 +380,7 @@ levels = {name: Y_LOGIC_N + 1.0 + index * LEVEL for index, name in enumerate("ab
 reach = {}
 columns = []
 for slot, n_width, n_nets, (p_width, p_ng), p_nets, gate_net, (gate_stripe, gate_level), taken in COLUMNS:
-    x = slot * logic_pitch + (slot > 0) * DRIVER_CLEAR - (slot < 0) * DRIVER_CLEAR
+    x = slot * LOGIC_PITCH + (slot > 0) * DRIVER_CLEAR - (slot < 0) * DRIVER_CLEAR
     # the driver's NMOS puts its clock stripe on the axis, under the PMOS's middle stripe
     n_left = -0.66 if slot == 0 else x - 0.405
     n = Mos("nmos", LOGIC_N[n_width], n_left, Y_LOGIC_N - microns(n_width), "top")
@@ -412,8 +413,8 @@ for slot, n_width, n_nets, (p_width, p_ng), p_nets, gate_net, (gate_stripe, gate
     for link in taken:
         if link[0] == "np":
             net = n_nets[link[1]]
-            sx = n.drain(link[1], y2=p.bottom)
-            p.drain(link[2])
+            sx = n.lift(link[1], y2=p.bottom)
+            p.lift(link[2])
             if net in TRACKS:
                 y = levels[TRACKS[net]]
                 via_array(M2, sx - STRIPE / 2, y - 0.2, sx + STRIPE / 2, y + 0.2)
@@ -434,9 +435,9 @@ for slot, n_width, n_nets, (p_width, p_ng), p_nets, gate_net, (gate_stripe, gate
             net = nets[link[1]]
             y = levels[TRACKS[net]]
             if device is n:
-                sx = n.drain(link[1], y2=y + 0.2)
+                sx = n.lift(link[1], y2=y + 0.2)
             else:
-                sx = p.drain(link[1], y1=y - 0.2)
+                sx = p.lift(link[1], y1=y - 0.2)
             via_array(M2, sx - STRIPE / 2, y - 0.2, sx + STRIPE / 2, y + 0.2)
             reach.setdefault(net, []).append(sx)
 
