@@ -919,6 +919,132 @@ The faulted copy made 10 wrong decisions at each of the five corners with the fi
 StrongARM a patched copy of commit efac448 made 10 wrong decisions at tt and at fast_cold
 (``signoff sim signoff/driver28.toml comparator``). The other three corners were not run.
 
+Comparator drawn alone
+----------------------
+
+The drawn StrongARM (design notes, StrongARM drawn) has its own configuration,
+``signoff/strongarm.toml``, with DRC, LVS and one row on the extracted block alone.
+``benches/blocks/comparator_block.sp`` feeds sense and ref each through five rppd units of the
+core's string size (2 kohm), behind voltage sources at a common mode taken from iref through five
+more units from vdd, as at the core's balance. The inputs then sit 0.199 V below vdd at tt, from
+0.152 V at fast_cold to 0.261 V at slow_hot. Sense minus ref is +-1.8 mV, split evenly about the
+common mode, in the pattern of the whole-circuit deck (+ - - + + -, then + + with enable low).
+The clock runs at 10 MHz through 50 ohm with 100 ps edges, enable comes through 100 ohm, and out
+drives 5 fF. The row ``comparator_block_decisions`` allows no wrong or unheld decision and runs
+four fixed seeds of mismatch at every corner. ``benches/blocks/comparator_block_offset.sp`` is
+the staircase of ``comparator_offset.sp`` driven the same way, from -7.5 to +7.5 mV in 1 mV steps
+and then over the step that holds the crossing in 0.067 mV steps, so an offset is good to
+0.033 mV. It runs from ``benches/comparator_block.toml``, outside CI.
+
+The figures below come from ``make comparator-block`` on commit 0148c84, which runs both decks on
+the schematic and on the extraction (Magic, capacitance only). The mismatch draws follow the
+netlist's device order, and the extraction has 62 MOS fingers where the schematic has 33
+devices, so seed 4 of the extraction is another draw than seed 4 of the schematic.
+
+.. list-table:: Wrong decisions of ``comparator_block_decisions``, and the rising decision delay without mismatch
+   :header-rows: 1
+
+   * - corner
+     - no mismatch, schematic
+     - no mismatch, extracted
+     - seeds 1 to 4, schematic
+     - seeds 1 to 4, extracted
+     - delay, schematic (ns)
+     - delay, extracted (ns)
+   * - tt
+     - 0
+     - 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+     - 16.8
+     - 17.0
+   * - slow_cold
+     - 0
+     - 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+     - 16.6
+     - 17.0
+   * - slow_hot
+     - 0
+     - 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+     - 21.3
+     - 21.9
+   * - fast_cold
+     - 0
+     - 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 6
+     - 13.4
+     - 13.4
+   * - fast_hot
+     - 0
+     - 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 6
+     - 18.5
+     - 18.7
+
+The deck's 1 ns time step puts the delay within about 0.3 ns. A run at 0.2 ns gave 17.26 ns at tt
+on the extraction, against 17.00 ns at 1 ns, and seed 4 at fast_cold still decided high
+throughout. The extracted block is up to 0.6 ns slower than the schematic (slow_hot).
+
+.. list-table:: Offset of the block (mV), ``comparator_block_offset.sp``
+   :header-rows: 1
+
+   * - corner
+     - no mismatch, schematic
+     - no mismatch, extracted
+     - seeds 1 to 4, schematic
+     - seeds 1 to 4, extracted
+   * - tt
+     - 0.00
+     - +0.07
+     - -0.40, +0.33, +1.33, -1.07
+     - +0.80, -0.67, -1.27, +1.80
+   * - slow_cold
+     - 0.00
+     - +0.07
+     - -0.40, +0.33, +1.07, -0.94
+     - +0.67, -0.60, -1.06, +1.53
+   * - slow_hot
+     - 0.00
+     - +0.07
+     - -0.33, +0.27, +1.07, -0.94
+     - +0.67, -0.67, -1.06, +1.60
+   * - fast_cold
+     - 0.00
+     - +0.13
+     - -0.47, +0.33, +1.67, -1.20
+     - +1.07, -0.67, -1.53, +2.07
+   * - fast_hot
+     - 0.00
+     - +0.07
+     - -0.40, +0.27, +1.60, -1.07
+     - +0.93, -0.73, -1.53, +2.07
+
+Over seeds 1 to 16 at tt the schematic gives a mean of +0.267 mV and a sample sigma of 0.673 mV,
+and the extraction +0.259 mV and 0.681 mV, each with a standard error of 0.17 mV. Without
+mismatch the drawing adds +0.07 mV (+0.13 mV at fast_cold), and under mismatch it moves neither
+the mean nor the sigma by more than these runs can resolve. The mean of about +0.26 mV lies 1.5
+standard errors from zero, so 16 seeds of the block alone neither confirm nor rule out the
++0.4 mV found over 29 seeds of the whole circuit (section Comparator). The four seeds' offsets
+are on average 1.2 times larger at the fast corners than at tt, on both netlists, and 0.85 times
+as large at the slow corners.
+
+Seed 4 of the extraction has an offset of +1.80 mV at tt and +2.07 mV at both fast corners, so it
+reads high at every decision there and the row misses with 6 wrong decisions at fast_cold and at
+fast_hot. The other 18 runs of the extraction and all 20 of the schematic decide correctly. The
+row is listed in ``signoff/pending`` (design notes, Block row missed at seed 4 at the fast
+corners).
+
+``signoff run signoff/strongarm.toml -j 2`` on commit c0c5c47 took 67 s and ended SIGNOFF OPEN
+on that row: DRC 23 s with no violation, LVS matched (33 devices and 7 ports), and the 20 runs of
+the row 65 s, two at a time beside DRC. On the eight cores of CI the 20 runs fit in the time of
+DRC, which should bring the run near 30 s; that was not measured here.
+
 Calibration logic
 -----------------
 

@@ -1850,6 +1850,107 @@ Planted fault
 Nx=6 twice a side instead of Nx=6 and Nx=7 (the Nx=7 pair is in the lower row). ``signoff run signoff/driver28_core.toml`` reports
 it caught by LVS (13 emitters a side in the schematic, 12 in the layout).
 
+StrongARM drawn
+~~~~~~~~~~~~~~~
+
+``layout/strongarm.py`` draws the StrongARM with the kit's PCells (nmos, pmos, cmim, ptap1 and
+ntap1) and writes ``build/layout/strongarm.gds`` (``make layout``). The block is 78.4 um wide and
+96.7 um high (7584 um2), and the two hold caps take more than a third of it. The kit's MOS
+PCells carry no gate contact, so the script gives every device a poly bar with contacts along
+one side of its active, and widens the source and drain stripes to 0.26 um on Metal1 so that
+Via1 fits on them.
+
+Everything that has to match is mirror-symmetric about one vertical axis. The left half carries
+inp, node_p and left, and the right half inn, node_n and right. From the top down:
+
+- The hold caps sit side by side, XCinp on the left and XCinn on the right, 3 um apart. Their
+  bottom plates (vdd) land on Metal4 vdd spines along the two outer edges. Each top plate runs
+  on TopMetal1 to a landing just beyond its end of the pair row, and from there down on Metal3 to
+  its gate track, so both feeds are mirror images.
+- Each input device is drawn as four units of W=30u L=2u ng=3 in one row, ABBA BAAB with A for
+  XMinp and B for XMinn. Both devices then have their centroid on the axis, and the right half is
+  the left half with inp and inn exchanged. A 4 um gap on the axis holds the tail device. The
+  sources run down to one Metal1 tail bar under the row, the drains down on Metal2 to the node_p
+  and node_n tracks on Metal3, and the gates up to the inp and inn tracks on Metal2.
+- The tail device sits on the axis between the tail bar and a ptap strip, which ties the pair
+  and the latch NMOS to vss. Its gate takes the clock from a Metal4 spine on the axis.
+- Each latch half is a column with its NMOS (XMnp or XMnn) above its PMOS (XMpp or XMpn), 5.91 um
+  from the axis. The two gates are joined on Metal1 across a 3.6 um channel and the drains share
+  one Metal2 strip. The halves cross over on Metal3 tracks in the channel, with left 1.0 um,
+  clock 1.9 um and right 2.8 um above the PMOS row. Each cross-over track runs from its own drain
+  strip to the other half's gate and out to the Metal4 drop to its buffer, so left and right have
+  the same lengths and crossings.
+- XMprel and XMprer sit beside the axis in the PMOS row, with their drains joined to their column
+  on Metal2 inside that row. XMprep and XMpren sit at the outer ends of the row, under Metal2 drops
+  that come down from node_p and node_n past the NMOS. All four gates hang on the clock track.
+- The logic (the buffers of left and right, the NOR latch, the clock gate and the clock driver)
+  is ten columns of an NMOS under a PMOS, as in a standard cell row, below the latch. It shares
+  the vdd rail and the NWell with the latch's PMOS row. The buffers sit at the two ends, 8.2 um
+  from the axis, and the clock driver sits on the axis at the foot of the clock spine.
+
+The schematic is unchanged. LVS merges the four units of each input device. Magic extracts each
+10 um finger as a device of its own, so the extracted pair has 12 fingers of 20 um2 a side. The
+kit divides the mismatch sigma by sqrt(m w l), so the 12 independent draws of a side average to
+the sigma of the schematic's single device of 240 um2.
+
+.. list-table:: Extracted wiring capacitance of the paired nets (``signoff extract signoff/strongarm.toml strongarm`` on commit f8609f5)
+   :header-rows: 1
+
+   * - nets
+     - left half (fF)
+     - right half (fF)
+     - difference
+   * - inp, inn
+     - 61.84
+     - 63.68
+     - 2.9 %
+   * - node_p, node_n
+     - 31.41
+     - 31.49
+     - 0.3 %
+   * - left, right
+     - 30.36
+     - 30.30
+     - 0.2 %
+   * - left_b, right_b
+     - 3.08
+     - 2.90
+     - 5.7 %
+   * - clock to left, clock to right
+     - 2.171
+     - 2.179
+     - 0.4 %
+
+Each hold cap adds 2 pF to inp or inn, so their difference is 0.09 % of the node. The whole
+block carries 284.4 fF of wiring.
+
+Failures met drawing the StrongARM
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pSD too close beside the clock driver
+  The driver's PMOS has two fingers and is 1.32 um wide, so at the logic pitch of 1.6 um its pSD
+  came within 0.175 um of its neighbours' (two pSD.b errors, 0.31 um). The columns on either side
+  of the driver moved out by 0.2 um.
+
+Clock coupled into left only
+  The first drawing had the clock track lowest in the channel, next to the left track, and right
+  one track further up. The extraction gave 2.20 fF from clock to left and left 31.40 fF against
+  30.23 fF on right, so each clock edge would have kicked left more than right. The clock track
+  now runs between the two cross-over tracks, which gives 2.171 and 2.179 fF and 30.36 and
+  30.30 fF.
+
+Block row missed at seed 4 at the fast corners
+  The row ``comparator_block_decisions`` on the extracted block decides high at every decision
+  of seed 4 at fast_cold and fast_hot (6 wrong decisions each). That seed's offset is +2.07 mV
+  at both fast corners, against the +1.8 mV the row tests, and +1.80 mV at tt (offset staircase,
+  ``make comparator-block`` on commit 0148c84). The drawing is not the cause. Without mismatch it
+  adds +0.07 mV (+0.13 mV at fast_cold), and over 16 seeds at tt it leaves the mean and the
+  sigma where the schematic has them (+0.26 against +0.27 mV, and 0.68 against 0.67 mV). The
+  seeds' offsets are on average 1.2 times larger at the fast corners than at tt, so 1.8 mV lies
+  about 1.8 sigma from the mean there, and one seed in four past it is no surprise. This is the margin already found
+  missing on the schematic (see Comparator offset too large for the finer LSB, below). Not fixed,
+  and listed in ``signoff/pending``.
+
 Comparator benches and crossings
 --------------------------------
 

@@ -162,6 +162,14 @@ row (the core between the three transformers at a fixed bias, 14.39 to 15.52 dB 
 corners) and its balance row (worst p to n difference of extracted capacitance over the stage
 nets 4.3 %, against 5 %), and its planted layout fault is caught. The core is 74,773 um2.
 
+The StrongARM is drawn as well (layout/strongarm.py, 7,584 um2), with its input pair in common
+centroid and its latch, precharge and hold caps mirrored about the clock's axis. Its own
+configuration, `signoff run signoff/strongarm.toml`, passes DRC and LVS. Its row on the block
+alone (no wrong decision at plus and minus 1.8 mV through 2 kohm, four seeds of mismatch at
+every corner) misses at one seed at the two fast corners, whose offset is +2.07 mV there, so the
+run ends SIGNOFF OPEN with the row listed in `signoff/pending` (block bench document, Comparator
+drawn alone). The whole circuit still simulates the comparator's schematic.
+
 The model bench takes its parameters from block runs at each corner, now with the DAC unit and
 Rref's current as ratios to iref, runs the real-number model in Icarus and compares its gain
 after calibration with the transistors' at their own calibrated code (Behavioural model
@@ -173,10 +181,11 @@ fast, and the hold slack 0.374 and 0.128 ns. The three planted faults of driver2
 the comparator's missing hold capacitor by the comparator row, an X2 DAC base unit missing by
 the DAC array match row, and a SAR that ends one decision early by the logic testbench.
 
-Still open, and listed in `signoff/pending`: the crossing goal, and four budgets that are not
-signoff rows (the stages at fixed gm within 1.0 dB, the corner hold of 0.65 dB of the earlier
-circuit, a gain sigma of 0.25 dB in the second draw, and the CI time). driver28 and driver28_core end SIGNOFF PASS, and
-driver28_crossings ends SIGNOFF OPEN.
+Still open, and listed in `signoff/pending`: the crossing goal, the drawn StrongARM's block
+row, and four budgets that are not signoff rows (the stages at fixed gm within 1.0 dB, the corner
+hold of 0.65 dB of the earlier circuit, a gain sigma of 0.25 dB in the second draw, and the CI
+time). driver28 and driver28_core end SIGNOFF PASS, and driver28_crossings and strongarm end
+SIGNOFF OPEN.
 
 ## Using it
 
@@ -196,8 +205,8 @@ by printing the calibrated code, the closest code of the sweep, the calibration 
 at 28 GHz and the supply power. `make test` runs the tests of the project's own measurements.
 `make datasheet` plots the datasheet's curves (doc/datasheet.rst) from the run folders of a
 whole `signoff run` (`RUNS=` names another run folder), and `make datasheet-temperature` plots
-the model's gain and code against temperature. `make layout` draws the core into
-build/layout/driver28_core.gds and `make figures` redraws its picture. `make signoff` runs
+the model's gain and code against temperature. `make layout` draws the core and the
+StrongARM into build/layout/ and `make figures` redraws its picture. `make signoff` runs
 `signoff run` on every configuration in `signoff/`, and CI (`.ci/run`) does that after building
 the logic and the layout and running the tests, and prints the time of each configuration. Only
 a run whose last line is SIGNOFF PASS is signed off. While anything in `signoff/pending` is
@@ -215,7 +224,8 @@ logic-test` and `make flow` run the logic benches into build/.
 corners, DAC current against code, comparator decisions and offset, the SAR under d_cosim).
 `make gain-mismatch` breaks the gain spread under mismatch down by device group, `make passband`
 and `make core-noise` run the passband and noise decks with the extracted wiring as lumped loads,
-`make comparator-offset` runs the comparator's offset over 32 seeds, `make crossing-sweep` runs
+`make comparator-offset` runs the comparator's offset over 32 seeds, `make comparator-block` runs
+the drawn StrongARM's row and offset on its schematic and its extraction, `make crossing-sweep` runs
 the stage bench with gm held over the 16 ends of the ranges and the points that move one part
 alone, and `make crossings` runs the block benches and the function, rf and comparator benches at
 the three crossings that CI leaves out. CI runs none of them. Their results are recorded in the block bench, crossings and design notes
@@ -226,13 +236,13 @@ documents under doc/.
 | folder | contents |
 | --- | --- |
 | circuits/ | one SPICE subcircuit a block: transformer, input_stage, output_stage, driver28_core, bias_dac, strongarm, driver28 |
-| layout/ | the klayout.db script that draws driver28_core, its picture script and the core's S21 deck |
+| layout/ | the klayout.db scripts that draw driver28_core and strongarm, the core's picture script and its S21 deck |
 | tools/ | set-up, the datasheet's plot generator and the main job's summary |
 | rtl/ | calibration_sar and its d_cosim wrapper |
 | model/ | the real-number model of the amplifier and its loop, and its start-up testbench |
 | flow/ | the OpenROAD flow of calibration_sar: configuration, SDC, run and timing scripts |
 | benches/ | whole-circuit command benches (function, rf, noise, compression, model, and the core's balance), their decks, the model records, the logic tests, the block benches with their shared lumped wiring, the crossing sweep and the configuration of the crossings outside CI |
 | measure/ | the project's measurements: S-parameters, K, mixed mode, NF, compression, tone gain, code sweep, model fits, flow reports, level power, p to n balance of extracted capacitance |
-| signoff/ | the sign-off configurations (driver28, driver28_crossings for the two worst crossings of the ranges, and driver28_core for the drawn core), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (driver28, driver28_crossings for the two worst crossings of the ranges, driver28_core for the drawn core and strongarm for the drawn comparator), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, block bench results, crossings, the behavioural model, the calibration logic, figures |
 | tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
