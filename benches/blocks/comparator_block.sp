@@ -17,7 +17,7 @@ xrc5 c4 common 0 rppd w=2u l=2.81u
 
 * Sense minus ref of +-half, split evenly about the common mode, behind five units a side like
 * the core's sense and reference strings. Signs at the six decisions: + - - + + -, then + + with
-* enable low. The steps fall on the falling clock edges, 25 time constants of 2 kohm and 2 pF
+* enable low. The steps fall on the falling clock edges, about 12 time constants of 2 kohm and 2 pF
 * before the next decision.
 vpattern pattern 0 pwl(0 1 150n 1 150.1n -1 350n -1 350.1n 1 550n 1 550.1n -1 650n -1 650.1n 1)
 bsense sense_source 0 v=v(common) + v(pattern) * half / 2
