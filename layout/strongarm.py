@@ -6,9 +6,9 @@ import klayout.db as db
 OUTPUT = os.environ.get("STRONGARM_GDS", "build/layout/strongarm.gds")
 
 # device sizes (w, l, ng), as in the schematic
-PAIR_UNIT = ("30u", "2u", 3)      # a quarter of XMinp or XMinn
+PAIR_UNIT = ("45u", "2u", 3)      # a quarter of XMinp or XMinn
 PAIR_UNITS = 4
-LATCH_N = ("32u", "2u", 4)
+LATCH_N = ("128u", "2u", 4)
 LATCH_P = ("16u", "2u", 2)
 PRECHARGE = ("2u", "0.13u", 1)
 TAIL = ("1u", "1u", 1)
