@@ -1,12 +1,8 @@
 #!/bin/sh
-# Offset of the StrongARM alone with mismatch in one group of devices at a time
+# Offset of the StrongARM alone with mismatch in one device group at a time
 #
-# Takes the sample folders of an offset run of benches/comparator_block.toml on the schematic
-# (signoff sim ... offset --schematic --corner tt --samples N --out RUN) and reruns every seed
-# once a group, with mm_ok=0 on every device outside the group. The copies live in OUT, and the
-# product netlists are not touched.
-#
-#   sh benches/blocks/comparator_groups.sh RUN [OUT] [GROUP ...]
+# usage: sh benches/blocks/comparator_groups.sh RUN [OUT] [GROUP ...], where RUN is the folder of
+# signoff sim benches/comparator_block.toml offset --schematic --corner tt --samples N --out RUN
 set -e
 
 run=${1:?offset run folder of benches/comparator_block.toml}
@@ -41,7 +37,8 @@ echo "$groups" | while read -r group pattern; do
     folder="$out/$group/$(basename "$sample")"
     mkdir -p "$folder"
 
-    # Every MOS, hold cap and bench rppd outside the group is drawn at its nominal value.
+    # Every MOS, hold cap and bench rppd outside the group is drawn at its nominal value. This
+    # also changes the order of the draws, so compare the groups' sigmas and not their seeds.
     for file in cells.spice run.sp; do
       awk -v pattern="$pattern" '
         /^[Xx]/ && / (sg13_lv_nmos|sg13_lv_pmos|cap_cmim|rppd) / && $1 !~ pattern { print $0 " mm_ok=0"; next }
