@@ -21,7 +21,7 @@ times Rref as before. The X2 array feeds six X2 devices at a third of the replic
 and the X1 array, four times larger, feeds four X1 devices at more than twice the stage-1
 density, so stage 1's current rises with the npn emitter resistance and falls with the rppd
 sheet resistance. A one-eighth replica of an output half (two devices) runs through Rrep, and a
-StrongARM with a 240 um2 input pair compares its drop with Rref's. calibration_sar searches at
+StrongARM with a 360 um2 input pair compares its drop with Rref's. calibration_sar searches at
 10 MHz and holds the code.
 
 The gain hold has three terms. With gm held, the stages move by +1.16 and -1.53 dB at the worst
@@ -1855,7 +1855,7 @@ StrongARM drawn
 
 ``layout/strongarm.py`` draws the StrongARM with the kit's PCells (nmos, pmos, cmim, ptap1 and
 ntap1) and writes ``build/layout/strongarm.gds`` (``make layout``). The block is 78.4 um wide and
-96.7 um high (7584 um2), and the two hold caps take more than a third of it. The kit's MOS
+125.7 um high (9857 um2), and the two hold caps take more than a quarter of it. The kit's MOS
 PCells carry no gate contact, so the script gives every device a poly bar with contacts along
 one side of its active, and widens the source and drain stripes to 0.26 um on Metal1 so that
 Via1 fits on them.
@@ -1867,7 +1867,7 @@ inp, node_p and left, and the right half inn, node_n and right. From the top dow
   bottom plates (vdd) land on Metal4 vdd spines along the two outer edges. Each top plate runs
   on TopMetal1 to a landing just beyond its end of the pair row, and from there down on Metal3 to
   its gate track, so both feeds are mirror images.
-- Each input device is drawn as four units of W=30u L=2u ng=3 in one row, ABBA BAAB with A for
+- Each input device is drawn as four units of W=45u L=2u ng=3 in one row, ABBA BAAB with A for
   XMinp and B for XMinn. Both devices then have their centroid on the axis, and the right half is
   the left half with inp and inn exchanged. A 4 um gap on the axis holds the tail device. The
   sources run down to one Metal1 tail bar under the row, the drains down on Metal2 to the node_p
@@ -1889,11 +1889,11 @@ inp, node_p and left, and the right half inn, node_n and right. From the top dow
   from the axis, and the clock driver sits on the axis at the foot of the clock spine.
 
 The schematic is unchanged. LVS merges the four units of each input device. Magic extracts each
-10 um finger as a device of its own, so the extracted pair has 12 fingers of 20 um2 a side. The
+15 um finger as a device of its own, so the extracted pair has 12 fingers of 30 um2 a side. The
 kit divides the mismatch sigma by sqrt(m w l), so the 12 independent draws of a side average to
-the sigma of the schematic's single device of 240 um2.
+the sigma of the schematic's single device of 360 um2.
 
-.. list-table:: Extracted wiring capacitance of the paired nets (``signoff extract signoff/strongarm.toml strongarm`` on commit f8609f5)
+.. list-table:: Extracted wiring capacitance of the paired nets, drawing before the resize (``signoff extract signoff/strongarm.toml strongarm`` on commit f8609f5)
    :header-rows: 1
 
    * - nets
@@ -1922,7 +1922,9 @@ the sigma of the schematic's single device of 240 um2.
      - 0.4 %
 
 Each hold cap adds 2 pF to inp or inn, so their difference is 0.09 % of the node. The whole
-block carries 284.4 fF of wiring.
+block carries 284.4 fF of wiring. The table was not extracted again after the resize (StrongARM
+offset by device group, below), which made the pair and latch columns taller but kept their
+order and symmetry.
 
 Failures met drawing the StrongARM
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1948,8 +1950,84 @@ Block row missed at seed 4 at the fast corners
   sigma where the schematic has them (+0.26 against +0.27 mV, and 0.68 against 0.67 mV). The
   seeds' offsets are on average 1.2 times larger at the fast corners than at tt, so 1.8 mV lies
   about 1.8 sigma from the mean there, and one seed in four past it is no surprise. This is the margin already found
-  missing on the schematic (see Comparator offset too large for the finer LSB, below). Not fixed,
-  and listed in ``signoff/pending``.
+  missing on the schematic (see Comparator offset too large for the finer LSB, below). Fixed by
+  the resize in StrongARM offset by device group.
+
+StrongARM offset by device group
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To see where the sigma came from we reran the 16 seeds of the block's offset staircase at tt
+with mismatch in one group of devices at a time and ``mm_ok=0`` on every other MOS, hold cap and
+bench rppd (``benches/blocks/comparator_groups.sh`` of commit 966c0b2, on the sample folders of
+the schematic offset run of ``make comparator-block`` on commit 0148c84). Setting ``mm_ok=0``
+changes the order of the draws, so a seed of one group is not the same draw as in the full run,
+and only the sigmas can be compared. The root sum of their squares is 0.64 mV, against 0.67 mV
+for the full run. The column after the resize comes from the same script on the schematic offset
+run of commit 6103934 (root sum 0.36 mV against 0.394 mV), where the tail, clock and passive
+groups were not rerun.
+
+.. list-table:: Offset sigma at tt over 16 seeds by device group, schematic
+   :header-rows: 1
+
+   * - group with mismatch
+     - sizes before the resize
+     - sigma (mV), before
+     - sigma (mV), after
+   * - all devices
+     -
+     - 0.673
+     - 0.394
+   * - input pair
+     - 240 um2 a side
+     - 0.359
+     - 0.295 (360 um2)
+   * - latch NMOS
+     - 64 um2 a side
+     - 0.510
+     - 0.198 (256 um2)
+   * - latch PMOS
+     - 32 um2 a side
+     - 0.083
+     - 0.038
+   * - precharge
+     - W=2u L=0.13u
+     - 0.082
+     - 0.030
+   * - buffers, SR latch, output buffer
+     - W=1u and 2u, L=0.13u
+     - 0.023
+     - 0.000
+   * - tail and clock gate
+     -
+     - 0.000
+     -
+   * - hold caps and bench rppd strings
+     -
+     - 0.001
+     -
+
+The latch NMOS carried most of it. Its threshold spread reaches the input at about 0.74 of its
+own value, so the pair gives the latch little gain before it regenerates. The input pair came
+next, and everything else together gave about 0.12 mV. The latch NMOS went from W=32u to W=128u
+(L=2u, ng=4, 256 um2) and the input pair from W=120u to W=180u (L=2u, ng=12, 360 um2). The other
+devices keep their sizes, and the hold caps and the equal 2 kohm feeds stay, so the kickback is
+still common mode.
+
+Three other choices were tried on copies of the same 16 seeds and the five nominal decision runs
+with the sizes edited, before the resize was committed. The latch NMOS at W=64u L=4u (256 um2)
+gave 0.51 mV with a mean of +0.73 mV, and its decision took 33.3 ns at fast_hot. A tail of W=4u
+raised the sigma to 1.16 mV, since the nodes then fall faster and the pair integrates for a
+shorter time. The input
+pair at 480 um2 with the latch NMOS at 256 um2 gave 0.37 mV but 27.0 ns at slow_hot, which left
+too little of the 30 ns that the SAR allows between its rising edge and its read.
+
+With the new sizes ``make comparator-block`` on commit 6103934 gives an offset sigma of
+0.394 mV on the schematic and 0.343 mV on the extraction over 16 seeds at tt, with means of
++0.130 and -0.028 mV. The row ``comparator_block_decisions`` now decides correctly in all 20 runs
+of both netlists, and ``signoff run signoff/strongarm.toml`` ends SIGNOFF PASS. The rising
+decision takes 15.9 to 25.0 ns without mismatch on the schematic and 16.3 to 26.4 ns on the
+extraction, slowest at slow_hot, against 13.4 to 21.9 ns before. The block grew from 7584 to
+9857 um2 (block bench document, Comparator drawn alone).
 
 Comparator benches and crossings
 --------------------------------
@@ -2085,8 +2163,11 @@ Comparator offset too large for the finer LSB
   +0.395 mV, 3.4 standard errors from zero. The first StrongARM's mean was not significant.
   Without mismatch the model bench's staircase reads -0.1 mV, its resolution, so the mean comes
   with the mismatch models and not from a memory of the last decision. The precharge devices
-  and the buffers on left and right kept their first sizes and are the next to look at. Not
-  fixed yet.
+  and the buffers on left and right kept their first sizes and are the next to look at. The
+  breakdown by device group later showed that the latch NMOS carried most of the sigma and the
+  precharge and buffers very little. After the resize of StrongARM offset by device group the
+  block alone gives 0.394 mV at tt over 16 seeds. The whole-circuit staircase over seeds was not
+  rerun with the new sizes.
 
 Offset bench lost three seeds
   ngspice aborted in the code sweep of seeds 7 and 30 ("malloc(): smallbin double linked list
