@@ -936,10 +936,12 @@ the staircase of ``comparator_offset.sp`` driven the same way, from -7.5 to +7.5
 and then over the step that holds the crossing in 0.067 mV steps, so an offset is good to
 0.033 mV. It runs from ``benches/comparator_block.toml``, outside CI.
 
-The figures below come from ``make comparator-block`` on commit 0148c84, which runs both decks on
-the schematic and on the extraction (Magic, capacitance only). The mismatch draws follow the
-netlist's device order, and the extraction has 62 MOS fingers where the schematic has 33
-devices, so seed 4 of the extraction is another draw than seed 4 of the schematic.
+The figures below come from ``make comparator-block`` on commit 6103934, with the input pair at
+360 um2 and the latch NMOS at 256 um2 a side (design notes, StrongARM offset by device group). It
+runs both decks on the schematic and on the extraction (Magic, capacitance only). The mismatch
+draws follow the netlist's device order, and the extraction has 62 MOS fingers where the
+schematic has 33 devices, so a seed of the extraction is another draw than the same seed of the
+schematic.
 
 .. list-table:: Wrong decisions of ``comparator_block_decisions``, and the rising decision delay without mismatch
    :header-rows: 1
@@ -956,40 +958,41 @@ devices, so seed 4 of the extraction is another draw than seed 4 of the schemati
      - 0
      - 0, 0, 0, 0
      - 0, 0, 0, 0
-     - 16.8
-     - 17.0
+     - 19.8
+     - 20.5
    * - slow_cold
      - 0
      - 0
      - 0, 0, 0, 0
      - 0, 0, 0, 0
-     - 16.6
-     - 17.0
+     - 19.7
+     - 20.6
    * - slow_hot
      - 0
      - 0
      - 0, 0, 0, 0
      - 0, 0, 0, 0
-     - 21.3
-     - 21.9
+     - 25.0
+     - 26.4
    * - fast_cold
      - 0
      - 0
      - 0, 0, 0, 0
-     - 0, 0, 0, 6
-     - 13.4
-     - 13.4
+     - 0, 0, 0, 0
+     - 15.9
+     - 16.3
    * - fast_hot
      - 0
      - 0
      - 0, 0, 0, 0
-     - 0, 0, 0, 6
-     - 18.5
-     - 18.7
+     - 0, 0, 0, 0
+     - 23.0
+     - 23.7
 
-The deck's 1 ns time step puts the delay within about 0.3 ns. A run at 0.2 ns gave 17.26 ns at tt
-on the extraction, against 17.00 ns at 1 ns, and seed 4 at fast_cold still decided high
-throughout. The extracted block is up to 0.6 ns slower than the schematic (slow_hot).
+The deck's 1 ns time step puts the delay within about 0.3 ns. Under mismatch the slowest decision
+is 26.7 ns, at slow_hot on the extraction, inside the aim of 30 ns, which keeps 20 ns before
+the SAR reads the result at the falling edge. The extraction is up to 1.4 ns slower than the schematic (slow_hot). Before the
+resize the delays were 13.4 to 21.9 ns.
 
 .. list-table:: Offset of the block (mV), ``comparator_block_offset.sp``
    :header-rows: 1
@@ -1002,48 +1005,45 @@ throughout. The extracted block is up to 0.6 ns slower than the schematic (slow_
    * - tt
      - 0.00
      - +0.07
-     - -0.40, +0.33, +1.33, -1.07
-     - +0.80, -0.67, -1.27, +1.80
+     - -0.27, +0.20, +0.73, -0.67
+     - +0.07, -0.33, +0.07, +0.26
    * - slow_cold
      - 0.00
      - +0.07
-     - -0.40, +0.33, +1.07, -0.94
-     - +0.67, -0.60, -1.06, +1.53
+     - -0.27, +0.20, +0.60, -0.68
+     - 0.00, -0.33, +0.07, +0.25
    * - slow_hot
      - 0.00
      - +0.07
-     - -0.33, +0.27, +1.07, -0.94
-     - +0.67, -0.67, -1.06, +1.60
+     - -0.20, +0.20, +0.67, -0.61
+     - 0.00, -0.27, +0.14, +0.26
    * - fast_cold
      - 0.00
-     - +0.13
-     - -0.47, +0.33, +1.67, -1.20
-     - +1.07, -0.67, -1.53, +2.07
+     - +0.07
+     - -0.33, +0.20, +0.80, -0.74
+     - +0.13, -0.33, +0.13, +0.20
    * - fast_hot
      - 0.00
      - +0.07
-     - -0.40, +0.27, +1.60, -1.07
-     - +0.93, -0.73, -1.53, +2.07
+     - -0.27, +0.20, +0.87, -0.60
+     - +0.07, -0.40, +0.13, +0.20
 
-Over seeds 1 to 16 at tt the schematic gives a mean of +0.267 mV and a sample sigma of 0.673 mV,
-and the extraction +0.259 mV and 0.681 mV, each with a standard error of 0.17 mV. Without
-mismatch the drawing adds +0.07 mV (+0.13 mV at fast_cold), and under mismatch it moves neither
-the mean nor the sigma by more than these runs can resolve. The mean of about +0.26 mV lies 1.5
-standard errors from zero, so 16 seeds of the block alone neither confirm nor rule out the
-+0.4 mV found over 29 seeds of the whole circuit (section Comparator). The four seeds' offsets
-are on average 1.2 times larger at the fast corners than at tt, on both netlists, and 0.85 times
-as large at the slow corners.
+Over seeds 1 to 16 at tt the schematic gives a mean of +0.130 mV and a sample sigma of 0.394 mV,
+and the extraction -0.028 mV and 0.343 mV, with standard errors of 0.10 and 0.09 mV. Before the
+resize the same runs gave 0.673 and 0.681 mV with means near +0.26 mV. The largest offset of any
+seed at any corner is +0.87 mV (schematic, seed 3 at fast_hot), so every run lies at least
+0.9 mV inside the 1.8 mV that the row tests. Without mismatch the drawing adds +0.07 mV at every
+corner.
 
-Seed 4 of the extraction has an offset of +1.80 mV at tt and +2.07 mV at both fast corners, so it
-reads high at every decision there and the row misses with 6 wrong decisions at fast_cold and at
-fast_hot. The other 18 runs of the extraction and all 20 of the schematic decide correctly. The
-row is listed in ``signoff/pending`` (design notes, Block row missed at seed 4 at the fast
-corners).
+The row passes at every corner and seed on both netlists and is no longer listed in
+``signoff/pending``. ``signoff run signoff/strongarm.toml -j 3`` on commit 810d1db took 48 s and
+ended SIGNOFF PASS: DRC 14 s with no violation, LVS matched, and the 20 runs of the row 47 s, three
+at a time beside DRC. The configuration has no planted fault. ``make comparator-block
+BLOCK_JOBS=3`` took 8 min 32 s.
 
-``signoff run signoff/strongarm.toml -j 2`` on commit c0c5c47 took 67 s and ended SIGNOFF OPEN
-on that row: DRC 23 s with no violation, LVS matched (33 devices and 7 ports), and the 20 runs of
-the row 65 s, two at a time beside DRC. On the eight cores of CI the 20 runs fit in the time of
-DRC, which should bring the run near 30 s; that was not measured here.
+The whole circuit with the new sizes, ``signoff sim signoff/driver28.toml comparator --corner tt
+--samples 0`` on commit 810d1db, gives no wrong decision and a decision delay of 19.55 ns, in
+33 s. The other corners and the mismatch seeds of the whole circuit were not rerun.
 
 Calibration logic
 -----------------

@@ -162,13 +162,15 @@ row (the core between the three transformers at a fixed bias, 14.39 to 15.52 dB 
 corners) and its balance row (worst p to n difference of extracted capacitance over the stage
 nets 4.3 %, against 5 %), and its planted layout fault is caught. The core is 74,773 um2.
 
-The StrongARM is drawn as well (layout/strongarm.py, 7,584 um2), with its input pair in common
-centroid and its latch, precharge and hold caps mirrored about the clock's axis. Its own
-configuration, `signoff run signoff/strongarm.toml`, passes DRC and LVS. Its row on the block
-alone (no wrong decision at plus and minus 1.8 mV through 2 kohm, four seeds of mismatch at
-every corner) misses at one seed at the two fast corners, whose offset is +2.07 mV there, so the
-run ends SIGNOFF OPEN with the row listed in `signoff/pending` (block bench document, Comparator
-drawn alone). The whole circuit still simulates the comparator's schematic.
+The StrongARM is drawn as well (layout/strongarm.py, 9,857 um2), with its input pair in common
+centroid and its latch, precharge and hold caps mirrored about the clock's axis. Its input pair
+is 360 um2 and its latch NMOS 256 um2 a side, which brings the offset sigma of the block alone
+to 0.394 mV on the schematic and 0.343 mV on the extraction (16 seeds at tt, `make
+comparator-block` on commit 6103934). Its own configuration, `signoff run
+signoff/strongarm.toml`, passes DRC, LVS and its row on the block alone (no wrong decision at
+plus and minus 1.8 mV through 2 kohm, four seeds of mismatch at every corner), and ends SIGNOFF
+PASS (block bench document, Comparator drawn alone). The whole circuit still simulates the
+comparator's schematic.
 
 The model bench takes its parameters from block runs at each corner, now with the DAC unit and
 Rref's current as ratios to iref, runs the real-number model in Icarus and compares its gain
@@ -181,11 +183,12 @@ fast, and the hold slack 0.374 and 0.128 ns. The three planted faults of driver2
 the comparator's missing hold capacitor by the comparator row, an X2 DAC base unit missing by
 the DAC array match row, and a SAR that ends one decision early by the logic testbench.
 
-Still open, and listed in `signoff/pending`: the crossing goal, the drawn StrongARM's block
-row, and four budgets that are not signoff rows (the stages at fixed gm within 1.0 dB, the corner
-hold of 0.65 dB of the earlier circuit, a gain sigma of 0.25 dB in the second draw, and the CI
-time). driver28 and driver28_core end SIGNOFF PASS, and driver28_crossings and strongarm end
-SIGNOFF OPEN.
+Still open, and listed in `signoff/pending`: the crossing goal and four budgets that are not
+signoff rows (the stages at fixed gm within 1.0 dB, the corner hold of 0.65 dB of the earlier
+circuit, a gain sigma of 0.25 dB in the second draw, and the CI time). driver28 and
+driver28_core end SIGNOFF PASS, strongarm ends SIGNOFF PASS since the resize, and
+driver28_crossings ends SIGNOFF OPEN. Of driver28 only the comparator bench at tt has been rerun
+with the resized StrongARM (no wrong decision, 19.55 ns).
 
 ## Using it
 
