@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 
-.PHONY: all setup rtl test layout merged figures datasheet datasheet-temperature signoff calibrate blocks crossing-sweep mim-split gain-mismatch comparator-offset crossings passband core-noise reset-test logic-test flow model-temperature model-mismatch model-cases clean
+.PHONY: all setup rtl test layout merged figures datasheet datasheet-temperature signoff calibrate blocks crossing-sweep mim-split gain-mismatch comparator-offset comparator-block crossings passband core-noise reset-test logic-test flow model-temperature model-mismatch model-cases clean
 
 all: rtl layout test
 
@@ -22,6 +22,7 @@ layout:
 	@mkdir -p build/layout
 	$(KLAYOUT) -r layout/driver28_core.py
 	$(KLAYOUT) -r layout/bias_dac.py
+	$(KLAYOUT) -r layout/strongarm.py
 
 # Magic's extraction of the drawn DAC and comparator with parallel MOS fingers merged, the netlist
 # that the whole-circuit benches simulate
@@ -57,8 +58,11 @@ signoff: rtl merged
 build/layout/driver28_core.gds: layout/driver28_core.py circuits/input_stage.spice circuits/output_stage.spice circuits/driver28_core.spice
 	$(MAKE) layout
 
-# the drawn bias DAC, when its GDS is missing or older than its script or circuit
+# the drawn bias DAC and comparator, when a GDS is missing or older than its script or circuit
 build/layout/bias_dac.gds: layout/bias_dac.py circuits/bias_dac.spice
+	$(MAKE) layout
+
+build/layout/strongarm.gds: layout/strongarm.py circuits/strongarm.spice
 	$(MAKE) layout
 
 # The main job: calibrate and amplify at the nominal typical corner, without mismatch samples.
@@ -98,6 +102,23 @@ gain-mismatch:
 # comparator offset at tt over 32 fixed seeds, mean and sample sigma; not run in CI
 comparator-offset:
 	sh benches/blocks/run_bias_blocks.sh offset 32
+
+# The drawn strongarm alone on its schematic and on its extraction: the decision row without
+# mismatch and with its four seeds at every corner, the offset without mismatch at every
+# corner, over 16 seeds at tt and over the row's four seeds at the other corners. A missed row
+# must not stop the other steps. Not run in CI.
+BLOCK_JOBS ?= 2
+BLOCK_CORNERS := slow_cold,slow_hot,fast_cold,fast_hot
+comparator-block: build/layout/strongarm.gds
+	@for netlist in schematic extracted; do \
+	  flag=$$([ $$netlist = schematic ] && echo --schematic); \
+	  out=build/comparator_block/$$netlist; \
+	  signoff sim signoff/strongarm.toml decisions -j $(BLOCK_JOBS) $$flag --samples 0 --out $$out/decisions_nominal; \
+	  signoff sim signoff/strongarm.toml decisions -j $(BLOCK_JOBS) $$flag --out $$out/decisions_seeds; \
+	  signoff sim benches/comparator_block.toml offset -j $(BLOCK_JOBS) $$flag --samples 0 --out $$out/offset_nominal; \
+	  signoff sim benches/comparator_block.toml offset -j $(BLOCK_JOBS) $$flag --corner tt --samples 16 --out $$out/offset_tt; \
+	  signoff sim benches/comparator_block.toml offset -j $(BLOCK_JOBS) $$flag --corner $(BLOCK_CORNERS) --samples 4 --out $$out/offset_corners; \
+	done
 
 # Each block's shortest bench and the whole-circuit benches at the crossings of the ranges that
 # CI leaves out. A failing step must not stop the others, so every step runs and keeps its log.

@@ -977,6 +977,132 @@ The faulted copy made 10 wrong decisions at each of the five corners with the fi
 StrongARM a patched copy of commit efac448 made 10 wrong decisions at tt and at fast_cold
 (``signoff sim signoff/driver28.toml comparator``). The other three corners were not run.
 
+Comparator drawn alone
+----------------------
+
+The drawn StrongARM (design notes, StrongARM drawn) has its own configuration,
+``signoff/strongarm.toml``, with DRC, LVS and one row on the extracted block alone.
+``benches/blocks/comparator_block.sp`` feeds sense and ref each through five rppd units of the
+core's string size (2 kohm), behind voltage sources at a common mode taken from iref through five
+more units from vdd, as at the core's balance. The inputs then sit 0.199 V below vdd at tt, from
+0.152 V at fast_cold to 0.261 V at slow_hot. Sense minus ref is +-1.8 mV, split evenly about the
+common mode, in the pattern of the whole-circuit deck (+ - - + + -, then + + with enable low).
+The clock runs at 10 MHz through 50 ohm with 100 ps edges, enable comes through 100 ohm, and out
+drives 5 fF. The row ``comparator_block_decisions`` allows no wrong or unheld decision and runs
+four fixed seeds of mismatch at every corner. ``benches/blocks/comparator_block_offset.sp`` is
+the staircase of ``comparator_offset.sp`` driven the same way, from -7.5 to +7.5 mV in 1 mV steps
+and then over the step that holds the crossing in 0.067 mV steps, so an offset is good to
+0.033 mV. It runs from ``benches/comparator_block.toml``, outside CI.
+
+The figures below come from ``make comparator-block`` on commit 6103934, with the input pair at
+360 um2 and the latch NMOS at 256 um2 a side (design notes, StrongARM offset by device group). It
+runs both decks on the schematic and on the extraction (Magic, capacitance only). The mismatch
+draws follow the netlist's device order, and the extraction has 62 MOS fingers where the
+schematic has 33 devices, so a seed of the extraction is another draw than the same seed of the
+schematic.
+
+.. list-table:: Wrong decisions of ``comparator_block_decisions``, and the rising decision delay without mismatch
+   :header-rows: 1
+
+   * - corner
+     - no mismatch, schematic
+     - no mismatch, extracted
+     - seeds 1 to 4, schematic
+     - seeds 1 to 4, extracted
+     - delay, schematic (ns)
+     - delay, extracted (ns)
+   * - tt
+     - 0
+     - 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+     - 19.8
+     - 20.5
+   * - slow_cold
+     - 0
+     - 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+     - 19.7
+     - 20.6
+   * - slow_hot
+     - 0
+     - 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+     - 25.0
+     - 26.4
+   * - fast_cold
+     - 0
+     - 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+     - 15.9
+     - 16.3
+   * - fast_hot
+     - 0
+     - 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+     - 23.0
+     - 23.7
+
+The deck's 1 ns time step puts the delay within about 0.3 ns. Under mismatch the slowest decision
+is 26.7 ns, at slow_hot on the extraction, inside the aim of 30 ns, which keeps 20 ns before
+the SAR reads the result at the falling edge. The extraction is up to 1.4 ns slower than the schematic (slow_hot). Before the
+resize the delays were 13.4 to 21.9 ns.
+
+.. list-table:: Offset of the block (mV), ``comparator_block_offset.sp``
+   :header-rows: 1
+
+   * - corner
+     - no mismatch, schematic
+     - no mismatch, extracted
+     - seeds 1 to 4, schematic
+     - seeds 1 to 4, extracted
+   * - tt
+     - 0.00
+     - +0.07
+     - -0.27, +0.20, +0.73, -0.67
+     - +0.07, -0.33, +0.07, +0.26
+   * - slow_cold
+     - 0.00
+     - +0.07
+     - -0.27, +0.20, +0.60, -0.68
+     - 0.00, -0.33, +0.07, +0.25
+   * - slow_hot
+     - 0.00
+     - +0.07
+     - -0.20, +0.20, +0.67, -0.61
+     - 0.00, -0.27, +0.14, +0.26
+   * - fast_cold
+     - 0.00
+     - +0.07
+     - -0.33, +0.20, +0.80, -0.74
+     - +0.13, -0.33, +0.13, +0.20
+   * - fast_hot
+     - 0.00
+     - +0.07
+     - -0.27, +0.20, +0.87, -0.60
+     - +0.07, -0.40, +0.13, +0.20
+
+Over seeds 1 to 16 at tt the schematic gives a mean of +0.130 mV and a sample sigma of 0.394 mV,
+and the extraction -0.028 mV and 0.343 mV, with standard errors of 0.10 and 0.09 mV. Before the
+resize the same runs gave 0.673 and 0.681 mV with means near +0.26 mV. The largest offset of any
+seed at any corner is +0.87 mV (schematic, seed 3 at fast_hot), so every run lies at least
+0.9 mV inside the 1.8 mV that the row tests. Without mismatch the drawing adds +0.07 mV at every
+corner.
+
+The row passes at every corner and seed on both netlists and is no longer listed in
+``signoff/pending``. ``signoff run signoff/strongarm.toml -j 3`` on commit 810d1db took 48 s and
+ended SIGNOFF PASS: DRC 14 s with no violation, LVS matched, and the 20 runs of the row 47 s, three
+at a time beside DRC. The configuration has no planted fault. ``make comparator-block
+BLOCK_JOBS=3`` took 8 min 32 s.
+
+The whole circuit with the new sizes, ``signoff sim signoff/driver28.toml comparator --corner tt
+--samples 0`` on commit 810d1db, gives no wrong decision and a decision delay of 19.55 ns, in
+33 s. The other corners and the mismatch seeds of the whole circuit were not rerun.
+
 Calibration logic
 -----------------
 

@@ -21,7 +21,7 @@ times Rref as before. The X2 array feeds six X2 devices at a third of the replic
 and the X1 array, four times larger, feeds four X1 devices at more than twice the stage-1
 density, so stage 1's current rises with the npn emitter resistance and falls with the rppd
 sheet resistance. A one-eighth replica of an output half (two devices) runs through Rrep, and a
-StrongARM with a 240 um2 input pair compares its drop with Rref's. calibration_sar searches at
+StrongARM with a 360 um2 input pair compares its drop with Rref's. calibration_sar searches at
 10 MHz and holds the code.
 
 The gain hold has three terms. With gm held, the stages move by +1.16 and -1.53 dB at the worst
@@ -1946,6 +1946,185 @@ Zero-code sweep that did not finish
   deck now visits the codes in Gray order, one bit a step, which ran through at the five
   corners, and the bench has 6 minutes.
 
+StrongARM drawn
+~~~~~~~~~~~~~~~
+
+``layout/strongarm.py`` draws the StrongARM with the kit's PCells (nmos, pmos, cmim, ptap1 and
+ntap1) and writes ``build/layout/strongarm.gds`` (``make layout``). The block is 78.4 um wide and
+125.7 um high (9857 um2), and the two hold caps take more than a quarter of it. The kit's MOS
+PCells carry no gate contact, so the script gives every device a poly bar with contacts along
+one side of its active, and widens the source and drain stripes to 0.26 um on Metal1 so that
+Via1 fits on them.
+
+Everything that has to match is mirror-symmetric about one vertical axis. The left half carries
+inp, node_p and left, and the right half inn, node_n and right. From the top down:
+
+- The hold caps sit side by side, XCinp on the left and XCinn on the right, 3 um apart. Their
+  bottom plates (vdd) land on Metal4 vdd spines along the two outer edges. Each top plate runs
+  on TopMetal1 to a landing just beyond its end of the pair row, and from there down on Metal3 to
+  its gate track, so both feeds are mirror images.
+- Each input device is drawn as four units of W=45u L=2u ng=3 in one row, ABBA BAAB with A for
+  XMinp and B for XMinn. Both devices then have their centroid on the axis, and the right half is
+  the left half with inp and inn exchanged. A 4 um gap on the axis holds the tail device. The
+  sources run down to one Metal1 tail bar under the row, the drains down on Metal2 to the node_p
+  and node_n tracks on Metal3, and the gates up to the inp and inn tracks on Metal2.
+- The tail device sits on the axis between the tail bar and a ptap strip, which ties the pair
+  and the latch NMOS to vss. Its gate takes the clock from a Metal4 spine on the axis.
+- Each latch half is a column with its NMOS (XMnp or XMnn) above its PMOS (XMpp or XMpn), 5.91 um
+  from the axis. The two gates are joined on Metal1 across a 3.6 um channel and the drains share
+  one Metal2 strip. The halves cross over on Metal3 tracks in the channel, with left 1.0 um,
+  clock 1.9 um and right 2.8 um above the PMOS row. Each cross-over track runs from its own drain
+  strip to the other half's gate and out to the Metal4 drop to its buffer, so left and right have
+  the same lengths and crossings.
+- XMprel and XMprer sit beside the axis in the PMOS row, with their drains joined to their column
+  on Metal2 inside that row. XMprep and XMpren sit at the outer ends of the row, under Metal2 drops
+  that come down from node_p and node_n past the NMOS. All four gates hang on the clock track.
+- The logic (the buffers of left and right, the NOR latch, the clock gate and the clock driver)
+  is ten columns of an NMOS under a PMOS, as in a standard cell row, below the latch. It shares
+  the vdd rail and the NWell with the latch's PMOS row. The buffers sit at the two ends, 8.2 um
+  from the axis, and the clock driver sits on the axis at the foot of the clock spine.
+
+The schematic is unchanged. LVS merges the four units of each input device. Magic extracts each
+15 um finger as a device of its own, so the extracted pair has 12 fingers of 30 um2 a side. The
+kit divides the mismatch sigma by sqrt(m w l), so the 12 independent draws of a side average to
+the sigma of the schematic's single device of 360 um2.
+
+.. list-table:: Extracted wiring capacitance of the paired nets, drawing before the resize (``signoff extract signoff/strongarm.toml strongarm`` on commit f8609f5)
+   :header-rows: 1
+
+   * - nets
+     - left half (fF)
+     - right half (fF)
+     - difference
+   * - inp, inn
+     - 61.84
+     - 63.68
+     - 2.9 %
+   * - node_p, node_n
+     - 31.41
+     - 31.49
+     - 0.3 %
+   * - left, right
+     - 30.36
+     - 30.30
+     - 0.2 %
+   * - left_b, right_b
+     - 3.08
+     - 2.90
+     - 5.7 %
+   * - clock to left, clock to right
+     - 2.171
+     - 2.179
+     - 0.4 %
+
+Each hold cap adds 2 pF to inp or inn, so their difference is 0.09 % of the node. The whole
+block carries 284.4 fF of wiring. The table was not extracted again after the resize (StrongARM
+offset by device group, below), which made the pair and latch columns taller but kept their
+order and symmetry.
+
+Failures met drawing the StrongARM
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+pSD too close beside the clock driver
+  The driver's PMOS has two fingers and is 1.32 um wide, so at the logic pitch of 1.6 um its pSD
+  came within 0.175 um of its neighbours' (two pSD.b errors, 0.31 um). The columns on either side
+  of the driver moved out by 0.2 um.
+
+Clock coupled into left only
+  The first drawing had the clock track lowest in the channel, next to the left track, and right
+  one track further up. The extraction gave 2.20 fF from clock to left and left 31.40 fF against
+  30.23 fF on right, so each clock edge would have kicked left more than right. The clock track
+  now runs between the two cross-over tracks, which gives 2.171 and 2.179 fF and 30.36 and
+  30.30 fF.
+
+Block row missed at seed 4 at the fast corners
+  The row ``comparator_block_decisions`` on the extracted block decides high at every decision
+  of seed 4 at fast_cold and fast_hot (6 wrong decisions each). That seed's offset is +2.07 mV
+  at both fast corners, against the +1.8 mV the row tests, and +1.80 mV at tt (offset staircase,
+  ``make comparator-block`` on commit 0148c84). The drawing is not the cause. Without mismatch it
+  adds +0.07 mV (+0.13 mV at fast_cold), and over 16 seeds at tt it leaves the mean and the
+  sigma where the schematic has them (+0.26 against +0.27 mV, and 0.68 against 0.67 mV). The
+  seeds' offsets are on average 1.2 times larger at the fast corners than at tt, so 1.8 mV lies
+  about 1.8 sigma from the mean there, and one seed in four past it is no surprise. This is the margin already found
+  missing on the schematic (see Comparator offset too large for the finer LSB, below). Fixed by
+  the resize in StrongARM offset by device group.
+
+StrongARM offset by device group
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To see where the sigma came from we reran the 16 seeds of the block's offset staircase at tt
+with mismatch in one group of devices at a time and ``mm_ok=0`` on every other MOS, hold cap and
+bench rppd (``benches/blocks/comparator_groups.sh`` of commit 966c0b2, on the sample folders of
+the schematic offset run of ``make comparator-block`` on commit 0148c84). Setting ``mm_ok=0``
+changes the order of the draws, so a seed of one group is not the same draw as in the full run,
+and only the sigmas can be compared. The root sum of their squares is 0.64 mV, against 0.67 mV
+for the full run. The column after the resize comes from the same script on the schematic offset
+run of commit 6103934 (root sum 0.36 mV against 0.394 mV), where the tail, clock and passive
+groups were not rerun.
+
+.. list-table:: Offset sigma at tt over 16 seeds by device group, schematic
+   :header-rows: 1
+
+   * - group with mismatch
+     - sizes before the resize
+     - sigma (mV), before
+     - sigma (mV), after
+   * - all devices
+     -
+     - 0.673
+     - 0.394
+   * - input pair
+     - 240 um2 a side
+     - 0.359
+     - 0.295 (360 um2)
+   * - latch NMOS
+     - 64 um2 a side
+     - 0.510
+     - 0.198 (256 um2)
+   * - latch PMOS
+     - 32 um2 a side
+     - 0.083
+     - 0.038
+   * - precharge
+     - W=2u L=0.13u
+     - 0.082
+     - 0.030
+   * - buffers, SR latch, output buffer
+     - W=1u and 2u, L=0.13u
+     - 0.023
+     - 0.000
+   * - tail and clock gate
+     -
+     - 0.000
+     -
+   * - hold caps and bench rppd strings
+     -
+     - 0.001
+     -
+
+The latch NMOS carried most of it. Its threshold spread reaches the input at about 0.74 of its
+own value, so the pair gives the latch little gain before it regenerates. The input pair came
+next, and everything else together gave about 0.12 mV. The latch NMOS went from W=32u to W=128u
+(L=2u, ng=4, 256 um2) and the input pair from W=120u to W=180u (L=2u, ng=12, 360 um2). The other
+devices keep their sizes, and the hold caps and the equal 2 kohm feeds stay, so the kickback is
+still common mode.
+
+Three other choices were tried on copies of the same 16 seeds and the five nominal decision runs
+with the sizes edited, before the resize was committed. The latch NMOS at W=64u L=4u (256 um2)
+gave 0.51 mV with a mean of +0.73 mV, and its decision took 33.3 ns at fast_hot. A tail of W=4u
+raised the sigma to 1.16 mV, since the nodes then fall faster and the pair integrates for a
+shorter time. The input
+pair at 480 um2 with the latch NMOS at 256 um2 gave 0.37 mV but 27.0 ns at slow_hot, which left
+too little of the 30 ns that the SAR allows between its rising edge and its read.
+
+With the new sizes ``make comparator-block`` on commit 6103934 gives an offset sigma of
+0.394 mV on the schematic and 0.343 mV on the extraction over 16 seeds at tt, with means of
++0.130 and -0.028 mV. The row ``comparator_block_decisions`` now decides correctly in all 20 runs
+of both netlists, and ``signoff run signoff/strongarm.toml`` ends SIGNOFF PASS. The rising
+decision takes 15.9 to 25.0 ns without mismatch on the schematic and 16.3 to 26.4 ns on the
+extraction, slowest at slow_hot, against 13.4 to 21.9 ns before. The block grew from 7584 to
+9857 um2 (block bench document, Comparator drawn alone).
+
 Comparator benches and crossings
 --------------------------------
 
@@ -2080,8 +2259,11 @@ Comparator offset too large for the finer LSB
   +0.395 mV, 3.4 standard errors from zero. The first StrongARM's mean was not significant.
   Without mismatch the model bench's staircase reads -0.1 mV, its resolution, so the mean comes
   with the mismatch models and not from a memory of the last decision. The precharge devices
-  and the buffers on left and right kept their first sizes and are the next to look at. Not
-  fixed yet.
+  and the buffers on left and right kept their first sizes and are the next to look at. The
+  breakdown by device group later showed that the latch NMOS carried most of the sigma and the
+  precharge and buffers very little. After the resize of StrongARM offset by device group the
+  block alone gives 0.394 mV at tt over 16 seeds. The whole-circuit staircase over seeds was not
+  rerun with the new sizes.
 
 Offset bench lost three seeds
   ngspice aborted in the code sweep of seeds 7 and 30 ("malloc(): smallbin double linked list

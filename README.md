@@ -162,12 +162,19 @@ row (the core between the three transformers at a fixed bias, 14.39 to 15.52 dB 
 corners) and its balance row (worst p to n difference of extracted capacitance over the stage
 nets 4.3 %, against 5 %), and its planted layout fault is caught. The core is 74,773 um2.
 
-The bias DAC is drawn too (layout/bias_dac.py, 60,213 um2), with its unit sources in a
-common-centroid array around the iref diodes and their copies. Its own configuration, `signoff
-run signoff/bias_dac.toml`, passes DRC, LVS and its zero-code row (43.56 to 44.19 units of its
-own step over the five corners, against 43.0 to 44.7), and its planted layout fault is caught
-(run on commit 9819ffe, 200 s with `-j 3`). The whole-circuit benches still simulate bias_dac
-on its schematic.
+The bias DAC and the StrongARM are drawn too (layout/bias_dac.py, 60,213 um2, and
+layout/strongarm.py, 9,857 um2). The DAC's unit sources lie in a common-centroid array around
+the iref diodes and their copies, with the X1 and X2 arrays interleaved unit by unit. The
+StrongARM's input pair is in common centroid, and its latch, precharge and hold caps are
+mirrored about the clock's axis. Its input pair is 360 um2 and its latch NMOS 256 um2 a side,
+which brings the offset sigma of the block alone to 0.394 mV on the schematic and 0.343 mV on
+the extraction (16 seeds at tt, `make comparator-block` on commit 6103934). Each has its own
+configuration, `signoff run signoff/bias_dac.toml` and `signoff run signoff/strongarm.toml`,
+with DRC, LVS and one row on the block alone: the DAC's X2 current at code 0 in units of its own
+step (43.56 to 44.19 units over the five corners, against 43.0 to 44.7), and the comparator's
+decisions at plus and minus 1.8 mV through 2 kohm with four seeds of mismatch at every corner
+(no wrong decision). The DAC's planted layout fault (the half-unit pair drawn at half the unit
+length) is caught by LVS (block bench document, Drawn bias DAC and Comparator drawn alone).
 
 The model bench takes its parameters from block runs at each corner, now with the DAC unit and
 Rref's current as ratios to iref, runs the real-number model in Icarus and compares its gain
@@ -180,10 +187,12 @@ fast, and the hold slack 0.374 and 0.128 ns. The three planted faults of driver2
 the comparator's missing hold capacitor by the comparator row, an X2 DAC base unit missing by
 the DAC array match row, and a SAR that ends one decision early by the logic testbench.
 
-Still open, and listed in `signoff/pending`: the crossing goal, and four budgets that are not
+Still open, and listed in `signoff/pending`: the crossing goal and four budgets that are not
 signoff rows (the stages at fixed gm within 1.0 dB, the corner hold of 0.65 dB of the earlier
-circuit, a gain sigma of 0.25 dB in the second draw, and the CI time). driver28 and driver28_core end SIGNOFF PASS, and
-driver28_crossings ends SIGNOFF OPEN.
+circuit, a gain sigma of 0.25 dB in the second draw, and the CI time). driver28 and
+driver28_core end SIGNOFF PASS, strongarm ends SIGNOFF PASS since the resize, and
+driver28_crossings ends SIGNOFF OPEN. Of driver28 only the comparator bench at tt has been rerun
+with the resized StrongARM (no wrong decision, 19.55 ns).
 
 ## Using it
 
@@ -203,9 +212,10 @@ by printing the calibrated code, the closest code of the sweep, the calibration 
 at 28 GHz and the supply power. `make test` runs the tests of the project's own measurements.
 `make datasheet` plots the datasheet's curves (doc/datasheet.rst) from the run folders of a
 whole `signoff run` (`RUNS=` names another run folder), and `make datasheet-temperature` plots
-the model's gain and code against temperature. `make layout` draws the core and the bias DAC
-into build/layout/driver28_core.gds and build/layout/bias_dac.gds, and `make figures` redraws
-the core's picture. `make signoff` runs
+the model's gain and code against temperature. `make layout` draws the core, the bias DAC and
+the StrongARM into build/layout/, `make merged` extracts the DAC and the StrongARM with their
+parallel fingers merged into build/merged/, the netlists that every whole-circuit bench
+simulates, and `make figures` redraws the three layout pictures. `make signoff` runs
 `signoff run` on every configuration in `signoff/`, and CI (`.ci/run`) does that after building
 the logic and the layout and running the tests, and prints the time of each configuration. Only
 a run whose last line is SIGNOFF PASS is signed off. While anything in `signoff/pending` is
@@ -223,7 +233,8 @@ logic-test` and `make flow` run the logic benches into build/.
 corners, DAC current against code, comparator decisions and offset, the SAR under d_cosim).
 `make gain-mismatch` breaks the gain spread under mismatch down by device group, `make passband`
 and `make core-noise` run the passband and noise decks with the extracted wiring as lumped loads,
-`make comparator-offset` runs the comparator's offset over 32 seeds, `make crossing-sweep` runs
+`make comparator-offset` runs the comparator's offset over 32 seeds, `make comparator-block` runs
+the drawn StrongARM's row and offset on its schematic and its extraction, `make crossing-sweep` runs
 the stage bench with gm held over the 16 ends of the ranges and the points that move one part
 alone, and `make crossings` runs the block benches and the function, rf and comparator benches at
 the three crossings that CI leaves out. CI runs none of them. Their results are recorded in the block bench, crossings and design notes
@@ -234,13 +245,13 @@ documents under doc/.
 | folder | contents |
 | --- | --- |
 | circuits/ | one SPICE subcircuit a block: transformer, input_stage, output_stage, driver28_core, bias_dac, strongarm, driver28 |
-| layout/ | the klayout.db scripts that draw driver28_core and bias_dac, the core's picture script and its S21 deck |
+| layout/ | the klayout.db scripts that draw driver28_core, bias_dac and strongarm, their picture script and the core's S21 deck |
 | tools/ | set-up, the datasheet's plot generator and the main job's summary |
 | rtl/ | calibration_sar and its d_cosim wrapper |
 | model/ | the real-number model of the amplifier and its loop, and its start-up testbench |
 | flow/ | the OpenROAD flow of calibration_sar: configuration, SDC, run and timing scripts |
 | benches/ | whole-circuit command benches (function, rf, noise, compression, model, and the core's balance), their decks, the model records, the logic tests, the block benches with their shared lumped wiring, the crossing sweep and the configuration of the crossings outside CI |
 | measure/ | the project's measurements: S-parameters, K, mixed mode, NF, compression, tone gain, code sweep, model fits, flow reports, level power, p to n balance of extracted capacitance |
-| signoff/ | the sign-off configurations (driver28, driver28_crossings for the two worst crossings of the ranges, driver28_core for the drawn core and bias_dac for the drawn DAC), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (driver28, driver28_crossings for the two worst crossings of the ranges, driver28_core, bias_dac and strongarm for the drawn blocks), the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, block bench results, crossings, the behavioural model, the calibration logic, figures |
 | tests/ | tests of the measurements, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
