@@ -1907,8 +1907,21 @@ instead of 172). The fingers, the currents, the total width and the junction are
 of the earlier lines. The zero-code deck gives the same figures on both forms to six digits
 (tt, schematic).
 
-Magic extracts one device a finger, 1,442 MOS in all (1,410 of them PMOS). The whole-circuit
-benches still take bias_dac from its schematic.
+Magic extracts one device a finger, 1,442 MOS in all (1,410 of them PMOS). Simulated that way
+the DAC makes every whole-circuit transient several times slower: with the schematic's DAC
+written out one finger an instance (1,356 instances), the calibration transient at tt had used
+191 s of CPU and not finished when it was stopped, against 38 s with the m-weighted schematic.
+So ``make merged`` takes Magic's extraction (``signoff extract``) and joins the fingers that
+share model, size, gate, body and the pair of source and drain nets into one instance with m
+(``tools/merge_parallel.py``), 77 instances for the DAC and 31 for the comparator, with every
+wiring capacitor kept. The kit divides its MOS mismatch sigma by sqrt(m w l), so a merged
+instance spreads as the sum of its fingers, as the schematic's m-weighted bit did. Signoff
+checks the merged netlist against the schematic and against Magic's capacitance before it
+simulates it (its ``extracted`` key), and LVS still runs on the drawing itself. The zero-code row
+gives the same figures on the merged netlist as on Magic's, to the fourth digit at the five
+corners (``signoff sim signoff/bias_dac.toml dac`` on commit a350892 against the
+run of commit 9819ffe on Magic's netlist). The function bench at tt took 70 s with the drawn DAC and comparator
+and 67 s with their schematics, both run side by side on a loaded machine.
 
 ``signoff run signoff/bias_dac.toml -j 3`` on commit 9819ffe ends in SIGNOFF PASS. DRC finds no
 violation, LVS matches 78 devices and 12 ports, the zero-code row reads 43.56 to 44.19 units
