@@ -28,10 +28,11 @@ X1_RATIO = re.compile(r"(?im)^\.param\s+x1_ratio\s*=\s*(\d+(?:\.\d+)?)\s*$")
 IREF_SHUNT = re.compile(r"(?im)^riref\s+iref\s+0\s+(\d+(?:\.\d+)?)(meg|k)?\s*$")
 
 
-def x1_ratio(bench):
-    found = X1_RATIO.findall(bench.netlist.read_text())
+def x1_ratio():
+    # The extracted DAC carries no parameters, so the ratio comes from its schematic.
+    found = X1_RATIO.findall((harness.ROOT / "circuits" / "bias_dac.spice").read_text())
     if len(found) != 1:
-        raise BenchError("model: the netlist has no single '.param x1_ratio=N' in bias_dac")
+        raise BenchError("model: circuits/bias_dac.spice has no single '.param x1_ratio=N'")
     return float(found[0])
 
 
@@ -222,7 +223,7 @@ def run(bench):
         raise BenchError(f"model at {bench.corner}: {failure}") from None
 
     figure("transistor_dac_zero_code_units", values["dac_base_units"])
-    figure("transistor_dac_array_match", values["dac_array_ratio"] / x1_ratio(bench))
+    figure("transistor_dac_array_match", values["dac_array_ratio"] / x1_ratio())
     figure("transistor_dac_unit_current_ua", values["dac_unit_ratio"] * bench.iref * 1e6)
     figure("transistor_dac_unit_ratio", values["dac_unit_ratio"])
     figure("transistor_copy_ratio", values["copy_ratio"])

@@ -454,7 +454,8 @@ the README.
      - Own row dac_array_match replaces dac_zero_code: X1 over X2 array current at one code,
        over x1_ratio, 0.990 to 1.006. Clean it reads 0.9976 to 0.9989, with the fault 1.0142
        to 1.0156. The fault stays one X2 base unit missing.
-     - Fault tests/faults/dac_x2_base_unit.patch caught by dac_array_match.
+     - Fault tests/faults/dac_x2_base_unit.patch caught by dac_array_match; with the DAC
+       drawn, tests/faults/dac_x2_base_switch.patch in the schematic and the layout.
    * - L1
      - moderate
      - Only the copy chain's output was cascoded. The PMOS copy's drain sat about 0.3 V below

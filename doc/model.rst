@@ -315,7 +315,7 @@ was 0.28 dB, because one code moved the gain by about 0.3 dB then.
 The DAC array match row and its planted fault
 ---------------------------------------------
 
-The planted fault ``tests/faults/dac_x2_base_unit.patch`` gives the x2 array's base source
+The first planted fault of this row gave the x2 array's base source
 m=42 instead of m={base_units}, one base unit of 43 missing, a slip that is easy to make when the
 array is redrawn. With 43 base units the intercept N0 of the line through the sweep no longer
 guards it well: it lies at 43.56 (fast_hot) to 44.19 (slow_cold) over the five corners, because
@@ -359,6 +359,15 @@ current over the codes. The window is 0.990 to 1.006.
      - 42.54
      - 0.9989
      - 1.0156
+
+Since the DAC is drawn, the whole circuit simulates its extraction and not its schematic, and
+signoff checks that extraction against the schematic before it runs a bench. A slip in the
+schematic alone therefore never reaches a simulation, so the planted fault is now a slip drawn
+into both: ``tests/faults/dac_x2_base_switch.patch`` leaves the drain of the x2 array's base
+switch on x1, as in the x1 line it was copied from, in circuits/bias_dac.spice and in
+layout/bias_dac.py. The base current of x2 then flows into x1, the row reads 3.52 at tt, the
+search runs to code 31 and the gain falls to 12.9 dB (``signoff sim`` of the model bench on the
+patched copy of commit ded879b). The CI run's faults step reruns it at every corner.
 
 The row model_agreement alone would not see the slip, because the model and the transistors
 move together.
