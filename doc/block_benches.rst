@@ -852,10 +852,16 @@ The extracted block differs from its schematic by at most 0.0006 units, because 
 extraction adds only wiring capacitance and the row is a DC figure. The same run passes DRC
 and LVS (78 devices and 12 ports match, after Magic's one device a finger is merged), and its
 planted fault, the half-unit pair drawn at L=0.5u, is caught by LVS. It took 200 s on this
-machine (DRC 30 s, LVS 12 s, the row 177 s and the fault 22 s), with another worker's three
-ngspice runs on the same cores, where about 30 s was aimed at. The five sweeps took 18 to
-122 s each (fast_hot the longest), because every Newton iteration loads the 1,442 extracted
-MOS devices (design notes, Zero-code sweep that did not finish).
+machine (DRC 30 s, LVS 12 s, the row 177 s and the fault 22 s), with three other ngspice runs
+on the same cores, where about 30 s was aimed at. The five sweeps took 18 to 122 s each
+(fast_hot the longest), because every Newton iteration loads the 1,442 extracted MOS devices
+(design notes, Zero-code sweep that did not finish).
+
+The row now simulates the same extraction with its parallel fingers merged (77 instances, ``make
+merged``), as the whole circuit does. ``signoff sim signoff/bias_dac.toml dac`` at the five
+corners on commit a350892 gives 43.78, 44.191, 44.123, 43.60 and 43.559 units (tt, slow_cold,
+slow_hot, fast_cold, fast_hot), the figures of the table to the fourth digit, in 21 s for all
+five with five at a time.
 
 Comparator
 ----------

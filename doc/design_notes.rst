@@ -891,6 +891,18 @@ Run time on the extracted core
   SPARSE, because KLU breaks .noise. The rf bench at tt with KLU gave the figures of the CI
   run to the last printed digit, and its calibration took 66 s against 277 s.
 
+Function runs spent most of their time in the tone
+  On the circuit of commit f0cce04 at tt, the whole function transient (763 ns) took 90 s alone
+  on one core, and the same deck stopped at 750 ns took 38 s: the 3 ns tone held more than half
+  of the 9,446 time points, at about 0.55 ps a step. The tone settles within 0.5 ns (Q of 12 in
+  each tank), and the gain read over 0.5 to 1 ns and over 2 to 3 ns of the tone agreed within
+  0.001 dB at tt, slow_hot and fast_cold. The tone now lasts 1.5 ns and is read over its last
+  1 ns, and the function bench at tt reads 15.153 dB as before, in 54 s instead of about 90 s
+  (``signoff sim``, commit 9d0e6d9). A 20 MHz calibration clock would have saved another
+  quarter, but with 25 ns between a code change and the next decision slow_cold calibrated to
+  code 15 against its closest code 16, and the comparator's decisions at plus and minus 1.8 mV
+  take up to 26 ns, so the clock stays at 10 MHz.
+
 Comparator deck crashed on the extracted core
   At slow_hot and fast_hot ngspice ended with a segmentation fault in the transient that follows
   the code sweep, an alter of the swept code source and an operating point. The deck now resets
@@ -1958,6 +1970,28 @@ Zero-code sweep that did not finish
   bits and two half steps (bits off, then on) also stopped at fast_hot at some setting. The
   deck now visits the codes in Gray order, one bit a step, which ran through at the five
   corners, and the bench has 6 minutes.
+
+No operating point on KLU with the merged DAC
+  With the merged extraction of the DAC in the whole circuit, the function bench's code sweep
+  stopped at its first point on KLU ("Transient op failed, timestep too small", tt), and the
+  zero-code row gave no value at fast_hot. The same sweep ran through on SPARSE in 23.5 s, and
+  on KLU with Magic's unmerged netlist in 33 s, so the merged devices only changed the path of
+  the solution. ``.options rshunt=1e12`` (1e12 ohm from every node to ground, 1 pA a node) lets
+  KLU converge: 5.3 s, with the replica and reference drops of the SPARSE run within 0.1 uV.
+  Every deck on KLU takes it now, and the zero-code row reads the same figures as on Magic's
+  netlist at the five corners.
+
+Planted circuit faults that no longer reached a simulation
+  The two planted circuit faults of driver28 patched circuits/strongarm.spice (a hold cap left
+  out) and circuits/bias_dac.spice (one x2 base unit missing). Once the whole circuit simulates
+  the drawn blocks, such a patch changes nothing that is simulated, and signoff's check of the
+  merged netlist against the patched schematic fails before the bench runs, which is no catch.
+  Both faults are now drawn into the layout too. The hold cap is left out of the schematic and
+  of layout/strongarm.py, and the comparator row reads 10 wrong decisions at tt and at fast_cold.
+  A base unit left out of the drawn map would remove its x1 and x2 parts together, which the
+  array match cannot see, so the DAC fault is now the x2 base switch copied from the x1 line
+  with its drain on x1, in both files. The array match then reads 3.52 at tt (``signoff sim``
+  on patched copies of commit ded879b). Both faults build with ``make merged``.
 
 StrongARM drawn
 ~~~~~~~~~~~~~~~

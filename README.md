@@ -39,12 +39,17 @@ output match, and T2 and T3 are stagger-tuned for a flat passband from 26 to 30 
 ```
 
 The core (both stages, their neutralization devices, emitter resistors and stage-1 bypass,
-mirrors, replica, sense and reference resistors and decoupling) is drawn by a klayout.db script
-(layout/driver28_core.py) and every whole-circuit bench simulates its extraction. The
-transformers are lumped models with a Q of 12 outside it, because the kit has no inductor model
+mirrors, replica, sense and reference resistors and decoupling), the bias DAC and the StrongARM
+are drawn by klayout.db scripts (layout/driver28_core.py, layout/bias_dac.py and
+layout/strongarm.py), and every whole-circuit bench simulates their extractions. Magic writes the
+DAC as 1,442 MOS fingers, so the benches take its extraction, and the StrongARM's, with parallel
+fingers merged into m-weighted instances (`make merged`); the wiring capacitance stays whole.
+Only the transformers are lumped models, with a Q of 12, because the kit has no inductor model
 for sign-off.
 
 ![driver28_core layout](doc/figures/driver28_core.png)
+
+![bias_dac layout](doc/figures/bias_dac.png) ![strongarm layout](doc/figures/strongarm.png)
 
 ## Ports
 
@@ -95,6 +100,30 @@ schematic-only figures of the earlier circuit were not rerun on this one.
 | model gain after calibration against the transistors, absolute (dB) | at most 1 | 0.001 | 0.119 | 0.000 | 0.000 | 0.001 | met |
 | X1 over X2 array current over x1_ratio (own row) | 0.990 to 1.006 | 0.9985 | 0.9975 | 0.9974 | 0.9987 | 0.9988 | met |
 
+
+The table above was run with the bias DAC and the comparator on their schematics. With all
+three analog blocks drawn and extracted (the clean-clone CI run of commit 6f532fb, the DAC and
+the StrongARM merged as described above, the StrongARM at its resized input pair and latch),
+every row of driver28 is met again and the whole-circuit figures move by at most 0.01 dB and
+0.08 mW:
+
+| whole circuit, function bench | netlists | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| calibrated code (closest code) | DAC and comparator schematics, b182e0d | 15 (15) | 16 (16) | 15 (15) | 16 (16) | 14 (14) |
+| | all three drawn, 6f532fb | 15 (15) | 16 (16) | 15 (15) | 16 (16) | 14 (14) |
+| calibration error (LSB) | both | 0 | 0 | 0 | 0 | 0 |
+| code margin (LSB) | both | 15 | 15 | 15 | 15 | 14 |
+| gain after calibration (dB) | b182e0d | 15.15 | 14.56 | 14.37 | 15.59 | 15.45 |
+| | 6f532fb | 15.15 | 14.55 | 14.37 | 15.58 | 15.45 |
+| power (mW) | b182e0d | 19.0 | 15.5 | 21.4 | 17.7 | 24.2 |
+| | 6f532fb | 19.01 | 15.43 | 21.36 | 17.70 | 24.17 |
+
+In the same run the model agrees with the transistors within 0.001 dB at every corner (the
+model now lands on the transistors' code at slow_cold too), the comparator row decides
+correctly at all five corners with decisions in 16.0 to 26.1 ns, the gain under mismatch lies
+at 14.16 to 15.94 dB over the 24 seeds, the code margin under mismatch is at least 11 LSB, the
+gain hold is 0.787 dB, and S21 is 15.22 dB at tt (14.44 dB at slow_hot). The function bench now
+reads the gain from a 1.5 ns tone instead of 3 ns (design notes, Function runs spent most of their time in the tone).
 
 The DAC's unit now follows iref, so every corner calibrates to code 14 to 16 and one code moves
 the replica drop by 2.3 to 2.5 % (it moved it by up to 10 % at fast_cold before). X1 is four
@@ -179,20 +208,23 @@ length) is caught by LVS (block bench document, Drawn bias DAC and Comparator dr
 The model bench takes its parameters from block runs at each corner, now with the DAC unit and
 Rref's current as ratios to iref, runs the real-number model in Icarus and compares its gain
 after calibration with the transistors' at their own calibrated code (Behavioural model
-document); it agrees within 0.12 dB, and at slow_cold the model lands one code higher. The
+document); it agrees within 0.001 dB in the CI run of commit 6f532fb. The
 reset test in Icarus finds no unknown output, the self-checking testbench around the model has
 no failure, and the stock OpenROAD flow routes calibration_sar on ihp-sg13g2 with no violation.
 Timed at a 10 ns clock with a 5% derate, the setup slack is 0.729 ns at slow and 1.349 ns at
 fast, and the hold slack 0.374 and 0.128 ns. The three planted faults of driver28 are caught:
-the comparator's missing hold capacitor by the comparator row, an X2 DAC base unit missing by
-the DAC array match row, and a SAR that ends one decision early by the logic testbench.
+the comparator's reference hold capacitor left out of its schematic and layout by the
+comparator row (10 wrong decisions at every corner), the x2 base switch of the DAC left on x1
+in its schematic and layout by the DAC array match row (3.49 to 3.53 against at most 1.006),
+and a SAR that ends one decision early by the logic testbench.
 
 Still open, and listed in `signoff/pending`: the crossing goal and four budgets that are not
 signoff rows (the stages at fixed gm within 1.0 dB, the corner hold of 0.65 dB of the earlier
-circuit, a gain sigma of 0.25 dB in the second draw, and the CI time). driver28 and
-driver28_core end SIGNOFF PASS, strongarm ends SIGNOFF PASS since the resize, and
-driver28_crossings ends SIGNOFF OPEN. Of driver28 only the comparator bench at tt has been rerun
-with the resized StrongARM (no wrong decision, 19.55 ns).
+circuit, a gain sigma of 0.25 dB in the second draw, and the CI time). driver28,
+driver28_core, bias_dac and strongarm end SIGNOFF PASS, and driver28_crossings ends SIGNOFF
+OPEN. The sign-off notes still name input_stage and output_stage as simulated from their
+netlists, because they stay listed so that signoff finds the core's subcircuits; both are
+simulated inside the core's extraction.
 
 ## Using it
 
@@ -206,8 +238,8 @@ make setup
 make calibrate
 ```
 
-`make calibrate` draws the core first when its GDS is missing or older than its script or
-circuits, runs the function bench at tt without mismatch samples into build/calibrate, and ends
+`make calibrate` draws the three blocks and merges the extractions of the DAC and the
+StrongARM first (`make merged`), runs the function bench at tt without mismatch samples into build/calibrate, and ends
 by printing the calibrated code, the closest code of the sweep, the calibration error, the gain
 at 28 GHz and the supply power. `make test` runs the tests of the project's own measurements.
 `make datasheet` plots the datasheet's curves (doc/datasheet.rst) from the run folders of a
@@ -219,7 +251,25 @@ simulates, and `make figures` redraws the three layout pictures. `make signoff` 
 `signoff run` on every configuration in `signoff/`, and CI (`.ci/run`) does that after building
 the logic and the layout and running the tests, and prints the time of each configuration. Only
 a run whose last line is SIGNOFF PASS is signed off. While anything in `signoff/pending` is
-open, the run ends SIGNOFF OPEN. A whole CI run on a clean clone of commit f0cce04 with 8 cores and an empty HOME took 1260 s: the sign-off of driver28 took 1084 s (856 s of rows and 227 s of planted faults), driver28_core 26 s and driver28_crossings 130 s, against budgets of about 450, 30 and 120 s and about 900 s for the whole. driver28 is over its budget. Its 29 function runs (five corners and 8 mismatch seeds at three corners) take 100 to 150 s each with eight at a time, because the calibration transient now takes 85 to 110 s against about 60 s on commit a9ec869, and its 20 rf runs take 65 to 85 s each. KLU in the code sweep, the model bench's bias sweep and the comparator deck took the model bench from up to 240 s to 107 s a corner, the comparator from 100 to 36 s and the faults from 298 to 227 s, but the function runs set the time of the rows. The bias sweep went back to SPARSE after that run, because ngspice aborted in it on KLU at two points of the model records (design notes, ngspice aborted in the model bench's bias sweep on KLU). The budget is listed in `signoff/pending`. The whole-circuit transients run on ngspice's KLU
+open, the run ends SIGNOFF OPEN. A whole CI run on a clean clone of commit 6f532fb with 8 cores and an empty HOME took 1535 s:
+
+| configuration | time (s) | budget (s) |
+| --- | --- | --- |
+| set-up, logic, layouts, merged extractions, tests | 49 | |
+| bias_dac | 60 | about 30 |
+| driver28 | 1187 (790 of rows, 396 of planted faults) | about 450 |
+| driver28_core | 46 | about 30 |
+| driver28_crossings | 171 | about 120 |
+| strongarm | 22 | about 30 |
+| whole | 1535 | about 900 |
+
+The function runs set the time of driver28's rows. Each takes 80 to 105 s with eight at a time,
+of which the calibration transient takes 78 to 96 s; the 1.5 ns tone saved about a third of a
+run. The drawn DAC and StrongARM add about 4 % to a run, against the schematic under the same
+load. The planted faults take longer than before (227 s on commit f0cce04), because two of them
+now rebuild the layouts and the DAC's fault runs the model bench at code 31 at every corner. The
+model bench's bias sweep stays on SPARSE (design notes, ngspice aborted in the model bench's bias
+sweep on KLU). The budget is listed in `signoff/pending`. The whole-circuit transients run on ngspice's KLU
 solver, which factors the extracted core's matrix about 14 times faster than the default one
 (design notes, Run time on the extracted core). Each whole-circuit bench has 45 minutes.
 
