@@ -1,7 +1,12 @@
 # bias_dac layout, drawn with the kit's PCells under klayout -zz
 import os
+import sys
 
 import klayout.db as db
+
+# the shared helpers sit beside this script, which klayout runs without its folder on the path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import M1, M2, M3, M4, M5, TM1, METALS, VIA, Drawing
 
 OUTPUT = os.environ.get("DAC_GDS", "build/layout/bias_dac.gds")
 
@@ -64,42 +69,12 @@ GATE_NETS = ["vss", "d0_n", "d1_n", "d2_n", "d3_n", "d4_n", "ce_b",
 SOURCE_NETS = ["s1b", "s10", "s11", "s12", "s13", "s14", "s1h",
                "s2b", "s20", "s21", "s22", "s23", "s24", "s2h"]
 
-M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-VIA = {M1: (19, 0), M2: (29, 0), M3: (49, 0), M4: (66, 0), M5: (125, 0)}
-METALS = [M1, M2, M3, M4, M5, TM1]
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("bias_dac")
-cells = {}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(spec, x1, y1, x2, y2):
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layout.layer(*spec)).insert(box)
-
-
-def label(spec, text, x, y):
-    top.shapes(layout.layer(spec[0], 25)).insert(db.DText(text, x, y))
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in cells:
-        cells[key] = layout.create_cell(name, "SG13_dev", params)
-    return cells[key]
-
-
-def place(cell, x, y, rotation=0, mirror=False):
-    trans = db.DCplxTrans(1, rotation, mirror, x, y)
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
-    return trans
+drawing = Drawing("bias_dac")
+layout, top = drawing.layout, drawing.top
+rect, pcell, place = drawing.rect, drawing.pcell, drawing.place
+label = drawing.label
 
 
 def shapes_of(cell, spec, trans):

@@ -1,7 +1,12 @@
 # strongarm layout, drawn with the kit's PCells under klayout -zz
 import os
+import sys
 
 import klayout.db as db
+
+# the shared helpers sit beside this script, which klayout runs without its folder on the path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import M1, M2, M3, M4, M5, TM1, METALS, Drawing, snap
 
 OUTPUT = os.environ.get("STRONGARM_GDS", "build/layout/strongarm.gds")
 
@@ -28,56 +33,15 @@ LOGIC_PITCH = 1.6
 DRIVER_CLEAR = 0.2        # more room beside the clock driver's wider PMOS, for pSD.b
 CAP_GAP = 3.0             # between the hold caps' bottom plates
 
-M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
-VIA = {M1: (19, 0), M2: (29, 0), M3: (49, 0), M4: (66, 0), M5: (125, 0)}
-METALS = [M1, M2, M3, M4, M5, TM1]
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("strongarm")
-cells = {}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(spec, x1, y1, x2, y2):
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layout.layer(*spec)).insert(box)
+drawing = Drawing("strongarm")
+layout, top = drawing.layout, drawing.top
+rect, pcell, place, via_array = drawing.rect, drawing.pcell, drawing.place, drawing.via_array
 
 
 def label(spec, text, x, y):
-    top.shapes(layout.layer(spec[0], 25)).insert(db.DText(text, snap(x), snap(y)))
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in cells:
-        cells[key] = layout.create_cell(name, "SG13_dev", params)
-    return cells[key]
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 0, False, x, y)))
-
-
-def via_array(lower, x1, y1, x2, y2):
-    # Via1 to Via4 are 0.19 um, TopVia1 0.42 um with 0.42 um of TopMetal1 around it
-    size, space, margin = (0.42, 0.42, 0.45) if lower == M5 else (0.19, 0.29, 0.07)
-    x1, x2 = min(x1, x2) + margin, max(x1, x2) - margin
-    y1, y2 = min(y1, y2) + margin, max(y1, y2) - margin
-    columns = max(1, int((x2 - x1 - size) // (size + space)) + 1)
-    rows = max(1, int((y2 - y1 - size) // (size + space)) + 1)
-    x0 = snap((x1 + x2) / 2 - (columns * size + (columns - 1) * space) / 2)
-    y0 = snap((y1 + y2) / 2 - (rows * size + (rows - 1) * space) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            x = x0 + i * (size + space)
-            y = y0 + j * (size + space)
-            rect(VIA[lower], x, y, x + size, y + size)
+    drawing.label(spec, text, snap(x), snap(y))
 
 
 def stack(x1, y1, x2, y2, lower, upper):

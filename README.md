@@ -295,7 +295,7 @@ documents under doc/.
 | folder | contents |
 | --- | --- |
 | circuits/ | one SPICE subcircuit a block: transformer, input_stage, output_stage, driver28_core, bias_dac, strongarm, driver28 |
-| layout/ | the klayout.db scripts that draw driver28_core, bias_dac and strongarm, their picture script and the core's S21 deck |
+| layout/ | the klayout.db scripts that draw driver28_core, bias_dac and strongarm, their shared drawing helpers, their picture script and the core's S21 deck |
 | tools/ | set-up, the datasheet's plot generator and the main job's summary |
 | rtl/ | calibration_sar and its d_cosim wrapper |
 | model/ | the real-number model of the amplifier and its loop, and its start-up testbench |
