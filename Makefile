@@ -66,7 +66,7 @@ build/layout/strongarm.gds: layout/strongarm.py circuits/strongarm.spice
 	$(MAKE) layout
 
 # The main job: calibrate and amplify at the nominal typical corner, without mismatch samples.
-calibrate: rtl merged
+calibrate: rtl layout merged
 	signoff sim signoff/driver28.toml function --corner tt --samples 0 --out build/calibrate
 	$(PYTHON) tools/calibrate_report.py build/calibrate/spec/function/tt/command.log
 

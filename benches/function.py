@@ -15,9 +15,10 @@ SEARCH = (250e-9, 700e-9)
 HELD = (720e-9, 760e-9)
 TONE_START = 760e-9
 
-# The tone settles within 0.5 ns. On the circuit of commit f0cce04 the gain over 0.5 to 1 ns of
-# the tone and over 2 to 3 ns agreed within 0.001 dB at tt, slow_hot and fast_cold, and the tone
-# was more than half of the run's time points, so it lasts 1.5 ns and is read over its last 1 ns.
+# The tone settles within 0.5 ns, and it was more than half of the run's time points, so it
+# lasts 1.5 ns and is read over its last 1 ns. In the clean-clone CI run of commit 6f532fb the
+# gain over 0.5 to 1 ns and over 1 to 1.5 ns of the tone agree within 0.0004 dB at the five
+# corners; an earlier run with a 3 ns tone agreed over 0.5 to 1 ns and 2 to 3 ns within 0.001 dB.
 TONE_STOP = 761.5e-9
 TONE_HZ = 28e9
 SOURCE_OHM = 100.0

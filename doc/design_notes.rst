@@ -892,13 +892,15 @@ Run time on the extracted core
   run to the last printed digit, and its calibration took 66 s against 277 s.
 
 Function runs spent most of their time in the tone
-  On the circuit of commit f0cce04 at tt, the whole function transient (763 ns) took 90 s alone
-  on one core, and the same deck stopped at 750 ns took 38 s: the 3 ns tone held more than half
-  of the 9,446 time points, at about 0.55 ps a step. The tone settles within 0.5 ns (Q of 12 in
-  each tank), and the gain read over 0.5 to 1 ns and over 2 to 3 ns of the tone agreed within
-  0.001 dB at tt, slow_hot and fast_cold. The tone now lasts 1.5 ns and is read over its last
-  1 ns, and the function bench at tt reads 15.153 dB as before, in 54 s instead of about 90 s
-  (``signoff sim``, commit 9d0e6d9). A 20 MHz calibration clock would have saved another
+  In the tt run folder of a whole driver28 run made before commit 9d0e6d9, the function
+  transient (763 ns) took 90 s alone on one core, and the same deck stopped at 750 ns took
+  38 s: the 3 ns tone held more than half of the 9,446 time points, at about 0.55 ps a step.
+  The tone settles within 0.5 ns (Q of 12 in each tank): in that run the gain read over 0.5 to
+  1 ns and over 2 to 3 ns of the tone agreed within 0.001 dB at tt, slow_hot and fast_cold. The
+  tone now lasts 1.5 ns and is read over its last 1 ns, and the function bench at tt reads
+  15.153 dB as before, in 54 s (``signoff sim``, commit 9d0e6d9). In the clean-clone CI run of
+  commit 6f532fb the gain over 0.5 to 1 ns and over 1 to 1.5 ns of the tone agree within
+  0.0004 dB at the five corners. A 20 MHz calibration clock would have saved another
   quarter, but with 25 ns between a code change and the next decision slow_cold calibrated to
   code 15 against its closest code 16, and the comparator's decisions at plus and minus 1.8 mV
   take up to 26 ns, so the clock stays at 10 MHz.
