@@ -263,6 +263,8 @@ open, the run ends SIGNOFF OPEN. A whole CI run on a clean clone of commit 6f532
 | strongarm | 22 | about 30 |
 | whole | 1535 | about 900 |
 
+A second clean-clone run, of commit 0b5ba5e (the same circuits and layouts), took 1581 s, with driver28 at 1281 s (852 s of rows and 428 s of faults) and bias_dac at 68 s.
+
 The function runs set the time of driver28's rows. Each takes 80 to 105 s with eight at a time,
 of which the calibration transient takes 78 to 96 s; the 1.5 ns tone saved about a third of a
 run. The drawn DAC and StrongARM add about 4 % to a run, against the schematic under the same
