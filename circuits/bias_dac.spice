@@ -6,7 +6,7 @@
 * moves it by about 2.3 % of the reference drop with tt near code 16. base_units sets code 0.
 .param base_units=43
 * X1 array over X2 array at every code, four for the four X1 devices. The X1 lines below are
-* written out at four times, so they must follow it by hand.
+* written out at four times, and tests/test_bias_dac_ratio.py holds them to it.
 .param x1_ratio=4
 
 * iref diode and its copy into Rref
