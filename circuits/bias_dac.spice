@@ -24,7 +24,8 @@ XMfollow_sink cascode_gate copy vss vss sg13_lv_nmos w=10u l=8u as=3.4p ad=3.4p 
 
 * The follower only pulls the cascode gate up. Left without a pull-down, the gate kept its
 * charge from the ramp, the copy cascode stayed off and the copy was near 1 % of iref until
-* 300 ns. The leak brings the copy within 0.1 % of its final value by the first decision.
+* 300 ns. The leak brings the copy within 0.1 % of its final value by the first decision
+* when iref comes up with vdd, 125 ns before rst_n rises.
 XMleak cascode_gate vdd vss vss sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * The X1 array at four times raised the gate load about threefold, and the diode's 1/gm with

@@ -44,8 +44,10 @@ Ports
      - input
      - PTAT reference current, sunk by the host, 100 uA at 27 C. It flows from vdd through a
        PMOS diode inside the IP, whose copies set the bias DAC's unit and the current in the
-       reference resistor. It is the DAC's live bias, so it must be present before rst_n rises
-       and stay on. The pin sits one PMOS Vsg below vdd, 0.62 V at 1.14 V and -20 C (slow_cold,
+       reference resistor. It is the DAC's live bias, so it must come up with vdd, be at its value
+       at least 125 ns before rst_n rises (as in the function bench) and stay on. With iref
+       arriving later, shortly before rst_n, the first decision was seen to be wrong at
+       slow_cold. The pin sits one PMOS Vsg below vdd, 0.62 V at 1.14 V and -20 C (slow_cold,
        the lowest of the five corners), and the host's sink must hold its current there.
    * - clk
      - input
@@ -437,7 +439,8 @@ first.
 Calibration
 -----------
 
-The host applies vdd and iref with clk running, and then releases rst_n. calibration_sar starts
+The host brings up vdd and iref together with clk running, and releases rst_n at least 125 ns
+after iref has reached its value. calibration_sar starts
 at code 10000 and the comparator decides on each rising clk edge. On the following falling edge
 the SAR clears the trial bit if replica_high is set and tries the next lower bit. After the
 fifth decision it raises done, holds the code and drops compare_enable, which stops the
@@ -564,7 +567,8 @@ slack at slow and fast with a 5% derate (Calibration logic document).
 Both the DAC unit and the reference drop follow iref, so no value of iref is out of range for
 the code. Without iref when rst_n rises, both drops are near zero, the comparator's offset
 decides every bit and the search ends at code 31 with done high, and nothing else tells the
-host (``make model-cases``). iref must therefore be present before rst_n rises and stay on.
+host (``make model-cases``). iref must therefore come up with vdd, be at its value at least
+125 ns before rst_n rises, and stay on.
 
 Open items
 ----------

@@ -1,13 +1,14 @@
 Design review
 =============
 
-The plan was reviewed twice, once before design work (R1 to R8) and once more while the
-first circuit was built (S1 to S3). The first whole circuit was then reviewed in turn (V1 to V6),
-and so was the change that answered it (W1 to W3). The drawn core and the plan beyond the
-specification were reviewed next (X1 to X6, Y1 to Y5), with the change that answered them (Z1 to
-Z7), and the retuned stages and the hold budget last (H1 to H5, K1 to K5, L1 to L7). Every
-finding below came with a failing case, and its fix went into the plan or the circuit, or it is
-listed as open. No limit of the specification was eased.
+The plan was reviewed twice, once before design work (R1 to R8) and once more while the first
+circuit was built (S1 to S3). The first whole circuit was then reviewed in turn (V1 to V6), and so
+was the change that answered it (W1 to W3). The drawn core and the plan beyond the specification
+were reviewed next (X1 to X6, Y1 to Y5), with the change that answered them (Z1 to Z7), and the
+retuned stages and the hold budget (H1 to H5, K1 to K5, L1 to L7), and the timing of iref on the
+drawn circuit last (M1). Every finding below came with a failing case, and its fix went into the
+plan, the circuit or the datasheet, or it is listed as open. No limit of the specification was
+eased.
 
 .. list-table::
    :header-rows: 1
@@ -501,6 +502,12 @@ the README.
      - Found on the merged circuit: with the X1 array at four times, 500 ohm left tt one code
        high. The filter resistor is about 70 ohm (design notes, Merging the hold budget).
      - Row calibration: 0 LSB at every corner.
+   * - M1
+     - moderate
+     - iref arriving shortly before rst_n: the copy cascode's gate, left high by the supply ramp,
+       settled late, and the first decision was seen wrong at slow_cold.
+     - iref at its value 125 ns before rst_n (datasheet, Ports).
+     - Function bench.
 
 The reviewer of the plan also found these to hold: the X1 lines keep stage 1 within 0.2 to
 1.3 % of its earlier current with vdd - x1 at 0.235 V at slow_cold, power rises by about

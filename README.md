@@ -58,7 +58,7 @@ for sign-off.
 | rf_in_p, rf_in_n | in | 100 ohm differential input (T1 primary) |
 | rf_out_p, rf_out_n | out | 100 ohm differential output (T3 secondary, centre tap on vss) |
 | vdd, vss | supply | 1.14 to 1.26 V |
-| iref | in | PTAT reference current sunk by the host, 100 uA at 27 C; the DAC's live bias, so it must be present before rst_n rises and stay on; the pin sits one PMOS Vsg below vdd (0.62 V at slow_cold, 1.14 V and -20 C) |
+| iref | in | PTAT reference current sunk by the host, 100 uA at 27 C; the DAC's live bias, so it must come up with vdd, be at its value at least 125 ns before rst_n rises (as in the function bench) and stay on. With iref arriving later, shortly before rst_n, the first decision was seen to be wrong at slow_cold. The pin sits one PMOS Vsg below vdd (0.62 V at slow_cold, 1.14 V and -20 C) |
 | clk | in | calibration clock, 10 MHz |
 | code0 .. code4 | in | DAC code from calibration_sar |
 | compare_enable | in | high during the search: clocks the comparator and turns the half-unit cells off |
