@@ -2,7 +2,12 @@
 PYTHON ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes each preprocessed PCell module to the temporary folder under a
+# fixed name and deletes it after loading, so two KLayout runs at once (the planted faults' layout
+# builds run side by side) can delete each other's file. Each copy of the project gives KLayout a
+# temporary folder of its own under build/.
+KLAYOUT_TMP := $(CURDIR)/build/klayout-tmp
+KLAYOUT := TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 
 .PHONY: all setup rtl test layout merged figures datasheet datasheet-temperature signoff calibrate blocks crossing-sweep mim-split gain-mismatch comparator-offset comparator-block crossings passband core-noise reset-test logic-test flow model-temperature model-mismatch model-cases clean
@@ -19,7 +24,7 @@ test: rtl
 
 # the drawn core; the GDS stays in build/
 layout:
-	@mkdir -p build/layout
+	@mkdir -p build/layout $(KLAYOUT_TMP)
 	$(KLAYOUT) -r layout/driver28_core.py
 	$(KLAYOUT) -r layout/bias_dac.py
 	$(KLAYOUT) -r layout/strongarm.py
@@ -36,7 +41,7 @@ merged: layout
 
 # layout pictures for the documentation
 figures: layout
-	@mkdir -p doc/figures
+	@mkdir -p doc/figures $(KLAYOUT_TMP)
 	$(KLAYOUT) -r layout/pictures.py
 
 # datasheet plots from the run folder of a whole signoff run of driver28
