@@ -2018,7 +2018,12 @@ inp, node_p and left, and the right half inn, node_n and right. From the top dow
   sources run down to one Metal1 tail bar under the row, the drains down on Metal2 to the node_p
   and node_n tracks on Metal3, and the gates up to the inp and inn tracks on Metal2.
 - The tail device sits on the axis between the tail bar and a ptap strip, which ties the pair
-  and the latch NMOS to vss. Its gate takes the clock from a Metal4 spine on the axis.
+  to vss. Its gate takes the clock from a Metal4 spine on the axis.
+- A second ptap runs on the axis between the two latch NMOS, the full height of their active,
+  and joins that strip on Metal1, so that every part of the latch NMOS active lies within the
+  20 um of the kit's latch-up rule LU.b of a tie. The kit's LU.b, which the sign-off DRC runs,
+  flags an N+ active only when no part of it lies within 20 um of a tie, so the distance of each
+  part is not checked in CI.
 - Each latch half is a column with its NMOS (XMnp or XMnn) above its PMOS (XMpp or XMpn), 5.91 um
   from the axis. The two gates are joined on Metal1 across a 3.6 um channel and the drains share
   one Metal2 strip. The halves cross over on Metal3 tracks in the channel, with left 1.0 um,

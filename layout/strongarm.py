@@ -315,6 +315,12 @@ for side, own, other, role in ((-1, "left", "right", "A"), (1, "right", "left", 
 
 rect(M3, -clock_reach, channel["clock"] - TRACK / 2, clock_reach, channel["clock"] + TRACK / 2)
 
+# Substrate tie on the axis between the latch NMOS, the full height of their active, so that
+# every part of it lies within the 20 um of the kit's latch-up rule LU.b of a tie (the ptap
+# strip under the tail alone leaves their lower 15 um farther). Metal1 takes it up to that strip.
+ptap(-0.3, Y_LATCH_N, 0.3, Y_LATCH_N_TOP)
+rect(M1, -0.3, Y_LATCH_N_TOP, 0.3, ptap_strip[0] + 0.3)
+
 
 # logic: buffers on left and right, the SR latch, the clock gate and the clock driver
 #
