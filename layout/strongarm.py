@@ -317,7 +317,9 @@ rect(M3, -clock_reach, channel["clock"] - TRACK / 2, clock_reach, channel["clock
 
 # Substrate tie on the axis between the latch NMOS, the full height of their active, so that
 # every part of it lies within the 20 um of the kit's latch-up rule LU.b of a tie (the ptap
-# strip under the tail alone leaves their lower 15 um farther). Metal1 takes it up to that strip.
+# strip under the tail alone leaves their lower 14.8 um farther). It is 0.6 um wide, centred in
+# the 2 um LATCH_GAP: 0.7 um to each NMOS's active and 0.72 um to its Metal1 source stripe.
+# Metal1 of the same width takes it up past the source bars to that strip.
 ptap(-0.3, Y_LATCH_N, 0.3, Y_LATCH_N_TOP)
 rect(M1, -0.3, Y_LATCH_N_TOP, 0.3, ptap_strip[0] + 0.3)
 
